@@ -1,0 +1,36 @@
+# kilnread builds, benches and tests
+
+PYTHON ?= python3
+BUILD := build
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: build rtl frame unit signoff test clean
+
+build: rtl
+
+rtl: $(BUILD)/rtl/kr_ctrl_cosim.vvp
+
+$(BUILD)/rtl/kr_ctrl_cosim.vvp: rtl/kr_ctrl.sv rtl/kr_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/kr_ctrl_cosim.sv rtl/kr_ctrl.sv
+
+# One frame at typical: trim, then untrimmed, dark and lit conversions
+frame: build
+	signoff sim signoff/kilnread.toml frame --corner tt
+
+unit: build
+	$(PYTHON) -m pytest -q tests
+
+# The whole sign-off on every configuration; SIGNOFF FAIL or ERROR stops the build.
+signoff: build
+	@for config in $(CONFIGS); do \
+	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+test: unit signoff
+
+clean:
+	rm -rf $(BUILD)

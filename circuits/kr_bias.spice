@@ -1,0 +1,50 @@
+* kr_bias: reference mirror, cascode gate voltages and the 0.3 V level
+
+.subckt kr_bias vdda vss iref level vbp vbpc vbn vbnc
+
+* NMOS unit, cascoded diode on iref
+xmn_ref  nref vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit: 1 uA at 0.5 uA/sq, moderate inversion
+xmn_refc iref vbnc nref vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode
+* The diode is closed from the cascode's drain, so the unit sees the same VDS as every copy.
+xr_vbn   iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=2 $ gate line, carries no DC current
+
+* NMOS cascode gate
+* One unit current through 200 kohm lifts the cascode gate 0.2 V above a cascode VGS.
+xmp_nc   npc1 vbp  vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit
+xmp_ncc  vbnc vbpc npc1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit cascode
+xmn_nc   vbnc vbnc nnc1 vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the NMOS cascode
+xrn_nc   nnc1 vss vss sky130_fd_pr__res_high_po w=0.35 l=215 $ about 200 kohm: 0.2 V at 1 uA
+
+* PMOS unit, cascoded diode
+xmn_p    nnp1 vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit sink
+xmn_pc   vbp  vbnc nnp1 vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit cascode
+xmp_p    npp1 vbp  vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit: 1 uA at 0.5 uA/sq
+xmp_pc   vbp  vbpc npp1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit cascode
+
+* PMOS cascode gate
+xmn_pcb  npcb1 vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit sink
+xmn_pcbc vbpc  vbnc npcb1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit cascode
+xmp_pcb  vbpc  vbpc npcb2 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the PMOS cascode
+xrp_pcb  vdda npcb2 vss sky130_fd_pr__res_high_po w=0.35 l=215 $ about 200 kohm: 0.2 V at 1 uA
+
+* Level
+* Ten units into 30 kohm give 0.3 V. The 24 pF takes the 4 pC of a full-scale ramp reset,
+* and 0.7 us of time constant lets it recover long before the 6.4 us dwell ends.
+xmp_l    npl1  vbp  vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ ten PMOS units
+xmp_lc   level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ ten cascode units
+xrl      level vss vss sky130_fd_pr__res_high_po w=1 l=118 $ about 30 kohm: the wide body measures nearer 255 ohm/sq than 325
+xcl1 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 8 x 3 pF decoupling
+xcl2 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xcl3 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xcl4 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xcl5 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xcl6 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xcl7 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xcl8 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+
+* Wire loads
+cw_level level vss 0.2p $ wire-load estimate: level runs to network, ramp and dump
+cw_vbp   vbp   vss 0.1p $ wire-load estimate
+cw_vbn   vbn   vss 0.1p $ wire-load estimate
+
+.ends kr_bias

@@ -1,0 +1,1 @@
+"""kilnread: trim procedure and command benches of the readout channel."""
