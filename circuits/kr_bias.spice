@@ -30,9 +30,28 @@ xrp_pcb  vdda npcb2 vss sky130_fd_pr__res_high_po w=0.35 l=215 $ about 200 kohm:
 * Level
 * Ten units into 30 kohm give 0.3 V. The 24 pF takes the 4 pC of a full-scale ramp reset,
 * and 0.7 us of time constant lets it recover long before the 6.4 us dwell ends.
-xmp_l    npl1  vbp  vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ ten PMOS units
-xmp_lc   level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ ten cascode units
-xrl      level vss vss sky130_fd_pr__res_high_po w=1 l=118 $ about 30 kohm: the wide body measures nearer 255 ohm/sq than 325
+* The units are repeated, not widened, so every copy sits in the unit's width bin.
+xmp_l1 npl1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten PMOS units
+xmp_l2 npl1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_l3 npl1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_l4 npl1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_l5 npl1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_l6 npl1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_l7 npl1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_l8 npl1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_l9 npl1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_l10 npl1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_lc1 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten cascode units
+xmp_lc2 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_lc3 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_lc4 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_lc5 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_lc6 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_lc7 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_lc8 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_lc9 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_lc10 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrl level vss vss sky130_fd_pr__res_high_po w=1 l=91 $ about 30 kohm at 325 ohm/sq
 xcl1 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 8 x 3 pF decoupling
 xcl2 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 xcl3 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39

@@ -10,8 +10,8 @@ xmn_b   nb1  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xmn_bc  vbrc vbnc nb1  vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode
 * Weak-inversion current is far from proportional to W below about 10 um, so the diode and the
 * cascodes are built from the unit cell's own width (m= on the kit device).
-xmp_d   nd1  vbr  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=282 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 282 unit cells: 1 uA at 3.55 nA each
-xmp_dc  vbr  vbrc nd1  vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=282 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units at the output cascodes' density
+xmp_d   nd1  vbr  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=276 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 276 unit cells: 44 of them give 156 nA at typical
+xmp_dc  vbr  vbrc nd1  vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=276 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units at the output cascodes' density
 xr_b    vbr  vbrc vss sky130_fd_pr__res_high_po w=0.35 l=115 $ about 115 kohm: 0.12 V at 1 uA
 
 * Base current, 36 unit cells
@@ -86,20 +86,21 @@ xmi2n tb2 rtrim2 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xmi3p tb3 rtrim3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi3n tb3 rtrim3 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Output cascode
+xmc  casc vbrc src vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=44 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 44 cascode units: replica density at 156 nA
+
 * Steering
-* Both switches sit at the source node, near vdda - 0.12 V, where a PMOS is fully on. Each path has its
-* own cascode on the shared gate, so the source node does not move when the current changes path.
-* The ramp-side switch takes ramp_rst directly and the dump side its complement, so at count start
-* the ramp path closes one gate delay before the dump path opens.
-xmsr srcr ramp_rst src vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, low charge
-xmsd srcd rst_b    src vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the ramp side
-xmcr ramp vbrc srcr vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=44 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 44 cascode units: replica density at 156 nA
-xmcd dump vbrc srcd vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=44 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the ramp cascode
+* The switch pair sits below the cascode, so the cascode and the sources never change state and see
+* no step at count start. Transmission gates, because the cascode drain spans 0.25 to 1.38 V.
+xmsrn ramp rst_b    casc vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least charge on the ramp
+xmsrp ramp ramp_rst casc vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xmsdn dump ramp_rst casc vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the ramp side
+xmsdp dump rst_b    casc vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Dump load
-* The dump current never reaches the level. A weak-inversion diode holds the dump node about 0.1 V
-* above the level, so the dump cascode works at the ramp cascode's bias at count start.
-xmdl dump dump vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 156 nA at about 0.4 V
+* The dump current never reaches the level. An LVT diode in weak inversion holds the dump node within
+* about 0.07 V of the level at every corner, so the cascode drain barely moves when the path changes.
+xmdl dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 156 nA at 0.29 to 0.36 V
 
 * Reset
 xmrst ramp ramp_rst level vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 20 kohm: 80 ns into 4 pF, low peak into the level

@@ -3,33 +3,34 @@
 .subckt kr_trimdac vdda vss otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 otrim6 pre_sig pre_ref vbn vbnc
 
 * Local divider
-* One NMOS unit is divided by 7 three times (343) down to the 2.9 nA cell current. Every stage
+* One NMOS unit is divided by 8, 9 and 5 (360) down to the 2.8 nA cell current. Every stage
 * uses the same W=1 L=4 finger, so the ratios hold over the corners without width or length effects.
 xmn_u  nbc vbn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit: 1 uA
 xmn_uc np1 vbnc nbc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode
-xmp1_1 np1 np1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ seven fingers: 143 nA each
+xmp1_1 np1 np1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight fingers: 125 nA each
 xmp1_2 np1 np1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp1_3 np1 np1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp1_4 np1 np1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp1_5 np1 np1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp1_6 np1 np1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp1_7 np1 np1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp1_o nn1 np1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger out: 143 nA
-xmn1_1 nn1 nn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ seven fingers: 20 nA each
+xmp1_8 np1 np1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1_o nn1 np1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger out: 125 nA
+xmn1_1 nn1 nn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nine fingers: 13.9 nA each
 xmn1_2 nn1 nn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn1_3 nn1 nn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn1_4 nn1 nn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn1_5 nn1 nn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn1_6 nn1 nn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn1_7 nn1 nn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn1_o vcell nn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger out: 20 nA
-xmp2_1 vcell vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ seven fingers: one cell current each
+xmn1_8 nn1 nn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1_9 nn1 nn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1_o vcell nn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger out: 13.9 nA
+xmp2_1 vcell vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five fingers: one cell current each
 xmp2_2 vcell vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2_3 vcell vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2_4 vcell vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2_5 vcell vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp2_6 vcell vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp2_7 vcell vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bit complements
 xmi0p otrim0_b otrim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -51,7 +52,7 @@ xmi6n otrim6_b otrim6 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 * A set bit sends its cells to pre_ref. The switches are PMOS with their sources at the cell
 * drains, so the one that is on also works as the cell's cascode (its source settles near 1 V).
 * bit 0, 1 cell
-xmc0_1 ncell0 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.9 nA unit cell, deep weak inversion
+xmc0_1 ncell0 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8 nA unit cell: 1.2 LSB a code at 43 dB, deep weak inversion
 xms0r pre_ref otrim0_b ncell0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch and cascode
 xms0s pre_sig otrim0   ncell0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * bit 1, 2 cells
@@ -200,7 +201,7 @@ xms6r pre_ref otrim6_b ncell6 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122
 xms6s pre_sig otrim6   ncell6 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Fixed cell
-* 25 more cells into pre_ref put the nominal dark level at code 16 for otrim = 64.
+* 24 more cells into pre_ref put the nominal dark level at code 16 for otrim = 64.
 xmf_1 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf_2 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf_3 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -225,7 +226,6 @@ xmf_21 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 xmf_22 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf_23 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf_24 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmf_25 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsf pre_ref vss nfix vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always-on copy of a steering switch
 
 .ends kr_trimdac

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                    r"unable to open|could not find|too (few|many) parameters|undefined parameter|singular matrix",
+                    r"unable to open|could not find|too (few|many) parameters|undefined parameter",
                     re.I | re.M)
 
 

@@ -1,0 +1,6 @@
+* kr_core: preamplifier and main amplifier, the drawn core
+
+.subckt kr_core vdda vss det_a det_b pre_sig pre_ref inp inn aout vbp vbpc vbn vbnc
+xpre vdda vss det_a det_b pre_sig pre_ref vbp vbpc kr_preamp
+xota vdda vss inp inn aout vbp vbpc vbn vbnc kr_ota
+.ends kr_core

@@ -1,0 +1,34 @@
+"""frame bench: trim, then an untrimmed, a dark and a lit conversion at 43 dB."""
+
+from . import trim
+from .channel import TransistorChannel
+
+LIT_VOLTS = 3.10e-3
+
+
+def main():
+    channel = TransistorChannel()
+    result = trim.trim(channel)
+    offset = channel.comparator_offset(result.rtrim)
+    levels = {code: channel.dark_level(result.rtrim, code) for code in (0, 64, 127)}
+
+    untrimmed = channel.convert(64, 8, 0.0, "untrimmed")
+    dark = channel.convert(result.otrim, result.rtrim, 0.0, "dark")
+    lit = channel.convert(result.otrim, result.rtrim, LIT_VOLTS, "lit")
+
+    print(f"dark_code = {dark.code}")
+    print(f"untrimmed_code = {untrimmed.code}")
+    print(f"lit_code = {lit.code}")
+    print(f"lit_rise_codes = {lit.code - dark.code}")
+    print(f"level_shift_lsb = {dark.level_shift / result.lsb:.4f}")
+    print(f"trim_error_lsb = {result.error_lsb:.4f}")
+    print(f"cmp_offset_mv = {offset * 1e3:.4f}")
+    for code, level in levels.items():
+        print(f"dark_level_otrim{code}_lsb = {level / result.lsb:.3f}")
+    print(f"rtrim_code = {result.rtrim}")
+    print(f"otrim_code = {result.otrim}")
+    print(f"conversion_cpu_s = {dark.cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

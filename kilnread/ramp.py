@@ -1,0 +1,184 @@
+"""Ramp full scale and bow on kr_bias and kr_ramp, and the rtrim search."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+from .spice import SimulationError
+
+CLOCK = 100e-9
+COUNTS = 256
+RELEASE = 1e-6
+EDGE = 1e-9
+RTRIM_BITS = 4
+TARGET_V = 1.0
+
+DECK = """kr_ramp full scale, rtrim {code}
+.include "{header}"
+.include "{netlist}"
+
+vdd vdda 0 {{vdd}}
+iref 0 iref 1u
+xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias
+
+* ramp_rst through a kit buffer
+vrst rst_src 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
+xbuf rst_src 0 0 vdda vdda ramp_rst sky130_fd_sc_hd__buf_2
+
+{trim_sources}
+xramp vdda 0 level ramp ramp_rst rtrim0 rtrim1 rtrim2 rtrim3 vbn vbnc kr_ramp
+
+* comparator input as the ramp load
+vinn inn 0 {{vdd/2}}
+xload vdda 0 ramp inn cmp vbp vbpc vbn vbnc kr_comp
+
+.control
+set num_threads=1
+save v(ramp) v(ramp_rst) v(level)
+tran {step} {stop}
+wrdata {data} v(ramp) v(ramp_rst) v(level)
+echo "deck_done"
+.endc
+.end
+"""
+
+
+def run_ngspice(deck, workdir, name):
+    """Runs one deck and checks that it reached its end; returns the CPU seconds."""
+    _, cpu = spice.run(deck, workdir, name)
+    log = (Path(workdir) / f"{name}.log").read_text()
+    if "deck_done" not in log:
+        raise SimulationError(f"{name} did not finish")
+    return cpu
+
+
+def read_waveforms(path, columns, stop):
+    """Reads a wrdata file as time plus the given number of signals; garbled or short data raises."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"garbled waveform file {path}: {error}") from error
+    if data.shape[0] < 10 or data.shape[1] != 2 * columns:
+        raise SimulationError(f"waveform file {path} has shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"waveform file {path} holds non-finite values")
+    time = data[:, 0]
+    if time[-1] < 0.999 * stop or np.any(np.diff(time) < 0):
+        raise SimulationError(f"waveform file {path} ends at {time[-1]:.3g} s, before {stop:.3g} s")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def falling_crossing(time, signal, threshold):
+    """Time of the first falling crossing of threshold, by linear interpolation."""
+    above = signal > threshold
+    edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(edges) == 0:
+        raise SimulationError("no falling crossing found")
+    k = edges[0]
+    return time[k] + (threshold - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
+
+
+def full_scale_from_waveform(time, ramp, release_time):
+    """Rise over 256 counts and the slope ratio of the last 16 counts to the middle 16."""
+    def at(count):
+        moment = release_time + count * CLOCK
+        if moment > time[-1]:
+            raise SimulationError(f"waveform ends before count {count}")
+        return float(np.interp(moment, time, ramp))
+
+    rise = at(COUNTS) - at(0)
+    middle = at(136) - at(120)
+    last = at(256) - at(240)
+    if middle <= 0:
+        raise SimulationError("ramp does not rise in the middle of the count")
+    return rise, last / middle
+
+
+def ramp_full_scale(rtrim, workdir, header, netlist):
+    """Simulates the ramp at one rtrim code; returns (full scale in volts, last-16 over middle-16 slope)."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0") or 0)
+    bits = [(rtrim >> k) & 1 for k in range(RTRIM_BITS)]
+    trim_sources = "\n".join(f"vtrim{k} rtrim{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(bits))
+    stop = RELEASE + (COUNTS + 5) * CLOCK
+    data = f"ramp_rtrim{rtrim}.txt"
+    deck = DECK.format(code=rtrim, header=header, netlist=netlist, trim_sources=trim_sources,
+                       release=RELEASE, release_end=RELEASE + EDGE, step=2e-9 * 10, stop=stop, data=data)
+    run_ngspice(deck, workdir, f"ramp_rtrim{rtrim}")
+    time, (ramp, reset, level) = read_waveforms(Path(workdir) / data, 3, stop)
+
+    # the buffer output's swing gives the supply when the corner does not say
+    supply = vdd if vdd > 0 else float(reset[0])
+    release_time = falling_crossing(time, reset, supply / 2)
+    return full_scale_from_waveform(time, ramp, release_time)
+
+
+def binary_search(measure, bits, target, rising=None):
+    """Successive approximation of a code, MSB first, ending on the nearer of the two bracketing codes.
+
+    measure(code) may be any callable that is monotonic in the code. rising says whether it grows
+    with the code; left as None, it is read from the two codes around the middle.
+    Returns (code, value at code, every value measured).
+    """
+    values = {}
+
+    def value(code):
+        if code not in values:
+            result = float(measure(code))
+            if result != result:
+                raise ValueError(f"measure({code}) is not a number")
+            values[code] = result
+        return values[code]
+
+    if rising is None:
+        middle = 1 << (bits - 1)
+        rising = value(middle) >= value(middle - 1)
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if (value(trial) <= target) == rising:
+            code = trial
+
+    # code is the last one short of the target (or 0) and code + 1 the first past it
+    best = code
+    if code + 1 < (1 << bits) and abs(value(code + 1) - target) < abs(value(code) - target):
+        best = code + 1
+    return best, value(best), values
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    results = {}
+
+    def measure(code):
+        if code not in results:
+            results[code] = ramp_full_scale(code, workdir / f"rtrim{code}", header, netlist)
+        return results[code][0]
+
+    code, full_scale, _ = binary_search(measure, RTRIM_BITS, TARGET_V)
+
+    # ends and step of the trim range
+    for end in (0, 8, 15):
+        measure(end)
+    step = (results[15][0] - results[0][0]) / 15 / results[8][0]
+
+    print(f"fs_v = {full_scale:.5f}")
+    print(f"rtrim_code = {code}")
+    print(f"fs_rtrim0_v = {results[0][0]:.5f}")
+    print(f"fs_rtrim8_v = {results[8][0]:.5f}")
+    print(f"fs_rtrim15_v = {results[15][0]:.5f}")
+    print(f"trim_step_pct = {100 * step:.4f}")
+    print(f"bow = {results[code][1]:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

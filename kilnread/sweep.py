@@ -1,0 +1,43 @@
+"""sweep bench: one trim, then three detector levels at each of the eight gains."""
+
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from . import spice, trim
+from .channel import TransistorChannel
+
+LEVELS = (0.4e-3, 1.4e-3, 2.6e-3)
+GAINS = range(8)
+WORKERS = 4
+
+
+def reversals(codes):
+    """Pairs that fail to rise: along the levels at each gain, and along the gains at each level."""
+    count = 0
+    for gain in GAINS:
+        count += sum(codes[gain, low] >= codes[gain, high] for low, high in zip(LEVELS, LEVELS[1:]))
+    for level in LEVELS:
+        count += sum(codes[low, level] >= codes[high, level] for low, high in zip(GAINS, GAINS[1:]))
+    return count
+
+
+def main():
+    header, netlist, folder = spice.environment()
+    start = time.monotonic()
+    result = trim.trim(TransistorChannel(folder, header, netlist))
+
+    def convert(point):
+        gain, level = point
+        channel = TransistorChannel(folder / f"g{gain}_{level * 1e3:.1f}mv", header, netlist, sel=gain)
+        return point, channel.convert(result.otrim, result.rtrim, level, "conversion").code
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        codes = dict(pool.map(convert, [(gain, level) for gain in GAINS for level in LEVELS]))
+    for (gain, level), code in sorted(codes.items()):
+        print(f"code_g{gain}_{round(level * 1e4)} = {code}")
+    print(f"reversals = {reversals(codes)}")
+    print(f"sweep_wall_s = {time.monotonic() - start:.0f}")
+
+
+if __name__ == "__main__":
+    main()
