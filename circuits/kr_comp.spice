@@ -21,11 +21,11 @@ xm4 nb inn tp vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 * pa carries I1 + I4 and nc carries I2 + I3, so the output node sees (I1 - I2) + (I4 - I3) whichever
 * pair is on. LVT diodes keep the pair drains clear of the inputs at the ends of the range.
 xmpa  pa pa vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, I1 + I4
-xmpb  pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode, I2
-xmpb2 nc pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copies I2 into nc
+xmpb  pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, I2
+xmpb2 nc pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies I2 into nc
 xmnc  nc nc vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, I2 + I3
-xmnb  nb nb vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, I4
-xmnb2 pa nb vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies I4 into pa
+xmnb  nb nb vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, I4
+xmnb2 pa nb vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies I4 into pa
 
 * First gain node
 xmpx x pa vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies I1 + I4

@@ -108,7 +108,7 @@ def ramp_full_scale(rtrim, workdir, header, netlist):
     stop = RELEASE + (COUNTS + 5) * CLOCK
     data = f"ramp_rtrim{rtrim}.txt"
     deck = DECK.format(code=rtrim, header=header, netlist=netlist, trim_sources=trim_sources,
-                       release=RELEASE, release_end=RELEASE + EDGE, step=2e-9 * 10, stop=stop, data=data)
+                       release=RELEASE, release_end=RELEASE + EDGE, step=20e-9, stop=stop, data=data)
     run_ngspice(deck, workdir, f"ramp_rtrim{rtrim}")
     time, (ramp, reset, level) = read_waveforms(Path(workdir) / data, 3, stop)
 

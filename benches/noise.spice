@@ -1,0 +1,228 @@
+kilnread input-referred noise at 43 dB and 10 kHz
+.include ../circuits/kr_bias.spice
+.include ../circuits/kr_preamp.spice
+.include ../circuits/kr_ota.spice
+.include ../circuits/kr_core.spice
+.include ../circuits/kr_trimdac.spice
+.include ../circuits/kr_gainnet.spice
+.include ../circuits/kr_comp.spice
+.include detector.spice
+
+.param sel=7 otrim=64 added=0
+
+* Supply and reference
+vdda vdda 0 {vdd}
+iref vdda iref dc 1u
+
+* Channel
+xdet det_a det_b 0 kr_detector vdet=0 acmag=1 noisy=0
+xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias
+xcore vdda 0 det_a det_b pre_sig pre_ref inp inn aout vbp vbpc vbn vbnc kr_core
+xdac vdda 0 ot0 ot1 ot2 ot3 ot4 ot5 ot6 pre_sig pre_ref vbn vbnc kr_trimdac
+xnet vdda 0 pre_sig_net pre_ref_net level aout inp inn sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 kr_gainnet
+
+* Next stage, with the ramp held at the level as between conversions
+xcomp vdda 0 level aout cmp vbp vbpc vbn vbnc kr_comp
+cw_aout aout 0 0.15p $ wire-load estimate: core to comparator
+
+* Offset trim, binary from otrim
+vot0 ot0s 0 {vdd*(floor(otrim/1)%2)}
+vot1 ot1s 0 {vdd*(floor(otrim/2)%2)}
+vot2 ot2s 0 {vdd*(floor(otrim/4)%2)}
+vot3 ot3s 0 {vdd*(floor(otrim/8)%2)}
+vot4 ot4s 0 {vdd*(floor(otrim/16)%2)}
+vot5 ot5s 0 {vdd*(floor(otrim/32)%2)}
+vot6 ot6s 0 {vdd*(floor(otrim/64)%2)}
+rot0 ot0s ot0 1k
+rot1 ot1s ot1 1k
+rot2 ot2s ot2 1k
+rot3 ot3s ot3 1k
+rot4 ot4s ot4 1k
+rot5 ot5s ot5 1k
+rot6 ot6s ot6 1k
+
+* Gain select, one-hot from sel
+vsl0 sl0s 0 {sel == 0 ? vdd : 0}
+vsl1 sl1s 0 {sel == 1 ? vdd : 0}
+vsl2 sl2s 0 {sel == 2 ? vdd : 0}
+vsl3 sl3s 0 {sel == 3 ? vdd : 0}
+vsl4 sl4s 0 {sel == 4 ? vdd : 0}
+vsl5 sl5s 0 {sel == 5 ? vdd : 0}
+vsl6 sl6s 0 {sel == 6 ? vdd : 0}
+vsl7 sl7s 0 {sel == 7 ? vdd : 0}
+rsl0 sl0s sl0 1k
+rsl1 sl1s sl1 1k
+rsl2 sl2s sl2 1k
+rsl3 sl3s sl3 1k
+rsl4 sl4s sl4 1k
+rsl5 sl5s sl5 1k
+rsl6 sl6s sl6 1k
+rsl7 sl7s sl7 1k
+
+* Solver
+* The res_xhigh_po body is a behavioural resistor whose expression overflows when an early Newton
+* step throws a string node far off, so every node gets a 1 Tohm shunt to keep the steps bounded.
+.option rshunt=1e12
+
+* String current probes
+vam_sig pre_sig pre_sig_net 0
+vam_ref pre_ref pre_ref_net 0
+
+* Added res_xhigh_po thermal noise
+* The kit's res_xhigh_po body is a behavioural resistor and makes no noise in .noise (resnoise
+* bench: 1.7 nV/rtHz instead of 129 nV/rtHz for 1 Mohm). Each segment therefore gets a noisy copy of
+* its own resistance in parallel with a noiseless negative copy: the two cancel in every analysis,
+* and .noise carries the 4kT/R current to aout through the segment's own transfer function.
+* The resistances are taken from the operating point before the noise run.
+.param r_ns0=1meg r_ns1=1meg r_ns2=1meg r_ns3=1meg r_ns4=1meg r_ns5=1meg r_ns6=1meg r_ns7=1meg r_ns8=1meg r_ns9=1meg r_ns10=1meg r_ns11=1meg r_ps0=1meg r_ps1=1meg r_ps2=1meg r_ps3=1meg r_ps4=1meg r_ps5=1meg r_ps6=1meg r_ps7=1meg r_ps8=1meg r_ps9=1meg r_ps10=1meg r_ps11=1meg
+rnz_ns0 pre_sig_net xnet.ns7 {r_ns0} noisy={added}
+rnc_ns0 pre_sig_net xnet.ns7 {-r_ns0} noisy=0
+rnz_ns1 xnet.ns7 xnet.ns6 {r_ns1} noisy={added}
+rnc_ns1 xnet.ns7 xnet.ns6 {-r_ns1} noisy=0
+rnz_ns2 xnet.ns6 xnet.ns5 {r_ns2} noisy={added}
+rnc_ns2 xnet.ns6 xnet.ns5 {-r_ns2} noisy=0
+rnz_ns3 xnet.ns5 xnet.ns4 {r_ns3} noisy={added}
+rnc_ns3 xnet.ns5 xnet.ns4 {-r_ns3} noisy=0
+rnz_ns4 xnet.ns4 xnet.ns3 {r_ns4} noisy={added}
+rnc_ns4 xnet.ns4 xnet.ns3 {-r_ns4} noisy=0
+rnz_ns5 xnet.ns3 xnet.ns2 {r_ns5} noisy={added}
+rnc_ns5 xnet.ns3 xnet.ns2 {-r_ns5} noisy=0
+rnz_ns6 xnet.ns2 xnet.ns1 {r_ns6} noisy={added}
+rnc_ns6 xnet.ns2 xnet.ns1 {-r_ns6} noisy=0
+rnz_ns7 xnet.ns1 xnet.ns0 {r_ns7} noisy={added}
+rnc_ns7 xnet.ns1 xnet.ns0 {-r_ns7} noisy=0
+rnz_ns8 xnet.ns0 xnet.nst1 {r_ns8} noisy={added}
+rnc_ns8 xnet.ns0 xnet.nst1 {-r_ns8} noisy=0
+rnz_ns9 xnet.nst1 xnet.nst2 {r_ns9} noisy={added}
+rnc_ns9 xnet.nst1 xnet.nst2 {-r_ns9} noisy=0
+rnz_ns10 xnet.nst2 xnet.nst3 {r_ns10} noisy={added}
+rnc_ns10 xnet.nst2 xnet.nst3 {-r_ns10} noisy=0
+rnz_ns11 xnet.nst3 aout {r_ns11} noisy={added}
+rnc_ns11 xnet.nst3 aout {-r_ns11} noisy=0
+rnz_ps0 pre_ref_net xnet.ps7 {r_ps0} noisy={added}
+rnc_ps0 pre_ref_net xnet.ps7 {-r_ps0} noisy=0
+rnz_ps1 xnet.ps7 xnet.ps6 {r_ps1} noisy={added}
+rnc_ps1 xnet.ps7 xnet.ps6 {-r_ps1} noisy=0
+rnz_ps2 xnet.ps6 xnet.ps5 {r_ps2} noisy={added}
+rnc_ps2 xnet.ps6 xnet.ps5 {-r_ps2} noisy=0
+rnz_ps3 xnet.ps5 xnet.ps4 {r_ps3} noisy={added}
+rnc_ps3 xnet.ps5 xnet.ps4 {-r_ps3} noisy=0
+rnz_ps4 xnet.ps4 xnet.ps3 {r_ps4} noisy={added}
+rnc_ps4 xnet.ps4 xnet.ps3 {-r_ps4} noisy=0
+rnz_ps5 xnet.ps3 xnet.ps2 {r_ps5} noisy={added}
+rnc_ps5 xnet.ps3 xnet.ps2 {-r_ps5} noisy=0
+rnz_ps6 xnet.ps2 xnet.ps1 {r_ps6} noisy={added}
+rnc_ps6 xnet.ps2 xnet.ps1 {-r_ps6} noisy=0
+rnz_ps7 xnet.ps1 xnet.ps0 {r_ps7} noisy={added}
+rnc_ps7 xnet.ps1 xnet.ps0 {-r_ps7} noisy=0
+rnz_ps8 xnet.ps0 xnet.pst1 {r_ps8} noisy={added}
+rnc_ps8 xnet.ps0 xnet.pst1 {-r_ps8} noisy=0
+rnz_ps9 xnet.pst1 xnet.pst2 {r_ps9} noisy={added}
+rnc_ps9 xnet.pst1 xnet.pst2 {-r_ps9} noisy=0
+rnz_ps10 xnet.pst2 xnet.pst3 {r_ps10} noisy={added}
+rnc_ps10 xnet.pst2 xnet.pst3 {-r_ps10} noisy=0
+rnz_ps11 xnet.pst3 level {r_ps11} noisy={added}
+rnc_ps11 xnet.pst3 level {-r_ps11} noisy=0
+
+.control
+set num_threads=1
+
+* Segment resistances from the string currents
+op
+let i_sig = i(vam_sig)
+let i_ref = i(vam_ref)
+let r = (v(pre_sig_net) - v(xnet.ns7))/i_sig
+set r_ns0 = "$&r"
+let r = (v(xnet.ns7) - v(xnet.ns6))/i_sig
+set r_ns1 = "$&r"
+let r = (v(xnet.ns6) - v(xnet.ns5))/i_sig
+set r_ns2 = "$&r"
+let r = (v(xnet.ns5) - v(xnet.ns4))/i_sig
+set r_ns3 = "$&r"
+let r = (v(xnet.ns4) - v(xnet.ns3))/i_sig
+set r_ns4 = "$&r"
+let r = (v(xnet.ns3) - v(xnet.ns2))/i_sig
+set r_ns5 = "$&r"
+let r = (v(xnet.ns2) - v(xnet.ns1))/i_sig
+set r_ns6 = "$&r"
+let r = (v(xnet.ns1) - v(xnet.ns0))/i_sig
+set r_ns7 = "$&r"
+let r = (v(xnet.ns0) - v(xnet.nst1))/i_sig
+set r_ns8 = "$&r"
+let r = (v(xnet.nst1) - v(xnet.nst2))/i_sig
+set r_ns9 = "$&r"
+let r = (v(xnet.nst2) - v(xnet.nst3))/i_sig
+set r_ns10 = "$&r"
+let r = (v(xnet.nst3) - v(aout))/i_sig
+set r_ns11 = "$&r"
+let r = (v(pre_ref_net) - v(xnet.ps7))/i_ref
+set r_ps0 = "$&r"
+let r = (v(xnet.ps7) - v(xnet.ps6))/i_ref
+set r_ps1 = "$&r"
+let r = (v(xnet.ps6) - v(xnet.ps5))/i_ref
+set r_ps2 = "$&r"
+let r = (v(xnet.ps5) - v(xnet.ps4))/i_ref
+set r_ps3 = "$&r"
+let r = (v(xnet.ps4) - v(xnet.ps3))/i_ref
+set r_ps4 = "$&r"
+let r = (v(xnet.ps3) - v(xnet.ps2))/i_ref
+set r_ps5 = "$&r"
+let r = (v(xnet.ps2) - v(xnet.ps1))/i_ref
+set r_ps6 = "$&r"
+let r = (v(xnet.ps1) - v(xnet.ps0))/i_ref
+set r_ps7 = "$&r"
+let r = (v(xnet.ps0) - v(xnet.pst1))/i_ref
+set r_ps8 = "$&r"
+let r = (v(xnet.pst1) - v(xnet.pst2))/i_ref
+set r_ps9 = "$&r"
+let r = (v(xnet.pst2) - v(xnet.pst3))/i_ref
+set r_ps10 = "$&r"
+let r = (v(xnet.pst3) - v(level))/i_ref
+set r_ps11 = "$&r"
+alterparam r_ns0 = $r_ns0
+alterparam r_ns1 = $r_ns1
+alterparam r_ns2 = $r_ns2
+alterparam r_ns3 = $r_ns3
+alterparam r_ns4 = $r_ns4
+alterparam r_ns5 = $r_ns5
+alterparam r_ns6 = $r_ns6
+alterparam r_ns7 = $r_ns7
+alterparam r_ns8 = $r_ns8
+alterparam r_ns9 = $r_ns9
+alterparam r_ns10 = $r_ns10
+alterparam r_ns11 = $r_ns11
+alterparam r_ps0 = $r_ps0
+alterparam r_ps1 = $r_ps1
+alterparam r_ps2 = $r_ps2
+alterparam r_ps3 = $r_ps3
+alterparam r_ps4 = $r_ps4
+alterparam r_ps5 = $r_ps5
+alterparam r_ps6 = $r_ps6
+alterparam r_ps7 = $r_ps7
+alterparam r_ps8 = $r_ps8
+alterparam r_ps9 = $r_ps9
+alterparam r_ps10 = $r_ps10
+alterparam r_ps11 = $r_ps11
+
+* Gain from the drains at 10 kHz
+reset
+ac lin 1 10k 10k
+let gain = mag(v(aout)/v(det_a))
+set gain = "$&gain"
+
+* Model noise alone
+noise v(aout) xdet.vsrc_a lin 1 10k 10k
+setplot noise1
+let model = 1e9*onoise_spectrum/$gain
+set model = "$&model"
+
+* With the added segment noise
+alterparam added = 1
+reset
+noise v(aout) xdet.vsrc_a lin 1 10k 10k
+setplot noise3
+let total = 1e9*onoise_spectrum/$gain
+echo "input_nv = $&total"
+echo "input_nv_model = $model"
+.endc
+.end
