@@ -211,16 +211,14 @@ let gain = mag(v(aout)/v(det_a))
 set gain = "$&gain"
 
 * Model noise alone
-noise v(aout) xdet.vsrc_a lin 1 10k 10k
-setplot noise1
+noise v(aout) v.xdet.vsrc_a lin 1 10k 10k
 let model = 1e9*onoise_spectrum/$gain
 set model = "$&model"
 
 * With the added segment noise
 alterparam added = 1
 reset
-noise v(aout) xdet.vsrc_a lin 1 10k 10k
-setplot noise3
+noise v(aout) v.xdet.vsrc_a lin 1 10k 10k
 let total = 1e9*onoise_spectrum/$gain
 echo "input_nv = $&total"
 echo "input_nv_model = $model"

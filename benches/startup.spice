@@ -32,6 +32,8 @@ rrtrim0 rtrim0 0 1k
 rrtrim1 rtrim1 0 1k
 rrtrim2 rtrim2 0 1k
 ccmp cmp 0 5f
+* res_xhigh_po overflows on early Newton steps without a shunt (3 uV at aout)
+.option rshunt=1e12
 
 .control
 tran 50n 300u uic

@@ -8,6 +8,11 @@ xmn_refc iref vbnc nref vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 * The diode is closed from the cascode's drain, so the unit sees the same VDS as every copy.
 xr_vbn   iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=2 $ gate line, carries no DC current
 
+* Start-up
+* With vbnc low the input cascode is off and iref lifts its pin toward the supply; this follower
+* then pulls vbnc up. Settled, its gate (0.64 V) sits below vbnc (0.88 V), so it is off.
+xmn_st   vdda iref vbnc vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short follower, off once biased
+
 * NMOS cascode gate
 * One unit current through 200 kohm lifts the cascode gate 0.2 V above a cascode VGS.
 xmp_nc   npc1 vbp  vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit

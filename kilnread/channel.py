@@ -21,7 +21,8 @@ def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True):
              "+ otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 otrim6 rtrim0 rtrim1 rtrim2 rtrim3 kilnread",
              f"xdet det_a det_b 0 kr_detector vdet={vdet}",
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "iref vdda iref 1u",
-             "ccmp cmp 0 5f"]
+             "ccmp cmp 0 5f",
+             ".option rshunt=1e12"]
     lines += spice.bits("otrim", otrim, 7) + spice.bits("rtrim", rtrim, 4)
     lines += spice.bits("sel", 1 << sel, 8)
     lines += [f"vrst ramp_rst_s 0 {'{vdd}' if ramp_rst else 0}", "rrst ramp_rst_s ramp_rst 1k"]
