@@ -60,9 +60,17 @@ rsl6 sl6s sl6 1k
 rsl7 sl7s sl7 1k
 
 * Solver
-* The res_xhigh_po body is a behavioural resistor whose expression overflows when an early Newton
-* step throws a string node far off, so every node gets a 1 Tohm shunt to keep the steps bounded.
+* The res_xhigh_po body is a behavioural resistor. Its expression overflows when an early Newton
+* step throws a string node far off, and it admits false operating points tens of volts away, so
+* every node gets a 1 Tohm shunt and the network starts from a guess near its operating point.
 .option rshunt=1e12
+.nodeset v(level)=0.3 v(aout)=0.35 v(inp)=0.21 v(inn)=0.21 v(pre_sig)=0.2 v(pre_ref)=0.2
+.nodeset v(xnet.ns0)=0.21 v(xnet.ns1)=0.21 v(xnet.ns2)=0.21 v(xnet.ns3)=0.21
+.nodeset v(xnet.ns4)=0.21 v(xnet.ns5)=0.21 v(xnet.ns6)=0.21 v(xnet.ns7)=0.21
+.nodeset v(xnet.ps0)=0.21 v(xnet.ps1)=0.21 v(xnet.ps2)=0.21 v(xnet.ps3)=0.21
+.nodeset v(xnet.ps4)=0.21 v(xnet.ps5)=0.21 v(xnet.ps6)=0.21 v(xnet.ps7)=0.21
+.nodeset v(xnet.nst1)=0.25 v(xnet.nst2)=0.28 v(xnet.nst3)=0.32
+.nodeset v(xnet.pst1)=0.23 v(xnet.pst2)=0.26 v(xnet.pst3)=0.28
 
 * String current probes
 vam_sig pre_sig pre_sig_net 0

@@ -38,6 +38,7 @@ class TransistorChannel:
         self.folder, self.header, self.netlist, self.sel = Path(folder), header, netlist, sel
         self.cpu = 0.0
         self.runs = 0
+        self.full_scales = {}
 
     def _run(self, deck, name, wanted):
         found, cpu = spice.run(deck, self.folder, name, wanted)
@@ -46,11 +47,26 @@ class TransistorChannel:
         return found
 
     def ramp_full_scale(self, rtrim):
-        from .ramp import ramp_full_scale
-        result = ramp_full_scale(rtrim, self.folder / f"ramp{rtrim}", self.header, self.netlist)
-        return result[0] if isinstance(result, tuple) else result
+        if rtrim not in self.full_scales:
+            from .ramp import ramp_full_scale
+            result = ramp_full_scale(rtrim, self.folder / f"ramp{rtrim}", self.header, self.netlist)
+            self.full_scales[rtrim] = result[0] if isinstance(result, tuple) else result
+        return self.full_scales[rtrim]
 
     def comparator_offset(self, rtrim):
+        """Ramp value above aout at which a conversion counts, from one conversion at otrim 64.
+
+        The comparator's own ramp transient (bench_comparator_offset) misses the ramp's start
+        against count 0 and the synchroniser's alignment, which moved the dark code by about
+        3 codes, so the target takes the whole chain's figure.
+        """
+        lsb = self.ramp_full_scale(rtrim) / 256
+        code = self.convert(64, rtrim, 0.0, f"offset_r{rtrim}").code
+        if not 0 < code < 255:
+            raise spice.SimulationError(f"the offset conversion read code {code}, at the end of the range")
+        return (code + 0.5) * lsb - self.dark_level(rtrim, 64)
+
+    def bench_comparator_offset(self):
         from .comparator import comparator_delay
         level = self.level()
         result = comparator_delay(self.folder / "comparator", self.header, self.netlist, level)
@@ -75,3 +91,13 @@ class TransistorChannel:
     def dark_level(self, rtrim, otrim):
         aout, level = self.settled(otrim, rtrim)
         return aout - level
+
+    def convert(self, otrim, rtrim, vdet, name, level_shift=False):
+        """One conversion with kr_ctrl co-simulated, stopped a few clocks after the latch."""
+        from .conversion import simulate
+        result = simulate(self.folder / name, header=self.header, netlist=self.netlist, vdet=vdet,
+                          gain=self.sel, otrim=otrim, rtrim=rtrim, lits=(vdet > 0,),
+                          stop_after_latch=True, level_shift=level_shift)
+        self.cpu += result.cpu_seconds
+        self.runs += 1
+        return result

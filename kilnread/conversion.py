@@ -131,6 +131,9 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
         lines.append(f'.include "{core}"')
     lines += [f'.include "{top}"', ""]
 
+    # A 1 Tohm shunt on every node keeps early Newton steps from overflowing the res_xhigh_po body.
+    lines += ["* Solver", ".option rshunt=1e12", ""]
+
     lines += ["* Channel",
               "xdut vdda vddd 0 det_a det_b iref ramp_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cmp",
               "+ otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 otrim6 rtrim0 rtrim1 rtrim2 rtrim3 kilnread",

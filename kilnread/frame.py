@@ -9,11 +9,11 @@ LIT_VOLTS = 3.10e-3
 def main():
     channel = TransistorChannel()
     result = trim.trim(channel)
-    offset = channel.comparator_offset(result.rtrim)
+    offset = channel.bench_comparator_offset()
     levels = {code: channel.dark_level(result.rtrim, code) for code in (0, 64, 127)}
 
     untrimmed = channel.convert(64, 8, 0.0, "untrimmed")
-    dark = channel.convert(result.otrim, result.rtrim, 0.0, "dark")
+    dark = channel.convert(result.otrim, result.rtrim, 0.0, "dark", level_shift=True)
     lit = channel.convert(result.otrim, result.rtrim, LIT_VOLTS, "lit")
 
     print(f"dark_code = {dark.code}")
@@ -27,7 +27,7 @@ def main():
         print(f"dark_level_otrim{code}_lsb = {level / result.lsb:.3f}")
     print(f"rtrim_code = {result.rtrim}")
     print(f"otrim_code = {result.otrim}")
-    print(f"conversion_cpu_s = {dark.cpu:.1f}")
+    print(f"conversion_cpu_s = {dark.cpu_seconds:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,97 @@
+* power: analog supply power over one dark conversion at 43 dB, kr_ctrl co-simulated in Icarus
+.include ../circuits/kr_core.spice
+.include ../circuits/kilnread.spice
+.include ../benches/detector.spice
+
+xdut vdda vddd 0 det_a det_b iref ramp_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cmp
++ otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 otrim6 rtrim0 rtrim1 rtrim2 rtrim3 kilnread
+xdet det_a det_b 0 kr_detector vdet=0
+ccmp cmp 0 5f $ wire-load estimate: cmp to the logic
+
+* Supplies and reference
+* iref comes from its own source, so vdda carries the channel alone and the reference is added below.
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+iref 0 iref 1u
+
+* Trims at mid-scale
+votrim6 otrim6_s 0 {vdd}
+rotrim6 otrim6_s otrim6 1k
+rotrim0 otrim0 0 1k
+rotrim1 otrim1 0 1k
+rotrim2 otrim2 0 1k
+rotrim3 otrim3 0 1k
+rotrim4 otrim4 0 1k
+rotrim5 otrim5 0 1k
+vrtrim3 rtrim3_s 0 {vdd}
+rrtrim3 rtrim3_s rtrim3 1k
+rrtrim0 rtrim0 0 1k
+rrtrim1 rtrim1 0 1k
+rrtrim2 rtrim2 0 1k
+
+* Logic inputs
+* Rising clock edges are centred on 50.5 ns plus whole clocks. start is sampled by the edge at 350.5 ns.
+vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+vrst_n rst_n_s 0 pwl(0 0 220n 0 221n {vdd})
+vstart start_s 0 pwl(0 0 300n 0 301n {vdd} 400n {vdd} 401n 0)
+vlit lit_s 0 0
+vgain0 gain0_s 0 {vdd}
+vgain1 gain1_s 0 {vdd}
+vgain2 gain2_s 0 {vdd}
+rclk clk_s clk 1k
+rrst_n rst_n_s rst_n 1k
+rstart start_s start 1k
+rlit lit_s lit 1k
+rgain0 gain0_s gain0 1k
+rgain1 gain1_s gain1 1k
+rgain2 gain2_s gain2 1k
+
+* kr_ctrl in Icarus
+ain [clk rst_n start lit gain0 gain1 gain2 cmp] [d_clk d_rst_n d_start d_lit d_gain0 d_gain1 d_gain2 d_cmp] pin_in
+.model pin_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
+actrl [d_clk d_rst_n d_start d_lit d_gain0 d_gain1 d_gain2 d_cmp]
++ [d_ramp_rst d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7
++ d_code_dark0 d_code_dark1 d_code_dark2 d_code_dark3 d_code_dark4 d_code_dark5 d_code_dark6 d_code_dark7
++ d_code_lit0 d_code_lit1 d_code_lit2 d_code_lit3 d_code_lit4 d_code_lit5 d_code_lit6 d_code_lit7
++ d_done d_latched d_latched_late] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kr_ctrl_cosim.vvp"]
+
+* Idle levels at the operating point
+* d_cosim gives every output ZERO at the operating point, so each pin holds its idle level in a latch
+* until the release at 20 ns: ramp_rst high and sel7 (43 dB) high.
+vrelease release_s 0 pwl(0 0 20n 0 21n {vdd})
+arelease [release_s] [d_release] pin_in
+ahold_ramp_rst d_ramp_rst d_release null null d_ramp_rst_held null hold1
+ahold_sel0 d_sel0 d_release null null d_sel0_held null hold0
+ahold_sel1 d_sel1 d_release null null d_sel1_held null hold0
+ahold_sel2 d_sel2 d_release null null d_sel2_held null hold0
+ahold_sel3 d_sel3 d_release null null d_sel3_held null hold0
+ahold_sel4 d_sel4 d_release null null d_sel4_held null hold0
+ahold_sel5 d_sel5 d_release null null d_sel5_held null hold0
+ahold_sel6 d_sel6 d_release null null d_sel6_held null hold0
+ahold_sel7 d_sel7 d_release null null d_sel7_held null hold1
+.model hold0 d_dlatch(ic=0)
+.model hold1 d_dlatch(ic=1)
+aout [d_ramp_rst_held d_sel0_held d_sel1_held d_sel2_held d_sel3_held d_sel4_held d_sel5_held d_sel6_held d_sel7_held]
++ [ramp_rst_o sel0_o sel1_o sel2_o sel3_o sel4_o sel5_o sel6_o sel7_o] pin_out
+.model pin_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+rramp_rst ramp_rst_o ramp_rst 1k
+rsel0 sel0_o sel0 1k
+rsel1 sel1_o sel1 1k
+rsel2 sel2_o sel2 1k
+rsel3 sel3_o sel3 1k
+rsel4 sel4_o sel4 1k
+rsel5 sel5_o sel5 1k
+rsel6 sel6_o sel6 1k
+rsel7 sel7_o sel7 1k
+
+* Solver
+* A 1 Tohm shunt on every node keeps early Newton steps from overflowing the res_xhigh_po body.
+.option rshunt=1e12
+
+* One conversion, from the start edge to 323 clocks later
+.save i(vdda)
+.tran 1n 32.86u 0 10n
+.meas tran vdda_amps avg i(vdda) from=350.5n to=32.6505u
+.meas tran analog_uw param='(1u - vdda_amps) * vdd * 1e6'
+.end
