@@ -1,0 +1,55 @@
+# kilnread
+
+kilnread is a hard-macro readout channel in SKY130 for one pixel of a sub-terahertz imager. The two drains of an antenna-coupled plasmon detector bias a wide PMOS pair in weak inversion directly, and a grounded-gate reference pair on the same cascoded tail gives the pseudo-differential reference. A switched-gain res_xhigh_po difference amplifier (36 to 43 dB referred to the drains) feeds a continuous-time comparator against a trimmed current ramp, and the SystemVerilog control counts clocks to give an 8-bit dark and lit code per frame, trimmed to code 16 in the dark.
+
+```
+ det_a, det_b -> kr_preamp + kr_trimdac -> kr_gainnet + kr_ota -> aout -> kr_comp -> cmp -> kr_ctrl -> code_dark, code_lit, done
+                                                                          ^
+ iref -> kr_bias (mirror, 0.3 V level) ----------------------------> kr_ramp <- ramp_rst, rtrim
+```
+
+| Block | File |
+|---|---|
+| Bias mirror and level | circuits/kr_bias.spice |
+| Preamplifier | circuits/kr_preamp.spice |
+| Offset trim DAC | circuits/kr_trimdac.spice |
+| Main amplifier | circuits/kr_ota.spice |
+| Gain network | circuits/kr_gainnet.spice |
+| Drawn core (preamp and OTA) | circuits/kr_core.spice |
+| Ramp | circuits/kr_ramp.spice |
+| Comparator | circuits/kr_comp.spice |
+| Analog top | circuits/kilnread.spice |
+| Conversion control | rtl/kr_ctrl.sv |
+
+The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst and sel into them. kr_ctrl closes the loop in the benches through ngspice's d_cosim with Icarus, so the architecture's logic pins (clk, rst_n, start, lit, gain, code_dark, code_lit, done) are those of the co-simulated module.
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/kilnread.toml BENCH --corner tt` runs made on 2026-12-22. The whole sign-off run of CI gives the other corners in build/signoff/kilnread/spec/table.md.
+
+| Figure | Limit | Typical | Run |
+|---|---|---|---|
+| Dark code after trim, 43 dB | 14 to 18 | 17 | frame, schematic |
+| Untrimmed dark code (otrim 64) | printed | 15 | frame, schematic |
+| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 116 | frame, schematic |
+| Level shift at count start | 0.25 LSB budget | 0.35 LSB | frame, schematic |
+| Gain steps | 0.6 to 1.4 dB | 0.9998 to 1.0008 dB | gain, schematic |
+| Trimmed dark level error, 2 mismatch samples | within 2 LSB | -0.28 and -0.15 LSB | trimlevel --samples 2, schematic |
+| Ramp full scale after trim | 0.97 to 1.03 V | 1.002 V | ramp, schematic |
+| Start-up settling | at most 100 us | 91.8 us | startup, schematic |
+
+Rows that are not met, or not built yet, are listed in signoff/pending with their reasons.
+
+## Use
+
+The project needs ngspice, Icarus Verilog and the sign-off command `signoff`, which is installed on the machine. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+
+Run a frame at typical (trim by the procedure, then untrimmed, dark and lit conversions):
+
+    make frame
+
+Run the tests (pytest, then `signoff run` on every configuration in signoff/):
+
+    make test
+
+The trim procedure (kilnread/trim.py) binary-searches the ramp bits on the ramp alone, then the offset bits on the settled dark output against the code-16 level, and ends on the nearer of its last two codes.

@@ -1,0 +1,30 @@
+# Design failures
+
+Each note gives what went wrong, why, and what we changed.
+
+## kr_bias
+
+- The circuit never started on a supply ramp: vbnc came from a PMOS unit that needs vbp, which needs the NMOS cascode on vbnc, so the input cascode stayed off and iref drove its pin to 163 V in the startup bench. A short NMOS follower from the iref pin onto vbnc now lifts vbnc while the pin is high; settled, its gate sits 0.24 V below its source and it is off (startup 91.8 us at tt afterwards).
+- The level read 0.23 V instead of 0.3 V. The ten-unit mirror was drawn as one W=40 device, which sits in another width bin of the kit's model and carried about 7.7 uA. The copy is now ten repeated unit lines (level 0.299 V at tt, 0.306 V at ss_hot with typical resistors).
+
+## kr_preamp and kr_gainnet
+
+- The preamp gives a differential gain of 3.3 to 3.5 instead of the planned 5.4, because pfet_01v8 reaches only about 17 /V of gm/Id at 67 nA/sq (n U_T near 57 mV, not 37 mV). The loads stay at 0.2 V and the gain network spans 18.0 to 40.3, which keeps 36 to 43 dB referred to the drains at typical.
+- A 20 uA tail drawn as one W=80 pfet from the W=4 unit carried 15.4 uA, for the same width-bin reason. Every bias copy is built from repeated unit lines.
+- Operating points with the res_xhigh_po strings printed overflow errors and singular-matrix warnings, worst at ss_cold, because the body resistor is a behavioural expression that overflows when an early Newton step throws a node far off. The benches set .option rshunt=1e12 (1 Tohm from every node, about 3 uV at aout).
+
+## kr_ramp and kr_comp
+
+- The ramp current came out 3.7 times too high (576 nA) from a 282 um diode mirrored into W=1 cells, since weak-inversion current of pfet_01v8 is far from proportional to W below about 10 um. Diode, cascodes and cells are now counts of identical W=1 cells, written with m= on the kit device. Such copies share one mismatch draw, so the ramp's mismatch reads low in the trimlevel run.
+- The source node dropped 0.1 V for 150 ns at count start and the ramp lagged about 1 LSB, because the idle cascode's source floated down and shared charge on switching. One always-on cascode with a transmission-gate steering pair below it, and a dump node held near the level by an LVT diode, fixed it.
+- The comparator had -12 mV of systematic offset at 0.25 V with L=1 summing mirrors (0.9 V of VDS mismatch). Mirrors at L=2 give -6 mV effective at tt; L=4 cut it further but pushed the delay past 100 ns.
+- With L=4 mirrors the comparator needed about 120 ns at 0.25 V. L=2 mirrors and an LVT minimum-width second stage give 48 to 55 ns at 0.25 V and 29 to 36 ns at 1.38 V.
+
+## Trim target
+
+- With the offset target taken from the comparator's own ramp transient (level plus 16.5 LSB less -6 mV), the trimmed dark code read 20 at tt. The conversion counts about 3 LSB later than that bench predicts, from the ramp's start against count 0 and the synchroniser's alignment, which the comparator bench does not see. The target now comes from one conversion at otrim 64 and the settled dark level there; the trimmed dark code reads 17 at tt. The comparator bench figure is still printed by frame as cmp_offset_mv. This departs from the architecture's Budgets, which take the comparator's delay and offset alone.
+
+## kr_ctrl co-simulation
+
+- An op before tran in one ngspice run left d_cosim with no ports and every output stuck at 0. Each ngspice process now runs exactly one analysis.
+- d_cosim sets every output to zero at the operating point, so the analog started with ramp_rst low and no gain tap selected. Each analog-facing output passes a d_dlatch whose initial state holds the idle value until a release at 20 ns.
