@@ -28,7 +28,8 @@ does not exist yet is listed in ``signoff/pending``.
      - blocks dark_code and model_agreement
      - kr_ramp steers its current into a dump branch held near the level during reset. Budget
        0.25 LSB of level shift.
-     - frame prints level_shift_lsb between the end of reset and 2 us into the count
+     - frame prints level_shift_lsb between the end of reset and 2 us into the count (0.35 LSB
+       at tt, over budget, listed in signoff/pending)
    * - R2
      - The level is 0.36 V at ss_hot, so code 255 needs 1.38 V at 1.62 V. An OTA that swings to
        1.30 V clips near code 242 and the ramp source runs out of headroom.
@@ -65,7 +66,8 @@ does not exist yet is listed in ``signoff/pending``.
      - degrades margin
      - kr_ctrl counts only after ramp_rst has been high for 64 clocks from its last rising edge,
        and the level's 24 pF with 30 kohm recovers in 0.7 us.
-     - Icarus dwell cases; ``make backtoback`` (recorded in doc/runs.md)
+     - Icarus dwell cases; the transistor back-to-back run is not built yet and stands in
+       signoff/pending as backtoback
    * - R7
      - The kit's res_xhigh_po body is a behavioural resistor that may make no thermal noise, so the
        network arms would vanish from the noise figure.
