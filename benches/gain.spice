@@ -74,76 +74,93 @@ rsl7 sl7s sl7 1k
 
 .control
 set num_threads=1
+
+* Settings: the eight taps at otrim 64, then the trim range at 43 dB
+compose sels values 0 1 2 3 4 5 6 7 7 7 7
+compose otrims values 64 64 64 64 64 64 64 64 0 127 64
 let gdb = vector(8)
+let dark = vector(3)
+let falsepoints = 0
+let retries = 0
 let k = 0
-while k < 8
-  alterparam sel = $&k
+while k < 11
+  let selnow = sels[k]
+  let otrimnow = otrims[k]
+  alterparam sel = $&selnow
+  alterparam otrim = $&otrimnow
   reset
+  option gminsteps=1
   op
-  let vout = v(aout)
-  let vtail = v(xcore.xpre.tail)
-  let vsig = v(pre_sig)
-  let vref = v(pre_ref)
-  let vlevel = v(level)
-  let vinp = v(inp)
-  let vinn = v(inn)
+
+  * Operating point check
+  * The res_xhigh_po body turns negative far beyond the rails, so source stepping can end on a
+  * false point with string nodes at hundreds of megavolts and aout above the supply. Such a point
+  * is solved again with the spice3 gmin ladder, which found the true one in that case.
+  let wild = v(aout) lt 0 or v(aout) gt v(vdda) or v(level) lt 0 or v(level) gt v(vdda)
+  let wild = wild or abs(v(xnet.nst1)) gt v(vdda) or abs(v(xnet.nst3)) gt v(vdda)
+  let wild = wild or abs(v(xnet.pst1)) gt v(vdda) or abs(v(xnet.pst3)) gt v(vdda)
+  if wild
+    let retries = retries + 1
+    option gminsteps=100
+    op
+    let wild = v(aout) lt 0 or v(aout) gt v(vdda) or v(level) lt 0 or v(level) gt v(vdda)
+    let wild = wild or abs(v(xnet.nst1)) gt v(vdda) or abs(v(xnet.nst3)) gt v(vdda)
+    let wild = wild or abs(v(xnet.pst1)) gt v(vdda) or abs(v(xnet.pst3)) gt v(vdda)
+  end
+  if wild
+    echo "false operating point at sel $&selnow, otrim $&otrimnow"
+    let falsepoints = falsepoints + 1
+  end
+
   if k = 0
+    let vtail = v(xcore.xpre.tail)
+    let vsig = v(pre_sig)
+    let vref = v(pre_ref)
+    let vlevel = v(level)
+    let vinp = v(inp)
     echo "op_tail = $&vtail"
     echo "op_pre_sig = $&vsig"
     echo "op_pre_ref = $&vref"
     echo "op_level = $&vlevel"
     echo "op_inp = $&vinp"
   end
-  echo "op_aout_sel$&k = $&vout"
-  ac lin 1 100 100
-  let gnow = db(v(aout)/v(det_a))
-  set gval = "$&gnow"
-  if k = 0
-    let pnow = mag((v(pre_ref) - v(pre_sig))/v(det_a))
-    echo "preamp_gain = $&pnow"
+  if k < 8
+    let vout = v(aout)
+    echo "op_aout_sel$&k = $&vout"
+    ac lin 1 100 100
+    let gnow = db(v(aout)/v(det_a))
+    set gval = "$&gnow"
+    if k = 0
+      let pnow = mag((v(pre_ref) - v(pre_sig))/v(det_a))
+      echo "preamp_gain = $&pnow"
+    end
+    setplot const
+    let gdb[k] = $gval
+  else
+    let dark[k - 8] = (v(aout) - v(level))/3.906e-3
   end
-  setplot const
-  let gdb[k] = $gval
   let k = k + 1
 end
-let steps = gdb[1,7] - gdb[0,6]
-let step_min = vecmin(steps)
-let step_max = vecmax(steps)
-echo "step_min_db = $&step_min"
-echo "step_max_db = $&step_max"
-let g0 = gdb[0]
-echo "gain0_db = $&g0"
-let g1 = gdb[1]
-echo "gain1_db = $&g1"
-let g2 = gdb[2]
-echo "gain2_db = $&g2"
-let g3 = gdb[3]
-echo "gain3_db = $&g3"
-let g4 = gdb[4]
-echo "gain4_db = $&g4"
-let g5 = gdb[5]
-echo "gain5_db = $&g5"
-let g6 = gdb[6]
-echo "gain6_db = $&g6"
-let g7 = gdb[7]
-echo "gain7_db = $&g7"
-* Offset trim step at 43 dB, from the dark level at both ends of the trim range
-alterparam sel = 7
-alterparam otrim = 0
-reset
-op
-let lo = v(aout) - v(level)
-set low = "$&lo"
-alterparam otrim = 127
-reset
-op
-let hi = v(aout) - v(level)
-let trim_step = (hi - $low)/127/3.906e-3
-echo "trim_step_lsb = $&trim_step"
-alterparam otrim = 64
-reset
-op
-let dark = (v(aout) - v(level))/3.906e-3
-echo "dark_level_lsb = $&dark"
+
+* Figures, withheld after a false point so that the rows fail
+echo "op_retries = $&retries"
+if falsepoints = 0
+  let steps = gdb[1,7] - gdb[0,6]
+  let step_min = vecmin(steps)
+  let step_max = vecmax(steps)
+  echo "step_min_db = $&step_min"
+  echo "step_max_db = $&step_max"
+  let g = 0
+  while g < 8
+    let gnow = gdb[g]
+    echo "gain_db_sel$&g = $&gnow"
+    let g = g + 1
+  end
+  * Offset trim step at 43 dB, from the dark level at both ends of the trim range
+  let trim_step = (dark[1] - dark[0])/127
+  let dark64 = dark[2]
+  echo "trim_step_lsb = $&trim_step"
+  echo "dark_level_lsb = $&dark64"
+end
 .endc
 .end

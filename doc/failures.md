@@ -12,6 +12,11 @@ Each note gives what went wrong, why, and what we changed.
 - The preamp gives a differential gain of 3.3 to 3.5 instead of the planned 5.4, because pfet_01v8 reaches only about 17 /V of gm/Id at 67 nA/sq (n U_T near 57 mV, not 37 mV). The loads stay at 0.2 V and the gain network spans 18.0 to 40.3, which keeps 36 to 43 dB referred to the drains at typical.
 - A 20 uA tail drawn as one W=80 pfet from the W=4 unit carried 15.4 uA, for the same width-bin reason. Every bias copy is built from repeated unit lines.
 - Operating points with the res_xhigh_po strings printed overflow errors and singular-matrix warnings, worst at ss_cold, because the body resistor is a behavioural expression that overflows when an early Newton step throws a node far off. The benches set .option rshunt=1e12 (1 Tohm from every node, about 3 uV at aout).
+- The gain bench read steps of -228 and +230 dB at ss_cold. At tap 6 the operating point had aout at 2.50 V, above the 1.62 V supply, and the top string nodes near -880 MV: gmin stepping failed and source stepping ended on a false point, where the body's voltage coefficient (1 + 0.12 - 0.12 sqrt(1 + (1.3 V/l)^2)) has made its resistance negative. It appears only under the HSPICE compatibility mode that signoff runs ngspice in, and a fresh deck at that tap gave the same false point, so it is no leftover of the previous analysis. A supply ramp as the operating point (optran) was tried first and ended in the bias's zero-current state (level 12 mV), so it is not used. The gain deck now checks every operating point (aout, level and the top string nodes inside the rails) and solves a false one again with the spice3 gmin ladder (gminsteps=100), which found the true point (aout 0.388 V); a point still false withholds the figures, so both rows fail. The same deck passes at all four corners, and the retry count is printed as op_retries.
+
+## kr_trimdac
+
+- Start-up took 101.3 us at ss_cold against 100 us. The divider ended in a 14 nA diode that had to charge the gates of all 151 cells (about 3 pF), and 14 nA moves 3 pF only about 0.5 V in 100 us. The divider now divides by 9 and then by 40, so the last diode runs at 111 nA and mirrors into forty 2.8 nA fingers; start-up reads 17.1 us at ss_cold (startup bench, schematic, 2026-12-22).
 
 ## kr_ramp and kr_comp
 
