@@ -5,7 +5,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build rtl frame unit signoff test clean
+.PHONY: build rtl frame backtoback unit signoff test clean
 
 build: rtl
 
@@ -18,6 +18,11 @@ $(BUILD)/rtl/kr_ctrl_cosim.vvp: rtl/kr_ctrl.sv rtl/kr_ctrl_cosim.sv
 # One frame at typical: trim, then untrimmed, dark and lit conversions
 frame: build
 	signoff sim signoff/kilnread.toml frame --corner tt
+
+# Conversions right after another one at 43 dB and ss_hot, recorded in doc/backtoback.md
+backtoback: build
+	signoff sim signoff/kilnread.toml backtoback --corner ss_hot --out $(BUILD)/backtoback
+	$(PYTHON) -m kilnread.record backtoback ss_hot $(BUILD)/backtoback doc/backtoback.md
 
 unit: build
 	$(PYTHON) -m pytest -q tests

@@ -12,7 +12,6 @@ CLOCK = 100e-9
 EDGE = 1e-9
 FIRST_EDGE = 50e-9 + EDGE / 2
 DWELL = 64
-COUNTS = 256
 CONVERSION = 323
 START_EDGE = 3
 SPACING = CONVERSION + 1
@@ -55,13 +54,17 @@ def edge_time(edge):
     return FIRST_EDGE + edge * CLOCK
 
 
-def start_edges(conversions):
-    return [START_EDGE + SPACING * index for index in range(conversions)]
+def start_edges(conversions, restart=None):
+    """Clock edges of the starts whose codes are read. With restart, a first start at START_EDGE is
+    cut short by the next one during its count number restart, and its code is never read."""
+    if restart is None:
+        return [START_EDGE + SPACING * index for index in range(conversions)]
+    return [START_EDGE + DWELL + restart + SPACING * index for index in range(conversions)]
 
 
-def count_start(conversion=0):
+def count_start(conversion=0, restart=None):
     """Time at which ramp_rst falls in the given conversion."""
-    return edge_time(START_EDGE + SPACING * conversion + DWELL)
+    return edge_time(start_edges(conversion + 1, restart)[conversion] + DWELL)
 
 
 def _pwl(points):
@@ -79,55 +82,58 @@ def _pulse_points(edges, high="{vdd}"):
 
 
 def _detector(path, vdet):
-    """The detector model from its own file, or a stand-in of 1 Mohm and 0.2 pF at each drain."""
-    if not path.exists():
-        return ["* Detector stand-in", f"vdet vdet 0 {vdet:.9g}",
-                "rdet_a vdet det_a 1meg", "rdet_b vdet det_b 1meg",
-                "cdet_a det_a 0 0.2p", "cdet_b det_b 0 0.2p"]
-
+    """The detector bench model, instantiated from the ports and parameters of its own file."""
+    if not path.is_file():
+        raise SimulationError(f"no detector model at '{path}'")
     text = re.sub(r"\n\+", " ", path.read_text())
     found = re.search(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", text)
     if not found:
         raise SimulationError(f"{path} defines no subcircuit")
     name, rest = found[1], found[2]
-    ports = [word for word in re.split(r"\s+params:", rest, flags=re.I)[0].split() if "=" not in word]
-    params = re.findall(r"(\w+)\s*=", rest)
-    nodes, lines = [], [f'.include "{path}"']
+    ports = [word.lower() for word in re.split(r"\s+params:", rest, flags=re.I)[0].split() if "=" not in word]
+    has_parameter = "vdet" in (word.lower() for word in re.findall(r"(\w+)\s*=", rest))
+
+    lines, nodes = ["* Detector", f'.include "{path}"'], []
     for port in ports:
-        if port.lower() in ("det_a", "det_b"):
-            nodes.append(port.lower())
-        elif port.lower() in ("0", "gnd", "vss"):
+        if port in ("det_a", "det_b"):
+            nodes.append(port)
+        elif port in ("0", "gnd", "vss"):
             nodes.append("0")
-        elif not any(param.lower() == "vdet" for param in params):
+        elif not has_parameter:
+            # A port that is no drain or ground carries the self-mixing voltage.
             nodes.append("vdet")
             lines.append(f"vdet vdet 0 {vdet:.9g}")
         else:
             raise SimulationError(f"{path}: no rule for the detector port {port}")
-    if nodes.count("det_a") != 1 or nodes.count("det_b") != 1:
-        raise SimulationError(f"{path}: {name} needs ports det_a and det_b, not {ports}")
-    setting = f" vdet={vdet:.9g}" if any(param.lower() == "vdet" for param in params) else ""
-    return ["* Detector", *lines, f"xdetector {' '.join(nodes)} {name}{setting}"]
+    if nodes.count("det_a") != 1 or nodes.count("det_b") != 1 or nodes.count("vdet") > 1:
+        raise SimulationError(f"{path}: {name} has ports {ports}, which do not fit det_a, det_b and one source")
+    setting = f" vdet={vdet:.9g}" if has_parameter else ""
+    return lines + [f"xdetector {' '.join(nodes)} {name}{setting}"]
 
 
 def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet=0.0, gain=7,
-                    otrim=64, rtrim=8, stop_after_latch=False, level_shift=False,
+                    otrim=64, rtrim=8, stop_after_latch=False, level_shift=False, restart=None,
                     top=DEFAULT_TOP, detector=DEFAULT_DETECTOR, level_node="xdut.level", max_step=10e-9):
     """The text of a deck for one conversion, or several back to back, each started one clock after the
-    previous done. lits gives lit for each conversion. The deck prints conv{n}_bit{k} for the frame
-    register that conversion n wrote, and latch{n}_s."""
+    previous done. lits gives lit for each conversion. With restart, the first of them starts during
+    count number restart of an earlier conversion, which it cuts short. The deck prints conv{n}_bit{k}
+    for the frame register that conversion n wrote, and latch{n}_s."""
     if not 1 <= len(lits) <= 4 or not 0 <= gain < 8 or not 0 <= otrim < 128 or not 0 <= rtrim < 16:
         raise ValueError("lits holds one to four conversions; gain, otrim and rtrim must fit their pins")
+    if restart is not None and not 0 <= restart < 256:
+        raise ValueError("a restart comes during one of the 256 counts")
     if vvp != vvp.lower() or os.path.isabs(vvp):
         raise ValueError("ngspice lowers the case of sim_args, so give a relative lower-case path")
     top, detector = Path(top), Path(detector)
-    edges = start_edges(len(lits))
+    edges = start_edges(len(lits), restart)
+    starts = edges if restart is None else [START_EDGE] + edges
     stop = edge_time(edges[-1] + CONVERSION + 2)
     vdd = "{vdd}"
 
     lines = [f"kilnread conversion at gain {gain}, otrim {otrim}, rtrim {rtrim}, vdet {vdet:.6g} V",
              f'.include "{header}"', f'.include "{netlist}"']
     core = top.parent / "kr_core.spice"
-    if top == DEFAULT_TOP and core.exists():
+    if core.exists():
         lines.append(f'.include "{core}"')
     lines += [f'.include "{top}"', ""]
 
@@ -143,7 +149,7 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
     lines += ["* Trims", *spice.bits("otrim", otrim, 7), *spice.bits("rtrim", rtrim, 4), ""]
 
     lit_points = [(0, 0)]
-    for edge, lit in zip(edges, lits):
+    for edge, lit in zip(starts, list(lits[:1]) * (len(starts) - len(edges)) + list(lits)):
         moment = edge_time(edge) - 0.6 * CLOCK
         level = vdd if lit else 0
         lit_points += [(moment, lit_points[-1][1]), (moment + EDGE, level)]
@@ -151,7 +157,7 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
               f"vclk clk_s 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.6g} {EDGE:g} {EDGE:g} "
               f"{CLOCK / 2 - EDGE:.6g} {CLOCK:.6g})",
               f"vrst_n rst_n_s 0 {_pwl([(0, 0), (RESET_END, 0), (RESET_END + EDGE, vdd)])}",
-              f"vstart start_s 0 {_pwl(_pulse_points(edges))}",
+              f"vstart start_s 0 {_pwl(_pulse_points(starts))}",
               f"vlit lit_s 0 {_pwl(lit_points)}"]
     lines += [f"vgain{k} gain{k}_s 0 {vdd if gain >> k & 1 else 0}" for k in range(3)]
     lines += [f"r{name} {name}_s {name} {PIN_OHMS}" for name in INPUTS if name != "cmp"]
@@ -184,7 +190,7 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
         # and no earlier than the end of the level-shift window.
         arm = edge_time(edges[-1] + LATCH_DELAY + 2)
         if level_shift:
-            arm = max(arm, count_start(len(lits) - 1) + SHIFT_WINDOW + CLOCK)
+            arm = max(arm, count_start(len(lits) - 1, restart) + SHIFT_WINDOW + CLOCK)
         lines += [f"varm arm_s 0 {_pwl([(0, 0), (arm, 0), (arm + EDGE, vdd)])}",
                   "aarm [arm_s] [d_arm] pin_in",
                   "astop [d_latched_late d_arm] d_stop armed", ".model armed d_and",
@@ -209,7 +215,7 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
             else:
                 control += [f"let {name} = v({register}{bit})[last]", f"print {name}"]
     if level_shift:
-        begin = count_start(len(lits) - 1)
+        begin = count_start(len(lits) - 1, restart)
         control += [f"meas tran level_start find v({level_node}) at={begin - 5 * EDGE:.6g}",
                     f"meas tran level_later find v({level_node}) at={begin + SHIFT_WINDOW:.6g}",
                     "let level_shift_v = level_later - level_start", "print level_shift_v"]
@@ -262,9 +268,10 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
     latches = tuple(found.get(f"latch{index}_s") for index in range(1, len(lits) + 1))
     if any(time is None for time in latches):
         raise SimulationError(f"a conversion in {folder} never latched")
+    edges = start_edges(len(lits), options.get("restart"))
     for index, time in enumerate(latches):
-        begin = count_start(index)
-        if not begin < time <= edge_time(start_edges(len(lits))[index] + CONVERSION):
+        begin = edge_time(edges[index] + DWELL)
+        if not begin < time <= edge_time(edges[index] + CONVERSION):
             raise SimulationError(f"conversion {index + 1} latched at {time:.4g} s, outside its count")
     shift = found.get("level_shift_v") if options.get("level_shift") else None
     if options.get("level_shift") and shift is None:
