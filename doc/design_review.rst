@@ -36,7 +36,9 @@ does not exist yet is listed in ``signoff/pending``.
      - degrades margin
      - OTA output, comparator input and ramp work from 0.25 to 1.38 V at 1.62 V. The ramp source
        runs in deep weak inversion with a replica cascode bias.
-     - ramp bench prints bow (last 16 counts against the middle 16) at every corner
+     - ramp bench prints bow (last 16 counts against the middle 16) at every corner; frame
+       converts 12 mV at 43 dB, held to code 255 at every corner by the overrange row of
+       ``signoff/kilnread.toml``
    * - R3
      - 0.5 LSB offset steps reach only 31.5 LSB. A balanced circuit at otrim 64 reads code 0. A
        binary search stops up to one step from target. 7 ramp steps of 2 % reach 14 % only.
@@ -59,15 +61,16 @@ does not exist yet is listed in ``signoff/pending``.
      - can block dark_code
      - The offset target is the level plus 16.5 LSB less the comparator's delay times the slope
        and its offset, measured on the comparator's own ramp at the same corner.
-     - frame prints cmp_offset_mv at every corner; dark_code at ss_cold
+     - frame prints cmp_offset_mv, cmp_delay_ns and cmp_static_offset_mv at every corner;
+       dark_code at ss_cold
    * - R6
      - A full-scale reset dumps 4 pC into the level. A start one clock after done counts with the
        level still high, so back-to-back codes read low.
      - degrades margin
      - kr_ctrl counts only after ramp_rst has been high for 64 clocks from its last rising edge,
        and the level's 24 pF with 30 kohm recovers in 0.7 us.
-     - Icarus dwell cases; the transistor back-to-back run is not built yet and stands in
-       signoff/pending as backtoback
+     - Icarus dwell cases; ``make backtoback`` converts a dark and a lit input twice back to
+       back and once after a restart in mid-count at ss_hot, recorded in doc/backtoback.md
    * - R7
      - The kit's res_xhigh_po body is a behavioural resistor that may make no thermal noise, so the
        network arms would vanish from the noise figure.

@@ -56,7 +56,7 @@ class TransistorChannel:
     def comparator_offset(self, rtrim):
         """Ramp value above aout at which a conversion counts, from one conversion at otrim 64.
 
-        The comparator's own ramp transient (bench_comparator_offset) misses the ramp's start
+        The comparator's own ramp transient (comparator_figures) misses the ramp's start
         against count 0 and the synchroniser's alignment, which moved the dark code by about
         3 codes, so the target takes the whole chain's figure.
         """
@@ -66,11 +66,10 @@ class TransistorChannel:
             raise spice.SimulationError(f"the offset conversion read code {code}, at the end of the range")
         return (code + 0.5) * lsb - self.dark_level(rtrim, 64)
 
-    def bench_comparator_offset(self):
-        from .comparator import comparator_delay
-        level = self.level()
-        result = comparator_delay(self.folder / "comparator", self.header, self.netlist, level)
-        return result[0] if isinstance(result, tuple) else result
+    def comparator_figures(self):
+        """The comparator alone on a 39 mV/us ramp at the level: effective offset, delay, static offset."""
+        from .comparator import comparator_figures
+        return comparator_figures(self.folder / "comparator", self.header, self.netlist, self.level())
 
     def settled(self, otrim, rtrim, vdet=0.0):
         """Operating point with the ramp held in reset: aout and the level, V."""

@@ -116,22 +116,24 @@ def static_offset(workdir, header, netlist, level):
     return float(np.interp(trip, sweep, inp - inn))
 
 
-def comparator_delay(workdir, header, netlist, level):
-    """Ramp voltage at which out crosses vdd/2, less the level: delay times slope plus offset, V."""
-    return comparator_crossing(workdir, header, netlist, level)[0]
+def comparator_figures(workdir, header, netlist, level):
+    """Effective offset on the ramp (V), delay counted from the static trip point (s), static offset (V).
+
+    The delay is counted from the moment the ramp passes the static trip point, so a systematic
+    offset does not make it negative. The effective offset is the one that the trim target uses.
+    """
+    offset, _ = comparator_crossing(workdir, header, netlist, level)
+    static = static_offset(workdir, header, netlist, level)
+    return offset, (offset - static) / SLOPE, static
 
 
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = Path(os.environ.get("SIGNOFF_DIR", ".")) / "comparator"
-
-    # cmp_offset is the effective figure that the trim target uses; cmp_delay is counted from the
-    # moment the ramp passes the static trip point, so a systematic offset does not make it negative
     for label, level in LEVELS.items():
-        offset, _ = comparator_crossing(workdir, header, netlist, level)
-        static = static_offset(workdir, header, netlist, level)
-        print(f"cmp_delay_ns_{label} = {(offset - static) / SLOPE * 1e9:.2f}")
+        offset, delay, static = comparator_figures(workdir, header, netlist, level)
+        print(f"cmp_delay_ns_{label} = {delay * 1e9:.2f}")
         print(f"cmp_offset_mv_{label} = {offset * 1e3:.3f}")
         print(f"cmp_static_offset_mv_{label} = {static * 1e3:.3f}")
     return 0

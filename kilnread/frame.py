@@ -1,28 +1,34 @@
-"""frame bench: trim, then an untrimmed, a dark and a lit conversion at 43 dB."""
+"""frame bench: trim, then an untrimmed, a dark, a lit and an over-range conversion at 43 dB."""
 
 from . import trim
 from .channel import TransistorChannel
 
 LIT_VOLTS = 3.10e-3
+# Far beyond full scale at 43 dB, so the OTA sits at the top of its swing
+OVER_VOLTS = 12e-3
 
 
 def main():
     channel = TransistorChannel()
     result = trim.trim(channel)
-    offset = channel.bench_comparator_offset()
+    offset, delay, static = channel.comparator_figures()
     levels = {code: channel.dark_level(result.rtrim, code) for code in (0, 64, 127)}
 
     untrimmed = channel.convert(64, 8, 0.0, "untrimmed")
     dark = channel.convert(result.otrim, result.rtrim, 0.0, "dark", level_shift=True)
     lit = channel.convert(result.otrim, result.rtrim, LIT_VOLTS, "lit")
+    over = channel.convert(result.otrim, result.rtrim, OVER_VOLTS, "overrange")
 
     print(f"dark_code = {dark.code}")
     print(f"untrimmed_code = {untrimmed.code}")
     print(f"lit_code = {lit.code}")
     print(f"lit_rise_codes = {lit.code - dark.code}")
+    print(f"overrange_code = {over.code}")
     print(f"level_shift_lsb = {dark.level_shift / result.lsb:.4f}")
     print(f"trim_error_lsb = {result.error_lsb:.4f}")
     print(f"cmp_offset_mv = {offset * 1e3:.4f}")
+    print(f"cmp_delay_ns = {delay * 1e9:.2f}")
+    print(f"cmp_static_offset_mv = {static * 1e3:.4f}")
     for code, level in levels.items():
         print(f"dark_level_otrim{code}_lsb = {level / result.lsb:.3f}")
     print(f"rtrim_code = {result.rtrim}")
