@@ -93,5 +93,5 @@ rsel7 sel7_o sel7 1k
 .save i(vdda)
 .tran 1n 32.86u 0 10n
 .meas tran vdda_amps avg i(vdda) from=350.5n to=32.6505u
-.meas tran analog_uw param='(1u - vdda_amps) * vdd * 1e6'
+.meas tran analog_uw param='(1e-6 - vdda_amps) * vdd * 1e6'
 .end

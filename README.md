@@ -25,20 +25,23 @@ The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst an
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/kilnread.toml BENCH --corner tt` runs made on 2026-12-22. The whole sign-off run of CI gives the other corners in build/signoff/kilnread/spec/table.md.
+Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/kilnread.toml BENCH --corner CORNER` runs made on 2026-12-22, and the Run column names the bench and corner. The whole sign-off run of CI gives every row at every corner in build/signoff/kilnread/spec/table.md.
 
-| Figure | Limit | Typical | Run |
+| Figure | Limit | Value | Run |
 |---|---|---|---|
-| Dark code after trim, 43 dB | 14 to 18 | 17 | frame, schematic |
-| Untrimmed dark code (otrim 64) | printed | 15 | frame, schematic |
-| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 116 | frame, schematic |
-| Level shift at count start | 0.25 LSB budget | 0.35 LSB | frame, schematic |
-| Gain steps | 0.6 to 1.4 dB | 0.9998 to 1.0008 dB | gain, schematic |
-| Trimmed dark level error, 2 mismatch samples | within 2 LSB | -0.28 and -0.15 LSB | trimlevel --samples 2, schematic |
-| Ramp full scale after trim | 0.97 to 1.03 V | 1.002 V | ramp, schematic |
-| Start-up settling | at most 100 us | 91.8 us | startup, schematic |
+| Dark code after trim, 43 dB | 14 to 18 | 16 (tt), 16 (ss_hot) | frame, schematic |
+| Untrimmed dark code (otrim 64, rtrim 8) | printed | 15 (tt), 21 (ss_hot) | frame, schematic |
+| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 116 (tt), 118 (ss_hot) | frame, schematic |
+| Over-range conversion, 12 mV at 43 dB | 255 | 255 (tt), 255 (ss_hot) | frame, schematic |
+| Level shift over 2 us from count start | 0.25 LSB budget | 0.34 LSB (tt), 0.35 LSB (ss_hot) | frame, schematic |
+| Comparator delay on a 39 mV/us ramp at the level | printed | 52.2 ns (tt), 54.3 ns (ss_hot) | frame, schematic |
+| Gain steps | 0.6 to 1.4 dB | 0.9998 to 1.0007 dB (tt), 1.0017 to 1.0037 dB (ss_cold) | gain, schematic |
+| Ramp full scale after trim | 0.97 to 1.03 V | 1.0021 V, 2.25% a trim step (tt) | ramp, schematic |
+| Start-up settling | at most 100 us | 10.9 us (tt), 17.1 us (ss_cold) | startup, schematic |
+| Analog power | at most 250 uW | 161.8 uW (tt) | power, schematic |
+| Back-to-back and restarted codes against a single conversion | within 1 code | 1 (ss_hot) | make backtoback, schematic, doc/backtoback.md |
 
-Rows that are not met, or not built yet, are listed in signoff/pending with their reasons.
+The trimmed dark level over the mismatch run is not met yet. Rows that are not met, or not built yet, are listed in signoff/pending with their reasons.
 
 ## Use
 
@@ -51,5 +54,9 @@ Run a frame at typical (trim by the procedure, then untrimmed, dark and lit conv
 Run the tests (pytest, then `signoff run` on every configuration in signoff/):
 
     make test
+
+Convert right after another conversion and after a restart in mid-count at ss_hot, and rewrite doc/backtoback.md from the run (a few minutes on four cores):
+
+    make backtoback
 
 The trim procedure (kilnread/trim.py) binary-searches the ramp bits on the ramp alone, then the offset bits on the settled dark output against the code-16 level, and ends on the nearer of its last two codes.
