@@ -34,6 +34,9 @@ signoff: build
 	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"; cat signoff/pending
+	@echo "Time of one dark conversion at each corner, and of the sweep:"
+	@grep -H -E '^(conversion_cpu_s|sweep_wall_s) =' $(BUILD)/signoff/kilnread/spec/frame/*/command.log \
+	  $(BUILD)/signoff/kilnread/spec/sweep/*/command.log
 
 test: unit signoff
 

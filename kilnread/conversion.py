@@ -148,8 +148,10 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
     lines += _detector(detector, vdet) + [""]
     lines += ["* Trims", *spice.bits("otrim", otrim, 7), *spice.bits("rtrim", rtrim, 4), ""]
 
+    # A cut-short first conversion takes the lit of the one that cuts it.
+    start_lits = list(lits) if restart is None else [lits[0], *lits]
     lit_points = [(0, 0)]
-    for edge, lit in zip(starts, list(lits[:1]) * (len(starts) - len(edges)) + list(lits)):
+    for edge, lit in zip(starts, start_lits):
         moment = edge_time(edge) - 0.6 * CLOCK
         level = vdd if lit else 0
         lit_points += [(moment, lit_points[-1][1]), (moment + EDGE, level)]
@@ -270,8 +272,7 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
         raise SimulationError(f"a conversion in {folder} never latched")
     edges = start_edges(len(lits), options.get("restart"))
     for index, time in enumerate(latches):
-        begin = edge_time(edges[index] + DWELL)
-        if not begin < time <= edge_time(edges[index] + CONVERSION):
+        if not count_start(index, options.get("restart")) < time <= edge_time(edges[index] + CONVERSION):
             raise SimulationError(f"conversion {index + 1} latched at {time:.4g} s, outside its count")
     shift = found.get("level_shift_v") if options.get("level_shift") else None
     if options.get("level_shift") and shift is None:

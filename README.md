@@ -41,7 +41,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from `sign
 | Analog power | at most 250 uW | 161.8 uW (tt) | power, schematic |
 | Back-to-back and restarted codes against a single conversion | within 1 code | 1 (ss_hot) | make backtoback, schematic, doc/backtoback.md |
 
-The trimmed dark level over the mismatch run is not met yet. Rows that are not met, or not built yet, are listed in signoff/pending with their reasons.
+The whole sign-off run (`make test` from a clean clone, 2026-12-22, schematic) took 10.1 minutes on 8 cores and ended SIGNOFF OPEN. It met every transistor row at all four corners but the trimmed dark level over the mismatch run, for which 7 of 16 samples gave no value: dark code 16 at every corner, lit rise 109 to 141 codes, gain steps 0.998 to 1.004 dB, bandwidth at least 62.1 kHz, phase margin at least 70.8 degrees, noise at most 40.3 nV/rtHz, ramp full scale 0.992 to 1.006 V and start-up at most 17.1 us. The planted fault (two gain taps exchanged) turned gain_step_low from met to missed. Rows that are not met, or not built yet, are listed in signoff/pending with their reasons.
 
 ## Use
 
