@@ -77,7 +77,9 @@ does not exist yet is listed in ``signoff/pending``.
      - degrades margin
      - benches/resnoise.spice compares one res_xhigh_po with 4kTR; where it is silent the noise
        bench adds each segment's thermal noise through its transfer function and says so.
-     - noise bench, resnoise deck
+     - resnoise deck, printed at tt by the xhigh_noise row (1.75 nV/rtHz for 1 Mohm, where 4kTR
+       gives 128.8); the noise bench prints input_nv_model without the added segments and
+       input_nv with them
    * - R8
      - One transistor conversion costs up to 60 s, so a serial sweep of 24 takes 20 to 25 minutes.
      - degrades the CI time
