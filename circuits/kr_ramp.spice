@@ -10,8 +10,8 @@ xmn_b   nb1  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xmn_bc  vbrc vbnc nb1  vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode
 * Weak-inversion current is far from proportional to W below about 10 um, so the diode and the
 * cascodes are built from the unit cell's own width (m= on the kit device).
-xmp_d   nd1  vbr  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=276 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 276 unit cells: 44 of them give 156 nA at typical
-xmp_dc  vbr  vbrc nd1  vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=276 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units at the output cascodes' density
+xmp_d   nd1  vbr  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=276 mult=276 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 276 unit cells: 44 of them give 156 nA at typical
+xmp_dc  vbr  vbrc nd1  vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=276 mult=276 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units at the output cascodes' density
 xr_b    vbr  vbrc vss sky130_fd_pr__res_high_po w=0.35 l=115 $ about 115 kohm: 0.12 V at 1 uA
 
 * Base current, 36 unit cells
@@ -87,7 +87,7 @@ xmi3p tb3 rtrim3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xmi3n tb3 rtrim3 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Output cascode
-xmc  casc vbrc src vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=44 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 44 cascode units: replica density at 156 nA
+xmc  casc vbrc src vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=44 mult=44 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 44 cascode units: replica density at 156 nA
 
 * Steering
 * The switch pair sits below the cascode, so the cascode and the sources never change state and see

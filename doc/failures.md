@@ -20,7 +20,8 @@ Each note gives what went wrong, why, and what we changed.
 
 ## kr_ramp and kr_comp
 
-- The ramp current came out 3.7 times too high (576 nA) from a 282 um diode mirrored into W=1 cells, since weak-inversion current of pfet_01v8 is far from proportional to W below about 10 um. Diode, cascodes and cells are now counts of identical W=1 cells, written with m= on the kit device. Such copies share one mismatch draw, so the ramp's mismatch reads low in the trimlevel run.
+- The ramp current came out 3.7 times too high (576 nA) from a 282 um diode mirrored into W=1 cells, since weak-inversion current of pfet_01v8 is far from proportional to W below about 10 um. Diode, cascodes and cells are now counts of identical W=1 cells, written with m= on the kit device.
+- Those m= copies (276 in the replica diode and its cascode, 44 in the output cascode) first carried mult=1, so every copy took one W=1 device's full threshold draw, and the ramp current swung about 7% sigma in mismatch runs (one trimlevel sample reached only 0.904 V at rtrim 15). They now carry mult=N beside m=N, which the kit's mismatch term divides by.
 - The source node dropped 0.1 V for 150 ns at count start and the ramp lagged about 1 LSB, because the idle cascode's source floated down and shared charge on switching. One always-on cascode with a transmission-gate steering pair below it, and a dump node held near the level by an LVT diode, fixed it.
 - The comparator had -12 mV of systematic offset at 0.25 V with L=1 summing mirrors (0.9 V of VDS mismatch). Mirrors at L=2 give -6 mV effective at tt; L=4 cut it further but pushed the delay past 100 ns.
 - With L=4 mirrors the comparator needed about 120 ns at 0.25 V. L=2 mirrors and an LVT minimum-width second stage give 48 to 55 ns at 0.25 V and 29 to 36 ns at 1.38 V.
