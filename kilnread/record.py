@@ -22,7 +22,7 @@ CHECKS = {
 
 
 def record(bench, corner, folder, now=None):
-    """The text of the record; a missing log or figure raises."""
+    """The text of the record and whether its check holds; a missing log or figure raises."""
     if bench not in CHECKS:
         raise SimulationError(f"no record is defined for the bench {bench}")
     log = Path(folder) / "spec" / bench / corner / "command.log"
@@ -44,7 +44,7 @@ def record(bench, corner, folder, now=None):
              f"so the check {'holds' if holds else 'fails'}.", "",
              "| Figure | Value |", "|---|---|"]
     lines += [f"| {name} | {value:g} |" for name, value in found.items()]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", holds
 
 
 def main(arguments):
@@ -52,9 +52,9 @@ def main(arguments):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
     bench, corner, folder, target = arguments
-    text = record(bench, corner, folder)
+    text, holds = record(bench, corner, folder)
     Path(target).write_text(text)
-    return 0 if "the check holds" in text else 1
+    return 0 if holds else 1
 
 
 if __name__ == "__main__":

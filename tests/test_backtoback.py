@@ -34,11 +34,12 @@ def write_log(folder, text):
     log.write_text(text)
 
 
-@pytest.mark.parametrize("worst, verdict", [(1, "holds"), (-1, "holds"), (2, "fails"), (-2, "fails")])
-def test_record_judges_the_worst_difference(tmp_path, worst, verdict):
+@pytest.mark.parametrize("worst, holds", [(1, True), (-1, True), (2, False), (-2, False)])
+def test_record_judges_the_worst_difference(tmp_path, worst, holds):
     write_log(tmp_path, f"single_dark1_code = 16\nworst_diff_codes = {worst}\n")
-    text = record.record("backtoback", "ss_hot", tmp_path, NOW)
-    assert f"so the check {verdict}" in text
+    text, held = record.record("backtoback", "ss_hot", tmp_path, NOW)
+    assert held is holds
+    assert f"so the check {'holds' if holds else 'fails'}" in text
     assert "2026-12-22 12:00 UTC" in text
 
 
