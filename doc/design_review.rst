@@ -59,10 +59,12 @@ does not exist yet is listed in ``signoff/pending``.
      - The comparator needs about 1.3 LSB of overdrive on a 39 mV/us ramp, so the dark code can
        reach 19 at slow corners.
      - can block dark_code
-     - The offset target is the level plus 16.5 LSB less the comparator's delay times the slope
-       and its offset, measured on the comparator's own ramp at the same corner.
-     - frame prints cmp_offset_mv, cmp_delay_ns and cmp_static_offset_mv at every corner;
-       dark_code at ss_cold
+     - A first offset search takes the comparator's delay and offset from its own ramp at the same
+       corner. A dark conversion at the code found then gives the whole chain's offset from the
+       place of its crossing in the count, and a second search uses that.
+     - frame prints cmp_offset_mv, cmp_delay_ns and cmp_static_offset_mv at every corner, and
+       dark_error_lsb from the crossing's place; dark_code at ss_cold; trimlevel judges its
+       own dark conversion at the codes found
    * - R6
      - A full-scale reset dumps 4 pC into the level. A start one clock after done counts with the
        level still high, so back-to-back codes read low.

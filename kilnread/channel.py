@@ -39,6 +39,7 @@ class TransistorChannel:
         self.cpu = 0.0
         self.runs = 0
         self.full_scales = {}
+        self.comparator = None
 
     def _run(self, deck, name, wanted):
         found, cpu = spice.run(deck, self.folder, name, wanted)
@@ -49,27 +50,26 @@ class TransistorChannel:
     def ramp_full_scale(self, rtrim):
         if rtrim not in self.full_scales:
             from .ramp import ramp_full_scale
-            result = ramp_full_scale(rtrim, self.folder / f"ramp{rtrim}", self.header, self.netlist)
-            self.full_scales[rtrim] = result[0] if isinstance(result, tuple) else result
+            full_scale, _ = ramp_full_scale(rtrim, self.folder / f"ramp{rtrim}", self.header, self.netlist)
+            self.full_scales[rtrim] = full_scale
         return self.full_scales[rtrim]
 
     def comparator_offset(self, rtrim):
-        """Ramp value above aout at which a conversion counts, from one conversion at otrim 64.
-
-        The comparator's own ramp transient (comparator_figures) misses the ramp's start
-        against count 0 and the synchroniser's alignment, which moved the dark code by about
-        3 codes, so the target takes the whole chain's figure.
-        """
-        lsb = self.ramp_full_scale(rtrim) / 256
-        code = self.convert(64, rtrim, 0.0, f"offset_r{rtrim}").code
-        if not 0 < code < 255:
-            raise spice.SimulationError(f"the offset conversion read code {code}, at the end of the range")
-        return (code + 0.5) * lsb - self.dark_level(rtrim, 64)
+        """The comparator's own effective offset on a ramp, V; the same at every rtrim."""
+        return self.comparator_figures()[0]
 
     def comparator_figures(self):
         """The comparator alone on a 39 mV/us ramp at the level: effective offset, delay, static offset."""
-        from .comparator import comparator_figures
-        return comparator_figures(self.folder / "comparator", self.header, self.netlist, self.level())
+        if self.comparator is None:
+            from .comparator import comparator_figures
+            self.comparator = comparator_figures(self.folder / "comparator", self.header, self.netlist,
+                                                 self.level())
+        return self.comparator
+
+    def dark_position(self, rtrim, otrim):
+        """Place of a dark conversion's crossing in counts, each call a conversion of its own."""
+        name = f"position{self.runs}_o{otrim}_r{rtrim}"
+        return self.convert(otrim, rtrim, 0.0, name, crossing=True).position
 
     def settled(self, otrim, rtrim, vdet=0.0):
         """Operating point with the ramp held in reset: aout and the level, V."""
@@ -91,12 +91,12 @@ class TransistorChannel:
         aout, level = self.settled(otrim, rtrim)
         return aout - level
 
-    def convert(self, otrim, rtrim, vdet, name, level_shift=False):
+    def convert(self, otrim, rtrim, vdet, name, level_shift=False, crossing=False):
         """One conversion with kr_ctrl co-simulated, stopped a few clocks after the latch."""
         from .conversion import simulate
         result = simulate(self.folder / name, header=self.header, netlist=self.netlist, vdet=vdet,
                           gain=self.sel, otrim=otrim, rtrim=rtrim, lits=(vdet > 0,),
-                          stop_after_latch=True, level_shift=level_shift)
+                          stop_after_latch=True, level_shift=level_shift, crossing=crossing)
         self.cpu += result.cpu_seconds
         self.runs += 1
         return result

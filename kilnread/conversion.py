@@ -6,12 +6,15 @@ import re
 from pathlib import Path
 
 from . import spice
+from .comparator import first_rising
+from .ramp import read_waveforms
 from .spice import ROOT, SimulationError
 
 CLOCK = 100e-9
 EDGE = 1e-9
 FIRST_EDGE = 50e-9 + EDGE / 2
 DWELL = 64
+COUNTS = 256
 CONVERSION = 323
 START_EDGE = 3
 SPACING = CONVERSION + 1
@@ -19,6 +22,7 @@ RELEASE = 20e-9
 RESET_END = 220e-9
 LATCH_DELAY = 3
 SHIFT_WINDOW = 2e-6
+CROSSING_DATA = "cmp_crossing.txt"
 PIN_OHMS = "1k"
 VVP_LINK = "kr_ctrl_cosim.vvp"
 
@@ -43,6 +47,7 @@ class Result:
     cpu_seconds: float
     level_shift: float | None
     folder: Path
+    position: float | None = None
 
     @property
     def code(self):
@@ -112,12 +117,13 @@ def _detector(path, vdet):
 
 
 def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet=0.0, gain=7,
-                    otrim=64, rtrim=8, stop_after_latch=False, level_shift=False, restart=None,
+                    otrim=64, rtrim=8, stop_after_latch=False, level_shift=False, restart=None, crossing=False,
                     top=DEFAULT_TOP, detector=DEFAULT_DETECTOR, level_node="xdut.level", max_step=10e-9):
     """The text of a deck for one conversion, or several back to back, each started one clock after the
     previous done. lits gives lit for each conversion. With restart, the first of them starts during
     count number restart of an earlier conversion, which it cuts short. The deck prints conv{n}_bit{k}
-    for the frame register that conversion n wrote, and latch{n}_s."""
+    for the frame register that conversion n wrote, and latch{n}_s; with crossing, it writes cmp and
+    vddd to CROSSING_DATA."""
     if not 1 <= len(lits) <= 4 or not 0 <= gain < 8 or not 0 <= otrim < 128 or not 0 <= rtrim < 16:
         raise ValueError("lits holds one to four conversions; gain, otrim and rtrim must fit their pins")
     if restart is not None and not 0 <= restart < 256:
@@ -202,11 +208,15 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
     saved = ["v(stop_flag)"] * stop_after_latch + [f"v({name})" for name in readout]
     if level_shift:
         saved.append(f"v({level_node})")
+    if crossing:
+        saved += ["v(cmp)", "v(vddd)"]
     control = [".control", "set num_threads=1", f"save {' '.join(saved)}"]
     if stop_after_latch:
         control.append("stop when v(stop_flag) > 0.5")
     control.append(f"tran {EDGE:g} {stop:.6g} 0 {max_step:g}")
     control.append("let last = length(time) - 1")
+    if crossing:
+        control.append(f"wrdata {CROSSING_DATA} v(cmp) v(vddd)")
     for index, lit in enumerate(lits, 1):
         control.append(f"meas tran latch{index}_s when v(latched)=0.5 rise={index}")
         register = "code_lit" if lit else "code_dark"
@@ -277,10 +287,26 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
     shift = found.get("level_shift_v") if options.get("level_shift") else None
     if options.get("level_shift") and shift is None:
         raise SimulationError("the level shift was not printed")
-    return Result(codes, latches, cpu, shift, folder)
+    position = None
+    if options.get("crossing"):
+        time, (cmp, supply) = read_waveforms(folder / CROSSING_DATA, 2, found["end_s"])
+        position = crossing_position(time, cmp, supply, count_start(len(lits) - 1, options.get("restart")))
+        if abs(int(position) - codes[-1]) > 1:
+            raise SimulationError(f"cmp rose at count {position:.2f}, but the conversion wrote code {codes[-1]}")
+    return Result(codes, latches, cpu, shift, folder, position)
 
 
-def run_conversion(folder, **options):
-    """One run of conversion_deck; returns (code of the last conversion, CPU seconds)."""
-    result = simulate(folder, **options)
-    return result.code, result.cpu_seconds
+def crossing_position(time, cmp, supply, begin):
+    """Place of cmp's first rise after count 0 begins, in counts: a rise during count N lies in [N, N + 1).
+
+    A cmp already high when the count begins gives 0, and one that never rises gives COUNTS.
+    """
+    after = time >= begin
+    if not after.any():
+        raise SimulationError("the waveform ends before the count begins")
+    time, above = time[after], cmp[after] - supply[after] / 2
+    if above[0] > 0:
+        return 0.0
+    if not (above > 0).any():
+        return float(COUNTS)
+    return (first_rising(time, above, 0.0) - begin) / CLOCK

@@ -15,7 +15,7 @@ def main():
     levels = {code: channel.dark_level(result.rtrim, code) for code in (0, 64, 127)}
 
     untrimmed = channel.convert(64, 8, 0.0, "untrimmed")
-    dark = channel.convert(result.otrim, result.rtrim, 0.0, "dark", level_shift=True)
+    dark = channel.convert(result.otrim, result.rtrim, 0.0, "dark", level_shift=True, crossing=True)
     lit = channel.convert(result.otrim, result.rtrim, LIT_VOLTS, "lit")
     over = channel.convert(result.otrim, result.rtrim, OVER_VOLTS, "overrange")
 
@@ -25,7 +25,8 @@ def main():
     print(f"lit_rise_codes = {lit.code - dark.code}")
     print(f"overrange_code = {over.code}")
     print(f"level_shift_lsb = {dark.level_shift / result.lsb:.4f}")
-    print(f"trim_error_lsb = {result.error_lsb:.4f}")
+    print(f"dark_error_lsb = {dark.position - (trim.TARGET_CODE + 0.5):.4f}")
+    print(f"search_error_lsb = {result.error_lsb:.4f}")
     print(f"cmp_offset_mv = {offset * 1e3:.4f}")
     print(f"cmp_delay_ns = {delay * 1e9:.2f}")
     print(f"cmp_static_offset_mv = {static * 1e3:.4f}")

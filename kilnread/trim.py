@@ -1,10 +1,11 @@
 """Tester's trim procedure: ramp bits on the ramp alone, then offset bits on the settled dark output.
 
-The procedure talks to a channel through three measurements, so the same code trims the
+The procedure talks to a channel through four measurements, so the same code trims the
 transistor benches and the model:
-  ramp_full_scale(rtrim)    ramp rise over 256 counts, V
-  comparator_offset(rtrim)  ramp value at which cmp switches, less the level, on the real ramp, V
-  dark_level(rtrim, otrim)  settled dark aout less the level, V
+  ramp_full_scale(rtrim)        ramp rise over 256 counts, V
+  comparator_offset(rtrim)      ramp above aout at which the comparator alone switches on a ramp, V
+  dark_level(rtrim, otrim)      settled dark aout less the level, V
+  dark_position(rtrim, otrim)   place of a dark conversion's crossing in counts (code 16 spans 16 to 17)
 """
 
 import dataclasses
@@ -35,21 +36,24 @@ class Trim:
     lsb: float
     target: float
     dark_level: float
+    first_otrim: int
+    first_position: float
 
     @property
     def error_lsb(self):
         return (self.dark_level - self.target) / self.lsb
 
 
-def binary_search(measure, bits, target):
+def binary_search(measure, bits, target, measured=None):
     """Successive approximation of a monotonic measure(code) onto target, MSB first.
 
     The measure may rise or fall with the code; its direction is read from the first two trials.
     The search ends on the nearer of the last two codes, so the error stays within half a step
     where the steps are even. A target beyond either end of the range raises TrimRangeError.
+    measured holds values of an earlier search of the same measure, which are not taken again.
     """
     top = (1 << bits) - 1
-    measured = {}
+    measured = dict(measured or {})
 
     def value(code):
         if code not in measured:
@@ -77,9 +81,36 @@ def binary_search(measure, bits, target):
 
 
 def trim(channel):
-    """Ramp first, then offset against the code-16 level at the trimmed ramp."""
+    """Ramp first, then offset against the code-16 level at the trimmed ramp.
+
+    The first offset search takes the comparator's own offset, which misses the ramp's start against
+    count 0 and the synchroniser's alignment. A dark conversion there, inside the range, measures the
+    whole chain's offset, and a second search against it gives the code.
+    """
     ramp = binary_search(channel.ramp_full_scale, RAMP_BITS, FULL_SCALE)
+
+    def level(code):
+        return channel.dark_level(ramp.code, code)
+
     lsb = ramp.value / COUNTS
-    target = (TARGET_CODE + 0.5) * lsb - channel.comparator_offset(ramp.code)
-    offset = binary_search(lambda code: channel.dark_level(ramp.code, code), OFFSET_BITS, target)
-    return Trim(ramp.code, offset.code, ramp.value, lsb, target, offset.value)
+    middle = (TARGET_CODE + 0.5) * lsb
+
+    first = binary_search(level, OFFSET_BITS, middle - channel.comparator_offset(ramp.code))
+    position = channel.dark_position(ramp.code, first.code)
+    if not 0 < position < COUNTS:
+        raise TrimRangeError(f"the dark conversion at otrim {first.code} lies at the end of the range "
+                             f"(count {position:.2f}), so it gives no offset")
+
+    # Ramp above the dark level at which the conversion counts
+    chain_offset = position * lsb - first.value
+    offset = binary_search(level, OFFSET_BITS, middle - chain_offset, first.measured)
+    return Trim(ramp.code, offset.code, ramp.value, lsb, middle - chain_offset, offset.value,
+                first.code, position)
+
+
+def judged_error(channel, result):
+    """Place of a dark conversion at the trimmed codes against the middle of code 16, in LSB.
+
+    This judges the trimmed die by its own conversion, apart from the search's target.
+    """
+    return channel.dark_position(result.rtrim, result.otrim) - (TARGET_CODE + 0.5)

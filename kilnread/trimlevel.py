@@ -1,4 +1,4 @@
-"""trimlevel bench: trim search on one mismatch sample, error of the trimmed dark level."""
+"""trimlevel bench: trim search on one mismatch sample, then a dark conversion at the codes it found."""
 
 from . import trim
 from .channel import TransistorChannel
@@ -7,9 +7,11 @@ from .channel import TransistorChannel
 def main():
     channel = TransistorChannel()
     result = trim.trim(channel)
-    print(f"error_lsb = {result.error_lsb:.4f}")
-    print(f"dark_level_mv = {result.dark_level * 1e3:.4f}")
-    print(f"target_mv = {result.target * 1e3:.4f}")
+    error = trim.judged_error(channel, result)
+    print(f"error_lsb = {error:.4f}")
+    print(f"search_error_lsb = {result.error_lsb:.4f}")
+    print(f"first_position_counts = {result.first_position:.3f}")
+    print(f"first_otrim_code = {result.first_otrim}")
     print(f"rtrim_code = {result.rtrim}")
     print(f"otrim_code = {result.otrim}")
 

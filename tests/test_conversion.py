@@ -1,5 +1,6 @@
 import re
 
+import numpy as np
 import pytest
 
 from kilnread import conversion
@@ -44,3 +45,30 @@ def test_restart_outside_the_count_is_an_error(restart):
 def test_missing_detector_model_fails(tmp_path):
     with pytest.raises(SimulationError):
         conversion.conversion_deck("h.spice", "n.spice", detector=tmp_path / "none.spice")
+
+
+def cmp_wave(rise_at, begin=1e-6, supply=1.8):
+    """cmp rising with a 1 ns edge at rise_at, sampled every 0.5 ns, and a flat supply."""
+    time = np.arange(0, begin + 30 * conversion.CLOCK, 0.5e-9)
+    cmp = np.clip((time - rise_at) / 1e-9 + 0.5, 0, 1) * supply
+    return time, cmp, np.full_like(time, supply)
+
+
+@pytest.mark.parametrize("counts", [0.4, 16.3, 17.9])
+def test_crossing_place_in_counts(counts):
+    begin = 1e-6
+    time, cmp, supply = cmp_wave(begin + counts * conversion.CLOCK)
+    assert conversion.crossing_position(time, cmp, supply, begin) == pytest.approx(counts, abs=0.01)
+
+
+def test_cmp_high_at_count_start_gives_0_and_one_that_never_rises_gives_256():
+    begin = 1e-6
+    assert conversion.crossing_position(*cmp_wave(0.5e-6), begin) == 0.0
+    time, cmp, supply = cmp_wave(1.0)
+    assert conversion.crossing_position(time, cmp, supply, begin) == conversion.COUNTS
+
+
+def test_waveform_ending_before_the_count_fails():
+    time, cmp, supply = cmp_wave(1.5e-6)
+    with pytest.raises(SimulationError):
+        conversion.crossing_position(time, cmp, supply, 1.0)

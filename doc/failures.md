@@ -28,7 +28,8 @@ Each note gives what went wrong, why, and what we changed.
 
 ## Trim target
 
-- With the offset target taken from the comparator's own ramp transient (level plus 16.5 LSB less -6 mV), the trimmed dark code read 20 at tt. The conversion counts about 3 LSB later than that bench predicts, from the ramp's start against count 0 and the synchroniser's alignment, which the comparator bench does not see. The target now comes from one conversion at otrim 64 and the settled dark level there; the trimmed dark code reads 17 at tt. The comparator bench figure is still printed by frame as cmp_offset_mv. This departs from the architecture's Budgets, which take the comparator's delay and offset alone.
+- With the offset target taken from the comparator's own ramp transient (level plus 16.5 LSB less -6 mV), the trimmed dark code read 20 at tt. The conversion counts about 3 LSB later than that bench predicts, from the ramp's start against count 0 and the synchroniser's alignment, which the comparator bench does not see. The target then came from one conversion at otrim 64 and the settled dark level there, and the trimmed dark code read 17 at tt.
+- That conversion read code 0 on every die whose untrimmed level lay below the ramp start, and the search stopped there: 7 of 16 trimlevel samples at tt gave no value in the sign-off run of 2026-12-22. The procedure now searches first against the comparator bench's offset, converts once at the code found (inside the range on every die the trim can reach), takes the chain's offset from the place of that conversion's crossing inside the count, and searches again against it. trimlevel judges the result by one more dark conversion at the codes found, against the middle of code 16: all 16 samples at tt lay within -0.65 to +0.59 LSB (trimlevel --samples 16, schematic).
 
 ## kr_ctrl co-simulation
 
