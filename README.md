@@ -33,6 +33,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from `sign
 | Untrimmed dark code (otrim 64, rtrim 8) | printed | 15 (tt), 21 (ss_hot) | frame, schematic |
 | Lit rise for 3.10 mV, 43 dB | 79 to 158 | 116 (tt), 118 (ss_hot) | frame, schematic |
 | Over-range conversion, 12 mV at 43 dB | 255 | 255 (tt), 255 (ss_hot) | frame, schematic |
+| Place of the dark crossing after trim, against the middle of code 16 | printed | +0.28 LSB (tt) | frame, schematic |
 | Level shift over 2 us from count start | 0.25 LSB budget | 0.34 LSB (tt), 0.35 LSB (ss_hot) | frame, schematic |
 | Comparator delay on a 39 mV/us ramp at the level | printed | 52.2 ns (tt), 54.3 ns (ss_hot) | frame, schematic |
 | Gain steps | 0.6 to 1.4 dB | 0.9998 to 1.0007 dB (tt), 1.0017 to 1.0037 dB (ss_cold) | gain, schematic |
@@ -41,7 +42,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from `sign
 | Analog power | at most 250 uW | 161.8 uW (tt) | power, schematic |
 | Back-to-back and restarted codes against a single conversion | within 1 code | 1 (ss_hot) | make backtoback, schematic, doc/backtoback.md |
 
-The whole sign-off run (`make test` from a clean clone, 2026-12-22, schematic) took 10.1 minutes on 8 cores and ended SIGNOFF OPEN. It met every transistor row at all four corners but the trimmed dark level over the mismatch run, for which 7 of 16 samples gave no value: dark code 16 at every corner, lit rise 109 to 141 codes, gain steps 0.998 to 1.004 dB, bandwidth at least 62.1 kHz, phase margin at least 70.8 degrees, noise at most 40.3 nV/rtHz, ramp full scale 0.992 to 1.006 V and start-up at most 17.1 us. The planted fault (two gain taps exchanged) turned gain_step_low from met to missed. Rows that are not met, or not built yet, are listed in signoff/pending with their reasons.
+The whole sign-off run (`make test` from a clean clone, 2026-12-23, schematic) took 22.7 minutes on 8 cores and ended SIGNOFF OPEN. It met every transistor row at each of its corners: dark code 16 at every corner, trimmed dark level -0.65 to +0.59 LSB over 16 mismatch samples at tt, lit rise 109 to 141 codes, gain steps 0.998 to 1.004 dB, bandwidth at least 62.1 kHz, phase margin at least 70.8 degrees, noise at most 40.3 nV/rtHz, ramp full scale 0.992 to 1.006 V, start-up at most 17.1 us, power 161.8 uW and no code reversal in the sweep. The planted fault (two gain taps exchanged) turned gain_step_low from met to missed. Rows that are not met, or not built yet, are listed in signoff/pending with their reasons.
 
 ## Use
 
