@@ -280,9 +280,10 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
     latches = tuple(found.get(f"latch{index}_s") for index in range(1, len(lits) + 1))
     if any(time is None for time in latches):
         raise SimulationError(f"a conversion in {folder} never latched")
-    edges = start_edges(len(lits), options.get("restart"))
+    restart = options.get("restart")
+    edges = start_edges(len(lits), restart)
     for index, time in enumerate(latches):
-        if not count_start(index, options.get("restart")) < time <= edge_time(edges[index] + CONVERSION):
+        if not count_start(index, restart) < time <= edge_time(edges[index] + CONVERSION):
             raise SimulationError(f"conversion {index + 1} latched at {time:.4g} s, outside its count")
     shift = found.get("level_shift_v") if options.get("level_shift") else None
     if options.get("level_shift") and shift is None:
@@ -290,7 +291,7 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
     position = None
     if options.get("crossing"):
         time, (cmp, supply) = read_waveforms(folder / CROSSING_DATA, 2, found["end_s"])
-        position = crossing_position(time, cmp, supply, count_start(len(lits) - 1, options.get("restart")))
+        position = crossing_position(time, cmp, supply, count_start(len(lits) - 1, restart))
         if abs(int(position) - codes[-1]) > 1:
             raise SimulationError(f"cmp rose at count {position:.2f}, but the conversion wrote code {codes[-1]}")
     return Result(codes, latches, cpu, shift, folder, position)

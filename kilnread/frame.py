@@ -25,7 +25,7 @@ def main():
     print(f"lit_rise_codes = {lit.code - dark.code}")
     print(f"overrange_code = {over.code}")
     print(f"level_shift_lsb = {dark.level_shift / result.lsb:.4f}")
-    print(f"dark_error_lsb = {dark.position - (trim.TARGET_CODE + 0.5):.4f}")
+    print(f"dark_error_lsb = {trim.position_error(dark.position):.4f}")
     print(f"search_error_lsb = {result.error_lsb:.4f}")
     print(f"cmp_offset_mv = {offset * 1e3:.4f}")
     print(f"cmp_delay_ns = {delay * 1e9:.2f}")

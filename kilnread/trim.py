@@ -108,9 +108,14 @@ def trim(channel):
                 first.code, position)
 
 
+def position_error(position):
+    """Place of a crossing in counts against the middle of code 16, in LSB."""
+    return position - (TARGET_CODE + 0.5)
+
+
 def judged_error(channel, result):
-    """Place of a dark conversion at the trimmed codes against the middle of code 16, in LSB.
+    """position_error of a dark conversion at the trimmed codes.
 
     This judges the trimmed die by its own conversion, apart from the search's target.
     """
-    return channel.dark_position(result.rtrim, result.otrim) - (TARGET_CODE + 0.5)
+    return position_error(channel.dark_position(result.rtrim, result.otrim))
