@@ -1,5 +1,4 @@
 * startup: supply ramp with no clock, time until every bias node settles within 1 %
-.include ../circuits/kr_core.spice
 .include ../circuits/kilnread.spice
 .include detector.spice
 

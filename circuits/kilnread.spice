@@ -30,6 +30,10 @@ xbsel7 sel7 vss vss vddd vddd sel_a7 sky130_fd_sc_hd__buf_2
 xbcmp cmp_a vss vss vddd vddd cmp sky130_fd_sc_hd__buf_1
 
 * Wire loads
+cw_sig pre_sig vss 50f $ wire-load estimate: preamp to trim DAC and network
+cw_ref pre_ref vss 50f $ wire-load estimate: preamp to trim DAC and network
+cw_inp inp vss 30f $ wire-load estimate: gain network to the amplifier inputs
+cw_inn inn vss 30f $ wire-load estimate: gain network to the amplifier inputs
 cw_aout aout vss 0.15p $ wire-load estimate: core to comparator
 cw_ramp ramp vss 0.1p $ wire-load estimate
 cw_rst rst_a vss 0.05p $ wire-load estimate

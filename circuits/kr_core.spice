@@ -1,4 +1,6 @@
 * kr_core: preamplifier and main amplifier, the drawn core
+.include kr_preamp.spice
+.include kr_ota.spice
 
 .subckt kr_core vdda vss det_a det_b pre_sig pre_ref inp inn aout vbp vbpc vbn vbnc
 xpre vdda vss det_a det_b pre_sig pre_ref vbp vbpc kr_preamp

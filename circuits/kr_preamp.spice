@@ -63,8 +63,4 @@ xrs2 nls     vss vss sky130_fd_pr__res_high_po w=1 l=30
 xrr1 pre_ref nlr vss sky130_fd_pr__res_high_po w=1 l=30 $ same as the signal load
 xrr2 nlr     vss vss sky130_fd_pr__res_high_po w=1 l=30
 
-* Wire loads
-cw_sig pre_sig vss 50f $ wire-load estimate: preamp to trim DAC and network
-cw_ref pre_ref vss 50f $ wire-load estimate: preamp to trim DAC and network
-
 .ends kr_preamp

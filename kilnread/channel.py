@@ -11,7 +11,7 @@ SEL_43DB = 7
 def top_includes(header, netlist):
     """Models and the bench's cells from signoff, then the levels above the leaves."""
     return [f'.include "{header}"', f'.include "{netlist}"',
-            f'.include "{ROOT}/circuits/kr_core.spice"', f'.include "{ROOT}/circuits/kilnread.spice"',
+            f'.include "{ROOT}/circuits/kilnread.spice"',
             f'.include "{ROOT}/benches/detector.spice"']
 
 
@@ -91,12 +91,12 @@ class TransistorChannel:
         aout, level = self.settled(otrim, rtrim)
         return aout - level
 
-    def convert(self, otrim, rtrim, vdet, name, level_shift=False, crossing=False):
+    def convert(self, otrim, rtrim, vdet, name, level_shift_window=None, crossing=False):
         """One conversion with kr_ctrl co-simulated, stopped a few clocks after the latch."""
         from .conversion import simulate
         result = simulate(self.folder / name, header=self.header, netlist=self.netlist, vdet=vdet,
                           gain=self.sel, otrim=otrim, rtrim=rtrim, lits=(vdet > 0,),
-                          stop_after_latch=True, level_shift=level_shift, crossing=crossing)
+                          stop_after_latch=True, level_shift_window=level_shift_window, crossing=crossing)
         self.cpu += result.cpu_seconds
         self.runs += 1
         return result
