@@ -4,9 +4,11 @@
 
 * Tails
 * Plain mirrors without cascodes: the tails need only about 0.15 V, which lets the two pairs overlap
-* between 0.8 and 0.95 V at 1.62 V.
-xmtp tp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four PMOS units, 4 uA
-xmtn tn vbn vss  vss  sky130_fd_pr__nfet_01v8 w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four NMOS units, 4 uA
+* between 0.8 and 0.95 V at 1.62 V. The tails copy the bias units at their own width, because a widened
+* device falls in another width bin: single W=16 and W=8 devices carried 3.2 and 4.9 uA (operating point
+* at 0.9 V input, tt, schematic).
+xmtp tp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four PMOS bias units, 4 uA
+xmtn tn vbn vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four NMOS bias units, 4 uA
 
 * NMOS pair, works from about 0.8 V to the top
 xm1 pa inp tn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 2 uA, most gm
@@ -33,7 +35,7 @@ xmnx x nc vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 
 * Second gain stage
 xmg  y x   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ LVT, low trip point on the first node; minimum width, little Miller charge
-xmgl y vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two PMOS units, 2 uA
+xmgl y vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two PMOS bias units, 2 uA
 
 * Output inverter
 xmop out y vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one logic input

@@ -3,19 +3,32 @@
 .subckt kr_ramp vdda vss level ramp ramp_rst rtrim0 rtrim1 rtrim2 rtrim3 vbn vbnc
 
 * Replica bias
-* The NMOS unit pulls 1 uA through the diode, its cascode and a resistor. The resistor drop puts the
+* The NMOS strings pull 1 uA through the diode, its cascode and a resistor. The resistor drop puts the
 * cascode gate about 0.12 V below the diode, so every source device sits at that VDS (about 4 U_T),
 * enough for weak-inversion saturation and leaving the ramp 0.12 V of the top headroom.
-xmn_b   nb1  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit, 1 uA
+* Three strings of three NMOS units in series keep one unit's W/L, so 1 uA, with a third of its
+* current mismatch. A single unit here spread the full scale at rtrim 8 by about 4% sigma (ramp bench,
+* tt, 16 samples, schematic), as much as the reference diode in kr_bias does.
+xmn_b1a nb1  vbn  nb1a vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit
+xmn_b1b nb1a vbn  nb1b vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_b1c nb1b vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_b2a nb1  vbn  nb2a vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_b2b nb2a vbn  nb2b vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_b2c nb2b vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_b3a nb1  vbn  nb3a vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_b3b nb3a vbn  nb3b vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_b3c nb3b vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_bc  vbrc vbnc nb1  vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode
 * Weak-inversion current is far from proportional to W below about 10 um, so the diode and the
 * cascodes are built from the unit cell's own width (m= on the kit device).
-xmp_d   nd1  vbr  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=276 mult=276 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 276 unit cells: 44 of them give 156 nA at typical
-xmp_dc  vbr  vbrc nd1  vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=276 mult=276 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units at the output cascodes' density
+xmp_d   nd1  vbr  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=371 mult=371 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 371 unit cells: 62 give 156 nA at typical, as the strings carry 4.6% less than one unit (ramp bench, tt, schematic)
+xmp_dc  vbr  vbrc nd1  vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=371 mult=371 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units at the output cascodes' density
 xr_b    vbr  vbrc vss sky130_fd_pr__res_high_po w=0.35 l=115 $ about 115 kohm: 0.12 V at 1 uA
 
-* Base current, 36 unit cells
-* Unit cell W=1 L=2 carries 3.55 nA (2.27% of the nominal 44 cells) in deep weak inversion.
+* Base current, 46 unit cells
+* Unit cell W=1 L=2 carries 2.52 nA (1.61% of the nominal 62 cells) in deep weak inversion.
+* Each trim LSB is two units, so a step is 2/62 of nominal (3.2%): one-unit steps would need
+* 31 cells and carry more mismatch after trim.
 xmu00 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cell
 xmu01 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu02 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,15 +65,32 @@ xmu32 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 xmu33 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu34 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu35 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu36 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu37 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu38 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu39 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu40 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu41 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu42 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu43 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu44 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu45 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Trim cells, 1, 2, 4 and 8 unit cells
-xmt0a t0 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cell
+* Trim cells, 2, 4, 8 and 16 unit cells
+xmt0a t0 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cell, separate instances so every unit draws its own mismatch
+xmt0b t0 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt1a t1 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt1b t1 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1c t1 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1d t1 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt2a t2 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt2b t2 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt2c t2 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt2d t2 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2e t2 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2f t2 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2g t2 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2h t2 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt3a t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt3b t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt3c t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -69,6 +99,14 @@ xmt3e t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 xmt3f t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt3g t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt3h t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3i t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3j t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3k t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3l t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3m t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3n t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3o t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3p t3 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Trim switches
 xms0 src tb0 t0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; nA through VSG of 1.5 V
@@ -87,7 +125,7 @@ xmi3p tb3 rtrim3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xmi3n tb3 rtrim3 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Output cascode
-xmc  casc vbrc src vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=44 mult=44 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 44 cascode units: replica density at 156 nA
+xmc  casc vbrc src vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=62 mult=62 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 62 cascode units, one a source cell at nominal: replica density
 
 * Steering
 * The switch pair sits below the cascode, so the cascode and the sources never change state and see
@@ -117,6 +155,6 @@ xc4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * Wire loads
 cw_ramp ramp vss 30f $ wire-load estimate: ramp to comparator
-cw_src  src  vss 10f $ wire-load estimate: across the unit array
+cw_src  src  vss 15f $ wire-load estimate: across the 76-unit array
 
 .ends kr_ramp

@@ -8,6 +8,7 @@ import numpy as np
 
 from . import spice
 from .spice import SimulationError
+from .trim import TrimRangeError, binary_search
 
 CLOCK = 100e-9
 COUNTS = 256
@@ -118,38 +119,19 @@ def ramp_full_scale(rtrim, workdir, header, netlist):
     return full_scale_from_waveform(time, ramp, release_time)
 
 
-def binary_search(measure, bits, target, rising=None):
-    """Successive approximation of a code, MSB first, ending on the nearer of the two bracketing codes.
+def trim_full_scale(measure):
+    """rtrim search onto the target full scale; returns (code, full scale, whether the target was in reach).
 
-    measure(code) may be any callable that is monotonic in the code. rising says whether it grows
-    with the code; left as None, it is read from the two codes around the middle.
-    Returns (code, value at code, every value measured).
+    A target beyond the trim range still gives the nearer end of the range and its full scale, so
+    the row prints the miss instead of stopping without a figure.
     """
-    values = {}
-
-    def value(code):
-        if code not in values:
-            result = float(measure(code))
-            if result != result:
-                raise ValueError(f"measure({code}) is not a number")
-            values[code] = result
-        return values[code]
-
-    if rising is None:
-        middle = 1 << (bits - 1)
-        rising = value(middle) >= value(middle - 1)
-
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        if (value(trial) <= target) == rising:
-            code = trial
-
-    # code is the last one short of the target (or 0) and code + 1 the first past it
-    best = code
-    if code + 1 < (1 << bits) and abs(value(code + 1) - target) < abs(value(code) - target):
-        best = code + 1
-    return best, value(best), values
+    try:
+        found = binary_search(measure, RTRIM_BITS, TARGET_V)
+    except TrimRangeError as error:
+        print(f"rtrim search: {error}", file=sys.stderr)
+        code = min((0, (1 << RTRIM_BITS) - 1), key=lambda end: abs(measure(end) - TARGET_V))
+        return code, float(measure(code)), False
+    return found.code, found.value, True
 
 
 def main():
@@ -163,19 +145,25 @@ def main():
             results[code] = ramp_full_scale(code, workdir / f"rtrim{code}", header, netlist)
         return results[code][0]
 
-    code, full_scale, _ = binary_search(measure, RTRIM_BITS, TARGET_V)
+    code, full_scale, reached = trim_full_scale(measure)
 
     # ends and step of the trim range
-    for end in (0, 8, 15):
+    top = (1 << RTRIM_BITS) - 1
+    middle = 1 << (RTRIM_BITS - 1)
+    for end in (0, middle, top):
         measure(end)
-    step = (results[15][0] - results[0][0]) / 15 / results[8][0]
+    nominal = results[middle][0]
+    step = (results[top][0] - results[0][0]) / top / nominal
 
     print(f"fs_v = {full_scale:.5f}")
     print(f"rtrim_code = {code}")
+    print(f"rtrim_in_range = {int(reached)}")
     print(f"fs_rtrim0_v = {results[0][0]:.5f}")
-    print(f"fs_rtrim8_v = {results[8][0]:.5f}")
-    print(f"fs_rtrim15_v = {results[15][0]:.5f}")
+    print(f"fs_rtrim8_v = {nominal:.5f}")
+    print(f"fs_rtrim15_v = {results[top][0]:.5f}")
     print(f"trim_step_pct = {100 * step:.4f}")
+    print(f"range_down_pct = {100 * (1 - results[0][0] / nominal):.3f}")
+    print(f"range_up_pct = {100 * (results[top][0] / nominal - 1):.3f}")
     print(f"bow = {results[code][1]:.5f}")
     return 0
 

@@ -1,52 +1,84 @@
 import numpy as np
 import pytest
 
-from kilnread.ramp import SimulationError, binary_search, full_scale_from_waveform, read_waveforms
+from kilnread.ramp import (TARGET_V, SimulationError, full_scale_from_waveform, read_waveforms,
+                           trim_full_scale)
+from kilnread.trim import binary_search
 
 
 def linear(code):
-    return 0.82 + 0.0225 * code
+    return 0.76 + 0.0323 * code
 
 
 def reversed_linear(code):
-    return 1.18 - 0.0225 * code
+    return 1.24 - 0.0323 * code
 
 
-# Search onto a known code
+class Counted:
+    """A measure that counts its calls, as a simulation would cost them."""
 
-@pytest.mark.parametrize("nudge", [-0.004, 0.004])
+    def __init__(self, function):
+        self.function = function
+        self.calls = []
+
+    def __call__(self, code):
+        self.calls.append(code)
+        return self.function(code)
+
+
+# rtrim search onto a known code
+
+@pytest.mark.parametrize("nudge", [-0.005, 0.005])
 def test_rising_measure_from_both_sides(nudge):
-    target = linear(9) + nudge
-    code, value, _ = binary_search(linear, 4, target)
-    assert code == 9
-    assert value == pytest.approx(linear(9))
+    code, value, reached = trim_full_scale(lambda code: linear(code) - linear(9) + TARGET_V + nudge)
+    assert (code, reached) == (9, True)
+    assert value == pytest.approx(TARGET_V + nudge)
 
 
-@pytest.mark.parametrize("nudge", [-0.004, 0.004])
+@pytest.mark.parametrize("nudge", [-0.005, 0.005])
 def test_falling_measure_from_both_sides(nudge):
-    target = reversed_linear(5) + nudge
-    code, value, _ = binary_search(reversed_linear, 4, target)
-    assert code == 5
-    assert value == pytest.approx(reversed_linear(5))
+    code, value, reached = trim_full_scale(lambda code: reversed_linear(code) - reversed_linear(5) + TARGET_V + nudge)
+    assert (code, reached) == (5, True)
+    assert value == pytest.approx(TARGET_V + nudge)
 
 
 def test_ends_on_nearer_code():
-    # 0.35 of a step above code 7 ends on 7, 0.65 of a step on 8
-    target = linear(7) + 0.35 * 0.0225
-    assert binary_search(linear, 4, target)[0] == 7
-    target = linear(7) + 0.65 * 0.0225
-    assert binary_search(linear, 4, target)[0] == 8
+    # 0.35 of a step below the target ends on 7, 0.65 of a step below on 8
+    assert trim_full_scale(lambda code: TARGET_V + 0.0323 * (code - 7 - 0.35))[0] == 7
+    assert trim_full_scale(lambda code: TARGET_V + 0.0323 * (code - 7 - 0.65))[0] == 8
 
 
-def test_ends_of_range():
-    assert binary_search(linear, 4, 0.0)[0] == 0
-    assert binary_search(linear, 4, 5.0)[0] == 15
-    assert binary_search(reversed_linear, 4, 5.0)[0] == 0
+def test_search_uses_the_trim_procedure():
+    measure = Counted(linear)
+    code, value, _ = trim_full_scale(measure)
+    found = binary_search(linear, 4, TARGET_V)
+    assert (code, value) == (found.code, found.value)
+    assert len(set(measure.calls)) <= 6
+
+
+@pytest.mark.parametrize("scale, end", [(0.5, 15), (2.0, 0)])
+def test_target_out_of_reach_gives_the_nearer_end(scale, end):
+    code, value, reached = trim_full_scale(lambda code: scale * linear(code))
+    assert (code, reached) == (end, False)
+    assert value == pytest.approx(scale * linear(end))
+
+
+def test_target_out_of_reach_on_a_falling_measure():
+    code, value, reached = trim_full_scale(lambda code: 0.5 * reversed_linear(code))
+    assert (code, reached) == (0, False)
+    assert value == pytest.approx(0.62)
 
 
 def test_measure_that_is_no_number_raises():
     with pytest.raises(ValueError):
-        binary_search(lambda code: float("nan"), 4, 1.0)
+        trim_full_scale(lambda code: float("nan"))
+
+
+def test_failing_simulation_raises():
+    def broken(code):
+        raise SimulationError("ngspice failed")
+    with pytest.raises(SimulationError):
+        trim_full_scale(broken)
 
 
 # Full scale and slope ratio
