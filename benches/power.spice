@@ -1,5 +1,4 @@
 * power: analog supply power over one dark conversion at 43 dB, kr_ctrl co-simulated in Icarus
-.include ../circuits/kr_core.spice
 .include ../circuits/kilnread.spice
 .include ../benches/detector.spice
 
@@ -47,13 +46,18 @@ rgain1 gain1_s gain1 1k
 rgain2 gain2_s gain2 1k
 
 * kr_ctrl in Icarus
+* The test logic around it makes no further start.
 ain [clk rst_n start lit gain0 gain1 gain2 cmp] [d_clk d_rst_n d_start d_lit d_gain0 d_gain1 d_gain2 d_cmp] pin_in
 .model pin_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
-actrl [d_clk d_rst_n d_start d_lit d_gain0 d_gain1 d_gain2 d_cmp]
+vtest_low test_low 0 0
+atest_low [test_low] [d_test_low] pin_in
+actrl [d_clk d_rst_n d_start d_lit d_gain0 d_gain1 d_gain2 d_cmp
++ d_test_low d_test_low d_test_low d_test_low d_test_low d_test_low
++ d_test_low d_test_low d_test_low d_test_low d_test_low d_test_low d_test_low d_test_low]
 + [d_ramp_rst d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7
 + d_code_dark0 d_code_dark1 d_code_dark2 d_code_dark3 d_code_dark4 d_code_dark5 d_code_dark6 d_code_dark7
 + d_code_lit0 d_code_lit1 d_code_lit2 d_code_lit3 d_code_lit4 d_code_lit5 d_code_lit6 d_code_lit7
-+ d_done d_latched d_latched_late] ctrl
++ d_done d_latched d_latched_late d_ended d_finished d_last_latched_late] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kr_ctrl_cosim.vvp"]
 
 * Idle levels at the operating point
@@ -89,9 +93,24 @@ rsel7 sel7_o sel7 1k
 * A 1 Tohm shunt on every node keeps early Newton steps from overflowing the res_xhigh_po body.
 .option rshunt=1e12
 
-* One conversion, from the start edge to 323 clocks later
-.save i(vdda)
-.tran 1n 32.86u 0 10n
-.meas tran vdda_amps avg i(vdda) from=350.5n to=32.6505u
-.meas tran analog_uw param='(1e-6 - vdda_amps) * vdd * 1e6'
+* End marker
+afinished [d_finished] [finished] marker_out
+.model marker_out dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+
+* One conversion, from the start edge to kr_ctrl's end marker
+* The transient's bound lies far beyond any conversion; the deck fails if the marker never comes.
+.control
+set num_threads=1
+save i(vdda) v(finished) v(vdda)
+stop when v(finished) > 0.5
+tran 1n 110u 0 10n
+let last = length(time) - 1
+let end_s = time[last]
+let supply = v(vdda)[last]
+if end_s lt 109u
+  meas tran vdda_amps avg i(vdda) from=350.5n to=$&end_s
+  let analog_uw = (1e-6 - vdda_amps) * supply * 1e6
+  print end_s analog_uw
+end
+.endc
 .end

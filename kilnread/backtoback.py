@@ -3,11 +3,15 @@
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 from . import spice
 from .channel import SEL_43DB
-from .conversion import simulate
+from .conversion import CLOCK, WAVEFORM_DATA, simulate
 from .frame import LIT_VOLTS
+from .ramp import read_waveforms
 
+LSB_VOLTS = 1.0 / 256
 OTRIM = 64
 RTRIM = 8
 WORKERS = 4
@@ -36,6 +40,23 @@ def differences(codes):
     return found
 
 
+def aout_residue(result, lsb):
+    """aout's distance from its static operating point when the second count of a pair starts, in LSB; the
+    clocks from the first conversion's reset until aout last stood outside 0.25 LSB of it; and the clocks
+    for which ramp_rst was high before the second count."""
+    if len(result.count_starts) != 2:
+        raise ValueError("a pair run has two count starts")
+    time, (ramp_rst, _, supply, _, aout) = read_waveforms(result.folder / WAVEFORM_DATA, 5, result.latch_times[-1])
+    begin = result.count_starts[1]
+    high = (ramp_rst > supply / 2) & (time < begin)
+    reset = time[np.flatnonzero(~high[:-1] & high[1:])[-1] + 1]
+    error = aout - result.static_aout
+    residue = np.interp(begin, time, error) / lsb
+    outside = (time >= reset) & (time <= begin) & (np.abs(error) > 0.25 * lsb)
+    recovery = (time[outside][-1] - reset) / CLOCK if outside.any() else 0.0
+    return residue, recovery, (begin - reset) / CLOCK
+
+
 def worst(found):
     """The difference of largest magnitude, with its sign."""
     if not found:
@@ -49,12 +70,12 @@ def main():
 
     def convert(item):
         name, (vdet, lits, restart) = item
-        result = simulate(folder / name, header=header, netlist=netlist, vdet=vdet, gain=SEL_43DB,
-                          otrim=OTRIM, rtrim=RTRIM, lits=lits, restart=restart)
-        return name, result.codes
+        return name, simulate(folder / name, header=header, netlist=netlist, vdet=vdet, gain=SEL_43DB,
+                              otrim=OTRIM, rtrim=RTRIM, lits=lits, restart=restart)
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        codes = dict(pool.map(convert, RUNS.items()))
+        results = dict(pool.map(convert, RUNS.items()))
+    codes = {name: result.codes for name, result in results.items()}
 
     for name, found in codes.items():
         for index, code in enumerate(found, 1):
@@ -63,6 +84,12 @@ def main():
     for name, difference in found.items():
         print(f"{name}_diff_codes = {difference}")
     print(f"worst_diff_codes = {worst(found)}")
+    for name in ("pair_dark", "pair_lit"):
+        result = results[name]
+        residue, recovery, held = aout_residue(result, LSB_VOLTS)
+        print(f"{name}_reset_clocks = {held:.1f}")
+        print(f"{name}_aout_residue_lsb = {residue:.3f}")
+        print(f"{name}_aout_recovery_clocks = {recovery:.0f}")
     print(f"backtoback_wall_s = {time.monotonic() - start:.0f}")
 
 

@@ -5,6 +5,8 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 from . import spice
 from .comparator import first_rising
 from .ramp import read_waveforms
@@ -13,16 +15,17 @@ from .spice import ROOT, SimulationError
 CLOCK = 100e-9
 EDGE = 1e-9
 FIRST_EDGE = 50e-9 + EDGE / 2
-DWELL = 64
 COUNTS = 256
-CONVERSION = 323
 START_EDGE = 3
-SPACING = CONVERSION + 1
+RESTART_LEAD = 2
+# A bound on one conversion, far above any dwell plus the count. The transient stops on kr_ctrl's
+# markers long before it; one that runs into the bound is an error.
+BOUND_CLOCKS = 1024
 RELEASE = 20e-9
 RESET_END = 220e-9
-LATCH_DELAY = 3
-SHIFT_WINDOW = 2e-6
-CROSSING_DATA = "cmp_crossing.txt"
+START_TOLERANCE = 2e-3
+WAVEFORM_DATA = "conversion_waves.txt"
+STATIC_DATA = "static_point.txt"
 PIN_OHMS = "1k"
 VVP_LINK = "kr_ctrl_cosim.vvp"
 
@@ -31,9 +34,12 @@ DEFAULT_TOP = ROOT / "circuits" / "kilnread.spice"
 DEFAULT_DETECTOR = ROOT / "benches" / "detector.spice"
 
 # Bit order of the d_cosim vectors, as in rtl/kr_ctrl_cosim.sv
-INPUTS = ["clk", "rst_n", "start", "lit", "gain0", "gain1", "gain2", "cmp"]
+INPUTS = (["clk", "rst_n", "start", "lit", "gain0", "gain1", "gain2", "cmp", "further0", "further1"]
+          + [f"lit_after{k}" for k in range(3)] + ["restart"] + [f"restart_count{k}" for k in range(8)])
+PIN_INPUTS = ["clk", "rst_n", "start", "lit", "gain0", "gain1", "gain2"]
 OUTPUTS = (["ramp_rst"] + [f"sel{k}" for k in range(8)] + [f"code_dark{k}" for k in range(8)]
-           + [f"code_lit{k}" for k in range(8)] + ["done", "latched", "latched_late"])
+           + [f"code_lit{k}" for k in range(8)] + ["done", "latched", "latched_late", "ended", "finished",
+                                                   "last_latched_late"])
 
 LOG_FAULTS = re.compile(r"MIF-ERROR|interrupted due to error|mismatched XSPICE/co-simulator|already run|"
                         r"Cannot open|Icarus shim failed|d_cosim failed|time reversal|"
@@ -48,6 +54,8 @@ class Result:
     level_shift: float | None
     folder: Path
     position: float | None = None
+    count_starts: tuple = ()
+    static_aout: float | None = None
 
     @property
     def code(self):
@@ -57,19 +65,6 @@ class Result:
 def edge_time(edge):
     """Middle of the rising clock edge number edge."""
     return FIRST_EDGE + edge * CLOCK
-
-
-def start_edges(conversions, restart=None):
-    """Clock edges of the starts whose codes are read. With restart, a first start at START_EDGE is
-    cut short by the next one during its count number restart, and its code is never read."""
-    if restart is None:
-        return [START_EDGE + SPACING * index for index in range(conversions)]
-    return [START_EDGE + DWELL + restart + SPACING * index for index in range(conversions)]
-
-
-def count_start(conversion=0, restart=None):
-    """Time at which ramp_rst falls in the given conversion."""
-    return edge_time(start_edges(conversion + 1, restart)[conversion] + DWELL)
 
 
 def _pwl(points):
@@ -117,34 +112,33 @@ def _detector(path, vdet):
 
 
 def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet=0.0, gain=7,
-                    otrim=64, rtrim=8, stop_after_latch=False, level_shift=False, restart=None, crossing=False,
-                    top=DEFAULT_TOP, detector=DEFAULT_DETECTOR, level_node="xdut.level", max_step=10e-9):
-    """The text of a deck for one conversion, or several back to back, each started one clock after the
-    previous done. lits gives lit for each conversion. With restart, the first of them starts during
-    count number restart of an earlier conversion, which it cuts short. The deck prints conv{n}_bit{k}
-    for the frame register that conversion n wrote, and latch{n}_s; with crossing, it writes cmp and
-    vddd to CROSSING_DATA."""
-    if not 1 <= len(lits) <= 4 or not 0 <= gain < 8 or not 0 <= otrim < 128 or not 0 <= rtrim < 16:
-        raise ValueError("lits holds one to four conversions; gain, otrim and rtrim must fit their pins")
-    if restart is not None and not 0 <= restart < 256:
-        raise ValueError("a restart comes during one of the 256 counts")
+                    otrim=64, rtrim=8, stop_after_latch=False, restart=None, start_point=None,
+                    top=DEFAULT_TOP, detector=DEFAULT_DETECTOR, max_step=10e-9):
+    """The text of a deck for one conversion, or several back to back, each started by the test logic one
+    clock after the previous one ends. lits gives lit for each conversion. With restart, the first of
+    them starts during count number restart of an earlier conversion, which it cuts short. start_point
+    ({node: volts}) becomes the nodesets of the transient's operating point. The deck prints
+    conv{n}_bit{k} for the frame register that conversion n wrote, latch{n}_s, the start values of the
+    level, aout and the ramp, and writes ramp_rst, cmp, vddd, the level and aout to WAVEFORM_DATA."""
+    if not 1 <= len(lits) <= 3 + (restart is None) or not 0 <= gain < 8 or not 0 <= otrim < 128 or not 0 <= rtrim < 16:
+        raise ValueError("lits holds one to four conversions, three with a restart; gain, otrim and rtrim must fit")
+    if restart is not None and not RESTART_LEAD <= restart < COUNTS:
+        raise ValueError(f"a restart comes during one of the counts {RESTART_LEAD} to {COUNTS - 1}")
     if vvp != vvp.lower() or os.path.isabs(vvp):
         raise ValueError("ngspice lowers the case of sim_args, so give a relative lower-case path")
     top, detector = Path(top), Path(detector)
-    edges = start_edges(len(lits), restart)
-    starts = edges if restart is None else [START_EDGE] + edges
-    stop = edge_time(edges[-1] + CONVERSION + 2)
+    starts = len(lits) + (restart is not None)
     vdd = "{vdd}"
 
     lines = [f"kilnread conversion at gain {gain}, otrim {otrim}, rtrim {rtrim}, vdet {vdet:.6g} V",
-             f'.include "{header}"', f'.include "{netlist}"']
-    core = top.parent / "kr_core.spice"
-    if core.exists():
-        lines.append(f'.include "{core}"')
-    lines += [f'.include "{top}"', ""]
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', ""]
 
     # A 1 Tohm shunt on every node keeps early Newton steps from overflowing the res_xhigh_po body.
-    lines += ["* Solver", ".option rshunt=1e12", ""]
+    lines += ["* Solver", ".option rshunt=1e12"]
+    if start_point:
+        lines += ["* Operating point of the static channel deck"]
+        lines += [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(start_point.items())]
+    lines += [""]
 
     lines += ["* Channel",
               "xdut vdda vddd 0 det_a det_b iref ramp_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cmp",
@@ -154,21 +148,25 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
     lines += _detector(detector, vdet) + [""]
     lines += ["* Trims", *spice.bits("otrim", otrim, 7), *spice.bits("rtrim", rtrim, 4), ""]
 
-    # A cut-short first conversion takes the lit of the one that cuts it.
-    start_lits = list(lits) if restart is None else [lits[0], *lits]
-    lit_points = [(0, 0)]
-    for edge, lit in zip(starts, start_lits):
-        moment = edge_time(edge) - 0.6 * CLOCK
-        level = vdd if lit else 0
-        lit_points += [(moment, lit_points[-1][1]), (moment + EDGE, level)]
+    # The first start comes from the start pin; the test logic in kr_ctrl_cosim makes the others.
+    first_lit = lits[0]
+    after = list(lits) if restart is not None else list(lits[1:])
+    after += [False] * (3 - len(after))
+    settings = {"further0": (starts - 1) & 1, "further1": (starts - 1) >> 1 & 1,
+                "restart": int(restart is not None)}
+    settings |= {f"lit_after{k}": int(lit) for k, lit in enumerate(after)}
+    settings |= {f"restart_count{k}": (restart or 0) >> k & 1 for k in range(8)}
+    lit_edge = edge_time(START_EDGE) - 0.6 * CLOCK
     lines += ["* Logic inputs, with real edges through the pin resistance",
               f"vclk clk_s 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.6g} {EDGE:g} {EDGE:g} "
               f"{CLOCK / 2 - EDGE:.6g} {CLOCK:.6g})",
               f"vrst_n rst_n_s 0 {_pwl([(0, 0), (RESET_END, 0), (RESET_END + EDGE, vdd)])}",
-              f"vstart start_s 0 {_pwl(_pulse_points(starts))}",
-              f"vlit lit_s 0 {_pwl(lit_points)}"]
+              f"vstart start_s 0 {_pwl(_pulse_points([START_EDGE]))}",
+              f"vlit lit_s 0 {_pwl([(0, 0), (lit_edge, 0), (lit_edge + EDGE, vdd if first_lit else 0)])}"]
     lines += [f"vgain{k} gain{k}_s 0 {vdd if gain >> k & 1 else 0}" for k in range(3)]
-    lines += [f"r{name} {name}_s {name} {PIN_OHMS}" for name in INPUTS if name != "cmp"]
+    lines += [f"r{name} {name}_s {name} {PIN_OHMS}" for name in PIN_INPUTS]
+    lines += ["* Test settings"]
+    lines += [f"v{name} {name} 0 {vdd if level else 0}" for name, level in settings.items()]
     lines += [""]
 
     lines += ["* kr_ctrl in Icarus",
@@ -189,50 +187,66 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
               f".model pin_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)"]
     lines += [f"r{pin} {pin}_o {pin} {PIN_OHMS}" for pin in pins] + [""]
 
-    readout = [name for name in OUTPUTS if name.startswith("code_")] + ["done", "latched"]
+    stop_flag = "last_latched_late" if stop_after_latch else "finished"
+    readout = [name for name in OUTPUTS if name.startswith("code_")] + ["latched", "ended", stop_flag]
     lines += ["* Read-out",
               f"aread [{' '.join('d_' + name for name in readout)}] [{' '.join(readout)}] bit_out",
-              ".model bit_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)"]
-    if stop_after_latch:
-        # The stop is armed only in the last conversion, once the previous latch marker has dropped,
-        # and no earlier than the end of the level-shift window.
-        arm = edge_time(edges[-1] + LATCH_DELAY + 2)
-        if level_shift:
-            arm = max(arm, count_start(len(lits) - 1, restart) + SHIFT_WINDOW + CLOCK)
-        lines += [f"varm arm_s 0 {_pwl([(0, 0), (arm, 0), (arm + EDGE, vdd)])}",
-                  "aarm [arm_s] [d_arm] pin_in",
-                  "astop [d_latched_late d_arm] d_stop armed", ".model armed d_and",
-                  "astop_out [d_stop] [stop_flag] bit_out"]
-    lines += [""]
+              ".model bit_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)", ""]
 
-    saved = ["v(stop_flag)"] * stop_after_latch + [f"v({name})" for name in readout]
-    if level_shift:
-        saved.append(f"v({level_node})")
-    if crossing:
-        saved += ["v(cmp)", "v(vddd)"]
-    control = [".control", "set num_threads=1", f"save {' '.join(saved)}"]
-    if stop_after_latch:
-        control.append("stop when v(stop_flag) > 0.5")
-    control.append(f"tran {EDGE:g} {stop:.6g} 0 {max_step:g}")
-    control.append("let last = length(time) - 1")
-    if crossing:
-        control.append(f"wrdata {CROSSING_DATA} v(cmp) v(vddd)")
+    probes = ["xdut.level", "xdut.aout", "xdut.ramp"]
+    saved = [f"v({name})" for name in readout] + ["v(ramp_rst)", "v(cmp)", "v(vddd)"]
+    saved += [f"v({name})" for name in probes]
+    stop = edge_time(START_EDGE + BOUND_CLOCKS * starts)
+    control = [".control", "set num_threads=1", f"save {' '.join(saved)}",
+               f"stop when v({stop_flag}) > 0.5",
+               f"tran {EDGE:g} {stop:.6g} 0 {max_step:g}",
+               "let last = length(time) - 1",
+               f"wrdata {WAVEFORM_DATA} v(ramp_rst) v(cmp) v(vddd) v(xdut.level) v(xdut.aout)"]
+    for name in probes:
+        label = name.split(".")[-1]
+        control += [f"let start_{label} = v({name})[0]", f"print start_{label}"]
     for index, lit in enumerate(lits, 1):
         control.append(f"meas tran latch{index}_s when v(latched)=0.5 rise={index}")
         register = "code_lit" if lit else "code_dark"
         for bit in range(8):
             name = f"conv{index}_bit{bit}"
             if index < len(lits):
-                control.append(f"meas tran {name} find v({register}{bit}) at={edge_time(edges[index]) - CLOCK / 2:.6g}")
+                control.append(f"meas tran {name} find v({register}{bit}) when v(ended)=0.5 rise={index}")
             else:
                 control += [f"let {name} = v({register}{bit})[last]", f"print {name}"]
-    if level_shift:
-        begin = count_start(len(lits) - 1, restart)
-        control += [f"meas tran level_start find v({level_node}) at={begin - 5 * EDGE:.6g}",
-                    f"meas tran level_later find v({level_node}) at={begin + SHIFT_WINDOW:.6g}",
-                    "let level_shift_v = level_later - level_start", "print level_shift_v"]
-    control += ["let end_s = time[last]", "print end_s", "echo conversion_done", ".endc", ".end", ""]
+    control += ["let end_s = time[last]", "print end_s", f"let bound_s = {stop:.6g}", "print bound_s",
+                "echo conversion_done", ".endc", ".end", ""]
     return "\n".join(lines + control)
+
+
+def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0, top=DEFAULT_TOP,
+                 detector=DEFAULT_DETECTOR):
+    """Operating point of the channel with its logic lines held idle by DC sources: {node: volts} of every
+    node inside the channel. A point with aout off the rails, the level above 1 V or the network's string
+    nodes beyond the supply is solved again with the spice3 gmin ladder; one that is still false raises."""
+    from .channel import static_channel
+    lines = [f"* static channel at gain {gain}, otrim {otrim}, rtrim {rtrim}, vdet {vdet:.6g} V",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', f'.include "{detector}"']
+    lines += static_channel(otrim, rtrim, gain, vdet)
+    check = ["let wild = v(xdut.aout) lt 0 or v(xdut.aout) gt v(vdda) or v(xdut.level) lt 0",
+             "let wild = wild or v(xdut.level) gt 1",
+             "let wild = wild or abs(v(xdut.xnet.nst1)) gt v(vdda) or abs(v(xdut.xnet.pst1)) gt v(vdda)"]
+    lines += [".control", "set num_threads=1", "let retries = 0", "op", *check,
+              "if wild", "  let const.retries = 1", "  option gminsteps=100", "  op", *["  " + line for line in check],
+              "end", "let false_point = wild", "print false_point", "print const.retries",
+              f"print all > {STATIC_DATA}", ".endc", ".end", ""]
+    name = "static_point"
+    found, cpu = spice.run("\n".join(lines), folder, name, ["false_point"])
+    if found["false_point"]:
+        raise SimulationError(f"the static channel deck found no true operating point ({folder / name}.log)")
+    point = {}
+    for line in (Path(folder) / STATIC_DATA).read_text().splitlines():
+        match = re.match(r"^\s*(?:v\()?(xdut\.[\w.]+)\)?\s*=\s*(\S+)\s*$", line, re.I)
+        if match and "#" not in match[1]:
+            point[match[1].lower()] = float(match[2])
+    if not {"xdut.level", "xdut.aout", "xdut.ramp"} <= point.keys():
+        raise SimulationError(f"{folder / STATIC_DATA} holds no level, aout or ramp")
+    return point, cpu
 
 
 def _code(found, index):
@@ -250,8 +264,28 @@ def _code(found, index):
     return code
 
 
-def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", **options):
-    """Writes the deck into folder, runs it and returns a Result. A failed or garbled run raises."""
+def falling_times(time, signal, supply):
+    """Times at which signal falls through half the supply."""
+    above = signal - supply / 2
+    index = np.flatnonzero((above[:-1] > 0) & (above[1:] <= 0))
+    return time[index] + above[index] / (above[index] - above[index + 1]) * (time[index + 1] - time[index])
+
+
+def level_shift(time, level, begin, end):
+    """The level's largest move from its value at count start, from begin to end: signed, V."""
+    if not begin < end <= time[-1]:
+        raise SimulationError(f"no level-shift window between {begin:.4g} s and {end:.4g} s")
+    start = np.interp(begin, time, level)
+    inside = (time >= begin) & (time <= end)
+    moves = np.append(level[inside] - start, np.interp(end, time, level) - start)
+    return float(moves[np.argmax(np.abs(moves))])
+
+
+def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", level_shift_window=None,
+             **options):
+    """Writes the deck into folder, runs it from the static channel's operating point and returns a
+    Result. A failed or garbled run, or a start that differs from that point, raises. level_shift_window
+    (seconds before the crossing) asks for the level's move from count start to that time."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(header or os.environ.get("SIGNOFF_HEADER", ""))
@@ -267,34 +301,55 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
     if "SPICE_USERINIT_DIR" not in os.environ:
         (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
 
+    crossing = options.pop("crossing", False)
     lits = tuple(options.get("lits", (False,)))
-    deck = conversion_deck(header, netlist, f"./{VVP_LINK}", **options)
-    wanted = [f"conv{len(lits)}_bit{bit}" for bit in range(8)] + ["end_s"]
+    point, static_cpu = static_point(folder, header, netlist, gain=options.get("gain", 7),
+                                     otrim=options.get("otrim", 64), rtrim=options.get("rtrim", 8),
+                                     vdet=options.get("vdet", 0.0))
+    deck = conversion_deck(header, netlist, f"./{VVP_LINK}", start_point=point, **options)
+    wanted = [f"conv{len(lits)}_bit{bit}" for bit in range(8)] + ["end_s", "bound_s"]
+    wanted += ["start_level", "start_aout", "start_ramp"]
     found, cpu = spice.run(deck, folder, name, wanted)
     log = (folder / f"{name}.log").read_text()
     if "conversion_done" not in log or (fault := LOG_FAULTS.search(log)):
         raise SimulationError(f"co-simulation failed in {folder / name}.log: "
                               f"{fault[0] if 'conversion_done' in log else 'the deck did not finish'}")
+    if found["end_s"] >= found["bound_s"] - CLOCK:
+        raise SimulationError(f"{folder / name}: the transient ran to its bound without kr_ctrl's end marker")
+
+    # Start against the static operating point
+    for label in ("level", "aout", "ramp"):
+        moved = found[f"start_{label}"] - point[f"xdut.{label}"]
+        if abs(moved) > START_TOLERANCE:
+            raise SimulationError(f"{folder / name}: the transient starts with {label} at "
+                                  f"{found[f'start_{label}']:.4f} V, {moved * 1e3:+.1f} mV from the static "
+                                  "operating point")
 
     codes = tuple(_code(found, index) for index in range(1, len(lits) + 1))
     latches = tuple(found.get(f"latch{index}_s") for index in range(1, len(lits) + 1))
     if any(time is None for time in latches):
         raise SimulationError(f"a conversion in {folder} never latched")
-    restart = options.get("restart")
-    edges = start_edges(len(lits), restart)
-    for index, time in enumerate(latches):
-        if not count_start(index, restart) < time <= edge_time(edges[index] + CONVERSION):
-            raise SimulationError(f"conversion {index + 1} latched at {time:.4g} s, outside its count")
-    shift = found.get("level_shift_v") if options.get("level_shift") else None
-    if options.get("level_shift") and shift is None:
-        raise SimulationError("the level shift was not printed")
-    position = None
-    if options.get("crossing"):
-        time, (cmp, supply) = read_waveforms(folder / CROSSING_DATA, 2, found["end_s"])
-        position = crossing_position(time, cmp, supply, count_start(len(lits) - 1, restart))
+
+    # Count starts from the simulated fall of ramp_rst; a cut conversion's fall comes first
+    time, (ramp_rst, cmp, supply, level, _) = read_waveforms(folder / WAVEFORM_DATA, 5, found["end_s"])
+    falls = falling_times(time, ramp_rst, supply)
+    cut = options.get("restart") is not None
+    if len(falls) != len(lits) + cut:
+        raise SimulationError(f"ramp_rst fell {len(falls)} times for {len(lits) + cut} starts")
+    begins = falls[cut:]
+    for index, (begin, latch) in enumerate(zip(begins, latches)):
+        if not begin < latch <= begin + (COUNTS + 3) * CLOCK:
+            raise SimulationError(f"conversion {index + 1} latched at {latch:.4g} s, outside its count")
+
+    position = shift = None
+    if crossing or level_shift_window is not None:
+        position = crossing_position(time, cmp, supply, begins[-1])
         if abs(int(position) - codes[-1]) > 1:
             raise SimulationError(f"cmp rose at count {position:.2f}, but the conversion wrote code {codes[-1]}")
-    return Result(codes, latches, cpu, shift, folder, position)
+    if level_shift_window is not None:
+        end = begins[-1] + position * CLOCK - level_shift_window
+        shift = level_shift(time, level, begins[-1], end)
+    return Result(codes, latches, cpu + static_cpu, shift, folder, position, tuple(begins), point["xdut.aout"])
 
 
 def crossing_position(time, cmp, supply, begin):

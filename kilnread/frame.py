@@ -6,6 +6,8 @@ from .channel import TransistorChannel
 LIT_VOLTS = 3.10e-3
 # Far beyond full scale at 43 dB, so the OTA sits at the top of its swing
 OVER_VOLTS = 12e-3
+# The level shift is taken up to two clocks before the dark crossing, ahead of the comparator's edge.
+SHIFT_MARGIN = 200e-9
 
 
 def main():
@@ -15,7 +17,7 @@ def main():
     levels = {code: channel.dark_level(result.rtrim, code) for code in (0, 64, 127)}
 
     untrimmed = channel.convert(64, 8, 0.0, "untrimmed")
-    dark = channel.convert(result.otrim, result.rtrim, 0.0, "dark", level_shift=True, crossing=True)
+    dark = channel.convert(result.otrim, result.rtrim, 0.0, "dark", level_shift_window=SHIFT_MARGIN, crossing=True)
     lit = channel.convert(result.otrim, result.rtrim, LIT_VOLTS, "lit")
     over = channel.convert(result.otrim, result.rtrim, OVER_VOLTS, "overrange")
 

@@ -15,9 +15,13 @@ CHECKS = {
                    "Every code of a conversion started right after another one lies within 1 code of the same "
                    "conversion started from its own operating point.",
                    "Five transistor conversions at 43 dB with otrim 64 and rtrim 8 (no trim search), kr_ctrl "
-                   "co-simulated in Icarus: a dark and a 3.10 mV lit conversion each from its operating point, "
-                   "the same two inputs each converted twice back to back (the second start one clock after "
-                   "done), and a lit conversion started during count 96 of an earlier one."),
+                   "co-simulated in Icarus, each transient started from the operating point of the static "
+                   "channel deck: a dark and a 3.10 mV lit conversion alone, the same two inputs each converted "
+                   "twice back to back (the test logic starts the second one clock after the first ends), and a "
+                   "lit conversion started during count 96 of an earlier one. For each pair, aout_residue_lsb is "
+                   "aout's distance from its static operating point when the second count starts, "
+                   "aout_recovery_clocks the time from the first conversion's reset until aout last stood more "
+                   "than 0.25 LSB from it, and reset_clocks the time ramp_rst was high before the second count."),
 }
 
 

@@ -1,5 +1,6 @@
 // Conversion control of the kilnread channel.
-// A start holds the ramp in reset for 64 clocks and then runs an 8-bit count of 256 clocks with the ramp free.
+// A start holds the ramp in reset for DWELL_CLOCKS clocks and then runs an 8-bit count of 256 clocks with the
+// ramp free.
 // The comparator passes a two-flop synchroniser, and at its first high sample we latch the count delayed by the
 // same two clocks into code_dark or code_lit (as lit said at start), so a crossing during count N reads N and a
 // comparator high before the count reads 0. A comparator that never fires writes 255 at the end, and done
@@ -7,7 +8,11 @@
 
 `timescale 1ns / 1ps
 
-module kr_ctrl (
+// The dwell covers aout's recovery from a full-scale ramp reset at 43 dB. At ss_hot aout comes within
+// 0.25 LSB of its settled value 124 clocks after the reset (make backtoback, schematic).
+module kr_ctrl #(
+    parameter int DWELL_CLOCKS = 192
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
@@ -21,7 +26,7 @@ module kr_ctrl (
     output logic       done
 );
 
-  localparam int DWELL_CLOCKS = 64;
+  localparam int DWELL_BITS = $clog2(DWELL_CLOCKS);
 
   typedef enum logic [1:0] {
     IDLE,
@@ -31,7 +36,7 @@ module kr_ctrl (
   } state_t;
 
   state_t     state;
-  logic [5:0] dwell;
+  logic [DWELL_BITS-1:0] dwell;
   logic [7:0] count;
   logic [7:0] count_d1;
   logic [7:0] count_d2;
@@ -105,12 +110,12 @@ module kr_ctrl (
       end else begin
         case (state)
           DWELL:
-          if (dwell == 6'(DWELL_CLOCKS - 1)) begin
+          if (dwell == DWELL_BITS'(DWELL_CLOCKS - 1)) begin
             state    <= COUNT;
             ramp_rst <= 1'b0;
             found    <= 1'b0;
           end else begin
-            dwell <= dwell + 6'd1;
+            dwell <= dwell + 1'b1;
           end
 
           COUNT:

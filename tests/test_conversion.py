@@ -14,29 +14,46 @@ def start_rises(deck):
     return [float(time) for (time, level), (_, before) in zip(pairs[1:], pairs) if level != "0" and before == "0"]
 
 
-def test_back_to_back_starts_one_conversion_apart():
-    assert conversion.start_edges(2) == [conversion.START_EDGE, conversion.START_EDGE + conversion.SPACING]
+def settings(deck):
+    """The test-logic settings of a deck: {name: True when driven high}."""
+    return {name: level != "0" for name, level in
+            re.findall(r"(?m)^v((?:further|lit_after|restart)\w*) \1 0 (\S+)$", deck)}
 
 
-def test_restart_comes_during_its_count_of_the_first_conversion():
-    assert conversion.start_edges(1, restart=96) == [conversion.START_EDGE + conversion.DWELL + 96]
-    assert conversion.count_start(0, restart=96) == pytest.approx(
-        conversion.edge_time(conversion.START_EDGE + 2 * conversion.DWELL + 96))
+def restart_count(found):
+    return sum(1 << bit for bit in range(8) if found[f"restart_count{bit}"])
+
+
+def test_back_to_back_deck_asks_the_test_logic_for_one_more_start():
+    found = settings(conversion.conversion_deck("h.spice", "n.spice", lits=(False, True)))
+    assert (found["further0"], found["further1"], found["restart"]) == (True, False, False)
+    assert (found["lit_after0"], found["lit_after1"], found["lit_after2"]) == (True, False, False)
+
+
+def test_four_conversions_ask_for_three_more_starts():
+    found = settings(conversion.conversion_deck("h.spice", "n.spice", lits=(True, False, False, True)))
+    assert (found["further0"], found["further1"]) == (True, True)
+    assert (found["lit_after0"], found["lit_after1"], found["lit_after2"]) == (False, False, True)
 
 
 def test_restart_deck_has_the_cut_start_and_the_read_one():
     deck = conversion.conversion_deck("h.spice", "n.spice", lits=(True,), restart=96)
-    rises = start_rises(deck)
-    assert len(rises) == 2
-    for rise, edge in zip(rises, (conversion.START_EDGE, conversion.START_EDGE + conversion.DWELL + 96)):
-        assert rise == pytest.approx(conversion.edge_time(edge) - conversion.CLOCK / 2, abs=conversion.EDGE)
+    assert len(start_rises(deck)) == 1
+    found = settings(deck)
+    assert (found["further0"], found["further1"], found["restart"]) == (True, False, True)
+    assert found["lit_after0"] and restart_count(found) == 96
+
+
+def test_static_point_becomes_the_nodesets():
+    deck = conversion.conversion_deck("h.spice", "n.spice", start_point={"xdut.level": 0.3, "xdut.aout": 0.35})
+    assert ".nodeset v(xdut.level)=0.3" in deck and ".nodeset v(xdut.aout)=0.35" in deck
 
 
 def test_single_deck_has_one_start():
     assert len(start_rises(conversion.conversion_deck("h.spice", "n.spice"))) == 1
 
 
-@pytest.mark.parametrize("restart", [-1, 256])
+@pytest.mark.parametrize("restart", [-1, 1, 256])
 def test_restart_outside_the_count_is_an_error(restart):
     with pytest.raises(ValueError):
         conversion.conversion_deck("h.spice", "n.spice", restart=restart)
@@ -72,3 +89,23 @@ def test_waveform_ending_before_the_count_fails():
     time, cmp, supply = cmp_wave(1.5e-6)
     with pytest.raises(SimulationError):
         conversion.crossing_position(time, cmp, supply, 1.0)
+
+
+def test_level_shift_takes_the_largest_move_with_its_sign():
+    time = np.linspace(0, 10e-6, 1001)
+    level = 0.3 + np.where((time > 2e-6) & (time < 3e-6), -2e-3, 0.0) + np.where(time > 5e-6, 1e-3, 0.0)
+    assert conversion.level_shift(time, level, 1e-6, 4e-6) == pytest.approx(-2e-3)
+    assert conversion.level_shift(time, level, 3.5e-6, 8e-6) == pytest.approx(1e-3)
+
+
+def test_level_shift_without_a_window_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(SimulationError):
+        conversion.level_shift(time, np.full_like(time, 0.3), 5e-6, 4e-6)
+
+
+def test_ramp_rst_falls_are_found_in_order():
+    time = np.linspace(0, 10e-6, 10001)
+    ramp_rst = np.where((time < 2e-6) | ((time > 5e-6) & (time < 7e-6)), 1.8, 0.0)
+    falls = conversion.falling_times(time, ramp_rst, np.full_like(time, 1.8))
+    assert falls == pytest.approx([2e-6, 7e-6], abs=2e-9)

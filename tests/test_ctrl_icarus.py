@@ -35,6 +35,7 @@ OTHER_CASES = ["reset_outputs", "gain_decode", "done_one_clock"]
 
 CASE_LINE = re.compile(r"^case (\w+): (PASS|FAIL) \((.*)\)$")
 SUMMARY_LINE = re.compile(r"^(\d+) passed, (\d+) failed$")
+DWELL_LINE = re.compile(r"^dwell parameter (\d+) clocks$")
 
 
 @pytest.fixture(scope="module")
@@ -56,8 +57,12 @@ def bench(tmp_path_factory):
 
     cases = {}
     summary = None
+    dwell = None
     for line in run.stdout.splitlines():
         line = line.strip()
+        match = DWELL_LINE.match(line)
+        if match:
+            dwell = int(match.group(1))
         match = CASE_LINE.match(line)
         if match:
             name, verdict, detail = match.groups()
@@ -66,12 +71,12 @@ def bench(tmp_path_factory):
         match = SUMMARY_LINE.match(line)
         if match:
             summary = (int(match.group(1)), int(match.group(2)))
-    return cases, summary, run.stdout
+    return cases, summary, run.stdout, dwell
 
 
 @pytest.mark.parametrize("name", list(CODE_CASES))
 def test_code_case(bench, name):
-    cases, _, output = bench
+    cases, _, output, _ = bench
     assert name in cases, f"case {name} missing from the bench output:\n{output}"
     verdict, detail = cases[name]
     code = re.search(r"code (\d+), expected (\d+)", detail)
@@ -83,21 +88,24 @@ def test_code_case(bench, name):
 
 @pytest.mark.parametrize("name", OTHER_CASES)
 def test_other_case(bench, name):
-    cases, _, output = bench
+    cases, _, output, _ = bench
     assert name in cases, f"case {name} missing from the bench output:\n{output}"
     verdict, detail = cases[name]
     assert verdict == "PASS", detail
 
 
-def test_dwell_from_last_rising_edge(bench):
-    cases, _, _ = bench
+def test_dwell_exactly_before_count_0(bench):
+    """ramp_rst is high for exactly kr_ctrl's dwell parameter between the start and count 0."""
+    cases, _, output, dwell = bench
+    assert dwell is not None, f"the bench printed no dwell parameter:\n{output}"
+    assert dwell >= 64, "a dwell under 64 clocks cannot cover the level's recovery"
     for name in CODE_CASES:
-        dwell = re.search(r"dwell (\d+) clocks", cases[name][1])
-        assert dwell and int(dwell.group(1)) >= 64, f"{name}: {cases[name][1]}"
+        held = re.search(r"dwell (\d+) clocks", cases[name][1])
+        assert held and int(held.group(1)) == dwell, f"{name}: {cases[name][1]}"
 
 
 def test_summary(bench):
-    cases, summary, output = bench
+    cases, summary, output, _ = bench
     assert summary is not None, f"no summary line:\n{output}"
     assert summary == (len(CODE_CASES) + len(OTHER_CASES), 0), output
     assert summary[0] + summary[1] == len(cases)

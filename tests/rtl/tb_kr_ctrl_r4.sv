@@ -34,6 +34,7 @@ module tb_kr_ctrl_r4;
   int last_dwell = 0;
   int done_run = 0;
   int done_width_errors = 0;
+  int dwell_clocks;
 
   kr_ctrl dut (.*);
 
@@ -68,7 +69,8 @@ module tb_kr_ctrl_r4;
 
   // One conversion, started from a falling edge. Clock index 0 is the first falling edge after the edge
   // that samples start. In COUNT_CLOCK mode cmp rises in the middle of count number at; in DWELL_CLOCK
-  // mode it rises in the middle of clock index at of the dwell. The task returns at clock index 323.
+  // mode it rises in the middle of clock index at of the dwell. The task returns at the clock index where
+  // a lit conversion's done has just ended, the dwell plus 259.
   task automatic convert(input string name, input logic lit_value, input cmp_mode_t mode, input int at,
                          input int expected, input abort_t abort = NO_ABORT, input int abort_at = 0);
     int         clocks;
@@ -76,6 +78,7 @@ module tb_kr_ctrl_r4;
     int         count_clocks;
     int         dones;
     int         length;
+    int         held;
     logic [7:0] other_before;
     logic [7:0] code;
     logic [7:0] other_after;
@@ -93,8 +96,10 @@ module tb_kr_ctrl_r4;
     count_clocks = 0;
     dones = 0;
     length = 0;
+    held = 0;
 
-    while (clocks <= 322) begin
+    while (clocks < dwell_clocks + 259) begin
+      if (ramp_rst === 1'b1 && count_index < 0) held++;
       if (ramp_rst === 1'b0) begin
         count_index++;
         count_clocks++;
@@ -120,6 +125,7 @@ module tb_kr_ctrl_r4;
         clocks = 0;
         count_index = -1;
         count_clocks = 0;
+        held = 0;
         abort = NO_ABORT;
         continue;
       end
@@ -130,16 +136,20 @@ module tb_kr_ctrl_r4;
 
     code = lit_value ? code_lit : code_dark;
     other_after = lit_value ? code_dark : code_lit;
-    ok = (code === 8'(expected)) && (last_dwell >= 64) && (count_clocks == 256) &&
-         (dones == (lit_value ? 1 : 0)) && (!lit_value || length == 323) && (other_after === other_before);
+    ok = (code === 8'(expected)) && (held == dwell_clocks) && (last_dwell >= dwell_clocks) &&
+         (count_clocks == 256) && (dones == (lit_value ? 1 : 0)) &&
+         (!lit_value || length == dwell_clocks + 259) && (other_after === other_before);
     report(name, ok, $sformatf(
            "code %0d, expected %0d, dwell %0d clocks, count %0d clocks, length %0d clocks, done %0d",
-           code, expected, last_dwell, count_clocks, length, dones));
+           code, expected, held, count_clocks, length, dones));
     cmp = 1'b0;
   endtask
 
   initial begin
     bit ok;
+
+    dwell_clocks = dut.DWELL_CLOCKS;
+    $display("dwell parameter %0d clocks", dwell_clocks);
 
     // Reset values
     rst_n = 1'b0;
@@ -164,9 +174,9 @@ module tb_kr_ctrl_r4;
     // Comparator already high
     convert("cmp_high_through_reset", 1'b1, HIGH, 0, 0);
     idle(5);
-    convert("first_sample_at_count_0", 1'b1, DWELL_CLOCK, 62, 0);
+    convert("first_sample_at_count_0", 1'b1, DWELL_CLOCK, dwell_clocks - 2, 0);
     idle(5);
-    convert("first_sample_at_count_1", 1'b1, DWELL_CLOCK, 63, 0);
+    convert("first_sample_at_count_1", 1'b1, DWELL_CLOCK, dwell_clocks - 1, 0);
     idle(5);
 
     // Crossings at the ends of the count
