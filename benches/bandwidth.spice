@@ -25,7 +25,8 @@ let gain = db(v(aout))
 meas ac gain_low find gain at=100
 let edge = gain_low - 3
 meas ac f3db when gain=edge fall=1
-if const.falsepoints = 0
+* Figures, withheld after a false point or an AC point with no gain
+if const.falsepoints = 0 and gain_low gt 20
   echo "f3db_hz = $&f3db"
 end
 .endc

@@ -52,6 +52,23 @@ while k < 11
     echo "op_aout_sel$&k = $&vout"
     ac lin 1 100 100
     let gnow = db(v(aout)/v(det_a))
+
+    * An AC point with no gain sits on a false operating point that the voltages above did not show.
+    * It is solved again, fresh, with the spice3 gmin ladder.
+    if gnow lt 20
+      let const.retries = const.retries + 1
+      reset
+      option gminsteps=100
+      op
+      source $ROOT/benches/op_check.ngs
+      let const.falsepoints = const.falsepoints + const.wild
+      ac lin 1 100 100
+      let gnow = db(v(aout)/v(det_a))
+      if gnow lt 20
+        echo "no gain at sel $&selnow"
+        let const.falsepoints = const.falsepoints + 1
+      end
+    end
     set gval = "$&gnow"
     if k = 0
       let pnow = mag((v(pre_ref) - v(pre_sig))/v(det_a))

@@ -57,8 +57,8 @@ meas ac phase_ugf find loop_deg at=ugf
 let pm = 180 + phase_ugf
 let dc_db = loop_db[0]
 
-* Figures, withheld after a false point
-if const.falsepoints = 0
+* Figures, withheld after a false point or a loop with no gain
+if const.falsepoints = 0 and dc_db gt 40
   echo "ugf_hz = $&ugf"
   echo "pm_deg = $&pm"
   echo "loop_dc_db = $&dc_db"

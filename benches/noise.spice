@@ -189,7 +189,8 @@ if const.wild
 end
 noise v(aout) v.xdet.vsrc_a lin 1 10k 10k
 let total = 1e9*onoise_spectrum/$gain
-if const.falsepoints = 0
+* Figures, withheld after a false point or an AC point with no gain
+if const.falsepoints = 0 and $gain gt 10
   echo "input_nv = $&total"
   echo "input_nv_model = $model"
 end
