@@ -1,19 +1,26 @@
 # kilnread builds, benches and tests
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build rtl frame backtoback unit signoff test clean
+.PHONY: build rtl layout frame backtoback crossings unit signoff test clean
 
-build: rtl
+build: rtl layout
 
 rtl: $(BUILD)/rtl/kr_ctrl_cosim.vvp
 
 $(BUILD)/rtl/kr_ctrl_cosim.vvp: rtl/kr_ctrl.sv rtl/kr_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/kr_ctrl_cosim.sv rtl/kr_ctrl.sv
+
+# The core's GDS, drawn from its netlists
+layout: $(BUILD)/gds/kr_core.gds
+
+$(BUILD)/gds/kr_core.gds: layout/kr_core.py layout/devices.py circuits/kr_core.spice circuits/kr_preamp.spice circuits/kr_ota.spice
+	$(KLAYOUT_PYTHON) layout/kr_core.py $@
 
 # One frame at typical: trim, then untrimmed, dark and lit conversions
 frame: build
@@ -24,13 +31,19 @@ backtoback: build
 	signoff sim signoff/kilnread.toml backtoback --corner ss_hot --out $(BUILD)/backtoback
 	$(PYTHON) -m kilnread.record backtoback ss_hot $(BUILD)/backtoback doc/backtoback.md
 
+# Each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.md
+crossings: build
+	$(PYTHON) -m kilnread.crossings doc/crossings.md
+
 unit: build
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off on every configuration; SIGNOFF FAIL or ERROR stops the build.
 signoff: build
 	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
 	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
+	  echo "Wall time of $$config: $$(( $$(date +%s) - start )) s"; \
 	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"; cat signoff/pending

@@ -28,8 +28,8 @@ does not exist yet is listed in ``signoff/pending``.
      - blocks dark_code and model_agreement
      - kr_ramp steers its current into a dump branch held near the level during reset. Budget
        0.25 LSB of level shift.
-     - frame prints level_shift_lsb between the end of reset and 2 us into the count (0.35 LSB
-       at tt, over budget, listed in signoff/pending)
+     - frame prints level_shift_lsb from count start to two clocks before the dark crossing, held
+       to 0.25 LSB by the level_shift row (see R14)
    * - R2
      - The level is 0.36 V at ss_hot, so code 255 needs 1.38 V at 1.62 V. An OTA that swings to
        1.30 V clips near code 242 and the ramp source runs out of headroom.
@@ -44,7 +44,7 @@ does not exist yet is listed in ``signoff/pending``.
        binary search stops up to one step from target. 7 ramp steps of 2 % reach 14 % only.
      - blocks trimmed_level
      - Offset step 0.95 to 1.5 LSB, a fixed cell into the reference load for code 16 at otrim 64,
-       the search ends on the nearer of its last two codes; ramp step 2.0 to 2.3 %.
+       the search ends on the nearer of its last two codes; ramp step 3.0 to 3.5 % (see R13).
      - tests/test_trim.py (steps of 1.0 and 2.4 LSB, both directions, out of range, garbled
        output); frame prints the dark level at otrim 0, 64 and 127; ramp bench at rtrim 0, 8, 15;
        trimlevel over 16 samples
@@ -69,8 +69,9 @@ does not exist yet is listed in ``signoff/pending``.
      - A full-scale reset dumps 4 pC into the level. A start one clock after done counts with the
        level still high, so back-to-back codes read low.
      - degrades margin
-     - kr_ctrl counts only after ramp_rst has been high for 64 clocks from its last rising edge,
-       and the level's 24 pF with 30 kohm recovers in 0.7 us.
+     - kr_ctrl counts only after ramp_rst has been high for its dwell. The level's 24 pF with
+       30 kohm recovers in 0.7 us, but aout follows more slowly (see Q2), so the dwell is 192
+       clocks.
      - Icarus dwell cases; ``make backtoback`` converts a dark and a lit input twice back to
        back and once after a restart in mid-count at ss_hot, recorded in doc/backtoback.md
    * - R7
@@ -94,3 +95,140 @@ does not exist yet is listed in ``signoff/pending``.
      - cosmetic
      - The architecture carries the recomputed figures.
      - gain bench at ss_cold; bandwidth at ss_hot; noise at every corner
+
+Review of the first circuit
+---------------------------
+
+The first landed circuit was run whole at every corner, with 16 mismatch samples for the trim, and
+its netlists, decks and logs were read. The untrimmed spread was split by removing one block's
+mismatch at a time in scratch copies (mult=1e6 on its devices).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R11
+     - kr_ramp copied its replica diode with m=276 and its cascode with m=44, with mult left at 1,
+       so all copies shared one W=1 device's draw and the ramp current swung about 7 % sigma.
+     - false failures in every mismatch run
+     - mult=N beside m=N on every kit device copied with m; trim, DAC and quad units stay separate
+       instances.
+     - ramp_fs_mismatch row: trimmed full scale over 16 samples at tt and ss_hot
+   * - R12
+     - The trim's offset conversion at otrim 64 reads code 0 on a die whose level lies below the
+       ramp start, and the search stopped: 8 of 16 trimlevel samples gave no value.
+     - blocks trimmed_level
+     - A first search against the comparator bench's offset, one conversion near code 16, then a
+       second search around the first code.
+     - tests/test_trim.py: synthetic channels whose otrim-64 conversion reads 0 or 255 both trim;
+       trimlevel prints a value for every sample
+   * - R13
+     - Ramp trim steps of 2.25 % left ss_hot and ss_cold at rtrim 13 of 15 and ff_cold at 3,
+       about 4 % of range for mismatch.
+     - can block ramp_fs under mismatch
+     - Two unit cells an LSB on 46 base cells: 3.19 % a step, -25.6 / +22.3 % of range at every
+       corner; the search ends on the nearer code.
+     - ramp bench at every corner; ramp_fs_mismatch row
+   * - R14
+     - The level-shift window ended 2 us into the count, after the dark crossing, so the
+       comparator's edge fell inside it (0.33 to 0.35 LSB against 0.25).
+     - unknown until measured
+     - The window runs from the simulated fall of ramp_rst to two clocks before cmp rises, and
+       takes the level's largest move. Measured that way the shift is 0.16 LSB at tt, so the
+       earlier figure came from the comparator's edge.
+     - level_shift row at every corner
+   * - R15
+     - Start-up took 101.3 us at ss_cold against 100 us; the trim DAC's last divider diode ran at
+       14 nA into about 3 pF of gates.
+     - blocks startup
+     - The divider divides by 9 and then by 40, so its last diode runs at 111 nA.
+     - startup at every corner
+   * - R16
+     - The gain deck found a false operating point of the res_xhigh_po strings at ss_cold, which
+       also blocked the planted fault.
+     - blocks the gain rows and the fault
+     - Every operating point of the amplifier benches is checked against the rails (aout, level,
+       the strings' top nodes) and solved again with the spice3 gmin ladder when false; a point
+       that stays false withholds the figures, so the row fails.
+     - gain at every corner; the swapped-tap fault turns gain_step_low from met to missed
+   * - R17
+     - The comparator's tails were single widened devices built from W=4 and W=2 units, outside
+       the unit's width bin by 10 to 25 %.
+     - cosmetic at typical
+     - Both tails and the second-stage load are m=N mult=N of their unit.
+     - frame prints cmp_delay_ns at every corner
+   * - R18
+     - The dwell lived in kr_ctrl's 6-bit register and in fixed Python timing, so a longer dwell
+       would have cast to 63 and the decks would have stopped early.
+     - defeats the dwell fix
+     - One parameter, DWELL_CLOCKS, with its counter sized by $clog2. The test logic around kr_ctrl
+       makes back-to-back and restart starts and marks each end; the decks take each count start
+       from the fall of ramp_rst and stop on the markers.
+     - tests/test_ctrl_icarus.py asserts ramp_rst high for exactly the dwell before count 0 in
+       every case; ``make backtoback``
+   * - R20
+     - trimlevel printed the distance to the search's own target, bounded by construction.
+     - the row could not fail
+     - The trimmed die is judged by its own dark conversion at the codes found, by the crossing's
+       place against the middle of code 16; the search residual is printed apart.
+     - tests/test_trim.py: a channel whose target is 3 LSB off fails the figure; trimlevel over 16
+       samples
+   * - R21
+     - kr_core.spice held only two instances, so once kr_preamp and kr_ota left the listed cells
+       its schematic would have lost them.
+     - blocks the drawn core's configuration
+     - kr_core.spice includes its children; the benches list kr_core; the core's port wire loads
+       sit in circuits/kilnread.spice and the bench fixture.
+     - signoff run on both configurations
+   * - R22
+     - A 192-clock dwell lengthens a dark conversion by 128 clocks, and crossings kept as corners
+       of kilnread.toml would rerun every row.
+     - can break the CI time
+     - The crossings run from ``make crossings`` on a configuration of their own, and a kept case
+       gets its own small configuration; CI prints each configuration's wall time.
+     - CI log
+   * - R23
+     - At ss, 0 C, 1.62 V with low passives, a conversion started from a false operating point
+       (level 2.53 V) and read 255, while the same deck run again read 15.
+     - a wrong code, not reproducible
+     - Each conversion first solves the static channel deck, with the same check and gmin-ladder
+       retry as the benches, gives that point to the transient as nodesets, and fails when the
+       level, aout or the ramp start more than 2 mV away from it.
+     - every conversion; doc/crossings.md (frame at ss_cold_low)
+
+Second review of the plan
+-------------------------
+
+Two further cases were found by arithmetic on the plan. Both held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - Q1
+     - With rtrim 8 nominal and a 2 % step the ramp reaches only 14 % up. A die whose current is
+       4 % low at MIM plus 13 % misses 0.97 V with the trim at its end, and the ramp bench had no
+       mismatch samples.
+     - can block ramp_fs
+     - Step 3.19 %, the search ends on the nearer code, and the ramp trim runs over mismatch
+       samples (R13).
+     - ramp_fs_mismatch row over 16 samples at tt and ss_hot
+   * - Q2
+     - The 64-clock dwell covered the level's recovery, but the level reaches aout through the
+       amplifier, whose closed-loop pole at 43 dB is tens of kHz, so aout was still high at
+       code 16 of a back-to-back conversion.
+     - degrades margin
+     - Dwell of 192 clocks. At ss_hot aout returns within 0.25 LSB of its settled value 124
+       clocks after a full-scale reset.
+     - ``make backtoback`` at ss_hot (doc/backtoback.md): aout's residue at the second count start
+       and the codes against single conversions

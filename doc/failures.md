@@ -20,6 +20,10 @@ Each note gives what went wrong, why, and what we changed.
 
 ## kr_ramp and kr_comp
 
+- The ramp trim step was 2.25%, so ss_hot and ss_cold needed rtrim 13 of 15 and ff_cold needed 3, which left about 4% of range for mismatch. An rtrim LSB is now two unit cells on 46 base cells, 3.19% a step with -25.6/+22.3% of range at every corner (ramp bench, schematic).
+- With that step the untrimmed full scale still spread 6.4% sigma over 16 samples at tt, and one ss_hot sample needed rtrim 15 and reached only 0.983 V. Scratch runs with the mismatch of chosen devices removed (mult=1e6) showed about 4% from each side of the 1 uA NMOS mirror: kr_bias's W=2 L=2 reference diode and the ramp's single W=2 L=2 replica. The replica is now nine units in three series strings (4.6% sigma at tt, 4.05% at ss_hot, every sample trimmed within 0.987 to 1.016 V). The strings carry 4.6% less than one unit, so the replica diode went from 389 to 371 units. kr_bias's reference diode is unchanged, so the range covers only about 2.2 sigma of spread at ss_hot, against 4 in the budget.
+- The comparator's tails were single W=16 and W=8 devices mirroring W=4 and W=2 units, and its second-stage load a W=8 device from two units. In the kit's next width bin they carried 22% more (NMOS tail) and 20% less (PMOS tail) than the ratio. All three are now m=N mult=N of their unit: 4.06 and 4.05 uA in the tails at tt, and the delay at 0.25 V fell from 51.5 to 47.9 ns.
+
 - The ramp current came out 3.7 times too high (576 nA) from a 282 um diode mirrored into W=1 cells, since weak-inversion current of pfet_01v8 is far from proportional to W below about 10 um. Diode, cascodes and cells are now counts of identical W=1 cells, written with m= on the kit device.
 - Those m= copies (276 in the replica diode and its cascode, 44 in the output cascode) first carried mult=1, so every copy took one W=1 device's full threshold draw, and the ramp current swung about 7% sigma in mismatch runs (one trimlevel sample reached only 0.904 V at rtrim 15). They now carry mult=N beside m=N, which the kit's mismatch term divides by.
 - The source node dropped 0.1 V for 150 ns at count start and the ramp lagged about 1 LSB, because the idle cascode's source floated down and shared charge on switching. One always-on cascode with a transmission-gate steering pair below it, and a dump node held near the level by an LVT diode, fixed it.
@@ -35,3 +39,11 @@ Each note gives what went wrong, why, and what we changed.
 
 - An op before tran in one ngspice run left d_cosim with no ports and every output stuck at 0. Each ngspice process now runs exactly one analysis.
 - d_cosim sets every output to zero at the operating point, so the analog started with ramp_rst low and no gain tap selected. Each analog-facing output passes a d_dlatch whose initial state holds the idle value until a release at 20 ns.
+
+## Amplifier benches and operating points
+
+- The gain deck counted its retries and false points in the plot of the analysis that found them, so a false point at an early tap was forgotten by the end of the loop and could not withhold the figures. The counts now live in the const plot.
+- The four amplifier decks were folded into one fixture (benches/channel.spice). With the loop probe, the string-current probes and the port wire loads placed ahead of the network, true gmin stepping failed at ss_cold and source stepping ended on a point whose node voltages looked right but whose loop had no gain (loop_dc_db of -109 dB). With those elements placed after the network, as in the separate decks, true gmin stepping converges at every corner again. The order is noted in the fixture.
+- An option set inside a script that a deck sources does not reach the analysis that follows, so the retry with the spice3 gmin ladder did nothing from there. The check stays in benches/op_check.ngs and the deck sets the option itself.
+- The loop deck read its two runs from the plots ac1 and ac2, but a retry adds an operating-point plot and ngspice then numbers the second AC plot ac3. The voltage-injection loop gain is now copied into the const plot.
+- The static channel deck first required the amplifier's inputs to agree within 5 mV, which fails by design at the 12 mV over-range input, where the amplifier sits at the top of its swing. The check now tests the rails, the level and the network's string nodes.
