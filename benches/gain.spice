@@ -29,7 +29,7 @@ while k < 11
   source $ROOT/benches/op_check.ngs
   if const.wild
     let const.retries = const.retries + 1
-    option gminsteps=100
+    option gminsteps=100 srcsteps=300
     op
     source $ROOT/benches/op_check.ngs
     let const.falsepoints = const.falsepoints + const.wild
@@ -54,11 +54,11 @@ while k < 11
     let gnow = db(v(aout)/v(det_a))
 
     * An AC point with no gain sits on a false operating point that the voltages above did not show.
-    * It is solved again, fresh, with the spice3 gmin ladder.
+    * It is solved again, fresh, with the spice3 gmin ladder and finer source steps.
     if gnow lt 20
       let const.retries = const.retries + 1
       reset
-      option gminsteps=100
+      option gminsteps=100 srcsteps=300
       op
       source $ROOT/benches/op_check.ngs
       let const.falsepoints = const.falsepoints + const.wild

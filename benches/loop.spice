@@ -22,7 +22,7 @@ op
 source $ROOT/benches/op_check.ngs
 if const.wild
   let const.retries = const.retries + 1
-  option gminsteps=100
+  option gminsteps=100 srcsteps=300
   op
   source $ROOT/benches/op_check.ngs
   let const.falsepoints = const.falsepoints + const.wild
@@ -39,7 +39,7 @@ op
 source $ROOT/benches/op_check.ngs
 if const.wild
   let const.retries = const.retries + 1
-  option gminsteps=100
+  option gminsteps=100 srcsteps=300
   op
   source $ROOT/benches/op_check.ngs
   let const.falsepoints = const.falsepoints + const.wild

@@ -73,7 +73,7 @@ op
 source $ROOT/benches/op_check.ngs
 if const.wild
   let const.retries = const.retries + 1
-  option gminsteps=100
+  option gminsteps=100 srcsteps=300
   op
   source $ROOT/benches/op_check.ngs
   let const.falsepoints = const.falsepoints + const.wild
@@ -160,7 +160,7 @@ op
 source $ROOT/benches/op_check.ngs
 if const.wild
   let const.retries = const.retries + 1
-  option gminsteps=100
+  option gminsteps=100 srcsteps=300
   op
   source $ROOT/benches/op_check.ngs
   let const.falsepoints = const.falsepoints + const.wild
@@ -182,7 +182,7 @@ op
 source $ROOT/benches/op_check.ngs
 if const.wild
   let const.retries = const.retries + 1
-  option gminsteps=100
+  option gminsteps=100 srcsteps=300
   op
   source $ROOT/benches/op_check.ngs
   let const.falsepoints = const.falsepoints + const.wild

@@ -24,7 +24,9 @@ TRUNK_SPACE = 0.5
 SUPPLIES = ("vdda", "vss")
 FINGER_MAX = 25.0
 TAP_STRIP = 1.0
-SEGMENT_MAX = 20.0
+# Each extra segment adds a pair of heads that the schematic's instance does not have, so a
+# segment is split only past this length.
+SEGMENT_MAX = 90.0
 
 # Placement groups, by instance name inside kr_core. Every device must land in exactly one row.
 PREAMP = [
@@ -32,23 +34,23 @@ PREAMP = [
         ("res", [("ABBA", "xpre/xrs[0-9]*", "xpre/xrr[0-9]*")], {"dummies": True}),
     ]},
     {"name": "pair", "ring": "n", "rows": [
-        ("centroid", {"S": ["xpre/xms_a", "xpre/xms_b"], "R": ["xpre/xmr_a", "xpre/xmr_b"]},
-         {"patterns": ["ARRBBRRA", "RBARRABR"], "letters": {"A": ("S", 0), "B": ("S", 1), "R": ("R", None)}}),
+        ("centroid", {"A": "xpre/xms_a*", "B": "xpre/xms_b*", "R": "xpre/xmr_*"},
+         {"patterns": ["ARRBBRRA", "RBARRABR"]}),
     ]},
     {"name": "tail", "ring": "n", "rows": [
         ("mos", ["xpre/xmtc*"], {}),
         ("mos", ["xpre/xmt[0-9]*"], {}),
     ]},
     {"name": "input", "ring": "n", "rows": [
-        ("centroid", {"A": ["xota/xm1"], "B": ["xota/xm2"]},
-         {"patterns": ["ABBA", "BAAB"], "letters": {"A": ("A", 0), "B": ("B", 0)}}),
+        ("centroid", {"A": "xota/xm1_*", "B": "xota/xm2_*"},
+         {"patterns": ["ABBA", "BAAB"]}),
     ]},
 ]
 
 OTA = [
     {"name": "resistors", "ring": "p", "rows": [
-        ("res", ["xota/xrb*"], {"dummies": True}),
-        ("res", [("ABBA", "xota/xrs1", "xota/xrs2"), "xota/xrz", "xota/xrc"], {"dummies": True}),
+        ("res", ["xota/xrb*", "xota/xrc"], {"dummies": True}),
+        ("res", [("ABBA", "xota/xrs1_*", "xota/xrs2_*"), "xota/xrz*"], {"dummies": True}),
     ]},
     {"name": "sinks", "ring": "p", "rows": [
         ("mos", ["xota/xmbn", "xota/xmbc", "xota/xm5"], {}),
@@ -60,13 +62,12 @@ OTA = [
         ("mos", [("ABBA", "xota/xmpc1_*", "xota/xmpc2_*")], {}),
         ("mos", [("ABBA", "xota/xmp1_*", "xota/xmp2_*")], {}),
         ("mos", ["xota/xm6_*"], {}),
-        ("mos", ["xota/xmtc*"], {}),
         ("mos", ["xota/xmt[0-9]*"], {}),
     ]},
 ]
 
-# The Miller capacitor sits over the top block of the amplifier's column
-MILLER = "xota/xcc"
+# The Miller capacitor's plates sit in a column over the top block of the amplifier
+MILLER = "xota/xcc*"
 
 # Resistors drawn at a width the kit does not characterise, by width
 ODD_WIDTHS = {}
@@ -230,12 +231,13 @@ def mos_rows(devices, items, options):
 
 def centroid_rows(devices, groups, options):
     """Rows of two-finger slots after the patterns, repeated until a finger is at most FINGER_MAX wide."""
-    patterns, letters = options["patterns"], options["letters"]
+    patterns = options["patterns"]
+    members = {letter: pick(devices, pattern) for letter, pattern in groups.items()}
+    letters = list(members)
     slots = {letter: sum(pattern.count(letter) for pattern in patterns) for letter in letters}
-    sizes = {(round(devices[name]["w"], 6), devices[name]["l"], devices[name]["model"]) for group in groups.values() for name in group}
+    sizes = {(round(devices[name]["w"], 6), devices[name]["l"], devices[name]["model"]) for group in members.values() for name in group}
     if len(sizes) != 1:
         raise SystemExit(f"the devices of a centroid array must be equal: {sorted(sizes)}")
-    members = {letter: groups[group] if index is None else [groups[group][index]] for letter, (group, index) in letters.items()}
     shares = {letter: slots[letter] * 2 / len(members[letter]) for letter in letters}
     if len(set(shares.values())) != 1:
         raise SystemExit(f"the patterns give the devices unequal finger counts: {shares}")
@@ -492,14 +494,16 @@ def layout_core(netlist, output):
     columns = {"left": [Block(devices, spec, "left") for spec in PREAMP],
                "right": [Block(devices, spec, "right") for spec in OTA]}
     placed = [name for blocks in columns.values() for block in blocks for row in block.rows for name in row["names"]]
-    placed += [MILLER]
+    millers = pick(devices, MILLER)
+    placed += millers
     missing = sorted(set(devices) - set(placed), key=natural)
     doubled = sorted({name for name in placed if placed.count(name) > 1}, key=natural)
     if missing or doubled:
         raise SystemExit(f"devices not placed: {missing}; placed twice: {doubled}")
-    miller = devices[MILLER]
-    if miller["model"] != dev.MIM:
-        raise SystemExit(f"{MILLER} is a {miller['model']}")
+    plates = [devices[name] for name in millers]
+    if {(plate["model"], plate["w"], *plate["nets"][:2]) for plate in plates} != {(dev.MIM, plates[0]["w"], *plates[0]["nets"][:2])}:
+        raise SystemExit(f"the Miller plates must be MIMs of one width on one pair of nets: {millers}")
+    miller = plates[0]
 
     # which nets need a trunk
     where = {}
@@ -560,23 +564,29 @@ def layout_core(netlist, output):
             dev.via_stack(canvas, x, lane_y, "met2", "met3")
             spans[side].setdefault(net, []).append(lane_y)
 
-    # the Miller capacitor over the top block of the amplifier
+    # the Miller capacitor's plates in a column over the top block of the amplifier
     top_block = columns["right"][-1]
-    width, length = miller["w"], miller["l"]
+    width, gap = miller["w"], 2.0
+    column = sum(plate["l"] for plate in plates) + gap * (len(plates) - 1)
     cap_x = top_block.outer[0] + (top_block.outer[2] - top_block.outer[0] - width) / 2
-    cap_y = top_block.outer[1] + (top_block.outer[3] - top_block.outer[1] - length) / 2
+    cap_y = top_block.outer[1] + (top_block.outer[3] - top_block.outer[1] - column) / 2
     cap_x = max(cap_x, right_edge + 2.0)
-    plate, top_plate = dev.mim(canvas, cap_x, cap_y, width, length)
+    drawn = []
+    for plate in plates:
+        drawn.append(dev.mim(canvas, cap_x, cap_y, width, plate["l"]))
+        cap_y += plate["l"] + gap
+    plate, top_plate = drawn[-1]
+    canvas.box("met3", plate[0], drawn[0][0][1], plate[2], plate[3])
     upper, lower = miller["nets"][:2]
-    high_y = max(tops.values()) + 1.0
+    high_y = max(*tops.values(), plate[3] + 1.0) + 1.0
     arm = top_plate[0] + 1.0
-    canvas.box("met4", arm - 0.5, top_plate[3] - 0.5, arm + 0.5, high_y + 0.5)
+    canvas.box("met4", arm - 0.5, drawn[0][1][1] + 0.5, arm + 0.5, high_y + 0.5)
     canvas.box("met4", trunk_x["right"][upper] - 0.5, high_y - 0.5, arm + 0.5, high_y + 0.5)
     dev.via_stack(canvas, trunk_x["right"][upper], high_y, "met3", "met4")
     spans["right"].setdefault(upper, []).append(high_y)
     plate_arm = plate[0] + 0.3
     low_y = high_y + 2.0
-    canvas.box("met3", plate[0], plate[3] - 0.5, plate[0] + 0.6, low_y + 0.4)
+    canvas.box("met3", plate[0], drawn[0][0][1], plate[0] + 0.6, low_y + 0.4)
     canvas.box("met2", trunk_x["right"][lower] - 0.3, low_y - 0.2, plate_arm + 0.3, low_y + 0.2)
     dev.via_stack(canvas, plate_arm, low_y, "met2", "met3")
     dev.via_stack(canvas, trunk_x["right"][lower], low_y, "met2", "met3")
