@@ -190,7 +190,10 @@ mismatch at a time in scratch copies (mult=1e6 on its devices).
        of kilnread.toml would rerun every row.
      - can break the CI time
      - The crossings run from ``make crossings`` on a configuration of their own, and a kept case
-       gets its own small configuration; CI prints each configuration's wall time.
+       gets its own small configuration; CI prints each configuration's wall time. The first whole
+       run with the extracted core took 41 minutes, so the conversion decks make the clock, which
+       reaches only kr_ctrl, in the event domain (3.6 times faster) and a bench converts each pair
+       of dark codes once.
      - CI log
    * - R23
      - At ss, 0 C, 1.62 V with low passives, a conversion started from a false operating point

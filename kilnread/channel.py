@@ -3,16 +3,11 @@
 from pathlib import Path
 
 from . import spice
-from .spice import ROOT
 
 SEL_43DB = 7
-
-
-def top_includes(header, netlist):
-    """Models and the bench's cells from signoff, then the levels above the leaves."""
-    return [f'.include "{header}"', f'.include "{netlist}"',
-            f'.include "{ROOT}/circuits/kilnread.spice"',
-            f'.include "{ROOT}/benches/detector.spice"']
+# The level shift of a dark conversion is taken up to two clocks before its crossing, ahead of the
+# comparator's edge.
+SHIFT_MARGIN = 200e-9
 
 
 def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True):
@@ -26,6 +21,14 @@ def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True):
     lines += spice.bits("otrim", otrim, 7) + spice.bits("rtrim", rtrim, 4)
     lines += spice.bits("sel", 1 << sel, 8)
     lines += [f"vrst ramp_rst_s 0 {'{vdd}' if ramp_rst else 0}", "rrst ramp_rst_s ramp_rst 1k"]
+
+    # The res_xhigh_po strings admit false points far off the rails, so the solver starts near the
+    # true one, as in the amplifier benches.
+    guess = {"level": 0.3, "ramp": 0.3, "aout": 0.35, "inp": 0.21, "inn": 0.21, "pre_sig": 0.2, "pre_ref": 0.2}
+    guess |= {f"xnet.{side}s{tap}": 0.21 for side in "np" for tap in range(8)}
+    guess |= {"xnet.nst1": 0.25, "xnet.nst2": 0.28, "xnet.nst3": 0.32,
+              "xnet.pst1": 0.23, "xnet.pst2": 0.26, "xnet.pst3": 0.28}
+    lines += [f".nodeset v(xdut.{node})={volts}" for node, volts in guess.items()]
     return lines
 
 
@@ -40,12 +43,7 @@ class TransistorChannel:
         self.runs = 0
         self.full_scales = {}
         self.comparator = None
-
-    def _run(self, deck, name, wanted):
-        found, cpu = spice.run(deck, self.folder, name, wanted)
-        self.cpu += cpu
-        self.runs += 1
-        return found
+        self.darks = {}
 
     def ramp_full_scale(self, rtrim):
         if rtrim not in self.full_scales:
@@ -66,23 +64,29 @@ class TransistorChannel:
                                                  self.level())
         return self.comparator
 
+    def dark(self, rtrim, otrim):
+        """A dark conversion with its crossing's place and level shift, run once for each pair of codes.
+
+        The simulation is deterministic, so a second conversion at the same codes would repeat the first.
+        """
+        if (rtrim, otrim) not in self.darks:
+            self.darks[rtrim, otrim] = self.convert(otrim, rtrim, 0.0, f"dark_o{otrim}_r{rtrim}",
+                                                    level_shift_window=SHIFT_MARGIN, crossing=True)
+        return self.darks[rtrim, otrim]
+
     def dark_position(self, rtrim, otrim):
-        """Place of a dark conversion's crossing in counts, each call a conversion of its own."""
-        name = f"position{self.runs}_o{otrim}_r{rtrim}"
-        return self.convert(otrim, rtrim, 0.0, name, crossing=True).position
+        """Place of a dark conversion's crossing in counts."""
+        return self.dark(rtrim, otrim).position
 
     def settled(self, otrim, rtrim, vdet=0.0):
-        """Operating point with the ramp held in reset: aout and the level, V."""
-        deck = "\n".join([f"* settled output otrim {otrim} rtrim {rtrim}", *top_includes(self.header, self.netlist),
-                          *static_channel(otrim, rtrim, self.sel, vdet),
-                          ".control", "op",
-                          "let aout_v = v(xdut.aout)", "let level_v = v(xdut.level)",
-                          "print aout_v level_v", ".endc", ".end", ""])
-        found = self._run(deck, f"settled_o{otrim}_r{rtrim}", ["aout_v", "level_v"])
-        aout, level = found["aout_v"], found["level_v"]
-        if not (0.0 < level < 1.0 and -0.1 < aout < 2.2):
-            raise spice.SimulationError(f"false operating point: aout {aout:.4g} V, level {level:.4g} V")
-        return aout, level
+        """Operating point with the ramp held in reset, checked and solved again when false: aout and
+        the level, V."""
+        from .conversion import static_point
+        point, cpu = static_point(self.folder, self.header, self.netlist, gain=self.sel, otrim=otrim,
+                                  rtrim=rtrim, vdet=vdet, name=f"settled_o{otrim}_r{rtrim}")
+        self.cpu += cpu
+        self.runs += 1
+        return point["xdut.aout"], point["xdut.level"]
 
     def level(self):
         return self.settled(64, 8)[1]

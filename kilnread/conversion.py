@@ -25,7 +25,6 @@ RELEASE = 20e-9
 RESET_END = 220e-9
 START_TOLERANCE = 2e-3
 WAVEFORM_DATA = "conversion_waves.txt"
-STATIC_DATA = "static_point.txt"
 PIN_OHMS = "1k"
 VVP_LINK = "kr_ctrl_cosim.vvp"
 
@@ -36,7 +35,7 @@ DEFAULT_DETECTOR = ROOT / "benches" / "detector.spice"
 # Bit order of the d_cosim vectors, as in rtl/kr_ctrl_cosim.sv
 INPUTS = (["clk", "rst_n", "start", "lit", "gain0", "gain1", "gain2", "cmp", "further0", "further1"]
           + [f"lit_after{k}" for k in range(3)] + ["restart"] + [f"restart_count{k}" for k in range(8)])
-PIN_INPUTS = ["clk", "rst_n", "start", "lit", "gain0", "gain1", "gain2"]
+PIN_INPUTS = ["rst_n", "start", "lit", "gain0", "gain1", "gain2"]
 OUTPUTS = (["ramp_rst"] + [f"sel{k}" for k in range(8)] + [f"code_dark{k}" for k in range(8)]
            + [f"code_lit{k}" for k in range(8)] + ["done", "latched", "latched_late", "ended", "finished",
                                                    "last_latched_late"])
@@ -157,9 +156,15 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
     settings |= {f"lit_after{k}": int(lit) for k, lit in enumerate(after)}
     settings |= {f"restart_count{k}": (restart or 0) >> k & 1 for k in range(8)}
     lit_edge = edge_time(START_EDGE) - 0.6 * CLOCK
+    # The clock reaches only kr_ctrl, so it is made in the event domain. As an analog pulse through
+    # the pin resistance it drove no analog node, and its edges took three quarters of the transient's
+    # time points.
+    lines += ["* Clock, rising at FIRST_EDGE and every CLOCK after it",
+              "vclk_control clk_control 0 1",
+              "aclk clk_control d_clk clock",
+              f".model clock d_osc(cntl_array=[0 2] freq_array=[{1 / CLOCK:g} {1 / CLOCK:g}] duty_cycle=0.5 "
+              f"init_phase=0 rise_delay={FIRST_EDGE - CLOCK / 2:.6g} fall_delay={FIRST_EDGE - CLOCK / 2:.6g})", ""]
     lines += ["* Logic inputs, with real edges through the pin resistance",
-              f"vclk clk_s 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.6g} {EDGE:g} {EDGE:g} "
-              f"{CLOCK / 2 - EDGE:.6g} {CLOCK:.6g})",
               f"vrst_n rst_n_s 0 {_pwl([(0, 0), (RESET_END, 0), (RESET_END + EDGE, vdd)])}",
               f"vstart start_s 0 {_pwl(_pulse_points([START_EDGE]))}",
               f"vlit lit_s 0 {_pwl([(0, 0), (lit_edge, 0), (lit_edge + EDGE, vdd if first_lit else 0)])}"]
@@ -170,7 +175,7 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
     lines += [""]
 
     lines += ["* kr_ctrl in Icarus",
-              f"ain [{' '.join(INPUTS)}] [{' '.join('d_' + name for name in INPUTS)}] pin_in",
+              f"ain [{' '.join(INPUTS[1:])}] [{' '.join('d_' + name for name in INPUTS[1:])}] pin_in",
               f".model pin_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p)",
               f"actrl [{' '.join('d_' + name for name in INPUTS)}] [{' '.join('d_' + name for name in OUTPUTS)}] ctrl",
               f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]', ""]
@@ -220,10 +225,11 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
 
 
 def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0, top=DEFAULT_TOP,
-                 detector=DEFAULT_DETECTOR):
+                 detector=DEFAULT_DETECTOR, name="static_point"):
     """Operating point of the channel with its logic lines held idle by DC sources: {node: volts} of every
     node inside the channel. A point with aout off the rails, the level above 1 V or the network's string
-    nodes beyond the supply is solved again with the spice3 gmin ladder; one that is still false raises."""
+    nodes beyond the supply is solved again with the spice3 gmin ladder and finer source steps; one that
+    is still false raises."""
     from .channel import static_channel
     lines = [f"* static channel at gain {gain}, otrim {otrim}, rtrim {rtrim}, vdet {vdet:.6g} V",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', f'.include "{detector}"']
@@ -232,20 +238,19 @@ def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0
              "let wild = wild or v(xdut.level) gt 1",
              "let wild = wild or abs(v(xdut.xnet.nst1)) gt v(vdda) or abs(v(xdut.xnet.pst1)) gt v(vdda)"]
     lines += [".control", "set num_threads=1", "let retries = 0", "op", *check,
-              "if wild", "  let const.retries = 1", "  option gminsteps=100", "  op", *["  " + line for line in check],
+              "if wild", "  let const.retries = 1", "  option gminsteps=100 srcsteps=300", "  op", *["  " + line for line in check],
               "end", "let false_point = wild", "print false_point", "print const.retries",
-              f"print all > {STATIC_DATA}", ".endc", ".end", ""]
-    name = "static_point"
+              f"print all > {name}.txt", ".endc", ".end", ""]
     found, cpu = spice.run("\n".join(lines), folder, name, ["false_point"])
     if found["false_point"]:
         raise SimulationError(f"the static channel deck found no true operating point ({folder / name}.log)")
     point = {}
-    for line in (Path(folder) / STATIC_DATA).read_text().splitlines():
+    for line in (Path(folder) / f"{name}.txt").read_text().splitlines():
         match = re.match(r"^\s*(?:v\()?(xdut\.[\w.]+)\)?\s*=\s*(\S+)\s*$", line, re.I)
         if match and "#" not in match[1]:
             point[match[1].lower()] = float(match[2])
     if not {"xdut.level", "xdut.aout", "xdut.ramp"} <= point.keys():
-        raise SimulationError(f"{folder / STATIC_DATA} holds no level, aout or ramp")
+        raise SimulationError(f"{folder / name}.txt holds no level, aout or ramp")
     return point, cpu
 
 
@@ -285,7 +290,8 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
              **options):
     """Writes the deck into folder, runs it from the static channel's operating point and returns a
     Result. A failed or garbled run, or a start that differs from that point, raises. level_shift_window
-    (seconds before the crossing) asks for the level's move from count start to that time."""
+    (seconds before the crossing) asks for the level's move from count start to that time, which is
+    None when the crossing comes sooner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(header or os.environ.get("SIGNOFF_HEADER", ""))
@@ -347,8 +353,9 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
         if abs(int(position) - codes[-1]) > 1:
             raise SimulationError(f"cmp rose at count {position:.2f}, but the conversion wrote code {codes[-1]}")
     if level_shift_window is not None:
+        # A crossing within the window of the count start leaves no level shift to measure.
         end = begins[-1] + position * CLOCK - level_shift_window
-        shift = level_shift(time, level, begins[-1], end)
+        shift = level_shift(time, level, begins[-1], end) if end > begins[-1] else None
     return Result(codes, latches, cpu + static_cpu, shift, folder, position, tuple(begins), point["xdut.aout"])
 
 

@@ -1,13 +1,12 @@
 """frame bench: trim, then an untrimmed, a dark, a lit and an over-range conversion at 43 dB."""
 
 from . import trim
+from .spice import SimulationError
 from .channel import TransistorChannel
 
 LIT_VOLTS = 3.10e-3
 # Far beyond full scale at 43 dB, so the OTA sits at the top of its swing
 OVER_VOLTS = 12e-3
-# The level shift is taken up to two clocks before the dark crossing, ahead of the comparator's edge.
-SHIFT_MARGIN = 200e-9
 
 
 def main():
@@ -16,11 +15,14 @@ def main():
     offset, delay, static = channel.comparator_figures()
     levels = {code: channel.dark_level(result.rtrim, code) for code in (0, 64, 127)}
 
-    untrimmed = channel.convert(64, 8, 0.0, "untrimmed")
-    dark = channel.convert(result.otrim, result.rtrim, 0.0, "dark", level_shift_window=SHIFT_MARGIN, crossing=True)
+    untrimmed = channel.dark(8, 64)
+    dark = channel.dark(result.rtrim, result.otrim)
     lit = channel.convert(result.otrim, result.rtrim, LIT_VOLTS, "lit")
     over = channel.convert(result.otrim, result.rtrim, OVER_VOLTS, "overrange")
 
+    if dark.level_shift is None:
+        raise SimulationError(f"the trimmed dark conversion crossed at count {dark.position:.2f}, "
+                              "before any level shift could be measured")
     print(f"dark_code = {dark.code}")
     print(f"untrimmed_code = {untrimmed.code}")
     print(f"lit_code = {lit.code}")

@@ -44,10 +44,11 @@ class Trim:
         return (self.dark_level - self.target) / self.lsb
 
 
-def binary_search(measure, bits, target, measured=None):
+def binary_search(measure, bits, target, measured=None, rising=None):
     """Successive approximation of a monotonic measure(code) onto target, MSB first.
 
-    The measure may rise or fall with the code; its direction is read from the first two trials.
+    The measure may rise or fall with the code. rising gives its direction; without it, the direction is
+    read from the two codes around the middle, which a DAC's error at its major carry can reverse.
     The search ends on the nearer of the last two codes, so the error stays within half a step
     where the steps are even. A target beyond either end of the range raises TrimRangeError.
     measured holds values of an earlier search of the same measure, which are not taken again.
@@ -64,7 +65,8 @@ def binary_search(measure, bits, target, measured=None):
         return measured[code]
 
     middle = 1 << (bits - 1)
-    rising = value(middle) >= value(middle - 1)
+    if rising is None:
+        rising = value(middle) >= value(middle - 1)
     code = 0
     for bit in reversed(range(bits)):
         trial = code | 1 << bit
@@ -95,7 +97,7 @@ def trim(channel):
     lsb = ramp.value / COUNTS
     middle = (TARGET_CODE + 0.5) * lsb
 
-    first = binary_search(level, OFFSET_BITS, middle - channel.comparator_offset(ramp.code))
+    first = binary_search(level, OFFSET_BITS, middle - channel.comparator_offset(ramp.code), rising=True)
     position = channel.dark_position(ramp.code, first.code)
     if not 0 < position < COUNTS:
         raise TrimRangeError(f"the dark conversion at otrim {first.code} lies at the end of the range "
@@ -103,7 +105,7 @@ def trim(channel):
 
     # Ramp above the dark level at which the conversion counts
     chain_offset = position * lsb - first.value
-    offset = binary_search(level, OFFSET_BITS, middle - chain_offset, first.measured)
+    offset = binary_search(level, OFFSET_BITS, middle - chain_offset, first.measured, rising=True)
     return Trim(ramp.code, offset.code, ramp.value, lsb, middle - chain_offset, offset.value,
                 first.code, position)
 

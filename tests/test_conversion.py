@@ -109,3 +109,10 @@ def test_ramp_rst_falls_are_found_in_order():
     ramp_rst = np.where((time < 2e-6) | ((time > 5e-6) & (time < 7e-6)), 1.8, 0.0)
     falls = conversion.falling_times(time, ramp_rst, np.full_like(time, 1.8))
     assert falls == pytest.approx([2e-6, 7e-6], abs=2e-9)
+
+
+def test_clock_is_an_event_source_at_ten_megahertz():
+    deck = conversion.conversion_deck("h.spice", "n.spice")
+    assert re.search(r"(?m)^\.model clock d_osc\(.*freq_array=\[1e\+07 1e\+07\]", deck)
+    assert not re.search(r"(?m)^vclk ", deck)
+    assert "d_clk" in re.search(r"(?m)^actrl \[(.*?)\]", deck)[1].split()

@@ -128,3 +128,14 @@ def test_target_3_lsb_off_fails_the_judged_figure():
     assert abs(result.error_lsb) <= 0.6
     channel.searching = False
     assert trim.judged_error(channel, result) < -2
+
+
+def test_major_carry_error_does_not_reverse_a_rising_search():
+    """A DAC whose code 64 reads 1.4 steps below code 63 (sample 10 of the mismatch run at tt)."""
+    def level(code):
+        return 0.01 * code - (0.024 if code >= 64 else 0.0)
+
+    found = trim.binary_search(level, 7, 0.30, rising=True)
+    assert abs(level(found.code) - 0.30) <= 0.005
+    with pytest.raises(trim.TrimRangeError):
+        trim.binary_search(level, 7, 0.30)

@@ -47,3 +47,10 @@ Each note gives what went wrong, why, and what we changed.
 - An option set inside a script that a deck sources does not reach the analysis that follows, so the retry with the spice3 gmin ladder did nothing from there. The check stays in benches/op_check.ngs and the deck sets the option itself.
 - The loop deck read its two runs from the plots ac1 and ac2, but a retry adds an operating-point plot and ngspice then numbers the second AC plot ac3. The voltage-injection loop gain is now copied into the const plot.
 - The static channel deck first required the amplifier's inputs to agree within 5 mV, which fails by design at the 12 mV over-range input, where the amplifier sits at the top of its swing. The check now tests the rails, the level and the network's string nodes.
+- On sample 10 of the mismatch run at tt, kr_trimdac's code 64 read 1.9 mV (about 1.4 steps) below code 63, an error at the DAC's major carry. The search read its direction from those two codes, so it ran the wrong way and stopped with a target inside the range. The offset searches now take the direction from the design (a higher otrim raises the dark level), and a pytest case with that carry error checks it.
+- The trim's settled operating points had a looser check of their own and no retry. In the first whole run with the new sizes, frame at ss_cold stopped on a false point (aout 0.016 V, level 2.511 V), and trimlevel sample 10 stopped with a target inside the range that the search could not reach, because one false point bent its measure. The settled points now come from the same static channel deck as each conversion's start, with its check and retry. That deck then still ended on the false point at ss_cold (otrim 64, rtrim 12) after the retry, until it was given the amplifier benches' nodesets on the level, aout, the amplifier's inputs and the string nodes; with them it finds the true point without a retry.
+
+## CI time
+
+- With the 192-clock dwell and the extracted core, the first whole run's spec check took 41 minutes on 8 cores, and one lit conversion took 160 s of CPU. Three quarters of the transient's time points sat on the edges of the analog clock, which fed only kr_ctrl through its pin resistance and an ideal bridge and drove no analog node. The clock is now an event-domain oscillator at the same edges: the same lit conversion reads the same code (133) in 44 s, with 3465 time points instead of 9788. The other logic inputs keep their analog sources, which switch a few times a conversion.
+- A second conversion at codes that one bench had already converted repeated the first exactly. TransistorChannel runs each dark conversion once for each pair of codes, so frame's trimmed dark conversion and trimlevel's judging conversion reuse the search's conversion when the search ends on its codes.
