@@ -224,31 +224,77 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
     return "\n".join(lines + control)
 
 
-def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0, top=DEFAULT_TOP,
-                 detector=DEFAULT_DETECTOR, name="static_point"):
-    """Operating point of the channel with its logic lines held idle by DC sources: {node: volts} of every
-    node inside the channel. A point with aout off the rails, the level above 1 V or the network's string
-    nodes beyond the supply is solved again with the spice3 gmin ladder and finer source steps; one that
-    is still false raises."""
-    from .channel import static_channel
-    lines = [f"* static channel at gain {gain}, otrim {otrim}, rtrim {rtrim}, vdet {vdet:.6g} V",
-             f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', f'.include "{detector}"']
-    lines += static_channel(otrim, rtrim, gain, vdet)
-    check = ["let wild = v(xdut.aout) lt 0 or v(xdut.aout) gt v(vdda) or v(xdut.level) lt 0",
-             "let wild = wild or v(xdut.level) gt 1",
-             "let wild = wild or abs(v(xdut.xnet.nst1)) gt v(vdda) or abs(v(xdut.xnet.pst1)) gt v(vdda)"]
-    lines += [".control", "set num_threads=1", "let retries = 0", "op", *check,
-              "if wild", "  let const.retries = 1", "  option gminsteps=100 srcsteps=300", "  op", *["  " + line for line in check],
-              "end", "let false_point = wild", "print false_point", "print const.retries",
-              f"print all > {name}.txt", ".endc", ".end", ""]
-    found, cpu = spice.run("\n".join(lines), folder, name, ["false_point"])
-    if found["false_point"]:
-        raise SimulationError(f"the static channel deck found no true operating point ({folder / name}.log)")
+SETTLE_TIME = 80e-6
+POINT_CHECK = ["let wild = v(xdut.aout) lt 0 or v(xdut.aout) gt v(vdda) or v(xdut.level) lt 0",
+               "let wild = wild or v(xdut.level) gt 1",
+               "let wild = wild or abs(v(xdut.xnet.nst1)) gt v(vdda) or abs(v(xdut.xnet.pst1)) gt v(vdda)"]
+
+
+def _read_point(path):
+    """{node: volts} of every channel node in a 'print all' listing."""
     point = {}
-    for line in (Path(folder) / f"{name}.txt").read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         match = re.match(r"^\s*(?:v\()?(xdut\.[\w.]+)\)?\s*=\s*(\S+)\s*$", line, re.I)
         if match and "#" not in match[1]:
             point[match[1].lower()] = float(match[2])
+    return point
+
+
+def _last_point(path):
+    """{node: volts} of the channel nodes at the last point of an ASCII rawfile."""
+    text = Path(path).read_text()
+    head, _, values = text.partition("Values:")
+    names = re.findall(r"(?m)^\s*(\d+)\s+(\S+)\s+\S+\s*$", head.partition("Variables:")[2])
+    numbers = values.split()
+    width = len(names) + 1
+    if not names or len(numbers) < width or len(numbers) % width:
+        raise SimulationError(f"{path} holds no whole point")
+    last = numbers[-width:]
+    point = {}
+    for (index, name), value in zip(names, last[1:]):
+        node = re.sub(r"^v\((.*)\)$", r"\1", name.lower())
+        if node.startswith("xdut.") and "#" not in node:
+            point[node] = float(value)
+    return point
+
+
+def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0, top=DEFAULT_TOP,
+                 detector=DEFAULT_DETECTOR, name="static_point"):
+    """Operating point of the channel with its logic lines held idle by DC sources: {node: volts} of every
+    node inside the channel, and the CPU seconds it took.
+
+    A point with aout off the rails, the level above 1 V or the network's string nodes beyond the supply
+    is solved again with the spice3 gmin ladder and finer source steps. Where that too ends on a false
+    point, the channel settles in a transient from the solver's start guesses, and the operating point
+    is solved once more from where it settled. A point that is still false raises."""
+    from .channel import static_channel
+    base = [f"* static channel at gain {gain}, otrim {otrim}, rtrim {rtrim}, vdet {vdet:.6g} V",
+            f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', f'.include "{detector}"']
+    base += static_channel(otrim, rtrim, gain, vdet)
+    solve = [".control", "set num_threads=1", "let retries = 0", "op", *POINT_CHECK,
+             "if wild", "  let const.retries = 1", "  option gminsteps=100 srcsteps=300", "  op",
+             *["  " + line for line in POINT_CHECK], "end", "let false_point = wild", "print false_point",
+             "print const.retries", f"print all > {name}.txt", ".endc", ".end", ""]
+    found, cpu = spice.run("\n".join(base + solve), folder, name, ["false_point"])
+
+    if found["false_point"]:
+        # The circuit itself never reaches the false points, so a transient from near the true one
+        # settles there.
+        guesses = [line.replace(".nodeset", ".ic", 1) for line in base if line.startswith(".nodeset")]
+        settle = [".control", "set num_threads=1", "set filetype=ascii",
+                  f"tran {SETTLE_TIME / 200:g} {SETTLE_TIME:g} {SETTLE_TIME * 0.99:g} uic",
+                  f"write {name}_settle.raw", "echo settled", ".endc", ".end", ""]
+        _, more = spice.run("\n".join(base + guesses + settle), folder, f"{name}_settle")
+        cpu += more
+        settled = _last_point(Path(folder) / f"{name}_settle.raw")
+        start = [line for line in base if not line.startswith(".nodeset")]
+        start += [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(settled.items())]
+        found, more = spice.run("\n".join(start + solve), folder, name, ["false_point"])
+        cpu += more
+        if found["false_point"]:
+            raise SimulationError(f"the static channel deck found no true operating point ({folder / name}.log)")
+
+    point = _read_point(Path(folder) / f"{name}.txt")
     if not {"xdut.level", "xdut.aout", "xdut.ramp"} <= point.keys():
         raise SimulationError(f"{folder / name}.txt holds no level, aout or ramp")
     return point, cpu
@@ -312,11 +358,24 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
     point, static_cpu = static_point(folder, header, netlist, gain=options.get("gain", 7),
                                      otrim=options.get("otrim", 64), rtrim=options.get("rtrim", 8),
                                      vdet=options.get("vdet", 0.0))
-    deck = conversion_deck(header, netlist, f"./{VVP_LINK}", start_point=point, **options)
     wanted = [f"conv{len(lits)}_bit{bit}" for bit in range(8)] + ["end_s", "bound_s"]
     wanted += ["start_level", "start_aout", "start_ramp"]
-    found, cpu = spice.run(deck, folder, name, wanted)
-    log = (folder / f"{name}.log").read_text()
+    cpu = 0.0
+    for attempt in range(2):
+        # Icarus cannot step back, so a time step that ngspice rejects after kr_ctrl has run ahead is a
+        # time reversal. The run is repeated once with a shorter largest step, which moves the steps.
+        step = options.get("max_step", 10e-9) / (1 + attempt)
+        deck = conversion_deck(header, netlist, f"./{VVP_LINK}", start_point=point, **(options | {"max_step": step}))
+        try:
+            found, more = spice.run(deck, folder, name, wanted)
+        except SimulationError:
+            if attempt == 0 and "time reversal" in (folder / f"{name}.log").read_text():
+                (folder / f"{name}.log").rename(folder / f"{name}_reversed.log")
+                continue
+            raise
+        cpu += more
+        log = (folder / f"{name}.log").read_text()
+        break
     if "conversion_done" not in log or (fault := LOG_FAULTS.search(log)):
         raise SimulationError(f"co-simulation failed in {folder / name}.log: "
                               f"{fault[0] if 'conversion_done' in log else 'the deck did not finish'}")
