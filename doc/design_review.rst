@@ -112,6 +112,16 @@ mismatch at a time in scratch copies (mult=1e6 on its devices).
      - Severity
      - Fix or reason for none
      - Test or run
+   * - R10
+     - The untrimmed dark level spread 28.7 LSB sigma at tt over 16 seeds (budget 15): 23.5 from the
+       OTA's W=40 L=1 LVT input pair times a noise gain of about 41, 12 from the preamp pair and about
+       8 from the loads. About one die in a hundred could not be trimmed.
+     - blocks trimmed_level
+     - OTA input pair of pfet_01v8, 200 um2 a side in four fingers, with a larger LVT mirror;
+       preamp pair of 880 um2 a device in ten fingers; every resistor at a kit width (2.85 um for
+       the loads). 6 pF of Miller capacitance keeps the phase margin above 64 degrees.
+     - spread row: 11.8 LSB sigma over 48 samples at tt on the extracted core (OTA pair 5.5,
+       preamp pair 7.5, loads 3.1 LSB on the schematic); trimlevel over 16 samples
    * - R11
      - kr_ramp copied its replica diode with m=276 and its cascode with m=44, with mult left at 1,
        so all copies shared one W=1 device's draw and the ramp current swung about 7 % sigma.
@@ -171,6 +181,13 @@ mismatch at a time in scratch copies (mult=1e6 on its devices).
        from the fall of ramp_rst and stop on the markers.
      - tests/test_ctrl_icarus.py asserts ramp_rst high for exactly the dwell before count 0 in
        every case; ``make backtoback``
+   * - R19
+     - The preamp pair alone gave 12.3 LSB of the spread, and a sigma from 16 samples carries about
+       18 % of error, so a row at 15 LSB would fail on about half the seed sets.
+     - blocks the spread row
+     - Pair at 880 um2 a device (704 um2 still gave 12.0 LSB in total), the spread designed for
+       about 11.5 LSB and judged over 48 samples of settled operating points.
+     - spread row; bandwidth at ss_hot on the extracted core (41.4 kHz)
    * - R20
      - trimlevel printed the distance to the search's own target, bounded by construction.
      - the row could not fail
@@ -199,10 +216,20 @@ mismatch at a time in scratch copies (mult=1e6 on its devices).
      - At ss, 0 C, 1.62 V with low passives, a conversion started from a false operating point
        (level 2.53 V) and read 255, while the same deck run again read 15.
      - a wrong code, not reproducible
-     - Each conversion first solves the static channel deck, with the same check and gmin-ladder
-       retry as the benches, gives that point to the transient as nodesets, and fails when the
-       level, aout or the ramp start more than 2 mV away from it.
+     - Each conversion first solves the static channel deck from the benches' start guesses,
+       checks the rails, the strings and (below full scale) the amplifier's inputs, retries with
+       the gmin ladder and finer source steps, and where that fails too lets the channel settle
+       in a transient and solves again from there. The transient takes that point as nodesets and
+       fails when the level, aout or the ramp start more than 2 mV away from it.
      - every conversion; doc/crossings.md (frame at ss_cold_low)
+   * - R24
+     - At ff, 85 C, 1.62 V with res and cap high, the main amplifier's DC loop gain fell to 51.7 dB:
+       the LVT input pair's VSD was 0.084 V against 0.112 V of VDSAT, with the tail at 0.57 V.
+     - degrades margin
+     - The pfet_01v8 input pair of R10 puts the tail at 1.05 V, leaving 0.57 V of VSD; the loop
+       gain there is 79.2 dB.
+     - signoff/ff_hot_loop.toml: the loop bench at that crossing in CI, loop_dc_db at least 65 dB
+       and pm_deg at least 55; doc/crossings.md
 
 Second review of the plan
 -------------------------
@@ -231,7 +258,8 @@ Two further cases were found by arithmetic on the plan. Both held.
        amplifier, whose closed-loop pole at 43 dB is tens of kHz, so aout was still high at
        code 16 of a back-to-back conversion.
      - degrades margin
-     - Dwell of 192 clocks. At ss_hot aout returns within 0.25 LSB of its settled value 124
-       clocks after a full-scale reset.
+     - Dwell of 192 clocks. At ss_hot aout returns within 0.25 LSB of its settled value 167
+       clocks after a full-scale reset on the extracted core (124 on the first circuit, before
+       the amplifier's resizing), and stands 0.08 LSB from it when the second count starts.
      - ``make backtoback`` at ss_hot (doc/backtoback.md): aout's residue at the second count start
        and the codes against single conversions

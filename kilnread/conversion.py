@@ -40,6 +40,7 @@ OUTPUTS = (["ramp_rst"] + [f"sel{k}" for k in range(8)] + [f"code_dark{k}" for k
            + [f"code_lit{k}" for k in range(8)] + ["done", "latched", "latched_late", "ended", "finished",
                                                    "last_latched_late"])
 
+REVERSAL = r"time reversal \(.*\) in Icarus Shim"
 LOG_FAULTS = re.compile(r"MIF-ERROR|interrupted due to error|mismatched XSPICE/co-simulator|already run|"
                         r"Cannot open|Icarus shim failed|d_cosim failed|time reversal|"
                         r"simulated event is in the past|impossible delay", re.I)
@@ -368,21 +369,24 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
     wanted = [f"conv{len(lits)}_bit{bit}" for bit in range(8)] + ["end_s", "bound_s"]
     wanted += ["start_level", "start_aout", "start_ramp"]
     cpu = 0.0
-    for attempt in range(2):
-        # Icarus cannot step back, so a time step that ngspice rejects after kr_ctrl has run ahead is a
-        # time reversal. The run is repeated once with a shorter largest step, which moves the steps.
-        step = options.get("max_step", 10e-9) / (1 + attempt)
+    runs = []
+    for step in (options.get("max_step", 10e-9), options.get("max_step", 10e-9) / 2):
         deck = conversion_deck(header, netlist, f"./{VVP_LINK}", start_point=point, **(options | {"max_step": step}))
-        try:
-            found, more = spice.run(deck, folder, name, wanted)
-        except SimulationError:
-            if attempt == 0 and "time reversal" in (folder / f"{name}.log").read_text():
-                (folder / f"{name}.log").rename(folder / f"{name}_reversed.log")
-                continue
-            raise
+        found, more = spice.run(deck, folder, name, wanted, tolerated=REVERSAL)
         cpu += more
         log = (folder / f"{name}.log").read_text()
-        break
+        runs.append(found)
+        if not re.search(REVERSAL, log):
+            break
+        (folder / f"{name}.log").rename(folder / f"{name}_step{len(runs)}.log")
+    else:
+        # Icarus cannot step back, so a time step that ngspice rejects after kr_ctrl has run ahead
+        # shows as a time reversal. A run with half the largest step moves every step; where it meets
+        # one too, the conversion stands only if both runs wrote the same codes at the same times.
+        keys = [key for key in runs[0] if re.fullmatch(r"conv\d+_bit\d|latch\d+_s", key)]
+        if any(abs(runs[0][key] - runs[1].get(key, float("inf"))) > 1e-9 for key in keys):
+            raise SimulationError(f"{folder / name}: two runs with a time reversal in the Icarus shim disagree")
+        log = re.sub(rf"(?m)^.*{REVERSAL}.*$", "", log)
     if "conversion_done" not in log or (fault := LOG_FAULTS.search(log)):
         raise SimulationError(f"co-simulation failed in {folder / name}.log: "
                               f"{fault[0] if 'conversion_done' in log else 'the deck did not finish'}")

@@ -38,10 +38,11 @@ def values(text):
     return found
 
 
-def run(deck, folder, name, wanted=()):
+def run(deck, folder, name, wanted=(), tolerated=None):
     """Write the deck as folder/name.spice, run it, and return (values, CPU seconds).
 
-    Every name in wanted must be printed, and no error may appear in the log.
+    Every name in wanted must be printed, and no error may appear in the log other than lines that the
+    regular expression tolerated matches, which the caller judges itself.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -53,7 +54,8 @@ def run(deck, folder, name, wanted=()):
     cpu = _child_seconds() - start
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or (bad := ERRORS.search(log)):
+    judged = "\n".join(line for line in log.splitlines() if not (tolerated and re.search(tolerated, line)))
+    if done.returncode != 0 or (bad := ERRORS.search(judged)):
         reason = bad.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed on {path}: {reason}")
     found = values(log)

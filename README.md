@@ -15,34 +15,45 @@ kilnread is a hard-macro readout channel in SKY130 for one pixel of a sub-terahe
 | Offset trim DAC | circuits/kr_trimdac.spice |
 | Main amplifier | circuits/kr_ota.spice |
 | Gain network | circuits/kr_gainnet.spice |
-| Drawn core (preamp and OTA) | circuits/kr_core.spice |
+| Drawn core (preamp and OTA) | circuits/kr_core.spice, layout/kr_core.py |
 | Ramp | circuits/kr_ramp.spice |
 | Comparator | circuits/kr_comp.spice |
 | Analog top | circuits/kilnread.spice |
 | Conversion control | rtl/kr_ctrl.sv |
 
-The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst and sel into them. kr_ctrl closes the loop in the benches through ngspice's d_cosim with Icarus, so the architecture's logic pins (clk, rst_n, start, lit, gain, code_dark, code_lit, done) are those of the co-simulated module.
+The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst and sel into them. kr_ctrl closes the loop in the benches through ngspice's d_cosim with Icarus, so the architecture's logic pins (clk, rst_n, start, lit, gain, code_dark, code_lit, done) are those of the co-simulated module. Its reset dwell is one parameter, 192 clocks, sized on aout's recovery after a full-scale ramp reset.
+
+The core (preamplifier and main amplifier) is drawn by layout/kr_core.py with klayout.db, from the device sizes in its netlists: both preamp halves in one common-centroid array with end dummies, the loads interdigitated, the OTA's input pair as a quad, guard rings, and ports labelled on metal. Its configuration signoff/kr_core.toml checks DRC (KLayout and Magic), LVS and the bandwidth row on the extraction, and signoff/kilnread.toml simulates the extracted core in every bench.
+
+![kr_core layout](doc/kr_core_layout.png)
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/kilnread.toml BENCH --corner CORNER` runs made on 2026-12-22, and the Run column names the bench and corner. The whole sign-off run of CI gives every row at every corner in build/signoff/kilnread/spec/table.md.
+The figures below come from the whole sign-off run of CI on a clean clone of commit fae8ae6 (2026-12-23, `make test`, 8 cores), unless the last column names another run. In signoff/kilnread.toml every bench simulates the extracted core (kr_core, capacitance only) with the other blocks as schematics; signoff/kr_core.toml simulates the extracted core alone. The whole run gives every row at every corner in build/signoff/kilnread/spec/table.md.
 
-| Figure | Limit | Value | Run |
+| Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| Dark code after trim, 43 dB | 14 to 18 | 16 (tt), 16 (ss_hot) | frame, schematic |
-| Untrimmed dark code (otrim 64, rtrim 8) | printed | 15 (tt), 21 (ss_hot) | frame, schematic |
-| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 116 (tt), 118 (ss_hot) | frame, schematic |
-| Over-range conversion, 12 mV at 43 dB | 255 | 255 (tt), 255 (ss_hot) | frame, schematic |
-| Place of the dark crossing after trim, against the middle of code 16 | printed | +0.28 LSB (tt) | frame, schematic |
-| Level shift over 2 us from count start | 0.25 LSB budget | 0.34 LSB (tt), 0.35 LSB (ss_hot) | frame, schematic |
-| Comparator delay on a 39 mV/us ramp at the level | printed | 52.2 ns (tt), 54.3 ns (ss_hot) | frame, schematic |
-| Gain steps | 0.6 to 1.4 dB | 0.9998 to 1.0007 dB (tt), 1.0017 to 1.0037 dB (ss_cold) | gain, schematic |
-| Ramp full scale after trim | 0.97 to 1.03 V | 1.0021 V, 2.25% a trim step (tt) | ramp, schematic |
-| Start-up settling | at most 100 us | 10.9 us (tt), 17.1 us (ss_cold) | startup, schematic |
-| Analog power | at most 250 uW | 161.8 uW (tt) | power, schematic |
-| Back-to-back and restarted codes against a single conversion | within 1 code | 1 (ss_hot) | make backtoback, schematic, doc/backtoback.md |
+| Dark code after trim, 43 dB | 14 to 18 | 16 (tt) | frame, extracted core, CI run |
+| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.58 to +0.77 LSB | trimlevel, extracted core, CI run |
+| Untrimmed dark level spread, 48 mismatch samples at tt | sigma at most 15 LSB | 11.8 LSB | spread, extracted core, CI run |
+| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 123 (tt) | frame, extracted core, CI run |
+| Level shift from count start to two clocks before the dark crossing | at most 0.25 LSB | -0.009 LSB (tt) | frame, extracted core, CI run |
+| Gain steps | 0.6 to 1.4 dB | 0.9986 to 1.0038 dB, four corners | gain, extracted core, CI run |
+| Bandwidth at 43 dB | at least 20 kHz | 41.4 kHz (ss_hot) to 52.2 kHz | bandwidth, extracted core, CI run and signoff/kr_core.toml |
+| Phase margin at 36 dB | at least 55 degrees | 64.8 (ss_cold) to 68.9 degrees | loop, extracted core, CI run |
+| Input noise at 10 kHz, 43 dB | at most 90 (60 at tt) nV/rtHz | 52.1 (tt), 52.8 (ss_cold) nV/rtHz | noise, extracted core, CI run |
+| Ramp full scale after trim | 0.97 to 1.03 V | 0.995 to 1.004 V, 3.19% a trim step | ramp, schematic, CI run |
+| Ramp full scale after trim, 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.987 to 1.016 V | ramp, schematic, CI run |
+| Start-up settling | at most 100 us | 21.4 to 26.5 us | startup, extracted core, CI run |
+| Analog power | at most 250 uW | 161.9 uW (tt) | power, extracted core, CI run |
+| Code reversals over 3 levels at 8 gains | 0 | 0 (tt) | sweep, extracted core, CI run |
+| Untrimmed spread split by block, 48 samples at tt | budget 8 / 8 / 4 LSB | OTA pair 5.5, preamp pair 7.5, loads 3.1 LSB | spread with one block's mismatch removed, schematic, runs made while sizing |
+| Back-to-back and restarted codes against a single conversion | within 1 code | doc/backtoback.md | make backtoback, extracted core |
+| Each block's shortest bench at the four crossings | the specification's rows | doc/crossings.md | make crossings, schematic |
+| Loop gain at ff, 85 C, 1.62 V, res and cap high | at least 65 dB (own row) | 79.2 dB | loop, schematic, sizing run; judged in CI by signoff/ff_hot_loop.toml |
+| Core area | | 85074 um2 (182.1 by 467.2 um) | layout/kr_core.py |
 
-The whole sign-off run (`make test` from a clean clone, 2026-12-23, schematic) took 22.7 minutes on 8 cores and ended SIGNOFF OPEN. It met every transistor row at each of its corners: dark code 16 at every corner, trimmed dark level -0.65 to +0.59 LSB over 16 mismatch samples at tt, lit rise 109 to 141 codes, gain steps 0.998 to 1.004 dB, bandwidth at least 62.1 kHz, phase margin at least 70.8 degrees, noise at most 40.3 nV/rtHz, ramp full scale 0.992 to 1.006 V, start-up at most 17.1 us, power 161.8 uW and no code reversal in the sweep. The planted fault (two gain taps exchanged) turned gain_step_low from met to missed. Rows that are not met, or not built yet, are listed in signoff/pending with their reasons.
+That CI run took 21.7 minutes for signoff/kilnread.toml. It failed there, because the frame at ss_cold and ff_cold stopped on a false static operating point and on a time reversal in the Icarus shim, and the frame at ss_hot trimmed to code 4 after a false settled point that the check then missed. All three are mended (doc/failures.md), and the next run judges them. Rows that are not met, or not built yet, are listed in signoff/pending with their reasons.
 
 ## Use
 
@@ -60,4 +71,12 @@ Convert right after another conversion and after a restart in mid-count at ss_ho
 
     make backtoback
 
-The trim procedure (kilnread/trim.py) binary-searches the ramp bits on the ramp alone, then the offset bits on the settled dark output against the code-16 level, and ends on the nearer of its last two codes.
+Run each block's shortest bench at the crossings of the supply, temperature and passive ranges, and rewrite doc/crossings.md (about a quarter of an hour on four cores):
+
+    make crossings
+
+Draw the core into build/gds/kr_core.gds (make build does it too; the script needs KLayout's Python module):
+
+    make layout
+
+The trim procedure (kilnread/trim.py) binary-searches the ramp bits on the ramp alone, then the offset bits on the settled dark output against the code-16 level, and ends on the nearer of its last two codes. A first offset search uses the comparator's own offset, one dark conversion there measures the whole chain's offset, and a second search corrects it. Every conversion starts from the operating point of the static channel deck and fails when its start differs from it.

@@ -48,7 +48,9 @@ Each note gives what went wrong, why, and what we changed.
 - The loop deck read its two runs from the plots ac1 and ac2, but a retry adds an operating-point plot and ngspice then numbers the second AC plot ac3. The voltage-injection loop gain is now copied into the const plot.
 - The static channel deck first required the amplifier's inputs to agree within 5 mV, which fails by design at the 12 mV over-range input, where the amplifier sits at the top of its swing. The check now tests the rails, the level and the network's string nodes.
 - On sample 10 of the mismatch run at tt, kr_trimdac's code 64 read 1.9 mV (about 1.4 steps) below code 63, an error at the DAC's major carry. The search read its direction from those two codes, so it ran the wrong way and stopped with a target inside the range. The offset searches now take the direction from the design (a higher otrim raises the dark level), and a pytest case with that carry error checks it.
-- The trim's settled operating points had a looser check of their own and no retry. In the first whole run with the new sizes, frame at ss_cold stopped on a false point (aout 0.016 V, level 2.511 V), and trimlevel sample 10 stopped with a target inside the range that the search could not reach, because one false point bent its measure. The settled points now come from the same static channel deck as each conversion's start, with its check and retry. That deck then still ended on the false point at ss_cold (otrim 64, rtrim 12) after the retry, until it was given the amplifier benches' nodesets on the level, aout, the amplifier's inputs and the string nodes; with them it finds the true point without a retry.
+- The trim's settled operating points had a looser check of their own and no retry. In the first whole run with the new sizes, frame at ss_cold stopped on a false point (aout 0.016 V, level 2.511 V), and trimlevel sample 10 stopped with a target inside the range that the search could not reach, because one false point bent its measure. The settled points now come from the same static channel deck as each conversion's start, with its check and retry. That deck then still ended on the false point at ss_cold (otrim 64, rtrim 12) after the retry, until it was given the amplifier benches' nodesets on the level, aout, the amplifier's inputs and the string nodes. Under signoff's hsa compatibility mode the same point was still false after both solver paths, so as a last step the channel settles for 80 us in a transient from those guesses and the point is solved again from where it settled (aout 0.395 V, the true point).
+- In the next whole run the frame at ss_hot trimmed to code 4. Its settled point at otrim 56 had aout just inside the rail, so the rail check passed it, and the second offset search bent around a dark level of 326 LSB. Below full scale the static check now also asks the amplifier's inputs to agree within 5 mV; the same point is then solved again and reads 6.0 LSB.
+- A lit conversion at ff_cold stopped on a time reversal in the Icarus shim: ngspice rejected a time step after kr_ctrl had run 0.7 ps ahead. The conversion is run once more with half the largest step; in a rerun of that case the run that met the reversal and the repeated one both read 125. At ss, 0 C, 1.62 V with low passives (make crossings) a dark conversion met a reversal in both runs, at the same clock edge just after its crossing. A conversion now stands there only if both runs wrote the same codes at the same latch times (both read 17), and fails otherwise. The reversals came with the event-domain clock: each clock edge is an event that Icarus has already taken when ngspice rejects a step across it.
 
 ## CI time
 
