@@ -29,31 +29,34 @@ The core (preamplifier and main amplifier) is drawn by layout/kr_core.py with kl
 
 ## Results
 
-The figures below come from the whole sign-off run of CI on a clean clone of commit fae8ae6 (2026-12-23, `make test`, 8 cores), unless the last column names another run. In signoff/kilnread.toml every bench simulates the extracted core (kr_core, capacitance only) with the other blocks as schematics; signoff/kr_core.toml simulates the extracted core alone. The whole run gives every row at every corner in build/signoff/kilnread/spec/table.md.
+The figures below come from the whole sign-off run of CI on a clean clone of commit 8c837e7 (2026-12-23, `bash .ci/run` with an empty HOME, 8 cores, 26.8 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates the extracted core (kr_core, capacitance only) with the other blocks as schematics; signoff/kr_core.toml simulates the extracted core alone. That run ended SIGNOFF OPEN for signoff/kilnread.toml, with only the model, logic and flow rows open (not built yet), and SIGNOFF PASS for signoff/kr_core.toml and signoff/ff_hot_loop.toml. Every row at every corner is in build/signoff/kilnread/spec/table.md.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| Dark code after trim, 43 dB | 14 to 18 | 16 (tt) | frame, extracted core, CI run |
+| Dark code after trim, 43 dB | 14 to 18 | 15 to 16, four corners | frame, extracted core, CI run |
 | Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.58 to +0.77 LSB | trimlevel, extracted core, CI run |
 | Untrimmed dark level spread, 48 mismatch samples at tt | sigma at most 15 LSB | 11.8 LSB | spread, extracted core, CI run |
-| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 123 (tt) | frame, extracted core, CI run |
-| Level shift from count start to two clocks before the dark crossing | at most 0.25 LSB | -0.009 LSB (tt) | frame, extracted core, CI run |
-| Gain steps | 0.6 to 1.4 dB | 0.9986 to 1.0038 dB, four corners | gain, extracted core, CI run |
-| Bandwidth at 43 dB | at least 20 kHz | 41.4 kHz (ss_hot) to 52.2 kHz | bandwidth, extracted core, CI run and signoff/kr_core.toml |
+| Untrimmed dark code (otrim 64, rtrim 8) | printed | 9 to 19 | frame, extracted core, CI run |
+| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 109 to 140 | frame, extracted core, CI run |
+| Over-range conversion, 12 mV at 43 dB | 255 | 255, four corners | frame, extracted core, CI run |
+| Level shift from count start to two clocks before the dark crossing | at most 0.25 LSB | -0.013 to -0.006 LSB | frame, extracted core, CI run |
+| Gain steps | 0.6 to 1.4 dB | 0.9986 to 1.0038 dB | gain, extracted core, CI run |
+| Bandwidth at 43 dB | at least 20 kHz | 41.4 kHz (ss_hot) to 52.2 kHz | bandwidth, extracted core, CI run (both configurations) |
 | Phase margin at 36 dB | at least 55 degrees | 64.8 (ss_cold) to 68.9 degrees | loop, extracted core, CI run |
-| Input noise at 10 kHz, 43 dB | at most 90 (60 at tt) nV/rtHz | 52.1 (tt), 52.8 (ss_cold) nV/rtHz | noise, extracted core, CI run |
+| Input noise at 10 kHz, 43 dB | at most 90 (60 at tt) nV/rtHz | 52.1 (tt) to 52.8 (ss_cold) nV/rtHz | noise, extracted core, CI run |
 | Ramp full scale after trim | 0.97 to 1.03 V | 0.995 to 1.004 V, 3.19% a trim step | ramp, schematic, CI run |
 | Ramp full scale after trim, 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.987 to 1.016 V | ramp, schematic, CI run |
 | Start-up settling | at most 100 us | 21.4 to 26.5 us | startup, extracted core, CI run |
 | Analog power | at most 250 uW | 161.9 uW (tt) | power, extracted core, CI run |
 | Code reversals over 3 levels at 8 gains | 0 | 0 (tt) | sweep, extracted core, CI run |
+| Drift of the dark code after a 27 C trim | printed | -1 (0 C), 0 (85 C) | drift, extracted core, CI run |
+| Loop gain and phase margin at ff, 85 C, 1.62 V, res and cap high | at least 65 dB and 55 degrees (own rows) | met | loop, extracted core, CI run of signoff/ff_hot_loop.toml |
 | Untrimmed spread split by block, 48 samples at tt | budget 8 / 8 / 4 LSB | OTA pair 5.5, preamp pair 7.5, loads 3.1 LSB | spread with one block's mismatch removed, schematic, runs made while sizing |
-| Back-to-back and restarted codes against a single conversion | within 1 code | doc/backtoback.md | make backtoback, extracted core |
+| Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 167 clocks after a reset | make backtoback, extracted core, doc/backtoback.md |
 | Each block's shortest bench at the four crossings | the specification's rows | doc/crossings.md | make crossings, schematic |
-| Loop gain at ff, 85 C, 1.62 V, res and cap high | at least 65 dB (own row) | 79.2 dB | loop, schematic, sizing run; judged in CI by signoff/ff_hot_loop.toml |
 | Core area | | 85074 um2 (182.1 by 467.2 um) | layout/kr_core.py |
 
-That CI run took 21.7 minutes for signoff/kilnread.toml. It failed there, because the frame at ss_cold and ff_cold stopped on a false static operating point and on a time reversal in the Icarus shim, and the frame at ss_hot trimmed to code 4 after a false settled point that the check then missed. All three are mended (doc/failures.md), and the next run judges them. Rows that are not met, or not built yet, are listed in signoff/pending with their reasons.
+One dark conversion took 32 to 44 s of CPU at three corners and 126 s at ss_cold (where the static point needed its transient settle), and the sweep 561 s of wall time, in that run. Rows that are not met, budgets that are missed, and parts not built yet are listed in signoff/pending with their reasons.
 
 ## Use
 
