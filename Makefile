@@ -1,14 +1,23 @@
 # kilnread builds, benches and tests
 
 PYTHON ?= python3
+CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build rtl layout frame backtoback crossings unit signoff test clean
+.PHONY: build requirements rtl layout frame backtoback crossings unit signoff test clean
 
-build: rtl layout
+build: requirements rtl layout
+
+# Python packages that the benches import, installed once
+requirements: $(BUILD)/requirements.stamp
+
+$(BUILD)/requirements.stamp: requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: $(BUILD)/rtl/kr_ctrl_cosim.vvp
 
@@ -22,9 +31,15 @@ layout: $(BUILD)/gds/kr_core.gds
 $(BUILD)/gds/kr_core.gds: layout/kr_core.py layout/devices.py circuits/kr_core.spice circuits/kr_preamp.spice circuits/kr_ota.spice
 	$(KLAYOUT_PYTHON) layout/kr_core.py $@
 
-# One frame at typical: trim, then untrimmed, dark and lit conversions
+# One frame (trim, then untrimmed, dark, lit and over-range conversions) at CORNER, tt unless given.
+# The bench's progress lines are shown as they come, and its figures at the end.
 frame: build
-	signoff sim signoff/kilnread.toml frame --corner tt
+	@rm -rf $(BUILD)/frame
+	@log=$(BUILD)/frame/spec/frame/$(CORNER)/command.log; \
+	signoff sim signoff/kilnread.toml frame --corner $(CORNER) --out $(BUILD)/frame > $(BUILD)/frame.log 2>&1 & sim=$$!; \
+	until [ -f $$log ] || ! kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	[ -f $$log ] && tail -n +1 -f --pid=$$sim $$log | grep --line-buffered -v ' = '; \
+	wait $$sim; status=$$?; cat $(BUILD)/frame.log; exit $$status
 
 # Conversions right after another one at 43 dB and ss_hot, recorded in doc/backtoback.md
 backtoback: build

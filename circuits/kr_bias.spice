@@ -2,8 +2,18 @@
 
 .subckt kr_bias vdda vss iref level vbp vbpc vbn vbnc
 
-* NMOS unit, cascoded diode on iref
-xmn_ref  nref vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit: 1 uA at 0.5 uA/sq, moderate inversion
+* Cascoded NMOS diode on iref
+* The diode is three strings of three units in series: one unit's W/L, so 1 uA, with a third of its
+* threshold mismatch. As a single unit it spread the ramp's full scale by about 4% sigma.
+xmn_ref1a nref vbn nr1a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cells, 1 uA at 0.5 uA/sq in all
+xmn_ref1b nr1a vbn nr1b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_ref1c nr1b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_ref2a nref vbn nr2a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_ref2b nr2a vbn nr2b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_ref2c nr2b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_ref3a nref vbn nr3a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_ref3b nr3a vbn nr3b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_ref3c nr3b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_refc iref vbnc nref vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode
 * The diode is closed from the cascode's drain, so the unit sees the same VDS as every copy.
 xr_vbn   iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=2 $ gate line, carries no DC current
@@ -21,7 +31,16 @@ xmn_nc   vbnc vbnc nnc1 vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 xrn_nc   nnc1 vss vss sky130_fd_pr__res_high_po w=0.35 l=215 $ about 200 kohm: 0.2 V at 1 uA
 
 * PMOS unit, cascoded diode
-xmn_p    nnp1 vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit sink
+* Built as the diode is, so the PMOS side copies it with no offset of structure.
+xmn_p1a nnp1 vbn nnp1a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three strings of three units, as the diode
+xmn_p1b nnp1a vbn nnp1b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_p1c nnp1b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_p2a nnp1 vbn nnp2a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_p2b nnp2a vbn nnp2b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_p2c nnp2b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_p3a nnp1 vbn nnp3a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_p3b nnp3a vbn nnp3b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_p3c nnp3b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_pc   vbp  vbnc nnp1 vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit cascode
 xmp_p    npp1 vbp  vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit: 1 uA at 0.5 uA/sq
 xmp_pc   vbp  vbpc npp1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit cascode

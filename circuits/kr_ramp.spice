@@ -8,7 +8,7 @@
 * enough for weak-inversion saturation and leaving the ramp 0.12 V of the top headroom.
 * Three strings of three NMOS units in series keep one unit's W/L, so 1 uA, with a third of its
 * current mismatch. A single unit here spread the full scale at rtrim 8 by about 4% sigma (ramp bench,
-* tt, 16 samples, schematic), as much as the reference diode in kr_bias does.
+* tt, 16 samples, schematic), as much as kr_bias's reference diode did before it was built the same way.
 xmn_b1a nb1  vbn  nb1a vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit
 xmn_b1b nb1a vbn  nb1b vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_b1c nb1b vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -21,14 +21,14 @@ xmn_b3c nb3b vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xmn_bc  vbrc vbnc nb1  vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode
 * Weak-inversion current is far from proportional to W below about 10 um, so the diode and the
 * cascodes are built from the unit cell's own width (m= on the kit device).
-xmp_d   nd1  vbr  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=371 mult=371 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 371 unit cells: 62 give 156 nA at typical, as the strings carry 4.6% less than one unit (ramp bench, tt, schematic)
+xmp_d   nd1  vbr  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=371 mult=371 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 371 unit cells: 60 give 158 nA at typical, 1.4% over nominal, which centres the trim range between ss_hot and ff_cold (ramp bench, schematic)
 xmp_dc  vbr  vbrc nd1  vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=371 mult=371 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units at the output cascodes' density
 xr_b    vbr  vbrc vss sky130_fd_pr__res_high_po w=0.35 l=115 $ about 115 kohm: 0.12 V at 1 uA
 
-* Base current, 46 unit cells
-* Unit cell W=1 L=2 carries 2.52 nA (1.61% of the nominal 62 cells) in deep weak inversion.
-* Each trim LSB is two units, so a step is 2/62 of nominal (3.2%): one-unit steps would need
-* 31 cells and carry more mismatch after trim.
+* Base current, 44 unit cells
+* Unit cell W=1 L=2 carries 2.52 nA (1.67% of the nominal 60 cells) in deep weak inversion.
+* Each trim LSB is two units, so a step is 2/60 of nominal (3.3%): one-unit steps would need
+* 30 cells and carry more mismatch after trim.
 xmu00 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cell
 xmu01 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu02 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,8 +73,6 @@ xmu40 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 xmu41 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu42 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu43 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu44 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu45 src vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Trim cells, 2, 4, 8 and 16 unit cells
 xmt0a t0 vbr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cell, separate instances so every unit draws its own mismatch
@@ -125,7 +123,7 @@ xmi3p tb3 rtrim3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xmi3n tb3 rtrim3 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Output cascode
-xmc  casc vbrc src vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=62 mult=62 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 62 cascode units, one a source cell at nominal: replica density
+xmc  casc vbrc src vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=60 mult=60 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 60 cascode units, one a source cell at nominal: replica density
 
 * Steering
 * The switch pair sits below the cascode, so the cascode and the sources never change state and see
@@ -155,6 +153,6 @@ xc4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * Wire loads
 cw_ramp ramp vss 30f $ wire-load estimate: ramp to comparator
-cw_src  src  vss 15f $ wire-load estimate: across the 76-unit array
+cw_src  src  vss 15f $ wire-load estimate: across the 74-unit array
 
 .ends kr_ramp

@@ -1,5 +1,6 @@
 """The transistor channel as the trim procedure sees it: ramp, comparator and settled dark level."""
 
+import sys
 from pathlib import Path
 
 from . import spice
@@ -32,6 +33,11 @@ def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True):
     return lines
 
 
+def report(line):
+    """A line of progress on stderr, kept in the bench's log and shown by make frame."""
+    print(line, file=sys.stderr, flush=True)
+
+
 class TransistorChannel:
     """Each measurement is its own ngspice run in the bench's folder."""
 
@@ -50,6 +56,7 @@ class TransistorChannel:
             from .ramp import ramp_full_scale
             full_scale, _ = ramp_full_scale(rtrim, self.folder / f"ramp{rtrim}", self.header, self.netlist)
             self.full_scales[rtrim] = full_scale
+            report(f"ramp at rtrim {rtrim}: {full_scale:.4f} V over 256 counts")
         return self.full_scales[rtrim]
 
     def comparator_offset(self, rtrim):
@@ -62,6 +69,8 @@ class TransistorChannel:
             from .comparator import comparator_figures
             self.comparator = comparator_figures(self.folder / "comparator", self.header, self.netlist,
                                                  self.level())
+            offset, delay, _ = self.comparator
+            report(f"comparator on the ramp: offset {offset * 1e3:.2f} mV, delay {delay * 1e9:.1f} ns")
         return self.comparator
 
     def dark(self, rtrim, otrim):
@@ -86,7 +95,10 @@ class TransistorChannel:
                                   rtrim=rtrim, vdet=vdet, name=f"settled_o{otrim}_r{rtrim}")
         self.cpu += cpu
         self.runs += 1
-        return point["xdut.aout"], point["xdut.level"]
+        aout, level = point["xdut.aout"], point["xdut.level"]
+        report(f"settled dark point at otrim {otrim}, rtrim {rtrim}: aout {aout:.4f} V, "
+               f"{(aout - level) * 1e3:.2f} mV above the level")
+        return aout, level
 
     def level(self):
         return self.settled(64, 8)[1]
@@ -103,4 +115,6 @@ class TransistorChannel:
                           stop_after_latch=True, level_shift_window=level_shift_window, crossing=crossing)
         self.cpu += result.cpu_seconds
         self.runs += 1
+        place = "" if result.position is None else f", comparator at count {result.position:.2f}"
+        report(f"conversion {name} at {vdet * 1e3:.2f} mV, rtrim {rtrim}, otrim {otrim}: code {result.code}{place}")
         return result

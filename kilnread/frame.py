@@ -1,5 +1,8 @@
 """frame bench: trim, then an untrimmed, a dark, a lit and an over-range conversion at 43 dB."""
 
+import os
+from concurrent.futures import ProcessPoolExecutor
+
 from . import trim
 from .spice import SimulationError
 from .channel import TransistorChannel
@@ -7,6 +10,30 @@ from .channel import TransistorChannel
 LIT_VOLTS = 3.10e-3
 # Far beyond full scale at 43 dB, so the OTA sits at the top of its swing
 OVER_VOLTS = 12e-3
+JOBS = int(os.environ.get("KILNREAD_JOBS", min(4, os.cpu_count() or 1)))
+
+
+def convert(job):
+    """One conversion in a process of its own, so that its CPU time is its own."""
+    folder, header, netlist, rtrim, otrim, vdet, name = job
+    channel = TransistorChannel(folder, header, netlist)
+    if vdet == 0:
+        return channel.dark(rtrim, otrim)
+    return channel.convert(otrim, rtrim, vdet, name)
+
+
+def conversions(channel, wanted):
+    """{name: Result} for (rtrim, otrim, vdet) each. Each setting runs once, side by side with the others,
+    and dark ones that the trim already ran are not run again."""
+    settings = {setting: name for name, setting in wanted.items()}
+    jobs = {setting: (channel.folder, channel.header, channel.netlist, *setting, name)
+            for setting, name in settings.items() if not (setting[2] == 0 and setting[:2] in channel.darks)}
+    done = {}
+    if jobs:
+        with ProcessPoolExecutor(max_workers=max(1, min(JOBS, len(jobs)))) as pool:
+            done = dict(zip(jobs, pool.map(convert, jobs.values())))
+    return {name: done[setting] if setting in done else channel.darks[setting[:2]]
+            for name, setting in wanted.items()}
 
 
 def main():
@@ -15,10 +42,10 @@ def main():
     offset, delay, static = channel.comparator_figures()
     levels = {code: channel.dark_level(result.rtrim, code) for code in (0, 64, 127)}
 
-    untrimmed = channel.dark(8, 64)
-    dark = channel.dark(result.rtrim, result.otrim)
-    lit = channel.convert(result.otrim, result.rtrim, LIT_VOLTS, "lit")
-    over = channel.convert(result.otrim, result.rtrim, OVER_VOLTS, "overrange")
+    found = conversions(channel, {"untrimmed": (8, 64, 0.0), "dark": (result.rtrim, result.otrim, 0.0),
+                                  "lit": (result.rtrim, result.otrim, LIT_VOLTS),
+                                  "overrange": (result.rtrim, result.otrim, OVER_VOLTS)})
+    untrimmed, dark, lit, over = (found[name] for name in ("untrimmed", "dark", "lit", "overrange"))
 
     if dark.level_shift is None:
         raise SimulationError(f"the trimmed dark conversion crossed at count {dark.position:.2f}, "
