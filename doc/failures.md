@@ -48,6 +48,13 @@ Each note gives what went wrong, why, and what we changed.
 - A `case` on an element of a string array made vvp print `VVP ERROR %cmp/u` and carry on, and the bench counted 254 false errors. The continuation is read as an integer, and kilnread/logic.py fails on any vvp error text.
 - Two RTL mutations first passed the bench: dropping `!start` from the code write, and writing by the live `lit`. The bench now inverts `lit` after every start and checks both code registers right after each start edge. All 14 scratch mutations of kr_ctrl are caught (one, no reset on code_dark, only by the reset test).
 
+## Flow of kr_ctrl
+
+- A 70 um die reached 88% utilisation with the port and hold buffers, and detailed routing began with 76 DRC markers. A 90 um die places at 50% and routes clean.
+- With cmp's input delay counted from the mean clock arrival, the register's 0.74 ns clock latency fell inside the 2 ns bound on the wire to the synchroniser. cmp now counts from the ideal edge.
+- The flow takes ABC's target from the SDC's period and reads it as ps, so 100 ns became 100 ps. ABC_CLOCK_PERIOD_IN_PS is set to 100000.
+- No report of the flow prints the derate; OpenSTA writes it back into the final SDC as one early and one late line for cell and net delays, and flow/flow.py reads it there.
+
 ## Amplifier benches and operating points
 
 - The gain deck counted its retries and false points in the plot of the analysis that found them, so a false point at an early tap was forgotten by the end of the loop and could not withhold the figures. The counts now live in the const plot.
