@@ -7,7 +7,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build requirements rtl layout frame backtoback crossings unit signoff test clean
+.PHONY: build requirements rtl layout frame backtoback crossings unit signoff test datasheet clean
 
 build: requirements rtl layout
 
@@ -54,11 +54,15 @@ unit: build
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off on every configuration; SIGNOFF FAIL or ERROR stops the build.
+# build/signoff-run.txt names the run for make datasheet.
 signoff: build
+	@changes=$$(git status --porcelain 2>/dev/null | grep -q . && echo ' with local changes'); \
+	echo "Sign-off run of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$changes," \
+	  "started $$(date -u '+%Y-%m-%d %H:%M UTC') on $$(nproc) cores" > $(BUILD)/signoff-run.txt
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
-	  echo "Wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	  echo "Wall time of $$config: $$(( $$(date +%s) - start )) s" | tee -a $(BUILD)/signoff-run.txt; \
 	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"; cat signoff/pending
@@ -67,6 +71,11 @@ signoff: build
 	  $(BUILD)/signoff/kilnread/spec/sweep/*/command.log
 
 test: unit signoff
+
+# doc/datasheet.md and its plots, from the last make signoff
+datasheet: requirements layout
+	$(KLAYOUT_PYTHON) layout/plot.py $(BUILD)/gds/kr_core.gds doc/kr_core_layout.png
+	$(PYTHON) -m kilnread.datasheet
 
 clean:
 	rm -rf $(BUILD)

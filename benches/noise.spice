@@ -193,6 +193,16 @@ let total = 1e9*onoise_spectrum/$gain
 if const.falsepoints = 0 and $gain gt 10
   echo "input_nv = $&total"
   echo "input_nv_model = $model"
+
+  * Spectrum for the datasheet, each point against its own gain
+  foreach freq 100 1k 10k 100k 1meg
+    ac lin 1 $freq $freq
+    let gain_now = mag(v(aout)/v(det_a))
+    set gain_now = "$&gain_now"
+    noise v(aout) v.xdet.vsrc_a lin 1 $freq $freq
+    let density = 1e9*onoise_spectrum/$gain_now
+    echo "spectrum_nv_$freq = $&density"
+  end
 end
 .endc
 .end

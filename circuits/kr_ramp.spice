@@ -21,8 +21,8 @@ xmn_b3c nb3b vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xmn_bc  vbrc vbnc nb1  vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode
 * Weak-inversion current is far from proportional to W below about 10 um, so the diode and the
 * cascodes are built from the unit cell's own width (m= on the kit device).
-xmp_d   nd1  vbr  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=371 mult=371 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 371 unit cells: 60 give 158 nA at typical, 1.4% over nominal, which centres the trim range between ss_hot and ff_cold (ramp bench, schematic)
-xmp_dc  vbr  vbrc nd1  vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=371 mult=371 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units at the output cascodes' density
+xmp_d   nd1  vbr  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=363 mult=363 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 363 unit cells: 60 give about 162 nA at typical, which runs the ramp with the top's wire load 1.3% over nominal and centres the trim range between ss_hot and ff_cold (ramp bench, schematic)
+xmp_dc  vbr  vbrc nd1  vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=363 mult=363 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units at the output cascodes' density
 xr_b    vbr  vbrc vss sky130_fd_pr__res_high_po w=0.35 l=115 $ about 115 kohm: 0.12 V at 1 uA
 
 * Base current, 44 unit cells

@@ -22,7 +22,9 @@ def bit(code, index):
 
 @dataclasses.dataclass(frozen=True)
 class Model:
-    preamp_gain: float              # pre_sig - pre_ref per volt on both drains
+    # The network's input arms load the preamp differently at each tap, so every preamp difference is the
+    # one at 43 dB, and the network gain of another setting is its drain gain over the 43 dB preamp gain.
+    preamp_gain: float              # pre_ref - pre_sig per volt on both drains, at 43 dB
     network_gain: tuple             # aout - level per volt of preamp difference, at each gain setting
     network_offset: tuple           # aout - level with no preamp difference, at each gain setting, V
     dac_zero: float                 # preamp difference in the dark at otrim 0, V
@@ -34,6 +36,8 @@ class Model:
     comparator_offset_v: float      # ramp above aout at which the comparator trips, static, V
     comparator_delay: float         # from the trip point to the comparator's edge, s
     comparator_noise_v: float = 0.0  # input-referred rms over the comparator's own band, an estimate from .noise
+    comparator_offset_slope: float = 0.0  # offset change per volt that the trip point lies above the level
+    comparator_delay_slope: float = 0.0   # delay change per volt that the trip point lies above the level, s/V
 
     def __post_init__(self):
         for name, size in (("network_gain", GAINS), ("network_offset", GAINS),
@@ -51,7 +55,8 @@ class Model:
     # Amplifier
 
     def preamp_difference(self, vdet, otrim):
-        """pre_sig - pre_ref, V."""
+        """pre_ref - pre_sig at 43 dB, V. Light moves current from the signal load to the reference load,
+        so this difference rises with vdet."""
         dac = self.dac_zero + sum(weight * bit(otrim, k) for k, weight in enumerate(self.dac_weights))
         return self.preamp_gain * vdet + dac
 
@@ -88,15 +93,24 @@ class Model:
 
     # Comparator and count
 
+    def trip_offset(self, above):
+        """Static offset with aout this far above the level, V. The complementary input pair hands over
+        across the range, so the offset moves with the input level."""
+        return self.comparator_offset_v + self.comparator_offset_slope * above
+
+    def trip_delay(self, above):
+        return self.comparator_delay + self.comparator_delay_slope * above
+
     def position(self, vdet, sel, rtrim, otrim):
         """Place of the comparator's edge in counts from the fall of ramp_rst; COUNTS when it never fires."""
-        trip = self.aout(vdet, sel, otrim) + self.comparator_offset_v
+        above = self.aout(vdet, sel, otrim)
+        trip = above + self.trip_offset(above)
         if trip - self.ramp_pedestal <= 0:
             return 0.0
         counts = self.ramp_counts(trip, rtrim)
         if counts is None:
             return float(COUNTS)
-        return min(counts + self.comparator_delay / CLOCK, float(COUNTS))
+        return min(counts + self.trip_delay(above) / CLOCK, float(COUNTS))
 
     def code(self, vdet, sel, rtrim, otrim):
         """kr_ctrl's code: an edge during count N reads N, and one that never comes reads 255."""
@@ -108,7 +122,7 @@ class Model:
         return self.ramp(COUNTS, rtrim) - self.ramp(0, rtrim)
 
     def comparator_offset(self, rtrim):
-        """Effective offset on the ramp: the static trip plus the ramp's rise during the delay."""
+        """Effective offset on the ramp at the level: the static trip plus the ramp's rise during the delay."""
         return self.comparator_offset_v + self.comparator_delay / CLOCK * self.ramp_slope(rtrim)
 
     def dark_level(self, rtrim, otrim, sel=GAINS - 1):
@@ -121,9 +135,13 @@ class Model:
 
     def threshold(self, code, sel, rtrim, otrim):
         """Detector voltage at which the code turns from code - 1 to code."""
-        counts = code - self.comparator_delay / CLOCK
-        trip = self.ramp(max(counts, 0.0), rtrim)
-        difference = (trip - self.comparator_offset_v - self.network_offset[sel]) / self.network_gain[sel]
+        # The delay depends on where aout sits, so the trip point is found by iteration; the delay moves
+        # far less than a count over the range, so a few steps settle it.
+        above = 0.0
+        for _ in range(8):
+            trip = self.ramp(max(code - self.trip_delay(above) / CLOCK, 0.0), rtrim)
+            above = (trip - self.comparator_offset_v) / (1 + self.comparator_offset_slope)
+        difference = (above - self.network_offset[sel]) / self.network_gain[sel]
         return (difference - self.preamp_difference(0.0, otrim)) / self.preamp_gain
 
     def inl_lsb(self, sel, rtrim, otrim):

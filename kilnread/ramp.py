@@ -32,9 +32,13 @@ xbuf rst_src 0 0 vdda vdda ramp_rst sky130_fd_sc_hd__buf_2
 {trim_sources}
 xramp vdda 0 level ramp ramp_rst rtrim0 rtrim1 rtrim2 rtrim3 vbn vbnc kr_ramp
 
-* comparator input as the ramp load
-vinn inn 0 {{vdd/2}}
+* Loads that the top gives the ramp: the comparator, whose other input sits above the ramp's range as
+* aout does before a crossing, and the top's wire loads. Without the 0.1 pF the trim set the channel's
+* ramp 2.2% low.
+vinn inn 0 {{vdd}}
 xload vdda 0 ramp inn cmp vbp vbpc vbn vbnc kr_comp
+cw_ramp ramp 0 0.1p $ wire-load estimate
+cw_rst ramp_rst 0 0.05p $ wire-load estimate
 
 .control
 set num_threads=1

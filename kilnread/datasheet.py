@@ -1,0 +1,276 @@
+"""Writes doc/datasheet.md and its plots from the last sign-off run in build/signoff."""
+
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from .model import GAINS, Model  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff"
+RUN_NOTE = ROOT / "build" / "signoff-run.txt"
+DOC = ROOT / "doc"
+CONFIGS = ("kilnread", "kr_core", "ff_hot_loop")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+NOISE_POINTS = {"100": 1e2, "1k": 1e3, "10k": 1e4, "100k": 1e5, "1meg": 1e6}
+
+HEAD = """# kilnread datasheet
+
+kilnread is a hard-macro readout channel in SKY130 for one pixel of a sub-terahertz imager. The two drains of
+an antenna-coupled detector drive a self-biased subthreshold PMOS preamplifier; a switched-gain difference
+amplifier (36 to 43 dB referred to the drains, in 1 dB steps) feeds a continuous-time comparator against a
+trimmed current ramp, and the conversion control counts 10 MHz clocks until the comparator fires. A frame is
+one dark and one lit conversion, each an 8-bit code, and the channel is trimmed to code 16 in the dark.
+
+This file and its plots are written by `make datasheet` (kilnread/datasheet.py) from the last sign-off run
+in build/signoff. {run}
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdda, vddd, vss | supply | Analog and digital 1.8 V, ground |
+| det_a, det_b | in | Detector drains, near 0 V, source resistance about 1 Mohm |
+| iref | in | 1 uA reference current into the pin |
+| clk | in | 10 MHz clock |
+| rst_n | in | Reset, active low: asserted asynchronously, released synchronously to clk by the chip |
+| start, lit | in | start begins a conversion; lit, sampled with start, picks the frame register |
+| gain[2:0] | in | 0 is 36 dB, 7 is 43 dB, referred to the drains |
+| otrim[6:0] | in | Offset trim; 64 puts the nominal dark level at code 16 |
+| rtrim[3:0] | in | Ramp trim; 8 is nominal |
+| code_dark[7:0], code_lit[7:0] | out | The frame's codes |
+| done | out | One clock high after a lit conversion |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply (vdda, vddd) | 1.62 to 1.98 V |
+| Temperature | 0 to 85 C |
+| Reference current | 1 uA |
+| Clock | 10 MHz |
+| Conversion | 259 clocks plus the 192-clock reset dwell |
+
+The sign-off corners are tt (27 C, 1.8 V), ss_hot (85 C, 1.62 V), ss_cold (0 C, 1.62 V) and ff_cold
+(0 C, 1.98 V). Every bench of signoff/kilnread.toml simulates the extracted core (kr_core, capacitance only)
+with the other blocks as schematics. A model row's figure comes from the model fitted to block simulations at
+that corner, and model agreement compares it with one conversion of the transistors (extracted core).
+
+## Results
+
+{tables}
+## Transfer
+
+![Code against detector voltage](datasheet_transfer.png)
+
+Code against the detector voltage at the eight gains, from the model fitted at tt and trimmed by the
+trim procedure (model bench of the run above).
+
+![Gain steps](datasheet_gain.png)
+
+Gain from the drains at each setting and corner (gain bench, extracted core).
+
+![Ramp against rtrim](datasheet_ramp.png)
+
+Ramp full scale over 256 counts against rtrim at each corner, from the model's ramp fitted to kr_ramp
+transients (model bench).
+
+![Input noise](datasheet_noise.png)
+
+Input-referred noise at 43 dB against frequency, detector resistance excluded (noise bench, extracted core,
+.noise with each res_xhigh_po segment's thermal noise added).
+
+## Layout
+
+![kr_core layout](kr_core_layout.png)
+
+The core (preamplifier and main amplifier) is drawn by layout/kr_core.py; signoff/kr_core.toml checks its DRC,
+LVS and bandwidth on the extraction.
+"""
+
+
+def run_note():
+    """Which commit the run was made from, as the Makefile's signoff target recorded it."""
+    if not RUN_NOTE.is_file():
+        raise SystemExit(f"no {RUN_NOTE.relative_to(ROOT)}: run make signoff first")
+    return RUN_NOTE.read_text().strip()
+
+
+def rows(config):
+    """Every [[spec]] of a configuration and the files it includes: {name: spec}."""
+    path = ROOT / "signoff" / f"{config}.toml"
+    found = {}
+    while path:
+        data = tomllib.loads(path.read_text())
+        for spec in data.get("spec", []):
+            found[spec["name"]] = spec
+        path = ROOT / data["include"] if "include" in data else None
+    return found
+
+
+def values(config):
+    """{row: {corner: [(value, netlist)]}} from the run's values.csv."""
+    path = RUNS / config / "spec" / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"no {path.relative_to(ROOT)}: the run of {config} left no values")
+    found = {}
+    with path.open() as handle:
+        for line in csv.DictReader(handle):
+            corner = line["where"].split(" sample")[0]
+            found.setdefault(line["row"], {}).setdefault(corner, []).append((float(line["value"]), line["netlist"]))
+    return found
+
+
+def verdict(config):
+    report = json.loads((RUNS / config / "report.json").read_text())
+    return report["verdict"]
+
+
+def limit(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g}"
+    elif low is not None:
+        text = f"at least {low:g}"
+    elif high is not None:
+        text = f"at most {high:g}"
+    else:
+        text = "printed"
+    return text + (" (stretch)" if spec.get("stretch") else "")
+
+
+def cell(points):
+    if not points:
+        return ""
+    numbers = sorted(value for value, _ in points)
+    if len(numbers) == 1:
+        return f"{numbers[0]:.4g}"
+    return f"{numbers[0]:.4g} to {numbers[-1]:.4g} ({len(numbers)} samples)"
+
+
+def source(spec, points):
+    if spec["figure"].startswith("model."):
+        return "model"
+    if spec["figure"].startswith(("logic.", "flow.")):
+        return "RTL" if spec["figure"].startswith("logic.") else "flow"
+    netlists = {netlist for corner in points.values() for _, netlist in corner}
+    return ", ".join(sorted(netlists)) or "not measured"
+
+
+def table(config):
+    specs, found = rows(config), values(config)
+    corners = [corner for corner in CORNERS if any(corner in found.get(name, {}) for name in specs)]
+    corners += sorted({corner for row in found.values() for corner in row} - set(corners))
+    lines = [f"### signoff/{config}.toml, {verdict(config)}", "",
+             "| Row | Limit | Unit | " + " | ".join(corners) + " | Source |",
+             "|---|---|---|" + "---|" * len(corners) + "---|"]
+    for name, spec in specs.items():
+        points = found.get(name, {})
+        lines.append(f"| {spec.get('about', name)} | {limit(spec)} | {spec.get('unit', '')} | "
+                     + " | ".join(cell(points.get(corner)) for corner in corners)
+                     + f" | {source(spec, points)} |")
+    return "\n".join(lines) + "\n"
+
+
+def printed(bench, corner, config="kilnread"):
+    """{name: value} of a bench's printed figures at one corner."""
+    folder = RUNS / config / "spec" / bench / corner
+    for log in ("command.log", "run.log"):
+        if (folder / log).is_file():
+            text = (folder / log).read_text()
+            return {name: float(value) for name, value in
+                    re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$", text)}
+    raise SystemExit(f"no log of bench {bench} at {corner} in {folder.relative_to(ROOT)}")
+
+
+def small_figure():
+    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    axes.grid(True, alpha=0.3)
+    return figure, axes
+
+
+def save(figure, name, run):
+    figure.axes[0].set_title(run, fontsize=7, loc="left")
+    figure.tight_layout()
+    figure.savefig(DOC / name)
+    plt.close(figure)
+
+
+def plot_transfer(run):
+    path = RUNS / "kilnread" / "spec" / "model" / "tt" / "model.json"
+    if not path.is_file():
+        raise SystemExit(f"no {path.relative_to(ROOT)}: the model bench wrote no fitted model at tt")
+    model = Model(**{key: tuple(value) if isinstance(value, list) else value
+                     for key, value in json.loads(path.read_text()).items()})
+    figures = printed("model", "tt")
+    rtrim, otrim = int(figures["rtrim_code"]), int(figures["otrim_code"])
+    figure, axes = small_figure()
+    for sel in range(GAINS):
+        top = model.threshold(255, sel, rtrim, otrim) * 1.05
+        volts = [top * step / 400 for step in range(401)]
+        axes.plot([volt * 1e3 for volt in volts], [model.code(volt, sel, rtrim, otrim) for volt in volts],
+                  label=f"{36 + sel} dB", linewidth=1)
+    axes.set_xlabel("Detector voltage (mV)")
+    axes.set_ylabel("Code")
+    axes.legend(fontsize=6, ncol=2)
+    save(figure, "datasheet_transfer.png", run + ", model at tt")
+
+
+def plot_gain(run):
+    figure, axes = small_figure()
+    for corner in CORNERS:
+        figures = printed("gain", corner)
+        axes.plot(range(GAINS), [figures[f"gain_db_sel{sel}"] for sel in range(GAINS)], "o-", markersize=3,
+                  label=corner, linewidth=1)
+    axes.set_xlabel("gain[2:0]")
+    axes.set_ylabel("Gain from the drains (dB)")
+    axes.legend(fontsize=7)
+    save(figure, "datasheet_gain.png", run + ", gain bench, extracted core")
+
+
+def plot_ramp(run):
+    figure, axes = small_figure()
+    for corner in CORNERS:
+        figures = printed("model", corner)
+        axes.plot(range(16), [figures[f"ramp_fs_rtrim{code}_v"] for code in range(16)], "o-", markersize=3,
+                  label=corner, linewidth=1)
+    axes.axhspan(0.97, 1.03, color="0.85", label="0.97 to 1.03 V")
+    axes.set_xlabel("rtrim")
+    axes.set_ylabel("Ramp over 256 counts (V)")
+    axes.legend(fontsize=7)
+    save(figure, "datasheet_ramp.png", run + ", model fitted to kr_ramp")
+
+
+def plot_noise(run):
+    figure, axes = small_figure()
+    for corner in CORNERS:
+        figures = printed("noise", corner)
+        axes.loglog(list(NOISE_POINTS.values()), [figures[f"spectrum_nv_{name}"] for name in NOISE_POINTS],
+                    "o-", markersize=3, label=corner, linewidth=1)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input noise (nV/rtHz)")
+    axes.legend(fontsize=7)
+    save(figure, "datasheet_noise.png", run + ", noise bench, extracted core")
+
+
+def main():
+    run = run_note()
+    title = run.splitlines()[0]
+    tables = "\n".join(table(config) for config in CONFIGS)
+    for plot in (plot_transfer, plot_gain, plot_ramp, plot_noise):
+        plot(title)
+    (DOC / "datasheet.md").write_text(HEAD.format(run=run.replace("\n", " "), tables=tables))
+    print(f"wrote {DOC / 'datasheet.md'} and its plots from: {title}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

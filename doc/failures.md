@@ -22,7 +22,8 @@ Each note gives what went wrong, why, and what we changed.
 
 - The ramp trim step was 2.25%, so ss_hot and ss_cold needed rtrim 13 of 15 and ff_cold needed 3, which left about 4% of range for mismatch. An rtrim LSB is now two unit cells on 46 base cells, 3.19% a step with -25.6/+22.3% of range at every corner (ramp bench, schematic).
 - With that step the untrimmed full scale still spread 6.4% sigma over 16 samples at tt, and one ss_hot sample needed rtrim 15 and reached only 0.983 V. Scratch runs with the mismatch of chosen devices removed (mult=1e6) showed about 4% from each side of the 1 uA NMOS mirror: kr_bias's W=2 L=2 reference diode and the ramp's single W=2 L=2 replica. The replica is now nine units in three series strings (4.6% sigma at tt, 4.05% at ss_hot, every sample trimmed within 0.987 to 1.016 V). The strings carry 4.6% less than one unit, so the replica diode went from 389 to 371 units. kr_bias's reference diode is unchanged, so the range covers only about 2.2 sigma of spread at ss_hot, against 4 in the budget.
-- kr_bias's single W=2 L=2 reference diode then left the ramp trim range only about 2.2 sigma of spread at ss_hot, against 4 in the budget, and the step was 2.97% at the ss, 0 C, 1.62 V, low-passive crossing, against at least 3.0%. The diode, and the NMOS copy that sets the PMOS reference, are now three strings of three units as the ramp's replica is, and the base is 44 cells, so a step is 2/60 of nominal. With the replica diode kept at 371 units the ramp runs 1.4% fast at tt, which centres the range between ss_hot and ff_cold. Ramp bench, schematic, 16 samples a corner: sigma 2.28% (tt), 2.05% (ss_hot) and 2.41% (ff_cold) at rtrim 8, so the range leaves 5.9 sigma at ss_hot and 5.6 at ff_cold. The step is 3.29 to 3.30% at those corners and 3.01% at the low-passive crossing. The trim DAC unit and the comparator's NMOS tail still copy the diode as single units, so we expect them about 4.6% above their old currents, the difference that the replica's strings showed against one unit (not measured on its own). The frame bench at tt (schematic) gave dark code 16, lit rise 122 and an untrimmed code of 14 afterwards.
+- kr_bias's single W=2 L=2 reference diode then left the ramp trim range only about 2.2 sigma of spread at ss_hot, against 4 in the budget, and the step was 2.97% at the ss, 0 C, 1.62 V, low-passive crossing, against at least 3.0%. The diode, and the NMOS copy that sets the PMOS reference, are now three strings of three units as the ramp's replica is, and the base is 44 cells, so a step is 2/60 of nominal. Ramp bench, schematic, 16 samples a corner: sigma at rtrim 8 is 2.27% (tt), 2.04% (ss_hot) and 2.41% (ff_cold), so the range leaves 6.0 sigma at ss_hot and 5.8 at ff_cold. The step is 3.29 to 3.30% at those corners and 3.03% at the low-passive crossing. The trim DAC unit and the comparator's NMOS tail still copy the diode as single units, so we expect them about 4.6% above their old currents, the difference that the replica's strings showed against one unit (not measured on its own); the gain bench at ss_cold gave a trim step of 1.343 LSB, against 1.279 before. Input noise at tt fell from 52.1 to 31.8 nV/rtHz (noise bench, extracted core), which puts most of the old figure on the single diode's noise, copied into the trim DAC.
+- The ramp bench measured kr_ramp without the top's 0.1 pF wire load on the ramp, so a trimmed channel ran its ramp about 2.2% low (0.991 V at tt, found by the model's ramp fit). The bench now carries the top's wire loads and holds the comparator's other input above the ramp, and the replica diode went from 371 to 363 units to keep the range centred.
 - The comparator's tails were single W=16 and W=8 devices mirroring W=4 and W=2 units, and its second-stage load a W=8 device from two units. In the kit's next width bin they carried 22% more (NMOS tail) and 20% less (PMOS tail) than the ratio. All three are now m=N mult=N of their unit: 4.06 and 4.05 uA in the tails at tt, and the delay at 0.25 V fell from 51.5 to 47.9 ns.
 
 - The ramp current came out 3.7 times too high (576 nA) from a 282 um diode mirrored into W=1 cells, since weak-inversion current of pfet_01v8 is far from proportional to W below about 10 um. Diode, cascodes and cells are now counts of identical W=1 cells, written with m= on the kit device.
@@ -47,6 +48,15 @@ Each note gives what went wrong, why, and what we changed.
 - `$isunknown` of a function call always returned 1 in Icarus. The result is stored in a variable first.
 - A `case` on an element of a string array made vvp print `VVP ERROR %cmp/u` and carry on, and the bench counted 254 false errors. The continuation is read as an integer, and kilnread/logic.py fails on any vvp error text.
 - Two RTL mutations first passed the bench: dropping `!start` from the code write, and writing by the live `lit`. The bench now inverts `lit` after every start and checks both code registers right after each start edge. All 14 scratch mutations of kr_ctrl are caught (one, no reset on code_dark, only by the reset test).
+
+## Model and its fits
+
+- The fit deck first named the trim DAC and network inputs otherwise than its sources, so those inputs floated and every gain setting fitted the same gain. The node names now match.
+- Fitting the ramp with the ramp bench's deck gave code_error 5 at tt, because that deck lacked the top's 0.1 pF wire load on the ramp (see kr_ramp above). The fit's ramp deck carries the top's wire loads.
+- The comparator load in the ramp deck tripped near count 152 and kicked the level by 2.1 mV through the shared bias lines. The comparator's other input now sits above the ramp, and the ramp is measured against the level at the fall of ramp_rst.
+- The comparator's DC sweep of 1201 points restarted every point with gmin stepping under signoff's HSPICE compatibility mode, 158 s of CPU at tt against 1.4 s without that mode. A DC servo holds the comparator at its trip point in one operating point instead (4 s), in the comparator bench that every trim runs as well as in the fit.
+- One ngspice reset per amplifier operating point took 181 s of CPU for 23 points. The deck alters its sources instead, and the first point's node voltages become nodesets for the rest: 43 s at ss_hot.
+- With one comparator offset taken at the level, the model read 2 codes below the transistors at mid-scale (tt). The comparator's offset moves from -7.2 mV at the level to -2.6 mV half a volt above it, and its delay from 48 to 32 ns, as the complementary pair hands over. The model now carries both as slopes against the input level, and the error is 1 code (model bench, tt, extracted core).
 
 ## Flow of kr_ctrl
 
