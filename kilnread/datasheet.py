@@ -224,41 +224,38 @@ def plot_transfer(run):
     save(figure, "datasheet_transfer.png", run + ", model at tt")
 
 
-def plot_gain(run):
+def plot_corners(run, bench, name, points, xlabel, ylabel, where, logarithmic=False, band=None):
+    """One curve for each corner from a bench's printed figures; points maps x to the figure's name."""
     figure, axes = small_figure()
     for corner in CORNERS:
-        figures = printed("gain", corner)
-        axes.plot(range(GAINS), [figures[f"gain_db_sel{sel}"] for sel in range(GAINS)], "o-", markersize=3,
-                  label=corner, linewidth=1)
-    axes.set_xlabel("gain[2:0]")
-    axes.set_ylabel("Gain from the drains (dB)")
+        figures = printed(bench, corner)
+        axes.plot(list(points), [figures[key] for key in points.values()], "o-", markersize=3, label=corner,
+                  linewidth=1)
+    if logarithmic:
+        axes.set_xscale("log")
+        axes.set_yscale("log")
+    if band:
+        axes.axhspan(*band, color="0.85", label=f"{band[0]:g} to {band[1]:g}")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
     axes.legend(fontsize=7)
-    save(figure, "datasheet_gain.png", run + ", gain bench, extracted core")
+    save(figure, name, f"{run}, {where}")
+
+
+def plot_gain(run):
+    plot_corners(run, "gain", "datasheet_gain.png", {sel: f"gain_db_sel{sel}" for sel in range(GAINS)},
+                 "gain[2:0]", "Gain from the drains (dB)", "gain bench, extracted core")
 
 
 def plot_ramp(run):
-    figure, axes = small_figure()
-    for corner in CORNERS:
-        figures = printed("model", corner)
-        axes.plot(range(16), [figures[f"ramp_fs_rtrim{code}_v"] for code in range(16)], "o-", markersize=3,
-                  label=corner, linewidth=1)
-    axes.axhspan(0.97, 1.03, color="0.85", label="0.97 to 1.03 V")
-    axes.set_xlabel("rtrim")
-    axes.set_ylabel("Ramp over 256 counts (V)")
-    axes.legend(fontsize=7)
-    save(figure, "datasheet_ramp.png", run + ", model fitted to kr_ramp")
+    plot_corners(run, "model", "datasheet_ramp.png", {code: f"ramp_fs_rtrim{code}_v" for code in range(16)},
+                 "rtrim", "Ramp over 256 counts (V)", "model fitted to kr_ramp", band=(0.97, 1.03))
 
 
 def plot_noise(run):
-    figure, axes = small_figure()
-    for corner in CORNERS:
-        figures = printed("noise", corner)
-        axes.loglog(list(NOISE_POINTS.values()), [figures[f"spectrum_nv_{name}"] for name in NOISE_POINTS],
-                    "o-", markersize=3, label=corner, linewidth=1)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Input noise (nV/rtHz)")
-    axes.legend(fontsize=7)
-    save(figure, "datasheet_noise.png", run + ", noise bench, extracted core")
+    plot_corners(run, "noise", "datasheet_noise.png",
+                 {hertz: f"spectrum_nv_{name}" for name, hertz in NOISE_POINTS.items()},
+                 "Frequency (Hz)", "Input noise (nV/rtHz)", "noise bench, extracted core", logarithmic=True)
 
 
 def main():

@@ -9,6 +9,7 @@ import numpy as np
 from . import spice
 from .comparator import SLOPE as COMPARATOR_SLOPE
 from .comparator import comparator_crossing, on_trip, servo_deck
+from .ramp import read_waveforms
 from .model import GAINS, OFFSET_BITS, RAMP_BITS, Model
 from .spice import ROOT, SimulationError
 
@@ -280,17 +281,10 @@ def read_ramp(path):
     if not path.is_file():
         raise FitError(f"no ramp waveform at {path}")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise FitError(f"garbled ramp waveform {path}: {error}") from None
-    if data.shape[1] != 6 or data.shape[0] < 10:
-        raise FitError(f"ramp waveform {path} has shape {data.shape}, not rows of time and three signals")
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"ramp waveform {path} holds values that are not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise FitError(f"ramp waveform {path} does not run forward in time")
-    return time, data[:, 1], data[:, 3], data[:, 5]
+        time, (ramp, reset, level) = read_waveforms(path, 3, RAMP_RELEASE + COUNTS * CLOCK)
+    except SimulationError as error:
+        raise FitError(str(error)) from None
+    return time, ramp, reset, level
 
 
 def ramp_counts_fit(path):

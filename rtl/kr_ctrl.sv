@@ -9,7 +9,7 @@
 `timescale 1ns / 1ps
 
 // The dwell covers aout's recovery from a full-scale ramp reset at 43 dB. At ss_hot aout comes within
-// 0.25 LSB of its settled value 167 clocks after the reset (make backtoback, extracted core).
+// 0.25 LSB of its settled value 168 clocks after the reset (make backtoback, extracted core).
 module kr_ctrl #(
     parameter int DWELL_CLOCKS = 192
 ) (

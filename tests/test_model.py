@@ -236,3 +236,35 @@ def test_every_amplifier_point_is_checked_and_solved_again():
     for number in solves:
         assert lines[number + 1].strip().startswith("let wild = v(aout) lt 0")
     assert sum(line.strip() == "option gminsteps=100 srcsteps=300" for line in lines) == len(points)
+
+
+# Comparator that moves with its input level
+
+def test_threshold_and_position_agree_with_a_level_dependent_comparator():
+    # -7.8 mV at the level, -2.8 mV half a volt up; 100 ns at the level, 60 ns half a volt up
+    model = dataclasses.replace(hand_model(), comparator_offset_slope=10e-3, comparator_delay_slope=-80e-9)
+    for code in (20, 128, 240):
+        assert model.position(model.threshold(code, 7, 8, 76), 7, 8, 76) == pytest.approx(code, abs=1e-6)
+
+
+def test_fitted_slopes_come_from_the_mid_scale_decks():
+    # Static -2.8 mV and effective 0.0 mV at mid-scale: 2.8 mV of ramp at 39 mV/us is 71.8 ns
+    found = fit.fit_comparator(COMPARATOR | {"mid_static_offset": -2.8e-3, "mid_effective_offset": 0.0})
+    assert found["comparator_offset_slope"] == pytest.approx(10e-3 / 1.0)
+    assert found["comparator_delay_slope"] == pytest.approx((2.8e-3 / 0.039e6 - 100e-9) / 0.5)
+
+
+# Worst of the eight gains
+
+class Spread:
+    def __init__(self, values):
+        self.values = values
+
+    def inl_lsb(self, sel, rtrim, otrim):
+        return self.values[sel]
+
+
+@pytest.mark.parametrize("values", [[0.1, 0.7, 0.2, 0.3, 0.1, 0.1, 0.1, 0.1],
+                                    [0.1, 0.1, 0.1, 0.1, 0.3, 0.2, 0.1, 0.7]])
+def test_inl_is_the_worst_gain_in_either_order(values):
+    assert inl(Spread(values), 8, 64) == pytest.approx(0.7)

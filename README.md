@@ -20,12 +20,19 @@ kilnread is a hard-macro readout channel in SKY130 for one pixel of a sub-terahe
 | Comparator | circuits/kr_comp.spice |
 | Analog top | circuits/kilnread.spice |
 | Conversion control | rtl/kr_ctrl.sv |
+| Channel model and its block fits | kilnread/model.py, kilnread/fit.py |
+| Logic testbench and channel stand-in | benches/logic/ |
+| OpenROAD flow of kr_ctrl | flow/ |
 
 The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst and sel into them. kr_ctrl closes the loop in the benches through ngspice's d_cosim with Icarus, so the architecture's logic pins (clk, rst_n, start, lit, gain, code_dark, code_lit, done) are those of the co-simulated module. Its reset dwell is one parameter, 192 clocks, sized on aout's recovery after a full-scale ramp reset.
 
 The core (preamplifier and main amplifier) is drawn by layout/kr_core.py with klayout.db, from the device sizes in its netlists: both preamp halves in one common-centroid array with end dummies, the loads interdigitated, the OTA's input pair as a quad, guard rings, and ports labelled on metal. Its configuration signoff/kr_core.toml checks DRC (KLayout and Magic), LVS and the bandwidth row on the extraction, and signoff/kilnread.toml simulates the extracted core in every bench.
 
 ![kr_core layout](doc/kr_core_layout.png)
+
+The model (kilnread/model.py) maps detector voltage to code with the circuit's own terms: preamp and network gain at each setting, the trim DAC's bit weights, the ramp's slope, bow and pedestal against rtrim, and the comparator's offset and delay, which move with its input level. The model bench fits it at each corner from block decks of its own (no deck includes the analog top), trims it with the same procedure as the transistors, and compares a mid-scale lit conversion with one transistor conversion. The logic bench runs kr_ctrl in Icarus around a stand-in of the channel that fires the comparator where the model puts the crossing, and the flow bench runs the kit's stock OpenROAD flow on kr_ctrl at 10 MHz with slow and fast Liberty and a 5% derate. kr_ctrl expects rst_n to be released synchronously to clk, as the flow's constraints assume.
+
+doc/datasheet.md holds the table of every row at every corner of the last whole sign-off run, with its plots, and `make datasheet` writes it from that run.
 
 ## Results
 
@@ -62,13 +69,21 @@ One dark conversion took 32 to 44 s of CPU at three corners and 126 s at ss_cold
 
 The project needs ngspice, Icarus Verilog and the sign-off command `signoff`, which is installed on the machine. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
-Run a frame at typical (trim by the procedure, then untrimmed, dark and lit conversions):
+Run a frame at typical (trim by the procedure, then untrimmed, dark, lit and over-range conversions side by side); each trim step and conversion prints a line as it ends, and the figures come at the end. The first run installs the Python packages of requirements.txt:
 
     make frame
+
+At another sign-off corner:
+
+    make frame CORNER=ss_hot
 
 Run the tests (pytest, then `signoff run` on every configuration in signoff/):
 
     make test
+
+Write doc/datasheet.md and its plots from the last `make test` (or `make signoff`), whose commit and start time build/signoff-run.txt records:
+
+    make datasheet
 
 Convert right after another conversion and after a restart in mid-count at ss_hot, and rewrite doc/backtoback.md from the run (a few minutes on four cores):
 

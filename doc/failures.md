@@ -76,6 +76,7 @@ Each note gives what went wrong, why, and what we changed.
 - The trim's settled operating points had a looser check of their own and no retry. In the first whole run with the new sizes, frame at ss_cold stopped on a false point (aout 0.016 V, level 2.511 V), and trimlevel sample 10 stopped with a target inside the range that the search could not reach, because one false point bent its measure. The settled points now come from the same static channel deck as each conversion's start, with its check and retry. That deck then still ended on the false point at ss_cold (otrim 64, rtrim 12) after the retry, until it was given the amplifier benches' nodesets on the level, aout, the amplifier's inputs and the string nodes. Under signoff's hsa compatibility mode the same point was still false after both solver paths, so as a last step the channel settles for 80 us in a transient from those guesses and the point is solved again from where it settled (aout 0.395 V, the true point).
 - In the next whole run the frame at ss_hot trimmed to code 4. Its settled point at otrim 56 had aout just inside the rail, so the rail check passed it, and the second offset search bent around a dark level of 326 LSB. Below full scale the static check now also asks the amplifier's inputs to agree within 5 mV; the same point is then solved again and reads 6.0 LSB.
 - A lit conversion at ff_cold stopped on a time reversal in the Icarus shim: ngspice rejected a time step after kr_ctrl had run 0.7 ps ahead. The conversion is run once more with half the largest step; in a rerun of that case the run that met the reversal and the repeated one both read 125. At ss, 0 C, 1.62 V with low passives (make crossings) a dark conversion met a reversal in both runs, at the same clock edge just after its crossing. A conversion now stands there only if both runs wrote the same codes at the same latch times (both read 17), and fails otherwise. The reversals came with the event-domain clock: each clock edge is an event that Icarus has already taken when ngspice rejects a step across it.
+- After the bias diode became nine units, the loop bench at the fs, 0 C crossing read a loop gain of -207 dB at DC and its measures failed (make crossings). Every node of that operating point lay inside the rails (aout 0.273 V, the level 0.252 V), so the rail check passed it, and the loop still had no gain. The loop deck now solves both injections again with the spice3 gmin ladder when the loop is under 40 dB at DC, as the gain deck does for an AC point with no gain, and measures only a loop that has its gain (81.0 dB and 67.7 degrees there after one retry). The option has to follow each reset, which drops it.
 
 ## CI time
 
