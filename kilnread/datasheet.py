@@ -156,13 +156,35 @@ def cell(points):
     return f"{numbers[0]:.4g} to {numbers[-1]:.4g} ({len(numbers)} samples)"
 
 
-def source(spec, points):
-    if spec["figure"].startswith("model."):
-        return "model"
-    if spec["figure"].startswith(("logic.", "flow.")):
-        return "RTL" if spec["figure"].startswith("logic.") else "flow"
-    netlists = {netlist for corner in points.values() for _, netlist in corner}
-    return ", ".join(sorted(netlists)) or "not measured"
+def benches(config):
+    """{bench: its [[bench]] entry} over a configuration and its includes, with the configuration's drawn cells."""
+    path, found, drawn = ROOT / "signoff" / f"{config}.toml", {}, set()
+    while path:
+        data = tomllib.loads(path.read_text())
+        found |= {bench["name"]: bench for bench in data.get("bench", [])}
+        drawn |= {cell["name"] for cell in data.get("cell", []) if "layout" in cell}
+        drawn |= set(data.get("library", {}).get("cells", [])) if "layout" in data.get("library", {}) else set()
+        path = ROOT / data["include"] if "include" in data else None
+    return found, drawn
+
+
+def source(spec, config):
+    """Where a row's figure comes from: the model, the RTL, the flow, or the netlist the bench simulated."""
+    bench_name = spec["figure"].split(".")[0]
+    if bench_name == "model":
+        return "model (code_error against the extracted core)" if spec["figure"] == "model.code_error" else "model"
+    if bench_name in ("logic", "flow"):
+        return {"logic": "RTL in Icarus", "flow": "routed kr_ctrl"}[bench_name]
+    found, drawn = benches(config)
+    bench = found.get(bench_name, {})
+    if "deck" in bench:
+        cells = (ROOT / bench["deck"]).read_text()
+        cells += "".join((ROOT / "benches" / name).read_text() for name in re.findall(r"\.include\s+(\S+\.spice)", cells)
+                         if (ROOT / "benches" / name).is_file())
+        uses = {cell for cell in drawn if re.search(rf"\b{cell}\b", cells)}
+    else:
+        uses = drawn & set(bench.get("cell", []))
+    return "extracted core, other blocks schematic" if uses else "schematic"
 
 
 def table(config):
@@ -176,7 +198,7 @@ def table(config):
         points = found.get(name, {})
         lines.append(f"| {spec.get('about', name)} | {limit(spec)} | {spec.get('unit', '')} | "
                      + " | ".join(cell(points.get(corner)) for corner in corners)
-                     + f" | {source(spec, points)} |")
+                     + f" | {source(spec, config)} |")
     return "\n".join(lines) + "\n"
 
 
@@ -198,7 +220,8 @@ def small_figure():
 
 
 def save(figure, name, run):
-    figure.axes[0].set_title(run, fontsize=7, loc="left")
+    """The run and the source go above the plot, so that each figure names the run that made it."""
+    figure.axes[0].set_title(run.replace(", ", ",\n", 1) if len(run) > 70 else run, fontsize=7, loc="left")
     figure.tight_layout()
     figure.savefig(DOC / name)
     plt.close(figure)
@@ -264,7 +287,10 @@ def main():
     tables = "\n".join(table(config) for config in CONFIGS)
     for plot in (plot_transfer, plot_gain, plot_ramp, plot_noise):
         plot(title)
-    (DOC / "datasheet.md").write_text(HEAD.format(run=run.replace("\n", " "), tables=tables))
+    times = [re.match(r"Wall time of (\S+): (\d+) s", line) for line in run.splitlines()[1:]]
+    took = ", ".join(f"{found[2]} s for {found[1]}" for found in times if found)
+    sentence = f"{title}." + (f" It took {took}." if took else "")
+    (DOC / "datasheet.md").write_text(HEAD.format(run=sentence, tables=tables))
     print(f"wrote {DOC / 'datasheet.md'} and its plots from: {title}")
     return 0
 

@@ -36,38 +36,42 @@ doc/datasheet.md holds the table of every row at every corner of the last whole 
 
 ## Results
 
-The figures below come from the whole sign-off run of CI on a clean clone of commit 8c837e7 (2026-12-23, `bash .ci/run` with an empty HOME, 8 cores, 26.8 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates the extracted core (kr_core, capacitance only) with the other blocks as schematics; signoff/kr_core.toml simulates the extracted core alone. That run ended SIGNOFF OPEN for signoff/kilnread.toml, with only the model, logic and flow rows open (not built yet), and SIGNOFF PASS for signoff/kr_core.toml and signoff/ff_hot_loop.toml. Every row at every corner is in build/signoff/kilnread/spec/table.md.
+The figures below come from the whole sign-off run of CI on a clean clone of commit cee3b71 (2026-12-23, `bash .ci/run` with an empty HOME, 8 cores, 15.3 minutes), unless the last column names another run. In signoff/kilnread.toml every bench that holds the core simulates its extraction (kr_core, capacitance only) with the other blocks as schematics; the ramp bench holds no core. That run ended SIGNOFF PASS for signoff/kilnread.toml, signoff/kr_core.toml and signoff/ff_hot_loop.toml, with signoff/pending empty, and all four planted faults were caught. doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source and the main curves.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| Dark code after trim, 43 dB | 14 to 18 | 15 to 16, four corners | frame, extracted core, CI run |
-| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.58 to +0.77 LSB | trimlevel, extracted core, CI run |
-| Untrimmed dark level spread, 48 mismatch samples at tt | sigma at most 15 LSB | 11.8 LSB | spread, extracted core, CI run |
+| Dark code after trim, 43 dB | 14 to 18 | 16 at all four corners | frame, extracted core, CI run |
+| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.81 to +0.66 LSB | trimlevel, extracted core, CI run |
+| Untrimmed dark level spread, 48 mismatch samples at tt | sigma at most 15 LSB | 9.5 LSB | spread, extracted core, CI run |
 | Untrimmed dark code (otrim 64, rtrim 8) | printed | 9 to 19 | frame, extracted core, CI run |
-| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 109 to 140 | frame, extracted core, CI run |
-| Over-range conversion, 12 mV at 43 dB | 255 | 255, four corners | frame, extracted core, CI run |
+| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 106 to 138 | frame, extracted core, CI run |
+| Over-range conversion, 12 mV at 43 dB | 255 | 255 at all four corners | frame, extracted core, CI run |
 | Level shift from count start to two clocks before the dark crossing | at most 0.25 LSB | -0.013 to -0.006 LSB | frame, extracted core, CI run |
-| Gain steps | 0.6 to 1.4 dB | 0.9986 to 1.0038 dB | gain, extracted core, CI run |
-| Bandwidth at 43 dB | at least 20 kHz | 41.4 kHz (ss_hot) to 52.2 kHz | bandwidth, extracted core, CI run (both configurations) |
+| Gain steps | 0.6 to 1.4 dB | 0.9986 to 1.004 dB | gain, extracted core, CI run |
+| Bandwidth at 43 dB | at least 20 kHz | 41.3 kHz (ss_hot) to 52.1 kHz | bandwidth, extracted core, CI run (both configurations) |
 | Phase margin at 36 dB | at least 55 degrees | 64.8 (ss_cold) to 68.9 degrees | loop, extracted core, CI run |
-| Input noise at 10 kHz, 43 dB | at most 90 (60 at tt) nV/rtHz | 52.1 (tt) to 52.8 (ss_cold) nV/rtHz | noise, extracted core, CI run |
-| Ramp full scale after trim | 0.97 to 1.03 V | 0.995 to 1.004 V, 3.19% a trim step | ramp, schematic, CI run |
-| Ramp full scale after trim, 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.987 to 1.016 V | ramp, schematic, CI run |
+| Input noise at 10 kHz, 43 dB | at most 90 (60 at tt) nV/rtHz | 29.8 (ss_cold) to 32.8 (ss_hot) nV/rtHz | noise, extracted core, CI run |
+| Ramp full scale after trim | 0.97 to 1.03 V | 0.992 to 1.013 V, 3.285 to 3.296% a trim step | ramp, schematic, CI run |
+| Ramp full scale after trim, 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.984 to 1.025 V | ramp, schematic, CI run |
 | Start-up settling | at most 100 us | 21.4 to 26.5 us | startup, extracted core, CI run |
-| Analog power | at most 250 uW | 161.9 uW (tt) | power, extracted core, CI run |
+| Analog power | at most 250 uW | 162.2 uW (tt) | power, extracted core, CI run |
 | Code reversals over 3 levels at 8 gains | 0 | 0 (tt) | sweep, extracted core, CI run |
-| Drift of the dark code after a 27 C trim | printed | -1 (0 C), 0 (85 C) | drift, extracted core, CI run |
-| Loop gain and phase margin at ff, 85 C, 1.62 V, res and cap high | at least 65 dB and 55 degrees (own rows) | met | loop, extracted core, CI run of signoff/ff_hot_loop.toml |
-| Untrimmed spread split by block, 48 samples at tt | budget 8 / 8 / 4 LSB | OTA pair 5.5, preamp pair 7.5, loads 3.1 LSB | spread with one block's mismatch removed, schematic, runs made while sizing |
-| Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 167 clocks after a reset | make backtoback, extracted core, doc/backtoback.md |
-| Each block's shortest bench at the four crossings | the specification's rows | doc/crossings.md | make crossings, schematic |
+| Drift of the dark code after a 27 C trim | printed | 0 (0 C), 0 (85 C) | drift, extracted core, CI run |
+| Model against one transistor conversion near code 128, 43 dB | at most 3 codes (tt) | 1 code | model bench, model against the extracted core, CI run |
+| Integral nonlinearity over all codes | at most 1 LSB (stretch) | 0.034 to 0.061 LSB | model bench, model, CI run |
+| Logic bench mismatches, codes compared, unknown outputs after reset | 0, at least 256, 0 | 0, 265, 0 | logic, RTL in Icarus, CI run |
+| Route violations, setup and hold slack at slow and fast Liberty, derate | 0, at least 0, at least 0, at least 5% | 0, 1.38 ns, 0.10 ns, 5% | flow, routed kr_ctrl, CI run |
+| Loop gain and phase margin at ff, 85 C, 1.62 V, res and cap high | at least 65 dB and 55 degrees (own rows) | 79.0 dB, 67.0 degrees | loop, extracted core, CI run of signoff/ff_hot_loop.toml |
+| Ramp trim range left for mismatch, 16 samples | 4 sigma (budget) | 6.0 sigma (ss_hot), 5.8 sigma (ff_cold) | ramp, schematic, runs made while sizing (doc/failures.md) |
+| Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 168 clocks after a reset | make backtoback, extracted core, doc/backtoback.md |
+| Each block's shortest bench at the four crossings | the specification's rows | all met, ramp step 3.03 to 3.30% | make crossings, schematic, doc/crossings.md |
 | Core area | | 85074 um2 (182.1 by 467.2 um) | layout/kr_core.py |
 
-One dark conversion took 32 to 44 s of CPU at three corners and 126 s at ss_cold (where the static point needed its transient settle), and the sweep 561 s of wall time, in that run. Rows that are not met, budgets that are missed, and parts not built yet are listed in signoff/pending with their reasons.
+One dark conversion took 26 to 33 s of CPU at the four corners, and the sweep 302 s of wall time, in that run. The untrimmed spread split by block (OTA pair 5.5, preamp pair 7.5, loads 3.1 LSB, 48 samples at tt on the schematic) was measured while sizing, before the bias diode was built of nine units, and was not measured again.
 
 ## Use
 
-The project needs ngspice, Icarus Verilog and the sign-off command `signoff`, which is installed on the machine. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice, Icarus Verilog, OpenROAD-flow-scripts with Yosys and OpenROAD (FLOW_HOME), the SKY130 kit (PDK_ROOT) and the sign-off command `signoff`, which are installed on the machine. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 Run a frame at typical (trim by the procedure, then untrimmed, dark, lit and over-range conversions side by side); each trim step and conversion prints a line as it ends, and the figures come at the end. The first run installs the Python packages of requirements.txt:
 
