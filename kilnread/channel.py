@@ -10,6 +10,14 @@ SEL_43DB = 7
 # comparator's edge.
 SHIFT_MARGIN = 200e-9
 
+# Solver start near the true operating point of the amplifier and network. The res_xhigh_po strings
+# admit false points far off the rails, so every deck of the channel starts from here, as the amplifier
+# benches do.
+START_GUESS = {"level": 0.3, "aout": 0.35, "inp": 0.21, "inn": 0.21, "pre_sig": 0.2, "pre_ref": 0.2}
+START_GUESS |= {f"xnet.{side}s{tap}": 0.21 for side in "np" for tap in range(8)}
+START_GUESS |= {"xnet.nst1": 0.25, "xnet.nst2": 0.28, "xnet.nst3": 0.32,
+                "xnet.pst1": 0.23, "xnet.pst2": 0.26, "xnet.pst3": 0.28}
+
 
 def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True):
     """The analog top with its logic lines held by DC sources, as while idle."""
@@ -23,13 +31,7 @@ def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True):
     lines += spice.bits("sel", 1 << sel, 8)
     lines += [f"vrst ramp_rst_s 0 {'{vdd}' if ramp_rst else 0}", "rrst ramp_rst_s ramp_rst 1k"]
 
-    # The res_xhigh_po strings admit false points far off the rails, so the solver starts near the
-    # true one, as in the amplifier benches.
-    guess = {"level": 0.3, "ramp": 0.3, "aout": 0.35, "inp": 0.21, "inn": 0.21, "pre_sig": 0.2, "pre_ref": 0.2}
-    guess |= {f"xnet.{side}s{tap}": 0.21 for side in "np" for tap in range(8)}
-    guess |= {"xnet.nst1": 0.25, "xnet.nst2": 0.28, "xnet.nst3": 0.32,
-              "xnet.pst1": 0.23, "xnet.pst2": 0.26, "xnet.pst3": 0.28}
-    lines += [f".nodeset v(xdut.{node})={volts}" for node, volts in guess.items()]
+    lines += [f".nodeset v(xdut.{node})={volts}" for node, volts in (START_GUESS | {"ramp": 0.3}).items()]
     return lines
 
 

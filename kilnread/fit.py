@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .channel import START_GUESS
 from .comparator import SLOPE as COMPARATOR_SLOPE
 from .comparator import comparator_crossing, on_trip, servo_deck
 from .ramp import read_waveforms
@@ -102,12 +103,8 @@ def amplifier_netlist(header, netlist, point, start=None, detector=DETECTOR):
 
     # The res_xhigh_po strings admit false points far off the rails, so every node gets a 1 Tohm
     # shunt and the solver starts near the true point.
-    guess = {"level": 0.3, "aout": 0.35, "inp": 0.21, "inn": 0.21, "pre_sig": 0.2, "pre_ref": 0.2}
-    guess |= {f"xnet.{side}s{tap}": 0.21 for side in "np" for tap in range(GAINS)}
-    guess |= {"xnet.nst1": 0.25, "xnet.nst2": 0.28, "xnet.nst3": 0.32,
-              "xnet.pst1": 0.23, "xnet.pst2": 0.26, "xnet.pst3": 0.28}
     lines += ["* Solver", ".option rshunt=1e12"]
-    lines += [f".nodeset v({node})={volts:.10g}" for node, volts in (start or guess).items()]
+    lines += [f".nodeset v({node})={volts:.10g}" for node, volts in (start or START_GUESS).items()]
     return lines + [""]
 
 
