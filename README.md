@@ -36,7 +36,7 @@ doc/datasheet.md holds the table of every row at every corner of the last whole 
 
 ## Results
 
-The figures below come from the whole sign-off run of CI on a clean clone of commit cee3b71 (2026-12-23, `bash .ci/run` with an empty HOME, 8 cores, 15.3 minutes), unless the last column names another run. In signoff/kilnread.toml every bench that holds the core simulates its extraction (kr_core, capacitance only) with the other blocks as schematics; the ramp bench holds no core. That run ended SIGNOFF PASS for signoff/kilnread.toml, signoff/kr_core.toml and signoff/ff_hot_loop.toml, with signoff/pending empty, and all four planted faults were caught. doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source and the main curves.
+The figures below come from the whole sign-off run of CI on a clean clone of commit 04becc1 (2026-12-23, `bash .ci/run` with an empty HOME, 8 cores, 16.9 minutes), unless the last column names another run. In signoff/kilnread.toml every bench that holds the core simulates its extraction (kr_core, capacitance only) with the other blocks as schematics; the ramp bench holds no core. That run ended SIGNOFF PASS for signoff/kilnread.toml, signoff/kr_core.toml and signoff/ff_hot_loop.toml, with signoff/pending empty, and all four planted faults were caught. doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source and the main curves.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
@@ -67,7 +67,7 @@ The figures below come from the whole sign-off run of CI on a clean clone of com
 | Each block's shortest bench at the four crossings | the specification's rows | all met, ramp step 3.03 to 3.30% | make crossings, schematic, doc/crossings.md |
 | Core area | | 85074 um2 (182.1 by 467.2 um) | layout/kr_core.py |
 
-One dark conversion took 26 to 33 s of CPU at the four corners, and the sweep 302 s of wall time, in that run. The untrimmed spread split by block (OTA pair 5.5, preamp pair 7.5, loads 3.1 LSB, 48 samples at tt on the schematic) was measured while sizing, before the bias diode was built of nine units, and was not measured again.
+One dark conversion took 27 to 34 s of CPU at the four corners, and the sweep 331 s of wall time, in that run. The untrimmed spread split by block (OTA pair 5.5, preamp pair 7.5, loads 3.1 LSB, 48 samples at tt on the schematic) was measured while sizing, before the bias diode was built of nine units, and was not measured again.
 
 ## Use
 

@@ -7,7 +7,7 @@ trimmed current ramp, and the conversion control counts 10 MHz clocks until the 
 one dark and one lit conversion, each an 8-bit code, and the channel is trimmed to code 16 in the dark.
 
 This file and its plots are written by `make datasheet` (kilnread/datasheet.py) from the last sign-off run
-in build/signoff. Sign-off run of commit cee3b71, started 2026-12-23 08:09 UTC on 8 cores. It took 11 s for signoff/ff_hot_loop.toml, 880 s for signoff/kilnread.toml, 22 s for signoff/kr_core.toml.
+in build/signoff. Sign-off run of commit 04becc1, started 2026-12-23 08:31 UTC on 8 cores. It took 12 s for signoff/ff_hot_loop.toml, 970 s for signoff/kilnread.toml, 24 s for signoff/kr_core.toml.
 
 ## Pins
 
