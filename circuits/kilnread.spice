@@ -9,7 +9,7 @@
 xbias vdda vss iref level vbp vbpc vbn vbnc kr_bias
 
 * Preamp and main amplifier
-xcore vdda vss det_a det_b pre_sig pre_ref inp inn aout vbp vbpc vbn vbnc kr_core
+xcore vdda vss det_a det_b pre_sig pre_ref inp inn aout vbp vbpc kr_core
 xdac vdda vss otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 otrim6 pre_sig pre_ref vbn vbnc kr_trimdac
 xnet vdda vss pre_sig pre_ref level aout inp inn sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 kr_gainnet
 

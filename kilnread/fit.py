@@ -85,7 +85,7 @@ def amplifier_netlist(header, netlist, point, start=None, detector=DETECTOR):
     lines += ["* Channel",
               f"xdet det_a det_b 0 kr_detector vdet={vdet:.9g}",
               "xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias",
-              "xcore vdda 0 det_a det_b pre_sig pre_ref inp inn aout_core vbp vbpc vbn vbnc kr_core",
+              "xcore vdda 0 det_a det_b pre_sig pre_ref inp inn aout_core vbp vbpc kr_core",
               "xdac vdda 0 otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 otrim6 pre_sig pre_ref vbn vbnc kr_trimdac",
               "xnet vdda 0 pre_sig_net pre_ref_net level aout inp inn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 kr_gainnet",
               "", "* Comparator as the load, with the ramp held at the level",
