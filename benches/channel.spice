@@ -8,6 +8,9 @@ iref vdda iref dc 1u
 * Channel
 xdet det_a det_b 0 kr_detector vdet=0 acmag={detac} noisy={detnoise}
 xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias
+cw_level level 0 0.2p $ wire-load estimate: level runs to network, ramp and dump
+cw_vbp vbp 0 0.1p $ wire-load estimate: bias lines
+cw_vbn vbn 0 0.1p $ wire-load estimate: bias lines
 xcore vdda 0 det_a det_b pre_sig pre_ref inp inn aout_core vbp vbpc kr_core
 
 xdac vdda 0 ot0 ot1 ot2 ot3 ot4 ot5 ot6 pre_sig pre_ref vbn vbnc kr_trimdac

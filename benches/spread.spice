@@ -14,6 +14,9 @@ iref vdda iref dc 1u
 * Channel
 xdet det_a det_b 0 kr_detector vdet=0 acmag=0
 xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias
+cw_level level 0 0.2p $ wire-load estimate: level runs to network, ramp and dump
+cw_vbp vbp 0 0.1p $ wire-load estimate: bias lines
+cw_vbn vbn 0 0.1p $ wire-load estimate: bias lines
 xcore vdda 0 det_a det_b pre_sig pre_ref inp inn aout vbp vbpc kr_core
 xdac vdda 0 ot0 ot1 ot2 ot3 ot4 ot5 ot6 pre_sig pre_ref vbn vbnc kr_trimdac
 xnet vdda 0 pre_sig pre_ref level aout inp inn sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 kr_gainnet

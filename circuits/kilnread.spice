@@ -35,7 +35,10 @@ cw_ref pre_ref vss 50f $ wire-load estimate: preamp to trim DAC and network
 cw_inp inp vss 30f $ wire-load estimate: gain network to the amplifier inputs
 cw_inn inn vss 30f $ wire-load estimate: gain network to the amplifier inputs
 cw_aout aout vss 0.15p $ wire-load estimate: core to comparator
-cw_ramp ramp vss 0.1p $ wire-load estimate
+cw_ramp ramp vss 0.13p $ wire-load estimate: ramp to comparator
+cw_level level vss 0.2p $ wire-load estimate: level runs to network, ramp and dump
+cw_vbp vbp vss 0.1p $ wire-load estimate: bias lines
+cw_vbn vbn vss 0.1p $ wire-load estimate: bias lines
 cw_rst rst_a vss 0.05p $ wire-load estimate
 
 .ends kilnread

@@ -85,9 +85,4 @@ xcl6 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 xcl7 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 xcl8 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
-* Wire loads
-cw_level level vss 0.2p $ wire-load estimate: level runs to network, ramp and dump
-cw_vbp   vbp   vss 0.1p $ wire-load estimate
-cw_vbn   vbn   vss 0.1p $ wire-load estimate
-
 .ends kr_bias

@@ -151,8 +151,4 @@ xc2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xc3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xc4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* Wire loads
-cw_ramp ramp vss 30f $ wire-load estimate: ramp to comparator
-cw_src  src  vss 15f $ wire-load estimate: across the 74-unit array
-
 .ends kr_ramp

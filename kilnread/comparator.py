@@ -24,6 +24,7 @@ DECK = """kr_comp delay at {level} V
 vdd vdda 0 {{vdd}}
 iref 0 iref 1u
 xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias
+{bias_wires}
 
 vlevel inn_src 0 {level}
 rinn inn_src inn {ohms}
@@ -64,7 +65,7 @@ def comparator_crossing(workdir, header, netlist, level):
     stop = RUN_UP + 2 * START_BELOW / SLOPE
     name = f"comparator_{level:.3f}".replace(".", "v")
     data = f"{name}.txt"
-    deck = DECK.format(level=level, header=header, netlist=netlist, ohms=SOURCE_OHMS, start=start,
+    deck = DECK.format(level=level, header=header, netlist=netlist, bias_wires=spice.BIAS_WIRES, ohms=SOURCE_OHMS, start=start,
                        end=end, run_up=RUN_UP, stop=stop, data=data)
     run_ngspice(deck, workdir, name)
     time, (inp, inn, out) = read_waveforms(Path(workdir) / data, 3, stop)
@@ -91,7 +92,7 @@ def servo_deck(header, netlist, level, control=()):
         f"kr_comp static trip at {level:.4g} V",
         f'.include "{header}"', f'.include "{netlist}"', "",
         "vdd vdda 0 {vdd}", "iref 0 iref 1u",
-        "xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias", "",
+        "xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias", spice.BIAS_WIRES, "",
         "* Inputs through the delay deck's source resistance, noiseless",
         f"vlevel inn_src 0 {level:.9g}", f"rinn inn_src inn {SOURCE_OHMS:g} noisy=0",
         "einp inp_trip inn_src servo 0 1", "vin inp_src inp_trip dc 0 ac 1",

@@ -84,7 +84,7 @@ def amplifier_netlist(header, netlist, point, start=None, detector=DETECTOR):
     # every corner in this order.
     lines += ["* Channel",
               f"xdet det_a det_b 0 kr_detector vdet={vdet:.9g}",
-              "xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias",
+              "xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias", spice.BIAS_WIRES,
               "xcore vdda 0 det_a det_b pre_sig pre_ref inp inn aout_core vbp vbpc kr_core",
               "xdac vdda 0 otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 otrim6 pre_sig pre_ref vbn vbnc kr_trimdac",
               "xnet vdda 0 pre_sig_net pre_ref_net level aout inp inn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 kr_gainnet",
@@ -241,7 +241,7 @@ def ramp_deck(header, netlist, codes):
     lines = ["kilnread model fit: ramp at rtrim 0 and each single bit",
              f'.include "{header}"', f'.include "{netlist}"', "",
              "vdd vdda 0 {vdd}", "iref 0 iref 1u",
-             "xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias", "",
+             "xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias", spice.BIAS_WIRES, "",
              "* ramp_rst through the kit buffer of the top",
              f"vrst rst_src 0 pwl(0 {{vdd}} {RAMP_RELEASE:g} {{vdd}} {RAMP_RELEASE + 1e-9:g} 0)",
              "xbrst rst_src 0 0 vdda vdda rst_a sky130_fd_sc_hd__buf_2", "",
@@ -252,7 +252,7 @@ def ramp_deck(header, netlist, codes):
              "xcomp vdda 0 ramp inn cmp_a vbp vbpc vbn vbnc kr_comp",
              "xbcmp cmp_a 0 0 vdda vdda cmp sky130_fd_sc_hd__buf_1", "",
              "* Wire loads of the top",
-             "cw_ramp ramp 0 0.1p $ wire-load estimate",
+             "cw_ramp ramp 0 0.13p $ wire-load estimate: ramp to comparator",
              "cw_rst rst_a 0 0.05p $ wire-load estimate", "",
              ".control", "set num_threads=1", "let supply = @vdd[dc]", "save v(ramp) v(rst_a) v(level)"]
     high = "$&supply"

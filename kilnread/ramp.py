@@ -24,6 +24,7 @@ DECK = """kr_ramp full scale, rtrim {code}
 vdd vdda 0 {{vdd}}
 iref 0 iref 1u
 xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias
+{bias_wires}
 
 * ramp_rst through a kit buffer
 vrst rst_src 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
@@ -37,7 +38,7 @@ xramp vdda 0 level ramp ramp_rst rtrim0 rtrim1 rtrim2 rtrim3 vbn vbnc kr_ramp
 * ramp 2.2% low.
 vinn inn 0 {{vdd}}
 xload vdda 0 ramp inn cmp vbp vbpc vbn vbnc kr_comp
-cw_ramp ramp 0 0.1p $ wire-load estimate
+cw_ramp ramp 0 0.13p $ wire-load estimate: ramp to comparator
 cw_rst ramp_rst 0 0.05p $ wire-load estimate
 
 .control
@@ -112,7 +113,7 @@ def ramp_full_scale(rtrim, workdir, header, netlist):
     trim_sources = "\n".join(f"vtrim{k} rtrim{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(bits))
     stop = RELEASE + (COUNTS + 5) * CLOCK
     data = f"ramp_rtrim{rtrim}.txt"
-    deck = DECK.format(code=rtrim, header=header, netlist=netlist, trim_sources=trim_sources,
+    deck = DECK.format(code=rtrim, header=header, netlist=netlist, bias_wires=spice.BIAS_WIRES, trim_sources=trim_sources,
                        release=RELEASE, release_end=RELEASE + EDGE, step=20e-9, stop=stop, data=data)
     run_ngspice(deck, workdir, f"ramp_rtrim{rtrim}")
     time, (ramp, reset, level) = read_waveforms(Path(workdir) / data, 3, stop)

@@ -13,6 +13,12 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
                     re.I | re.M)
 
 
+# Wire loads that the top gives the bias lines, for every deck that holds kr_bias without the top
+BIAS_WIRES = """cw_level level 0 0.2p $ wire-load estimate: level runs to network, ramp and dump
+cw_vbp vbp 0 0.1p $ wire-load estimate: bias lines
+cw_vbn vbn 0 0.1p $ wire-load estimate: bias lines"""
+
+
 class SimulationError(RuntimeError):
     """ngspice failed, or did not print what the bench reads."""
 
