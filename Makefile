@@ -25,11 +25,14 @@ $(BUILD)/rtl/kr_ctrl_cosim.vvp: rtl/kr_ctrl.sv rtl/kr_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/kr_ctrl_cosim.sv rtl/kr_ctrl.sv
 
-# The core's GDS, drawn from its netlists
-layout: $(BUILD)/gds/kr_core.gds
+# Every drawn leaf's GDS, each drawn by its script from its netlist
+LEAVES := $(patsubst layout/%.py,%,$(wildcard layout/kr_*.py))
+layout: $(patsubst %,$(BUILD)/gds/%.gds,$(LEAVES))
 
-$(BUILD)/gds/kr_core.gds: layout/kr_core.py layout/devices.py circuits/kr_core.spice circuits/kr_preamp.spice circuits/kr_ota.spice
-	$(KLAYOUT_PYTHON) layout/kr_core.py $@
+$(BUILD)/gds/%.gds: layout/%.py layout/devices.py circuits/%.spice
+	$(KLAYOUT_PYTHON) layout/$*.py $@
+
+$(BUILD)/gds/kr_core.gds: circuits/kr_preamp.spice circuits/kr_ota.spice
 
 # One frame (trim, then untrimmed, dark, lit and over-range conversions) at CORNER, tt unless given.
 # The bench's progress lines are shown as they come, and its figures at the end.
