@@ -85,21 +85,17 @@ op
 * Operating point check
 * A false point is solved again with the spice3 gmin ladder. If that one is off too, no
 * figure is printed, so the row fails.
-let wild = v(aout) lt 0 or v(aout) gt v(vdda) or v(level) lt 0 or v(level) gt v(vdda)
-let wild = wild or abs(v(xnet.nst1)) gt v(vdda) or abs(v(xnet.nst3)) gt v(vdda)
-let wild = wild or abs(v(xnet.pst1)) gt v(vdda) or abs(v(xnet.pst3)) gt v(vdda)
+source $ROOT/benches/op_check.ngs
 let retries = 0
-if wild
+if const.wild
   let retries = 1
   option gminsteps=100
   op
-  let wild = v(aout) lt 0 or v(aout) gt v(vdda) or v(level) lt 0 or v(level) gt v(vdda)
-  let wild = wild or abs(v(xnet.nst1)) gt v(vdda) or abs(v(xnet.nst3)) gt v(vdda)
-  let wild = wild or abs(v(xnet.pst1)) gt v(vdda) or abs(v(xnet.pst3)) gt v(vdda)
+  source $ROOT/benches/op_check.ngs
 end
 echo "op_retries = $&retries"
 
-if wild
+if const.wild
   echo "false operating point: no dark level printed"
 else
   let dark = (v(aout) - v(level)) / 3.90625m

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import oppoint, spice
 from .comparator import first_rising
 from .ramp import read_waveforms
 from .spice import ROOT, SimulationError
@@ -228,9 +228,6 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
 SETTLE_TIME = 80e-6
 # Largest aout swing above the level that a detector input may ask for and stay in the linear range
 LINEAR_SWING = 1.2
-POINT_CHECK = ["let wild = v(xdut.aout) lt 0 or v(xdut.aout) gt v(vdda) or v(xdut.level) lt 0",
-               "let wild = wild or v(xdut.level) gt 1",
-               "let wild = wild or abs(v(xdut.xnet.nst1)) gt v(vdda) or abs(v(xdut.xnet.pst1)) gt v(vdda)"]
 
 
 def _read_point(path):
@@ -266,16 +263,11 @@ def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0
     """Operating point of the channel with its logic lines held idle by DC sources: {node: volts} of every
     node inside the channel, and the CPU seconds it took.
 
-    A point with aout off the rails, the level above 1 V, the network's string nodes beyond the supply
-    or, below full scale, the amplifier's inputs apart is solved again with the spice3 gmin ladder and finer source steps. Where that too ends on a false
-    point, the channel settles in a transient from the solver's start guesses, and the operating point
+    A false point (kilnread.oppoint; the inputs' rule only below full scale) is solved again with the
+    spice3 gmin ladder and finer source steps. Where that too ends on a false point, the channel settles in a transient from the solver's start guesses, and the operating point
     is solved once more from where it settled. A point that is still false raises."""
     from .channel import static_channel
-    check = list(POINT_CHECK)
-    if vdet * 10 ** ((36 + gain) / 20) < LINEAR_SWING:
-        # Below full scale the amplifier's inputs must agree; a false point with aout near the rail
-        # but still inside it shows only here.
-        check.append("let wild = wild or abs(v(xdut.inp) - v(xdut.inn)) gt 5m")
+    check = oppoint.check_lines("xdut.", linear=vdet * 10 ** ((36 + gain) / 20) < LINEAR_SWING)
     base = [f"* static channel at gain {gain}, otrim {otrim}, rtrim {rtrim}, vdet {vdet:.6g} V",
             f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', f'.include "{detector}"']
     base += static_channel(otrim, rtrim, gain, vdet)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import oppoint, spice
 from .channel import START_GUESS
 from .comparator import SLOPE as COMPARATOR_SLOPE
 from .comparator import comparator_crossing, on_trip, servo_deck
@@ -109,13 +109,9 @@ def amplifier_netlist(header, netlist, point, start=None, detector=DETECTOR):
 
 
 def solve(name=None):
-    """Control lines for one checked operating point. A false point has aout or the level off the rails,
-    string nodes beyond the supply, or the amplifier's inputs apart; it is solved again with the spice3
-    gmin ladder and finer source steps, and NAME_false says whether it stayed false."""
-    check = ["let wild = v(aout) lt 0 or v(aout) gt v(vdda) or v(level) lt 0 or v(level) gt v(vdda)",
-             "let wild = wild or abs(v(xnet.nst1)) gt v(vdda) or abs(v(xnet.nst3)) gt v(vdda)",
-             "let wild = wild or abs(v(xnet.pst1)) gt v(vdda) or abs(v(xnet.pst3)) gt v(vdda)",
-             "let wild = wild or abs(v(inp) - v(inn)) gt 5m"]
+    """Control lines for one checked operating point. A false point (kilnread.oppoint) is solved again
+    with the spice3 gmin ladder and finer source steps, and NAME_false says whether it stayed false."""
+    check = oppoint.check_lines()
     return ["option gminsteps=1", "op", *check,
             "if wild", "  let const.retries = const.retries + 1", "  option gminsteps=100 srcsteps=300",
             "  op", *["  " + line for line in check], "end", f"let {name}_false = wild", f"print {name}_false"]

@@ -1,0 +1,100 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from kilnread import comparator, conversion, fit, ramp, spice
+
+LEAVES = ("kr_bias", "kr_core", "kr_trimdac", "kr_gainnet", "kr_ramp", "kr_comp",
+          "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2")
+
+
+@pytest.fixture
+def inputs(tmp_path):
+    """A header and a netlist as signoff writes them: every listed cell defined once, in the netlist."""
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\nr1 a b 1k\n.ends {cell}\n" for cell in LEAVES))
+    return header, netlist
+
+
+def definitions(deck, folder, seen=None):
+    """Names of every subcircuit that a deck defines, through its includes, in reading order."""
+    names = [] if seen is None else seen
+    for line in deck.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".include":
+            path = Path(words[1].strip("\"'"))
+            path = path if path.is_absolute() else folder / path
+            if not path.is_file():
+                raise FileNotFoundError(f"the deck includes {path}, which does not exist")
+            definitions(path.read_text(), path.parent, names)
+        elif words[0].lower() == ".subckt":
+            names.append(words[1].lower())
+    return names
+
+
+def defined_twice(deck, folder):
+    names = definitions(deck, folder)
+    return sorted({name for name in names if names.count(name) > 1})
+
+
+def captured(monkeypatch, call):
+    """Every deck that call hands to ngspice; the first run stops it."""
+    decks = []
+
+    def capture(deck, folder, name, wanted=(), tolerated=None):
+        decks.append(deck)
+        raise spice.SimulationError("captured")
+
+    monkeypatch.setattr(spice, "run", capture)
+    with pytest.raises(spice.SimulationError, match="captured"):
+        call()
+    return decks
+
+
+def writers(inputs, tmp_path, monkeypatch):
+    header, netlist = inputs
+    yield "conversion", conversion.conversion_deck(header, netlist)
+    yield "static channel", captured(monkeypatch, lambda: conversion.static_point(tmp_path, header, netlist))[0]
+    yield "ramp", captured(monkeypatch, lambda: ramp.ramp_full_scale(8, tmp_path, header, netlist))[0]
+    yield "comparator ramp", captured(monkeypatch, lambda: comparator.comparator_crossing(tmp_path, header, netlist, 0.3))[0]
+    yield "comparator servo", comparator.servo_deck(header, netlist, 0.3)
+    point = fit.amplifier_points()[0]
+    yield "fit start", fit.start_deck(header, netlist, point)
+    yield "fit amplifier", fit.amplifier_deck(header, netlist, fit.amplifier_points())
+    yield "fit ramp", fit.ramp_deck(header, netlist, fit.ramp_codes())
+    yield "fit comparator", fit.comparator_deck(header, netlist, 0.3)
+
+
+def test_no_generated_deck_defines_a_subcircuit_twice(inputs, tmp_path, monkeypatch):
+    seen = 0
+    for label, deck in writers(inputs, tmp_path, monkeypatch):
+        assert defined_twice(deck, tmp_path) == [], label
+        names = definitions(deck, tmp_path)
+        assert all(names.count(cell) == 1 for cell in LEAVES), label
+        seen += 1
+    assert seen == 9
+
+
+def test_a_top_that_includes_its_children_is_caught(inputs, tmp_path):
+    # A top that included a leaf after the netlist would put the schematic back silently (R30).
+    header, netlist = inputs
+    top = tmp_path / "top.spice"
+    top.write_text(f'.include "{spice.ROOT / "circuits" / "kr_bias.spice"}"\n.subckt kilnread a\n.ends kilnread\n')
+    deck = f'.include "{header}"\n.include "{netlist}"\n.include "{top}"\n'
+    assert defined_twice(deck, tmp_path) == ["kr_bias"]
+
+
+def test_a_missing_include_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        definitions('.include "nowhere.spice"\n', tmp_path)
+
+
+def test_the_top_holds_instances_only():
+    text = (spice.ROOT / "circuits" / "kilnread.spice").read_text()
+    assert not re.search(r"(?im)^\s*\.include", text)
+    assert re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text) == ["kilnread"]
