@@ -57,17 +57,29 @@ unit: build
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off on every configuration; SIGNOFF FAIL or ERROR stops the build.
+# signoff/kilnread.toml, the long one, runs on SIGNOFF_CORES cores, and the short configurations run
+# side by side beside it on one core each. Each log is printed whole as its run ends, with its wall time.
 # build/signoff-run.txt names the run for make datasheet.
+SIGNOFF_CORES ?= 6
+LONG_CONFIG := signoff/kilnread.toml
+
 signoff: build
 	@changes=$$(git status --porcelain 2>/dev/null | grep -q . && echo ' with local changes'); \
 	echo "Sign-off run of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$changes," \
 	  "started $$(date -u '+%Y-%m-%d %H:%M UTC') on $$(nproc) cores" > $(BUILD)/signoff-run.txt
 	@for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
-	  echo "Wall time of $$config: $$(( $$(date +%s) - start )) s" | tee -a $(BUILD)/signoff-run.txt; \
-	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  cores=1; [ $$config = $(LONG_CONFIG) ] && cores=$(SIGNOFF_CORES); \
+	  ( start=$$(date +%s); \
+	    signoff run $$config -j $$cores > $(BUILD)/signoff-$$name.log 2>&1; \
+	    line="Wall time of $$config: $$(( $$(date +%s) - start )) s on $$cores cores"; \
+	    flock $(BUILD)/signoff-run.txt sh -c "cat $(BUILD)/signoff-$$name.log; echo '$$line'; echo '$$line' >> $(BUILD)/signoff-run.txt" ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	  log=$(BUILD)/signoff-$$(basename $$config .toml).log; \
+	  verdict=$$(tail -n 1 $$log); echo "$$config: $$verdict"; \
+	  echo "$$verdict" | grep -Eq '^SIGNOFF (PASS|OPEN)' || failed=1; \
+	done; [ $$failed = 0 ]
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@echo "Time of one dark conversion at each corner, and of the sweep:"
 	@grep -H -E '^(conversion_cpu_s|sweep_wall_s) =' $(BUILD)/signoff/kilnread/spec/frame/*/command.log \
