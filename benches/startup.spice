@@ -1,4 +1,12 @@
 * startup: supply ramp with no clock, time until every bias node settles within 1 %
+* Every leaf as a schematic, then the top, which holds instances only. A configuration that lists a
+* leaf replaces that definition with its extraction.
+.include ../circuits/kr_bias.spice
+.include ../circuits/kr_core.spice
+.include ../circuits/kr_trimdac.spice
+.include ../circuits/kr_gainnet.spice
+.include ../circuits/kr_ramp.spice
+.include ../circuits/kr_comp.spice
 .include ../circuits/kilnread.spice
 .include detector.spice
 

@@ -75,7 +75,10 @@ xmp_lc7 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 xmp_lc8 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_lc9 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_lc10 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrl level vss vss sky130_fd_pr__res_high_po w=1 l=91 $ about 30 kohm at 325 ohm/sq
+* The 30 kohm is two equal segments at a width that the kit characterises, each as long as the
+* pieces of the 200 kohm resistors, so all of them fit one row.
+xrl1 level nl1 vss sky130_fd_pr__res_high_po w=1.41 l=63.79 $ 15 kohm, half the level's resistor
+xrl2 nl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=63.79 $ equal to xrl1
 xcl1 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 8 x 3 pF decoupling
 xcl2 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 xcl3 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39

@@ -6,18 +6,21 @@
 * Plain mirrors without cascodes: the tails need only about 0.15 V, which lets the two pairs overlap
 * between 0.8 and 0.95 V at 1.62 V. The tails copy the bias units at their own width, because a widened
 * device falls in another width bin: single W=16 and W=8 devices carried 3.2 and 4.9 uA (operating point
-* at 0.9 V input, tt, schematic).
-xmtp tp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four PMOS bias units, 4 uA
-xmtn tn vbn vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four NMOS bias units, 4 uA
+* at 0.9 V input, tt, schematic). Eight units a tail, not four: the extracted wiring on the first gain
+* node (about 20 fF) and on y (about 30 fF) took the delay at 0.25 V from 48 to 110 ns with four, and the
+* doubled currents bring it back to 81 ns (tt, extracted).
+xmtp tp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight PMOS bias units, 8 uA
+xmtn tn vbn vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight NMOS bias units, 8 uA
 
 * NMOS pair, works from about 0.8 V to the top
-xm1 pa inp tn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 2 uA, most gm
-xm2 pb inn tn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xm1
+* Each side is two units, so the layout can interdigitate the pair as A B B A.
+xm1 pa inp tn vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two units, weak inversion at 4 uA, most gm
+xm2 pb inn tn vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xm1
 
 * PMOS pair, works from the bottom to about 0.95 V
 * LVT devices keep the tail at 0.25 V input below vdda - 0.25 V at ss_cold.
-xm3 nc inp tp vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 2 uA
-xm4 nb inn tp vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xm3
+xm3 nc inp tp vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two units, weak inversion at 4 uA
+xm4 nb inn tp vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xm3
 
 * Loads and summing mirrors
 * pa carries I1 + I4 and nc carries I2 + I3, so the output node sees (I1 - I2) + (I4 - I3) whichever
@@ -38,7 +41,8 @@ xmg  y x   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd
 xmgl y vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two PMOS bias units, 2 uA
 
 * Output inverter
-xmop out y vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one logic input
-xmon out y vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ half the PMOS width
+* L=0.25 is the shortest gate whose contact pad clears its neighbours' pads in a shared-diffusion row.
+xmop out y vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one logic input
+xmon out y vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ half the PMOS width
 
 .ends kr_comp

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+# kr_comp layout: device sizes and nets come from the netlist, placement from the groups below
+
+import argparse
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import devices as dev  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOP = "kr_comp"
+
+# Placement groups by instance name inside kr_comp, rows from the bottom up. Every device must land
+# in exactly one row, and single names keep the order given.
+# Every femtofarad on the first gain node x adds delay, and what x has to y is multiplied by the
+# second stage's gain. The devices on x therefore sit at the field end of the bottom rows, next to the
+# bars between the columns, and each mirror pair is still A B B A.
+NMOS = [
+    {"name": "nmos", "ring": "p", "rows": [
+        ("mos", ["xmnc", "xmnb", "xmnb2", "xmnx", "xmg"], {}),
+        ("mos", ["xmtn.*", "xmon"], {}),
+        ("mos", [("ABBA", "xm1.*", "xm2.*")], {}),
+    ]},
+]
+
+PMOS = [
+    {"name": "pmos", "ring": "n", "rows": [
+        ("mos", ["xmpx", "xmpb", "xmpb2", "xmpa"], {}),
+        ("mos", ["xmop", "xmgl.*", "xmtp.*"], {}),
+        ("mos", [("ABBA", "xm3.*", "xm4.*")], {}),
+    ]},
+]
+
+# x first, so its trunks and its bar are the shortest; y and out, which swing the most, last
+TRUNKS = ["x", "nb", "vbn", "vbp", "inn", "inp", "tn", "tp", "nc", "pa", "pb", "y", "out"]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("output", nargs="?", default=str(ROOT / "build/gds/kr_comp.gds"))
+    parser.add_argument("--netlist", default=str(ROOT / "circuits/kr_comp.spice"))
+    arguments = parser.parse_args()
+    output = pathlib.Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    subcircuits = dev.read_spice(arguments.netlist)
+    devices, skipped = dev.flatten(subcircuits, TOP)
+    if skipped:
+        print(f"left out (not drawn devices): {' '.join(skipped)}")
+    dev.floorplan(TOP, devices, subcircuits[TOP]["ports"], {"left": NMOS, "right": PMOS}, output=output,
+                 trunk_order=TRUNKS)
+
+
+if __name__ == "__main__":
+    main()
