@@ -79,6 +79,8 @@ rsl7 sl7s sl7 1k
 
 .control
 set num_threads=1
+* const.wild must exist before the first analysis for op_check.ngs to set it
+let wild = 0
 option gminsteps=1
 op
 

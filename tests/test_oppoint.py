@@ -95,3 +95,16 @@ def test_over_full_scale_the_static_deck_lets_the_inputs_part(tmp_path):
 
 def test_committed_script_is_the_generated_one():
     assert oppoint.SCRIPT.read_text() == oppoint.script()
+
+
+def test_every_deck_that_sources_the_check_creates_its_flag_first():
+    # op_check.ngs sets const.wild, which ngspice sets only where the const plot already holds it
+    for deck in sorted((spice.ROOT / "benches").glob("*.spice")):
+        text = deck.read_text()
+        if "op_check.ngs" not in text:
+            continue
+        if ".include channel.spice" in text:
+            text = (spice.ROOT / "benches" / "channel.spice").read_text() + text
+        first_control = text.split(".control", 1)[1]
+        before = re.split(r"(?m)^\s*(op|ac|dc|tran|noise)\b", first_control)[0]
+        assert re.search(r"(?m)^let wild = 0$", before), deck.name
