@@ -5,7 +5,9 @@
 * Gain R_above/(R_in + R_below + R_L) with the 20 kohm preamp load counted in each arm
 * sel0 18.0, sel1 20.2, sel2 22.6, sel3 25.4, sel4 28.5, sel5 32.0, sel6 35.9, sel7 40.3
 * Both strings total 8.26 Mohm with the load. Segments are long (w=0.69) to keep the
-* res_xhigh_po voltage coefficient and its simulation cost low.
+* res_xhigh_po voltage coefficient and its simulation cost low. R_above is written in the
+* pieces that the layout draws, so their extra heads are simulated too. Every piece costs CPU
+* in every bench, so the pieces are as long as the layout allows (160 um).
 
 * Inverting string, pre_sig to aout
 xrns_in pre_sig ns7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=57.06 $ 180.0 kohm, R_in: 15 nV/rtHz of arm noise at the drains
@@ -16,10 +18,22 @@ xrns_43 ns4 ns3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=10.42 $ 32.9 kohm
 xrns_32 ns3 ns2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=11.60 $ 36.6 kohm
 xrns_21 ns2 ns1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.88 $ 40.6 kohm
 xrns_10 ns1 ns0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=14.30 $ 45.1 kohm
-xrns_top1 ns0 nst1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=620.49 $ 1957.4 kohm, R_above of sel0 in four pieces
-xrns_top2 nst1 nst2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=620.49 $ 1957.4 kohm
-xrns_top3 nst2 nst3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=620.49 $ 1957.4 kohm
-xrns_top4 nst3 aout vss sky130_fd_pr__res_xhigh_po w=0.69 l=620.49 $ 1957.4 kohm
+xrns_top1_1 ns0 nst1_1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125 $ 489.3 kohm: R_above of sel0 in 16 equal pieces, four a quarter
+xrns_top1_2 nst1_1 nst1_2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125
+xrns_top1_3 nst1_2 nst1_3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125
+xrns_top1_4 nst1_3 nst1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125
+xrns_top2_1 nst1 nst2_1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125 $ quarter 2
+xrns_top2_2 nst2_1 nst2_2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125
+xrns_top2_3 nst2_2 nst2_3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125
+xrns_top2_4 nst2_3 nst2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125
+xrns_top3_1 nst2 nst3_1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125 $ quarter 3
+xrns_top3_2 nst3_1 nst3_2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125
+xrns_top3_3 nst3_2 nst3_3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125
+xrns_top3_4 nst3_3 nst3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125
+xrns_top4_1 nst3 nst4_1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125 $ quarter 4
+xrns_top4_2 nst4_1 nst4_2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125
+xrns_top4_3 nst4_2 nst4_3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125
+xrns_top4_4 nst4_3 aout vss sky130_fd_pr__res_xhigh_po w=0.69 l=155.125
 
 * Non-inverting string, pre_ref to level
 * The top is shortened by the level's own 30 kohm source resistance so that the arms balance.
@@ -31,10 +45,22 @@ xrps_43 ps4 ps3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=10.42 $ 32.9 kohm
 xrps_32 ps3 ps2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=11.60 $ 36.6 kohm
 xrps_21 ps2 ps1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.88 $ 40.6 kohm
 xrps_10 ps1 ps0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=14.30 $ 45.1 kohm
-xrps_top1 ps0 pst1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=618.11 $ 1949.9 kohm
-xrps_top2 pst1 pst2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=618.11 $ 1949.9 kohm
-xrps_top3 pst2 pst3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=618.11 $ 1949.9 kohm
-xrps_top4 pst3 level vss sky130_fd_pr__res_xhigh_po w=0.69 l=618.11 $ 1949.9 kohm
+xrps_top1_1 ps0 pst1_1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53 $ 487.5 kohm: 16 equal pieces, four a quarter
+xrps_top1_2 pst1_1 pst1_2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53
+xrps_top1_3 pst1_2 pst1_3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53
+xrps_top1_4 pst1_3 pst1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53
+xrps_top2_1 pst1 pst2_1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53 $ quarter 2
+xrps_top2_2 pst2_1 pst2_2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53
+xrps_top2_3 pst2_2 pst2_3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53
+xrps_top2_4 pst2_3 pst2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53
+xrps_top3_1 pst2 pst3_1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53 $ quarter 3
+xrps_top3_2 pst3_1 pst3_2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53
+xrps_top3_3 pst3_2 pst3_3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53
+xrps_top3_4 pst3_3 pst3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53
+xrps_top4_1 pst3 pst4_1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53 $ quarter 4
+xrps_top4_2 pst4_1 pst4_2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53
+xrps_top4_3 pst4_2 pst4_3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53
+xrps_top4_4 pst4_3 level vss sky130_fd_pr__res_xhigh_po w=0.69 l=154.53
 
 * Select complements
 xmi0p sel0_b sel0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

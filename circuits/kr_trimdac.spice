@@ -258,4 +258,7 @@ xmf_23 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 xmf_24 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsf pre_ref vss nfix vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always-on copy of a steering switch
 
+* Array dummy
+xmc_dummy vdda vdda vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror image of bit 0 through the array centre, off
+
 .ends kr_trimdac

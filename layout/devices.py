@@ -21,6 +21,7 @@ MOS = {
     "sky130_fd_pr__pfet_01v8": {"implant": "psdm", "well": True, "extra": []},
     "sky130_fd_pr__pfet_01v8_lvt": {"implant": "psdm", "well": True, "extra": ["lvtn"]},
     "sky130_fd_pr__nfet_01v8": {"implant": "nsdm", "well": False, "extra": []},
+    "sky130_fd_pr__nfet_01v8_lvt": {"implant": "nsdm", "well": False, "extra": ["lvtn"]},
 }
 # Poly resistors and the implant marker of each
 RESISTORS = {"sky130_fd_pr__res_high_po": "rpm", "sky130_fd_pr__res_xhigh_po": "urpm"}
@@ -100,7 +101,7 @@ def mos_row(canvas, x, y, fingers, model):
     terminals, strips, islands = [], [], []
     cursor, island_start, previous, height = x, x, None, None
     for finger in fingers:
-        if previous is None or previous != finger["left"] or abs(height - finger["w"]) > 1e-6:
+        if previous is None or previous != finger["left"] or finger.get("apart") or abs(height - finger["w"]) > 1e-6:
             if previous is not None:
                 islands.append((island_start, cursor, height))
                 cursor += ISLAND_GAP
@@ -430,7 +431,13 @@ def mos_rows(devices, items, options):
         if index % 2:
             part = part[::-1]
         fingers, model = mos_fingers(devices, part)
-        rows.append({"kind": "mos", "model": model, "fingers": with_dummies(orient(fingers)), "names": part})
+        fingers = with_dummies(orient(fingers))
+        # Gates shorter than about 0.25 um put their contact pads too close when fingers share a
+        # strip, so the option apart gives every finger its own diffusion.
+        if options.get("apart"):
+            for finger in fingers:
+                finger["apart"] = True
+        rows.append({"kind": "mos", "model": model, "fingers": fingers, "names": part})
     return rows
 
 
@@ -468,7 +475,7 @@ def centroid_rows(devices, groups, options):
     return rows
 
 
-def resistor_segments(devices, names):
+def resistor_segments(devices, names, longest=SEGMENT_MAX):
     segments = []
     for name in names:
         device = devices[name]
@@ -477,7 +484,7 @@ def resistor_segments(devices, names):
         if not any(abs(device["w"] - width) < 1e-6 for width in FIXED_WIDTHS):
             ODD_WIDTHS.setdefault(device["w"], []).append(name)
         first, second = device["nets"][:2]
-        count = max(1, math.ceil(device["l"] / SEGMENT_MAX - 1e-9))
+        count = max(1, math.ceil(device["l"] / longest - 1e-9))
         length = grid(device["l"] / count)
         nodes = [first] + [f"{name}#{index}" for index in range(1, count)] + [second]
         for index in range(count):
@@ -486,16 +493,17 @@ def resistor_segments(devices, names):
 
 
 def res_row(devices, items, options):
-    """Segments of at most SEGMENT_MAX; a chain keeps its joints on one side, so they need no trunk."""
+    """Segments of at most SEGMENT_MAX (or the option segment_max); a chain keeps its joints on one side, so they need no trunk."""
     names, segments, sides = [], [], {}
+    longest = options.get("segment_max", SEGMENT_MAX)
     for item in items:
         if isinstance(item, tuple):
             first, second = pick(devices, item[1]), pick(devices, item[2])
             names += first + second
-            segments += abba(resistor_segments(devices, first), resistor_segments(devices, second))
+            segments += abba(resistor_segments(devices, first, longest), resistor_segments(devices, second, longest))
         else:
             names += pick(devices, item)
-            segments += resistor_segments(devices, pick(devices, item))
+            segments += resistor_segments(devices, pick(devices, item), longest)
     for segment in segments:
         a, b = segment.pop("ends")
         if sides.get(b) == "top" or sides.get(a) == "bottom":
@@ -665,7 +673,7 @@ class Block:
         for strip_y in self.strip_y:
             tap_strip(canvas, inner[0] - 0.1, inner[2] + 0.1, self.origin_y + strip_y, self.spec["ring"])
         ring_x = outer[2] - ring_band / 2 if self.side == "left" else outer[0] + ring_band / 2
-        tracks = []
+        tracks, self.lane_points = [], {}
         for channel, nets in self.lanes.items():
             for net in nets:
                 xs = stubs.get((channel, net), [])
@@ -683,6 +691,7 @@ class Block:
                 else:
                     continue
                 canvas.box("met2", low, lane_y - TRACK / 2, high, lane_y + TRACK / 2)
+                self.lane_points.setdefault(net, ((low + high) / 2, lane_y))
         self.outer = outer
         return tracks
 
@@ -707,12 +716,15 @@ def mim_plates(devices, pattern):
     return names, plates
 
 
-def floorplan(top, devices, ports, columns, mims=(), output=None):
+def floorplan(top, devices, ports, columns, mims=(), output=None, trunk_order=(), labels=()):
     """Two columns of blocks with a field of metal 3 trunks between them, and MIM arrays over a block.
 
     columns: {"left": [block spec], "right": [block spec]}. mims: dicts with pattern, side (the
     column whose trunks the plates join), over (index of the block they sit over, default the top one)
-    and across (plates a row, default 1). Every port gets a pin on its trunk.
+    and across (plates a row, default 1). Every port gets a pin on its trunk. trunk_order lists nets
+    whose trunks come first after the supplies, and whose bars between the columns come first below
+    the blocks, in that order, to keep chosen wires short or apart. labels names inner nets that
+    get a text on one of their metal 2 lanes, so that the extraction keeps their names for probes.
     """
     columns = {side: [Block(devices, spec, side) for spec in specs] for side, specs in columns.items()}
     arrays = []
@@ -750,7 +762,8 @@ def floorplan(top, devices, ports, columns, mims=(), output=None):
     def trunk_width(net):
         return SUPPLY_TRUNK if net in SUPPLIES else TRUNK
 
-    order = {side: sorted(nets, key=lambda net: (net not in SUPPLIES, net not in ports, natural(net)))
+    rank = {net: index for index, net in enumerate(trunk_order)}
+    order = {side: sorted(nets, key=lambda net: (net not in SUPPLIES, rank.get(net, len(rank)), net not in ports, natural(net)))
              for side, nets in global_by_side.items()}
     trunk_x, left_edge = {"left": {}, "right": {}}, 0.0
     cursor = left_edge + 1.0
@@ -823,7 +836,7 @@ def floorplan(top, devices, ports, columns, mims=(), output=None):
         high_y = low_y + 1.0
 
     # nets on both sides meet on metal 4 below the blocks
-    shared = sorted(set(order["left"]) & set(order["right"]), key=natural)
+    shared = sorted(set(order["left"]) & set(order["right"]), key=lambda net: (rank.get(net, len(rank)), natural(net)))
     for index, net in enumerate(shared):
         bar_y = -2.0 - index * 1.2
         xs = (trunk_x["left"][net], trunk_x["right"][net])
@@ -850,6 +863,12 @@ def floorplan(top, devices, ports, columns, mims=(), output=None):
             canvas.pin("met3", net, spare_x, bottom - 2.0, spare_x + 0.6, bottom)
             labelled.add(net)
             spare_x += 1.5
+    for net in labels:
+        points = [block.lane_points[net] for blocks in columns.values() for block in blocks if net in block.lane_points]
+        if not points:
+            raise SystemExit(f"label {net}: no metal 2 lane carries this net")
+        x, y = points[0]
+        canvas.cell.shapes(layout.layer(LAYERS["met2"][0], 5)).insert(db.DText(net, db.DTrans(db.DVector(grid(x), grid(y)))))
 
     if output is not None:
         layout.write(str(output))

@@ -24,25 +24,49 @@ STYLE = [
 ]
 
 
+def side_by_side(paths, gap=20.0):
+    """One layout holding the top cell of each GDS, left to right, bottoms aligned; returns it and its top."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("leaves")
+    cursor = 0.0
+    for path in paths:
+        source = db.Layout()
+        source.read(str(path))
+        cell = source.top_cell()
+        target = layout.create_cell(cell.name)
+        target.copy_tree(cell)
+        box = target.dbbox()
+        top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(db.DVector(cursor - box.left, -box.bottom))))
+        cursor += box.width() + gap
+    return layout, top
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
+    parser.add_argument("gds", nargs="+", help="one GDS, or several drawn side by side in the given order")
     parser.add_argument("png")
     parser.add_argument("--cell", default="kr_core")
     parser.add_argument("--width", type=int, default=900)
     arguments = parser.parse_args()
 
+    gds, cell = arguments.gds[0], arguments.cell
+    if len(arguments.gds) > 1:
+        layout, top = side_by_side(arguments.gds)
+        gds = str(pathlib.Path(arguments.png).with_suffix(".gds"))
+        layout.write(gds)
+        cell = top.name
     layout = db.Layout()
-    layout.read(arguments.gds)
-    box = layout.cell(arguments.cell).dbbox()
+    layout.read(gds)
+    box = layout.cell(cell).dbbox()
     height = max(1, round(arguments.width * box.height() / box.width()))
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.load_layout(arguments.gds, False)
-    view.active_cellview().cell_name = arguments.cell
+    index = view.load_layout(gds, False)
+    view.active_cellview().cell_name = cell
     view.clear_layers()
     for (number, datatype), colour, filled in STYLE:
         properties = lay.LayerPropertiesNode()
@@ -56,6 +80,8 @@ def main():
     view.zoom_box(box.enlarged(2, 2))
     pathlib.Path(arguments.png).parent.mkdir(parents=True, exist_ok=True)
     view.save_image(arguments.png, arguments.width, height)
+    if len(arguments.gds) > 1:
+        pathlib.Path(gds).unlink()
 
 
 if __name__ == "__main__":
