@@ -263,3 +263,92 @@ Two further cases were found by arithmetic on the plan. Both held.
        the amplifier's resizing), and stands 0.08 LSB from it when the second count starts.
      - ``make backtoback`` at ss_hot (doc/backtoback.md): aout's residue at the second count start
        and the codes against single conversions
+
+Review of the finished specification
+------------------------------------
+
+The landed design was cloned clean and signed off whole, its netlists, decks and layout script were
+read, and the trimmed dark conversion was run again with the bias lines probed. The findings below
+cover what the drawn macro and the column of channels must answer. Rows that name
+``signoff/kilnread_column.toml`` or ``signoff/kilnread_macro.toml`` belong to configurations that
+are not built yet; until then they stand as open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R25
+     - When the comparator fires, its edge moves vbnc by +6.2 mV and vbp by -1.6 mV, and aout
+       drifts 4.4 LSB within 0.6 us (tt, trimmed dark conversion). One channel meets this after
+       its own crossing; a column with shared bias lines would move every channel that has not
+       crossed yet.
+     - blocks a column with shared bias
+     - Each channel of a column gets its own kr_bias fed from kr_irefs, and the ramp its own.
+     - column crosstalk row of ``signoff/kilnread_column.toml`` (not built yet)
+   * - R26
+     - The README's split of the untrimmed spread by block predated the nine-unit bias diode.
+     - cosmetic
+     - Measured again on the final leaves (48 samples at tt, each block's mismatch removed in
+       turn with mult=1e6 in a scratch copy); the README names that run.
+     - README results table
+   * - R27
+     - The rail rules of a false operating point were written four times (op_check.ngs, the
+       spread deck, the static channel deck and the model fit) with small differences.
+     - degrades trust in every operating point
+     - One rule set in ``kilnread/oppoint.py``: aout within the supply, the level within 0 to
+       1 V, every string joint of the network within the supply, and below full scale the
+       amplifier's inputs within 5 mV. ``benches/op_check.ngs`` is generated from it, and the
+       static deck and the fit take their lines from it.
+     - ``tests/test_oppoint.py`` feeds seven false points and one true point to each checker
+   * - R28
+     - kr_ota declared vbn and vbnc and used neither; kr_core passed them on as pins.
+     - cosmetic
+     - Both ports dropped from kr_ota and kr_core.
+     - LVS of kr_core in ``signoff/kr_core.toml``
+   * - R29
+     - The kilnread package holds the tester's code beside every bench command, and channel.py
+       and conversion.py import each other.
+     - cosmetic, slows every change
+     - Moves with the column's work: bench commands beside the decks, the package keeps the
+       trim, the model and its fit.
+     - the tree (not done yet)
+   * - R30
+     - A top that included its children after ``$SIGNOFF_NETLIST`` would put the schematic leaves
+       back silently, and every command bench would claim extracted leaves.
+     - blocks every extracted row silently
+     - ``circuits/kilnread.spice`` holds instances only; the leaves' wire loads live in the top
+       and in the decks that hold a leaf without it.
+     - ``tests/test_decks.py`` expands every generated deck and fails on a subcircuit defined
+       twice
+   * - R31
+     - The macro's flat extraction holds no kr_ramp or kr_comp, so the trim's block benches cannot
+       run on it.
+     - blocks the macro's row
+     - The macro's row is the start-up deck on the whole extraction.
+     - startup row of ``signoff/kilnread_macro.toml`` (not built yet)
+   * - R32
+     - A drawn ramp with its 363 replica and 363 cascode units would roughly double the channel's
+       device count and its conversion time, and the configurations ran one after another.
+     - breaks the CI time
+     - kr_ramp's replica is fed from a divided reference current, so it needs 52 cells and 13
+       cascodes; one conversion was timed with the extracted leaves before the arrays were
+       frozen; the short configurations run side by side beside ``signoff/kilnread.toml``.
+     - CI log with each configuration's wall time; conversion_cpu_s of the frame bench
+   * - R33
+     - Four comparators and the column wire take the ramp's whole 4-sigma spare at ss_hot, and
+       kr_irefs raises the ramp current's mismatch from about 2.0 to 2.9% sigma.
+     - degrades margin at 4 channels
+     - The ramp is sized for its column, with kr_irefs in its mismatch row.
+     - column ramp rows of ``signoff/kilnread_column.toml`` (not built yet)
+   * - R34
+     - An aggressor's comparator bootstraps part of its gate capacitance onto the ramp once its
+       NMOS input turns on, which a step read near one edge cannot see.
+     - degrades margin, hides the column's limit
+     - Victims near codes 64 and 240 against dark and over-range aggressors, with a step and a
+       slope term fitted per aggressor.
+     - column crosstalk rows of ``signoff/kilnread_column.toml`` (not built yet)

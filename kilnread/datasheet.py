@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 RUN_NOTE = ROOT / "build" / "signoff-run.txt"
 DOC = ROOT / "doc"
-CONFIGS = ("kilnread", "kr_core", "ff_hot_loop")
+CONFIGS = ("kilnread", "kr_core", "kr_ramp", "kr_gainnet", "kr_trimdac", "kr_comp", "kr_bias", "ff_hot_loop")
+LEAVES = ("kr_core", "kr_ramp", "kr_gainnet", "kr_trimdac", "kr_comp", "kr_bias")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 NOISE_POINTS = {"100": 1e2, "1k": 1e3, "10k": 1e4, "100k": 1e5, "1meg": 1e6}
 
@@ -60,9 +61,11 @@ in build/signoff. {run}
 | Conversion | 259 clocks plus the 192-clock reset dwell |
 
 The sign-off corners are tt (27 C, 1.8 V), ss_hot (85 C, 1.62 V), ss_cold (0 C, 1.62 V) and ff_cold
-(0 C, 1.98 V). Every bench of signoff/kilnread.toml simulates the extracted core (kr_core, capacitance only)
-with the other blocks as schematics. A model row's figure comes from the model fitted to block simulations at
-that corner, and model agreement compares it with one conversion of the transistors (extracted core).
+(0 C, 1.98 V). Every analog leaf is drawn, and every bench of signoff/kilnread.toml simulates each leaf's
+extraction (capacitance only) with the wires between leaves as estimated loads. Each leaf also has its own
+configuration, which checks its DRC, LVS and its own row on the extraction. A model row's figure comes from the
+model fitted to block simulations at that corner, and model agreement compares it with one conversion of the
+transistors (extracted leaves).
 
 ## Results
 
@@ -76,7 +79,7 @@ trim procedure (model bench of the run above).
 
 ![Gain steps](datasheet_gain.png)
 
-Gain from the drains at each setting and corner (gain bench, extracted core).
+Gain from the drains at each setting and corner (gain bench, extracted leaves).
 
 ![Ramp against rtrim](datasheet_ramp.png)
 
@@ -85,15 +88,15 @@ transients (model bench).
 
 ![Input noise](datasheet_noise.png)
 
-Input-referred noise at 43 dB against frequency, detector resistance excluded (noise bench, extracted core,
+Input-referred noise at 43 dB against frequency, detector resistance excluded (noise bench, extracted leaves,
 .noise with each res_xhigh_po segment's thermal noise added).
 
 ## Layout
 
-![kr_core layout](kr_core_layout.png)
+![Drawn leaves](leaves_layout.png)
 
-The core (preamplifier and main amplifier) is drawn by layout/kr_core.py; signoff/kr_core.toml checks its DRC,
-LVS and bandwidth on the extraction.
+From left to right: kr_core (preamplifier and main amplifier), kr_ramp, kr_gainnet, kr_trimdac, kr_comp and
+kr_bias, each drawn by its script under layout/ from its netlist. The wires between them are not drawn yet.
 """
 
 
@@ -172,7 +175,7 @@ def source(spec, config):
     """Where a row's figure comes from: the model, the RTL, the flow, or the netlist the bench simulated."""
     bench_name = spec["figure"].split(".")[0]
     if bench_name == "model":
-        return "model (code_error against the extracted core)" if spec["figure"] == "model.code_error" else "model"
+        return "model (code_error against the extracted leaves)" if spec["figure"] == "model.code_error" else "model"
     if bench_name in ("logic", "flow"):
         return {"logic": "RTL in Icarus", "flow": "routed kr_ctrl"}[bench_name]
     found, drawn = benches(config)
@@ -184,7 +187,11 @@ def source(spec, config):
         uses = {cell for cell in drawn if re.search(rf"\b{cell}\b", cells)}
     else:
         uses = drawn & set(bench.get("cell", []))
-    return "extracted core, other blocks schematic" if uses else "schematic"
+    if not uses:
+        return "schematic"
+    if uses >= set(LEAVES):
+        return "extracted leaves"
+    return "extracted " + ", ".join(sorted(uses)) + ", other blocks schematic"
 
 
 def table(config):
@@ -267,7 +274,7 @@ def plot_corners(run, bench, name, points, xlabel, ylabel, where, logarithmic=Fa
 
 def plot_gain(run):
     plot_corners(run, "gain", "datasheet_gain.png", {sel: f"gain_db_sel{sel}" for sel in range(GAINS)},
-                 "gain[2:0]", "Gain from the drains (dB)", "gain bench, extracted core")
+                 "gain[2:0]", "Gain from the drains (dB)", "gain bench, extracted leaves")
 
 
 def plot_ramp(run):
@@ -278,7 +285,7 @@ def plot_ramp(run):
 def plot_noise(run):
     plot_corners(run, "noise", "datasheet_noise.png",
                  {hertz: f"spectrum_nv_{name}" for name, hertz in NOISE_POINTS.items()},
-                 "Frequency (Hz)", "Input noise (nV/rtHz)", "noise bench, extracted core", logarithmic=True)
+                 "Frequency (Hz)", "Input noise (nV/rtHz)", "noise bench, extracted leaves", logarithmic=True)
 
 
 def main():

@@ -8,27 +8,24 @@ kilnread is a hard-macro readout channel in SKY130 for one pixel of a sub-terahe
  iref -> kr_bias (mirror, 0.3 V level) ----------------------------> kr_ramp <- ramp_rst, rtrim
 ```
 
-| Block | File |
-|---|---|
-| Bias mirror and level | circuits/kr_bias.spice |
-| Preamplifier | circuits/kr_preamp.spice |
-| Offset trim DAC | circuits/kr_trimdac.spice |
-| Main amplifier | circuits/kr_ota.spice |
-| Gain network | circuits/kr_gainnet.spice |
-| Drawn core (preamp and OTA) | circuits/kr_core.spice, layout/kr_core.py |
-| Ramp | circuits/kr_ramp.spice |
-| Comparator | circuits/kr_comp.spice |
-| Analog top | circuits/kilnread.spice |
-| Conversion control | rtl/kr_ctrl.sv |
-| Channel model and its block fits | kilnread/model.py, kilnread/fit.py |
-| Logic testbench and channel stand-in | benches/logic/ |
-| OpenROAD flow of kr_ctrl | flow/ |
+| Block | Netlist | Layout | Configuration |
+|---|---|---|---|
+| Bias mirror and level | circuits/kr_bias.spice | layout/kr_bias.py | signoff/kr_bias.toml |
+| Core: preamplifier and main amplifier | circuits/kr_core.spice (kr_preamp.spice, kr_ota.spice) | layout/kr_core.py | signoff/kr_core.toml |
+| Offset trim DAC | circuits/kr_trimdac.spice | layout/kr_trimdac.py | signoff/kr_trimdac.toml |
+| Gain network | circuits/kr_gainnet.spice | layout/kr_gainnet.py | signoff/kr_gainnet.toml |
+| Ramp | circuits/kr_ramp.spice | layout/kr_ramp.py | signoff/kr_ramp.toml |
+| Comparator | circuits/kr_comp.spice | layout/kr_comp.py | signoff/kr_comp.toml |
+| Analog top (instances only) | circuits/kilnread.spice | not drawn yet | signoff/kilnread.toml (every bench) |
+| Conversion control | rtl/kr_ctrl.sv | flow/ (OpenROAD) | signoff/kilnread.toml (logic, flow) |
+| Channel model and its block fits | kilnread/model.py, kilnread/fit.py | | signoff/kilnread.toml (model) |
+| Logic testbench and channel stand-in | benches/logic/ | | |
 
 The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst and sel into them. kr_ctrl closes the loop in the benches through ngspice's d_cosim with Icarus, so the architecture's logic pins (clk, rst_n, start, lit, gain, code_dark, code_lit, done) are those of the co-simulated module. Its reset dwell is one parameter, 192 clocks, sized on aout's recovery after a full-scale ramp reset.
 
-The core (preamplifier and main amplifier) is drawn by layout/kr_core.py with klayout.db, from the device sizes in its netlists: both preamp halves in one common-centroid array with end dummies, the loads interdigitated, the OTA's input pair as a quad, guard rings, and ports labelled on metal. Its configuration signoff/kr_core.toml checks DRC (KLayout and Magic), LVS and the bandwidth row on the extraction, and signoff/kilnread.toml simulates the extracted core in every bench.
+Every analog leaf is drawn by its own short klayout.db script under layout/, from the device sizes in its netlist, on the device and placement functions of layout/devices.py. Matched devices share one array: the preamp halves in common centroid, the OTA's and the comparator's input pairs interdigitated, the ramp's base, trim and replica cells on one centroid, the trim DAC's bits in common centroid, the gain network's two strings interdigitated segment by segment with end dummies, and the bias units and diode strings in one array. Each leaf's configuration checks DRC (KLayout and Magic), LVS and its own row on the extraction, and signoff/kilnread.toml simulates every leaf's extraction in every bench, with the wires between leaves as estimated loads in circuits/kilnread.spice and in the decks that hold a leaf without the top. The macro top is not drawn yet.
 
-![kr_core layout](doc/kr_core_layout.png)
+![Drawn leaves, left to right: kr_core, kr_ramp, kr_gainnet, kr_trimdac, kr_comp, kr_bias](doc/leaves_layout.png)
 
 The model (kilnread/model.py) maps detector voltage to code with the circuit's own terms: preamp and network gain at each setting, the trim DAC's bit weights, the ramp's slope, bow and pedestal against rtrim, and the comparator's offset and delay, which move with its input level. The model bench fits it at each corner from block decks of its own (no deck includes the analog top), trims it with the same procedure as the transistors, and compares a mid-scale lit conversion with one transistor conversion. The logic bench runs kr_ctrl in Icarus around a stand-in of the channel that fires the comparator where the model puts the crossing, and the flow bench runs the kit's stock OpenROAD flow on kr_ctrl at 10 MHz with slow and fast Liberty and a 5% derate. kr_ctrl expects rst_n to be released synchronously to clk, as the flow's constraints assume.
 
@@ -97,7 +94,7 @@ Run each block's shortest bench at the crossings of the supply, temperature and 
 
     make crossings
 
-Draw the core into build/gds/kr_core.gds (make build does it too; the script needs KLayout's Python module):
+Draw every leaf into build/gds/ (make build does it too; the scripts need KLayout's Python module):
 
     make layout
 

@@ -82,3 +82,16 @@ Each note gives what went wrong, why, and what we changed.
 
 - With the 192-clock dwell and the extracted core, the first whole run's spec check took 41 minutes on 8 cores, and one lit conversion took 160 s of CPU. Three quarters of the transient's time points sat on the edges of the analog clock, which fed only kr_ctrl through its pin resistance and an ideal bridge and drove no analog node. The clock is now an event-domain oscillator at the same edges: the same lit conversion reads the same code (133) in 44 s, with 3465 time points instead of 9788. The other logic inputs keep their analog sources, which switch a few times a conversion.
 - A second conversion at codes that one bench had already converted repeated the first exactly. TransistorChannel runs each dark conversion once for each pair of codes, so frame's trimmed dark conversion and trimlevel's judging conversion reuse the search's conversion when the search ends on its codes.
+
+## Drawn leaves
+
+- Drawn as it stood, the ramp would have listed 895 units in its extraction, 726 of them the replica diode and its cascode at the full 1 uA, which roughly doubles the channel's device count. The replica is now fed from a divided reference current: two NMOS strings of 13 and 14 units in series pull 148 nA, so the replica needs 52 source cells and 13 cascodes. The drawn ramp lists 264 devices, and one dark conversion at tt took 27.2 s of CPU with the ramp extracted against 24.9 s with its schematic in the same tree.
+- The extracted ramp ran 6.7% slower than its schematic. Magic extracts the plates' metal 4 over the metal 3 bottom plate as about 0.19 pF beside the MIM device, and the cascode output node carried about 40 fF of wiring. The sink strings were lengthened (4% more current) and the cascodes placed beside the switches, so the trim is centred for the extracted ramp, which now reads 0.984 V at rtrim 8 at tt while its schematic reads 1.050 V.
+- The ramp's minimum-length rows failed poly.2 and li.3 with shared strips; those rows are now drawn with their fingers apart.
+- The ramp's cascode gate resistor as 13 segments of 90 um made its column 100 um tall. It is 26 segments of 45 um.
+- Source rows with unequal lane counts put the centroids of the ramp's cell groups up to 0.46 um apart in y. Every row now holds four groups, and the six groups share one centroid in the drawn geometry.
+- With an earlier drawing of the ramp's array, the ss_hot frame's static point at otrim 0 and rtrim 12 failed with a time step too small and then NaN after the retry. Removing either half of the 32 shorted end dummies made it converge, and so did the final drawing. The cause was not found; the point is fragile there.
+- Drawn as it stood, the comparator's delay at a 0.25 V input rose from 48 ns on its schematic to 159 to 169 ns on the extraction, from about 20 fF of wiring on the first gain node and 30 fF on the second. Trunks in name order had put the first gain node beside the second stage's output (about 7 fF between them). The trunks are now ordered to keep the first node short and apart (1 fF left, 99 to 110 ns at tt), and the tails are eight units each instead of four, which gives 76 to 88 ns extracted for about 16 uW more at tt. A 2:1 mirror into the first node added as much wiring as it gained (143 ns).
+- The comparator's L=0.15 inverter gates failed poly and li spacing in a shared-diffusion row. The inverter is L=0.25.
+- The level resistor's w=1 is not a width that the kit characterises. It is two segments at w=1.41 and l=63.79, which keeps the level at 0.299 V at tt.
+- The spread deck checked its operating point with its own copy of the rules. Moved to the shared script, it failed every sample, because ngspice sets const.wild only where the const plot already holds it, and the spread deck had no control block before its first analysis. It now creates the flag first, and a test holds every deck that sources the check to that.
