@@ -64,7 +64,7 @@ The figures below come from the whole sign-off run of CI on a clean clone of com
 | Each block's shortest bench at the four crossings | the specification's rows | all met, ramp step 3.03 to 3.30% | make crossings, schematic, doc/crossings.md |
 | Core area | | 85074 um2 (182.1 by 467.2 um) | layout/kr_core.py |
 
-One dark conversion took 27 to 34 s of CPU at the four corners, and the sweep 331 s of wall time, in that run. The untrimmed spread split by block (OTA pair 5.5, preamp pair 7.5, loads 3.1 LSB, 48 samples at tt on the schematic) was measured while sizing, before the bias diode was built of nine units, and was not measured again.
+One dark conversion took 27 to 34 s of CPU at the four corners, and the sweep 331 s of wall time, in that run. The untrimmed spread was split by block once more on the schematic netlists of commit 25bd9d8 (the core as drawn now, the other leaves before they were drawn), 48 samples at tt, with one block's mismatch removed in turn by mult=1e6 in a scratch copy: 9.6 LSB with every block, 9.0 without the OTA's input pair, 8.6 without the preamp pair and 9.7 without the loads. That puts about 3.3 LSB on the OTA pair and 4.3 LSB on the preamp pair in quadrature, while the loads' share is smaller than the error of a 48-sample sigma (about 1 LSB) and was not resolved. The rest, about 7.9 LSB, stays with the loads and the blocks whose mismatch was not removed (bias, trim DAC, network and comparator).
 
 ## Use
 
