@@ -76,6 +76,11 @@ rsl7 sl7s sl7 1k
 .nodeset v(xnet.ps4)=0.21 v(xnet.ps5)=0.21 v(xnet.ps6)=0.21 v(xnet.ps7)=0.21
 .nodeset v(xnet.nst1)=0.25 v(xnet.nst2)=0.28 v(xnet.nst3)=0.32
 .nodeset v(xnet.pst1)=0.23 v(xnet.pst2)=0.26 v(xnet.pst3)=0.28
+* Joints inside each quarter of the top strings, on a straight line between the quarter's ends
+.nodeset v(xnet.nst1_1)=0.22 v(xnet.nst1_2)=0.23 v(xnet.nst1_3)=0.24 v(xnet.nst2_1)=0.2575 v(xnet.nst2_2)=0.265 v(xnet.nst2_3)=0.2725
+.nodeset v(xnet.nst3_1)=0.29 v(xnet.nst3_2)=0.3 v(xnet.nst3_3)=0.31 v(xnet.nst4_1)=0.3275 v(xnet.nst4_2)=0.335 v(xnet.nst4_3)=0.3425
+.nodeset v(xnet.pst1_1)=0.215 v(xnet.pst1_2)=0.22 v(xnet.pst1_3)=0.225 v(xnet.pst2_1)=0.2375 v(xnet.pst2_2)=0.245 v(xnet.pst2_3)=0.2525
+.nodeset v(xnet.pst3_1)=0.265 v(xnet.pst3_2)=0.27 v(xnet.pst3_3)=0.275 v(xnet.pst4_1)=0.285 v(xnet.pst4_2)=0.29 v(xnet.pst4_3)=0.295
 
 .control
 set num_threads=1

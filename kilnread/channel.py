@@ -15,8 +15,12 @@ SHIFT_MARGIN = 200e-9
 # benches do.
 START_GUESS = {"level": 0.3, "aout": 0.35, "inp": 0.21, "inn": 0.21, "pre_sig": 0.2, "pre_ref": 0.2}
 START_GUESS |= {f"xnet.{side}s{tap}": 0.21 for side in "np" for tap in range(8)}
-START_GUESS |= {"xnet.nst1": 0.25, "xnet.nst2": 0.28, "xnet.nst3": 0.32,
-                "xnet.pst1": 0.23, "xnet.pst2": 0.26, "xnet.pst3": 0.28}
+# The top strings' quarter joints, and the joints inside each quarter on a straight line between its ends
+QUARTERS = {"n": (0.21, 0.25, 0.28, 0.32, 0.35), "p": (0.21, 0.23, 0.26, 0.28, 0.30)}
+for side, ends in QUARTERS.items():
+    START_GUESS |= {f"xnet.{side}st{quarter}": ends[quarter] for quarter in (1, 2, 3)}
+    START_GUESS |= {f"xnet.{side}st{quarter + 1}_{piece}": round(ends[quarter] + (ends[quarter + 1] - ends[quarter]) * piece / 4, 4)
+                    for quarter in range(4) for piece in (1, 2, 3)}
 
 
 def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True):
