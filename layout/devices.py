@@ -877,3 +877,26 @@ def floorplan(top, devices, ports, columns, mims=(), output=None, trunk_order=()
     box = canvas.cell.dbbox()
     print(f"{top}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
     return layout
+
+
+def draw(top, columns, mims=(), **options):
+    """The command line of every leaf script: draws top from its netlist into a GDS.
+
+    columns is the floorplan's columns, or a function that makes them from the devices.
+    """
+    import argparse
+
+    root = pathlib.Path(__file__).resolve().parent.parent
+    parser = argparse.ArgumentParser()
+    parser.add_argument("output", nargs="?", default=str(root / f"build/gds/{top}.gds"))
+    parser.add_argument("--netlist", default=str(root / f"circuits/{top}.spice"))
+    arguments = parser.parse_args()
+    output = pathlib.Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    subcircuits = read_spice(arguments.netlist)
+    devices, skipped = flatten(subcircuits, top)
+    if skipped:
+        print(f"left out (not drawn devices): {' '.join(skipped)}")
+    if callable(columns):
+        columns = columns(devices)
+    floorplan(top, devices, subcircuits[top]["ports"], columns, mims, output, **options)

@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 # kr_bias layout: device sizes and nets come from the netlist, placement from the groups below
 
-import argparse
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import devices as dev  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = "kr_bias"
 
 # Placement groups, by instance name inside kr_bias. Every device must land in exactly one row.
@@ -36,19 +34,5 @@ PMOS = [
 DECOUPLING = {"pattern": "xcl*", "side": "right", "across": 4}
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("output", nargs="?", default=str(ROOT / "build/gds/kr_bias.gds"))
-    parser.add_argument("--netlist", default=str(ROOT / "circuits/kr_bias.spice"))
-    arguments = parser.parse_args()
-    output = pathlib.Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    subcircuits = dev.read_spice(arguments.netlist)
-    devices, skipped = dev.flatten(subcircuits, TOP)
-    if skipped:
-        print(f"left out (not drawn devices): {' '.join(skipped)}")
-    dev.floorplan(TOP, devices, subcircuits[TOP]["ports"], {"left": NMOS, "right": PMOS}, [DECOUPLING], output)
-
-
 if __name__ == "__main__":
-    main()
+    dev.draw(TOP, {"left": NMOS, "right": PMOS}, [DECOUPLING])

@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 # kr_comp layout: device sizes and nets come from the netlist, placement from the groups below
 
-import argparse
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import devices as dev  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = "kr_comp"
 
 # Placement groups by instance name inside kr_comp, rows from the bottom up. Every device must land
@@ -36,20 +34,5 @@ PMOS = [
 TRUNKS = ["x", "nb", "vbn", "vbp", "inn", "inp", "tn", "tp", "nc", "pa", "pb", "y", "out"]
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("output", nargs="?", default=str(ROOT / "build/gds/kr_comp.gds"))
-    parser.add_argument("--netlist", default=str(ROOT / "circuits/kr_comp.spice"))
-    arguments = parser.parse_args()
-    output = pathlib.Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    subcircuits = dev.read_spice(arguments.netlist)
-    devices, skipped = dev.flatten(subcircuits, TOP)
-    if skipped:
-        print(f"left out (not drawn devices): {' '.join(skipped)}")
-    dev.floorplan(TOP, devices, subcircuits[TOP]["ports"], {"left": NMOS, "right": PMOS}, output=output,
-                 trunk_order=TRUNKS)
-
-
 if __name__ == "__main__":
-    main()
+    dev.draw(TOP, {"left": NMOS, "right": PMOS}, trunk_order=TRUNKS)

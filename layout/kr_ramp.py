@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 # kr_ramp layout: device sizes and nets come from the netlist, placement from the groups below
 
-import argparse
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import devices as dev  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = "kr_ramp"
 
 # Source array: base cells (U), replica diode (R) and the trim cells of bits 0 to 3 (A to D) in two-finger
@@ -59,19 +57,5 @@ RIGHT = [
 CAPACITOR = {"pattern": "xc*", "side": "right", "across": 2}
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("output", nargs="?", default=str(ROOT / "build/gds/kr_ramp.gds"))
-    parser.add_argument("--netlist", default=str(ROOT / "circuits/kr_ramp.spice"))
-    arguments = parser.parse_args()
-    output = pathlib.Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    subcircuits = dev.read_spice(arguments.netlist)
-    devices, skipped = dev.flatten(subcircuits, TOP)
-    if skipped:
-        print(f"left out (not drawn devices): {' '.join(skipped)}")
-    dev.floorplan(TOP, devices, subcircuits[TOP]["ports"], {"left": LEFT, "right": RIGHT}, [CAPACITOR], output)
-
-
 if __name__ == "__main__":
-    main()
+    dev.draw(TOP, {"left": LEFT, "right": RIGHT}, [CAPACITOR])
