@@ -33,38 +33,49 @@ doc/datasheet.md holds the table of every row at every corner of the last whole 
 
 ## Results
 
-The figures below come from the whole sign-off run of CI on a clean clone of commit 04becc1 (2026-12-23, `bash .ci/run` with an empty HOME, 8 cores, 16.9 minutes), unless the last column names another run. In signoff/kilnread.toml every bench that holds the core simulates its extraction (kr_core, capacitance only) with the other blocks as schematics; the ramp bench holds no core. That run ended SIGNOFF PASS for signoff/kilnread.toml, signoff/kr_core.toml and signoff/ff_hot_loop.toml, with signoff/pending empty, and all four planted faults were caught. doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source and the main curves.
+The figures below come from the whole sign-off run of CI on a clean clone of commit b0c4dff (2026-12-23, `bash .ci/run` with an empty HOME, 8 cores, 40.7 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only) with the wires between leaves as estimated loads. That run ended SIGNOFF PASS for all eight configurations, and every planted fault was caught (three in kilnread.toml, one each in kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the macro top and the column, which are not built yet. The commits after b0c4dff move the leaf scripts' command line into layout/devices.py (the six GDS files compare equal before and after) and rewrite the documents from that run; they were not run through CI again. doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source and the main curves.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| Dark code after trim, 43 dB | 14 to 18 | 16 at all four corners | frame, extracted core, CI run |
-| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.81 to +0.66 LSB | trimlevel, extracted core, CI run |
-| Untrimmed dark level spread, 48 mismatch samples at tt | sigma at most 15 LSB | 9.5 LSB | spread, extracted core, CI run |
-| Untrimmed dark code (otrim 64, rtrim 8) | printed | 9 to 19 | frame, extracted core, CI run |
-| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 106 to 138 | frame, extracted core, CI run |
-| Over-range conversion, 12 mV at 43 dB | 255 | 255 at all four corners | frame, extracted core, CI run |
-| Level shift from count start to two clocks before the dark crossing | at most 0.25 LSB | -0.013 to -0.006 LSB | frame, extracted core, CI run |
-| Gain steps | 0.6 to 1.4 dB | 0.9986 to 1.004 dB | gain, extracted core, CI run |
-| Bandwidth at 43 dB | at least 20 kHz | 41.3 kHz (ss_hot) to 52.1 kHz | bandwidth, extracted core, CI run (both configurations) |
-| Phase margin at 36 dB | at least 55 degrees | 64.8 (ss_cold) to 68.9 degrees | loop, extracted core, CI run |
-| Input noise at 10 kHz, 43 dB | at most 90 (60 at tt) nV/rtHz | 29.8 (ss_cold) to 32.8 (ss_hot) nV/rtHz | noise, extracted core, CI run |
-| Ramp full scale after trim | 0.97 to 1.03 V | 0.992 to 1.013 V, 3.285 to 3.296% a trim step | ramp, schematic, CI run |
-| Ramp full scale after trim, 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.984 to 1.025 V | ramp, schematic, CI run |
-| Start-up settling | at most 100 us | 21.4 to 26.5 us | startup, extracted core, CI run |
-| Analog power | at most 250 uW | 162.2 uW (tt) | power, extracted core, CI run |
-| Code reversals over 3 levels at 8 gains | 0 | 0 (tt) | sweep, extracted core, CI run |
-| Drift of the dark code after a 27 C trim | printed | 0 (0 C), 0 (85 C) | drift, extracted core, CI run |
-| Model against one transistor conversion near code 128, 43 dB | at most 3 codes (tt) | 1 code | model bench, model against the extracted core, CI run |
-| Integral nonlinearity over all codes | at most 1 LSB (stretch) | 0.034 to 0.061 LSB | model bench, model, CI run |
+| Dark code after trim, 43 dB | 14 to 18 | 15 to 17 | frame, extracted leaves, CI run |
+| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.73 to +0.54 LSB | trimlevel, extracted leaves, CI run |
+| Untrimmed dark level spread, 48 mismatch samples at tt | sigma at most 15 LSB | 10.7 LSB | spread, extracted leaves, CI run |
+| Untrimmed dark code (otrim 64, rtrim 8) | printed | 10 to 21 | frame, extracted leaves, CI run |
+| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 107 to 137 | frame, extracted leaves, CI run |
+| Over-range conversion, 12 mV at 43 dB | 255 | 255 at all four corners | frame, extracted leaves, CI run |
+| Level shift from count start to two clocks before the dark crossing | at most 0.25 LSB | -0.013 to -0.007 LSB | frame, extracted leaves, CI run |
+| Gain steps | 0.6 to 1.4 dB | 0.9986 to 1.0038 dB | gain, extracted leaves, CI run (kilnread.toml and kr_gainnet.toml) |
+| Bandwidth at 43 dB | at least 20 kHz | 43.7 kHz (ss_hot) to 54.5 kHz | bandwidth, extracted leaves, CI run |
+| Phase margin at 36 dB | at least 55 degrees | 59.5 (ss_cold) to 64.1 degrees | loop, extracted leaves, CI run |
+| Input noise at 10 kHz, 43 dB | at most 90 (60 at tt) nV/rtHz | 29.8 (ss_cold) to 32.8 (ss_hot) nV/rtHz | noise, extracted leaves, CI run |
+| Ramp full scale after trim | 0.97 to 1.03 V | 0.991 to 1.011 V (kilnread.toml), 0.984 to 0.999 V (kr_ramp.toml) | ramp, extracted ramp, CI run |
+| Ramp full scale after trim, 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.984 to 1.016 V | ramp, extracted leaves, CI run |
+| Offset trim step at 43 dB (own row) | 0.95 to 1.5 LSB | 1.06 to 1.45 LSB | trimstep, extracted trim DAC, CI run of kr_trimdac.toml |
+| Comparator delay at 39 mV/us, worst of eight input levels (own row) | at most 100 ns | 76.3 to 88.4 ns | comparator, extracted comparator, CI run of kr_comp.toml |
+| Start-up settling | at most 100 us | 21.1 to 25.6 us (channel), 23.2 to 28.1 us (kr_bias.toml) | startup, extracted leaves, CI run |
+| Analog power | at most 250 uW | 177.1 uW (tt) | power, extracted leaves, CI run |
+| Code reversals over 3 levels at 8 gains | 0 | 0 (tt) | sweep, extracted leaves, CI run |
+| Drift of the dark code after a 27 C trim | printed | 0 (0 C), 1 (85 C) | drift, extracted leaves, CI run |
+| Model against one transistor conversion near code 128, 43 dB | at most 3 codes (tt) | 1 code | model bench, model against the extracted leaves, CI run |
+| Integral nonlinearity over all codes | at most 1 LSB (stretch) | 0.006 to 0.172 LSB | model bench, model, CI run |
 | Logic bench mismatches, codes compared, unknown outputs after reset | 0, at least 256, 0 | 0, 265, 0 | logic, RTL in Icarus, CI run |
 | Route violations, setup and hold slack at slow and fast Liberty, derate | 0, at least 0, at least 0, at least 5% | 0, 1.38 ns, 0.10 ns, 5% | flow, routed kr_ctrl, CI run |
-| Loop gain and phase margin at ff, 85 C, 1.62 V, res and cap high | at least 65 dB and 55 degrees (own rows) | 79.0 dB, 67.0 degrees | loop, extracted core, CI run of signoff/ff_hot_loop.toml |
-| Ramp trim range left for mismatch, 16 samples | 4 sigma (budget) | 6.0 sigma (ss_hot), 5.8 sigma (ff_cold) | ramp, schematic, runs made while sizing (doc/failures.md) |
-| Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 168 clocks after a reset | make backtoback, extracted core, doc/backtoback.md |
-| Each block's shortest bench at the four crossings | the specification's rows | all met, ramp step 3.03 to 3.30% | make crossings, schematic, doc/crossings.md |
-| Core area | | 85074 um2 (182.1 by 467.2 um) | layout/kr_core.py |
+| Loop gain and phase margin at ff, 85 C, 1.62 V, res and cap high | at least 65 dB and 55 degrees (own rows) | 79.0 dB, 62.0 degrees | loop, extracted leaves, CI run of signoff/ff_hot_loop.toml |
+| Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 168 clocks after a reset | make backtoback, extracted core with the other leaves as schematics, doc/backtoback.md (not run again on the drawn leaves) |
+| Each block's shortest bench at the four crossings | the specification's rows | all met, ramp step 3.03 to 3.30% | make crossings, schematic, doc/crossings.md (before the leaves were drawn, not run again) |
 
-One dark conversion took 27 to 34 s of CPU at the four corners, and the sweep 331 s of wall time, in that run. The untrimmed spread was split by block once more on the schematic netlists of commit 25bd9d8 (the core as drawn now, the other leaves before they were drawn), 48 samples at tt, with one block's mismatch removed in turn by mult=1e6 in a scratch copy: 9.6 LSB with every block, 9.0 without the OTA's input pair, 8.6 without the preamp pair and 9.7 without the loads. That puts about 3.3 LSB on the OTA pair and 4.3 LSB on the preamp pair in quadrature, while the loads' share is smaller than the error of a 48-sample sigma (about 1 LSB) and was not resolved. The rest, about 7.9 LSB, stays with the loads and the blocks whose mismatch was not removed (bias, trim DAC, network and comparator).
+| Leaf | Area | Extracted devices (dummies included) | Configuration's wall time in the CI run (1 core) |
+|---|---|---|---|
+| kr_core | 84218 um2 | 391 | 140 s |
+| kr_ramp | 25209 um2 | 264 | 433 s |
+| kr_gainnet | 40072 um2 | 108 | 531 s |
+| kr_trimdac | 22403 um2 | 267 | 293 s |
+| kr_comp | 5214 um2 | 49 | 159 s |
+| kr_bias | 36728 um2 | 76 | 478 s |
+
+signoff/kilnread.toml took 2434 s on 6 cores and signoff/ff_hot_loop.toml 44 s, so the whole CI took 40.7 minutes, over the 30 minutes that the plan aims at. One dark conversion took 70.6 to 90.0 s of CPU at the four corners with every leaf extracted (27 to 34 s with only the core extracted in the run of 04becc1), and the sweep 572 s of wall time. The ramp's redesign kept its own share small (27.2 s against 24.9 s with its schematic, at tt, measured while drawing it), so most of the rise comes with the extracted gain network and trim DAC; it has not been split further.
+
+The untrimmed spread was split by block once more on the schematic netlists of commit 25bd9d8 (the core as drawn now, the other leaves before they were drawn), 48 samples at tt, with one block's mismatch removed in turn by mult=1e6 in a scratch copy: 9.6 LSB with every block, 9.0 without the OTA's input pair, 8.6 without the preamp pair and 9.7 without the loads. That puts about 3.3 LSB on the OTA pair and 4.3 LSB on the preamp pair in quadrature, while the loads' share is smaller than the error of a 48-sample sigma (about 1 LSB) and was not resolved. The rest, about 7.9 LSB, stays with the loads and the blocks whose mismatch was not removed (bias, trim DAC, network and comparator).
 
 ## Use
 
