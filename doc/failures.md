@@ -96,3 +96,7 @@ Each note gives what went wrong, why, and what we changed.
 - The level resistor's w=1 is not a width that the kit characterises. It is two segments at w=1.41 and l=63.79, which keeps the level at 0.299 V at tt.
 - The spread deck checked its operating point with its own copy of the rules. Moved to the shared script, it failed every sample, because ngspice sets const.wild only where the const plot already holds it, and the spread deck had no control block before its first analysis. It now creates the flag first, and a test holds every deck that sources the check to that.
 - With every leaf extracted, the gain, loop and bandwidth decks and the model fit's first point ended on false operating points at ss_cold, and the gain and loop decks spent over 14 minutes of CPU in a transient operating point before the run was stopped. The network's top strings are now written in the sixteen pieces that the layout draws, and the joints inside each quarter had no start guess. They now start on a straight line between their quarter's ends, and the three decks meet their rows at ss_cold (gain steps 1.0018 to 1.0038 dB, 48.8 kHz, 59.5 degrees after two retries).
+
+## CI time
+
+- With every leaf extracted, one dark conversion took 70.6 to 90.0 s of CPU at the four corners in the CI run of b0c4dff, against 27 to 34 s with only the core extracted, and signoff/kilnread.toml took 2434 s on 6 cores. The whole CI took 40.7 minutes, over the 30 minutes aimed at. The ramp's own share is small (27.2 s against 24.9 s at tt), so the rise comes with the extracted network and trim DAC, and it is not mended yet.
