@@ -1,6 +1,7 @@
 # SKY130 device drawing with klayout.db: MOS finger rows, poly resistor rows, MIM plates, rings,
 # and the row, block and trunk placement that the leaf scripts share
 
+import argparse
 import fnmatch
 import math
 import pathlib
@@ -884,8 +885,6 @@ def draw(top, columns, mims=(), **options):
 
     columns is the floorplan's columns, or a function that makes them from the devices.
     """
-    import argparse
-
     root = pathlib.Path(__file__).resolve().parent.parent
     parser = argparse.ArgumentParser()
     parser.add_argument("output", nargs="?", default=str(root / f"build/gds/{top}.gds"))
