@@ -57,10 +57,11 @@ unit: build
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off on every configuration; SIGNOFF FAIL or ERROR stops the build.
-# signoff/kilnread.toml, the long one, runs on SIGNOFF_CORES cores, and the short configurations run
-# side by side beside it on one core each. Each log is printed whole as its run ends, with its wall time.
+# signoff/kilnread.toml, the long one, runs SIGNOFF_CORES jobs at a time, and the short configurations run
+# side by side beside it, one job each, on the same cores: they end in the first minutes, and the long
+# one then has every core. Each log is printed whole as its run ends, with its wall time.
 # build/signoff-run.txt names the run for make datasheet.
-SIGNOFF_CORES ?= 6
+SIGNOFF_CORES ?= $(shell nproc)
 LONG_CONFIG := signoff/kilnread.toml
 
 signoff: build
@@ -72,7 +73,7 @@ signoff: build
 	  cores=1; [ $$config = $(LONG_CONFIG) ] && cores=$(SIGNOFF_CORES); \
 	  ( start=$$(date +%s); \
 	    signoff run $$config -j $$cores > $(BUILD)/signoff-$$name.log 2>&1; \
-	    line="Wall time of $$config: $$(( $$(date +%s) - start )) s on $$cores cores"; \
+	    line="Wall time of $$config: $$(( $$(date +%s) - start )) s with -j $$cores"; \
 	    flock $(BUILD)/signoff-run.txt sh -c "cat $(BUILD)/signoff-$$name.log; echo '$$line'; echo '$$line' >> $(BUILD)/signoff-run.txt" ) & \
 	done; wait
 	@failed=0; for config in $(CONFIGS); do \

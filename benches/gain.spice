@@ -25,12 +25,26 @@ while k < 11
   alterparam otrim = $&otrimnow
   reset
   option gminsteps=1
-  op
+  * ngspice solves the operating point again for every ac, so at each gain the point that is checked
+  * is the AC's own, which keepopinfo keeps in the plot before the AC plot. The trim ends need the
+  * operating point alone.
+  option keepopinfo
+  if k < 8
+    ac lin 1 100 100
+    setplot previous
+  else
+    op
+  end
   source $ROOT/benches/op_check.ngs
   if const.wild
     let const.retries = const.retries + 1
     option gminsteps=100 srcsteps=300
-    op
+    if k < 8
+      ac lin 1 100 100
+      setplot previous
+    else
+      op
+    end
     source $ROOT/benches/op_check.ngs
     let const.falsepoints = const.falsepoints + const.wild
   end
@@ -50,7 +64,7 @@ while k < 11
   if k < 8
     let vout = v(aout)
     echo "op_aout_sel$&k = $&vout"
-    ac lin 1 100 100
+    setplot next
     let gnow = db(v(aout)/v(det_a))
 
     * An AC point with no gain sits on a false operating point that the voltages above did not show.
@@ -59,10 +73,12 @@ while k < 11
       let const.retries = const.retries + 1
       reset
       option gminsteps=100 srcsteps=300
-      op
+      option keepopinfo
+      ac lin 1 100 100
+      setplot previous
       source $ROOT/benches/op_check.ngs
       let const.falsepoints = const.falsepoints + const.wild
-      ac lin 1 100 100
+      setplot next
       let gnow = db(v(aout)/v(det_a))
       if gnow lt 20
         echo "no gain at sel $&selnow"

@@ -153,7 +153,7 @@ alterparam r_ps9 = $r_ps9
 alterparam r_ps10 = $r_ps10
 alterparam r_ps11 = $r_ps11
 
-* Gain from the drains at 10 kHz
+* Gain from the drains, at 10 kHz and at each point of the spectrum
 reset
 option gminsteps=1
 op
@@ -165,16 +165,29 @@ if const.wild
   source $ROOT/benches/op_check.ngs
   let const.falsepoints = const.falsepoints + const.wild
 end
-ac lin 1 10k 10k
-let gain = mag(v(aout)/v(det_a))
+* ngspice solves the operating point again for every ac and noise analysis, so each spectrum is one
+* sweep at one decade a point. The noisy segment copies cancel in the AC solution, so one gain sweep
+* serves both noise runs.
+ac dec 1 100 1meg
+let points = length(frequency)
+let gain = mag(v(aout)[2]/v(det_a)[2])
 set gain = "$&gain"
+let g_100 = mag(v(aout)[0]/v(det_a)[0])
+set g_100 = "$&g_100"
+let g_1k = mag(v(aout)[1]/v(det_a)[1])
+set g_1k = "$&g_1k"
+let g_100k = mag(v(aout)[3]/v(det_a)[3])
+set g_100k = "$&g_100k"
+let g_1meg = mag(v(aout)[4]/v(det_a)[4])
+set g_1meg = "$&g_1meg"
+set points = "$&points"
 
 * Model noise alone
 noise v(aout) v.xdet.vsrc_a lin 1 10k 10k
 let model = 1e9*onoise_spectrum/$gain
 set model = "$&model"
 
-* With the added segment noise
+* With the added segment noise, at 100 Hz, 1 kHz, 10 kHz, 100 kHz and 1 MHz
 alterparam added = 1
 reset
 option gminsteps=1
@@ -187,22 +200,25 @@ if const.wild
   source $ROOT/benches/op_check.ngs
   let const.falsepoints = const.falsepoints + const.wild
 end
-noise v(aout) v.xdet.vsrc_a lin 1 10k 10k
-let total = 1e9*onoise_spectrum/$gain
-* Figures, withheld after a false point or an AC point with no gain
-if const.falsepoints = 0 and $gain gt 10
+noise v(aout) v.xdet.vsrc_a dec 1 100 1meg
+* A sweep ends in the plot of its integrated noise; the spectrum is the plot before it.
+setplot previous
+let total = 1e9*onoise_spectrum[2]/$gain
+* Figures, withheld after a false point, an AC point with no gain or a sweep of other points
+if const.falsepoints = 0 and $gain gt 10 and $points = 5 and length(onoise_spectrum) = 5
   echo "input_nv = $&total"
   echo "input_nv_model = $model"
 
   * Spectrum for the datasheet, each point against its own gain
-  foreach freq 100 1k 10k 100k 1meg
-    ac lin 1 $freq $freq
-    let gain_now = mag(v(aout)/v(det_a))
-    set gain_now = "$&gain_now"
-    noise v(aout) v.xdet.vsrc_a lin 1 $freq $freq
-    let density = 1e9*onoise_spectrum/$gain_now
-    echo "spectrum_nv_$freq = $&density"
-  end
+  let density = 1e9*onoise_spectrum[0]/$g_100
+  echo "spectrum_nv_100 = $&density"
+  let density = 1e9*onoise_spectrum[1]/$g_1k
+  echo "spectrum_nv_1k = $&density"
+  echo "spectrum_nv_10k = $&total"
+  let density = 1e9*onoise_spectrum[3]/$g_100k
+  echo "spectrum_nv_100k = $&density"
+  let density = 1e9*onoise_spectrum[4]/$g_1meg
+  echo "spectrum_nv_1meg = $&density"
 end
 .endc
 .end

@@ -28,16 +28,21 @@ rrtrim0 rtrim0 0 1k
 rrtrim1 rtrim1 0 1k
 rrtrim2 rtrim2 0 1k
 
+* Clock, rising at 50.5 ns plus whole clocks; start is sampled by the edge at 350.5 ns.
+* The clock reaches only kr_ctrl, so it is made in the event domain, as in the conversion decks. As an
+* analog pulse through the pin resistance it drove no analog node, and its edges took most of the time
+* points.
+vclk_control clk_control 0 1
+aclk clk_control d_clk clock
+.model clock d_osc(cntl_array=[0 2] freq_array=[1e+07 1e+07] duty_cycle=0.5 init_phase=0 rise_delay=5e-10 fall_delay=5e-10)
+
 * Logic inputs
-* Rising clock edges are centred on 50.5 ns plus whole clocks. start is sampled by the edge at 350.5 ns.
-vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 vrst_n rst_n_s 0 pwl(0 0 220n 0 221n {vdd})
 vstart start_s 0 pwl(0 0 300n 0 301n {vdd} 400n {vdd} 401n 0)
 vlit lit_s 0 0
 vgain0 gain0_s 0 {vdd}
 vgain1 gain1_s 0 {vdd}
 vgain2 gain2_s 0 {vdd}
-rclk clk_s clk 1k
 rrst_n rst_n_s rst_n 1k
 rstart start_s start 1k
 rlit lit_s lit 1k
@@ -47,7 +52,7 @@ rgain2 gain2_s gain2 1k
 
 * kr_ctrl in Icarus
 * The test logic around it makes no further start.
-ain [clk rst_n start lit gain0 gain1 gain2 cmp] [d_clk d_rst_n d_start d_lit d_gain0 d_gain1 d_gain2 d_cmp] pin_in
+ain [rst_n start lit gain0 gain1 gain2 cmp] [d_rst_n d_start d_lit d_gain0 d_gain1 d_gain2 d_cmp] pin_in
 .model pin_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 vtest_low test_low 0 0
 atest_low [test_low] [d_test_low] pin_in
@@ -99,6 +104,9 @@ afinished [d_finished] [finished] marker_out
 
 * One conversion, from the start edge to kr_ctrl's end marker
 * The transient's bound lies far beyond any conversion; the deck fails if the marker never comes.
+* Its largest time step is the conversion decks' second one (kilnread.conversion, RETRY_STEP): with
+* their first, 40 ns, the deck met a time reversal in the Icarus shim at the end marker, which the
+* sign-off reads as an error.
 .control
 set num_threads=1
 save i(vdda) v(finished) v(vdda)

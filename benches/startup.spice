@@ -42,8 +42,10 @@ ccmp cmp 0 5f
 * res_xhigh_po overflows on early Newton steps without a shunt (3 uV at aout)
 .option rshunt=1e12
 
+* Largest time step 200 ns: at tt with every leaf extracted the settling read 22.94 us with 50 ns,
+* 22.96 us with 200 ns and 22.93 us with 500 ns, in 6037, 1570 and 664 time points.
 .control
-tran 50n 300u uic
+tran 50n 300u 0 200n uic
 let last = length(time) - 1
 let below = time * (v(vdda) lt 0.9 * v(vdda)[last])
 let t90 = vecmax(below)

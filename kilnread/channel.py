@@ -23,8 +23,13 @@ for side, ends in QUARTERS.items():
                     for quarter in range(4) for piece in (1, 2, 3)}
 
 
-def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True):
-    """The analog top with its logic lines held by DC sources, as while idle."""
+# A warm start leaves out the nodes this close to a rail, V
+RAIL_MARGIN = 0.1
+
+
+def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True, guess=None):
+    """The analog top with its logic lines held by DC sources, as while idle. The solver starts from guess
+    ({node: volts} of a whole point, with the xdut. prefix) where one is given, else from START_GUESS."""
     lines = ["xdut vdda vddd 0 det_a det_b iref ramp_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cmp",
              "+ otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 otrim6 rtrim0 rtrim1 rtrim2 rtrim3 kilnread",
              f"xdet det_a det_b 0 kr_detector vdet={vdet}",
@@ -35,7 +40,10 @@ def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True):
     lines += spice.bits("sel", 1 << sel, 8)
     lines += [f"vrst ramp_rst_s 0 {'{vdd}' if ramp_rst else 0}", "rrst ramp_rst_s ramp_rst 1k"]
 
-    lines += [f".nodeset v(xdut.{node})={volts}" for node, volts in (START_GUESS | {"ramp": 0.3}).items()]
+    if guess:
+        lines += [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(guess.items())]
+    else:
+        lines += [f".nodeset v(xdut.{node})={volts}" for node, volts in (START_GUESS | {"ramp": 0.3}).items()]
     return lines
 
 
@@ -56,6 +64,7 @@ class TransistorChannel:
         self.full_scales = {}
         self.comparator = None
         self.darks = {}
+        self.points = {}
 
     def ramp_full_scale(self, rtrim):
         if rtrim not in self.full_scales:
@@ -93,18 +102,40 @@ class TransistorChannel:
         """Place of a dark conversion's crossing in counts."""
         return self.dark(rtrim, otrim).position
 
+    def point(self, otrim, rtrim, vdet=0.0):
+        """Operating point with the ramp held in reset, checked and solved again when false, found once for
+        each pair of codes and detector input: {node: volts}.
+
+        The solver starts from the point found before at the nearest otrim (then rtrim) and the same
+        detector input, where there is one, so only the first point of a channel starts from START_GUESS.
+        Nodes within RAIL_MARGIN of either rail there are left out of that start: they are the trim bits'
+        complements and the switch nodes, which the new codes throw to the other rail, and Newton's method
+        did not converge from a start that held them on the old one (tt, otrim 64 to 65), while the
+        remaining nodes are within a few millivolts of the answer."""
+        if (otrim, rtrim, vdet) not in self.points:
+            from .conversion import static_point
+            near = sorted((abs(o - otrim), abs(r - rtrim), o, r) for o, r, v in self.points if v == vdet)
+            guess = None
+            if near:
+                start = self.points[near[0][2], near[0][3], vdet]
+                top = max(start.values())
+                guess = {node: volts for node, volts in start.items()
+                         if RAIL_MARGIN < volts < top - RAIL_MARGIN}
+            name = f"settled_o{otrim}_r{rtrim}" + (f"_{vdet * 1e3:.3f}mv" if vdet else "")
+            point, cpu = static_point(self.folder, self.header, self.netlist, gain=self.sel, otrim=otrim,
+                                      rtrim=rtrim, vdet=vdet, name=name, guess=guess)
+            self.cpu += cpu
+            self.runs += 1
+            self.points[otrim, rtrim, vdet] = point
+            aout, level = point["xdut.aout"], point["xdut.level"]
+            report(f"settled {f'point at {vdet * 1e3:.2f} mV' if vdet else 'dark point'} at otrim {otrim}, "
+                   f"rtrim {rtrim}: aout {aout:.4f} V, {(aout - level) * 1e3:.2f} mV above the level")
+        return self.points[otrim, rtrim, vdet]
+
     def settled(self, otrim, rtrim, vdet=0.0):
-        """Operating point with the ramp held in reset, checked and solved again when false: aout and
-        the level, V."""
-        from .conversion import static_point
-        point, cpu = static_point(self.folder, self.header, self.netlist, gain=self.sel, otrim=otrim,
-                                  rtrim=rtrim, vdet=vdet, name=f"settled_o{otrim}_r{rtrim}")
-        self.cpu += cpu
-        self.runs += 1
-        aout, level = point["xdut.aout"], point["xdut.level"]
-        report(f"settled dark point at otrim {otrim}, rtrim {rtrim}: aout {aout:.4f} V, "
-               f"{(aout - level) * 1e3:.2f} mV above the level")
-        return aout, level
+        """aout and the level of that operating point, V."""
+        point = self.point(otrim, rtrim, vdet)
+        return point["xdut.aout"], point["xdut.level"]
 
     def level(self):
         return self.settled(64, 8)[1]
@@ -118,7 +149,8 @@ class TransistorChannel:
         from .conversion import simulate
         result = simulate(self.folder / name, header=self.header, netlist=self.netlist, vdet=vdet,
                           gain=self.sel, otrim=otrim, rtrim=rtrim, lits=(vdet > 0,),
-                          stop_after_latch=True, level_shift_window=level_shift_window, crossing=crossing)
+                          stop_after_latch=True, level_shift_window=level_shift_window, crossing=crossing,
+                          point=self.point(otrim, rtrim, vdet))
         self.cpu += result.cpu_seconds
         self.runs += 1
         place = "" if result.position is None else f", comparator at count {result.position:.2f}"

@@ -25,6 +25,13 @@ RELEASE = 20e-9
 RESET_END = 220e-9
 START_TOLERANCE = 2e-3
 WAVEFORM_DATA = "conversion_waves.txt"
+# Largest time step of a conversion, and of its second run after a time reversal in the Icarus shim.
+# The 50 conversions of the sign-off run of b4dc2d3 (every leaf extracted; the trimlevel samples and
+# every frame conversion), run again at 40 ns, wrote the same codes, and their crossings moved at most
+# 0.014 counts from the 10 ns runs, in about 720 time points against 2300. Eight of them met a reversal
+# at 40 ns and four at 20 ns; none did at 10 ns.
+MAX_STEP = 40e-9
+RETRY_STEP = 10e-9
 PIN_OHMS = "1k"
 VVP_LINK = "kr_ctrl_cosim.vvp"
 
@@ -113,7 +120,7 @@ def _detector(path, vdet):
 
 def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet=0.0, gain=7,
                     otrim=64, rtrim=8, stop_after_latch=False, restart=None, start_point=None,
-                    top=DEFAULT_TOP, detector=DEFAULT_DETECTOR, max_step=10e-9):
+                    top=DEFAULT_TOP, detector=DEFAULT_DETECTOR, max_step=MAX_STEP):
     """The text of a deck for one conversion, or several back to back, each started by the test logic one
     clock after the previous one ends. lits gives lit for each conversion. With restart, the first of
     them starts during count number restart of an earlier conversion, which it cuts short. start_point
@@ -259,18 +266,22 @@ def _last_point(path):
 
 
 def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0, top=DEFAULT_TOP,
-                 detector=DEFAULT_DETECTOR, name="static_point"):
+                 detector=DEFAULT_DETECTOR, name="static_point", guess=None):
     """Operating point of the channel with its logic lines held idle by DC sources: {node: volts} of every
     node inside the channel, and the CPU seconds it took.
 
+    guess ({node: volts}, every node of a neighbouring point) replaces the solver's start guesses. Each
+    code of a trim search moves the trim currents alone, so the solver starts a few millivolts from the
+    answer and needs no gmin stepping; the check below judges the point as it judges any other.
     A false point (kilnread.oppoint; the inputs' rule only below full scale) is solved again with the
-    spice3 gmin ladder and finer source steps. Where that too ends on a false point, the channel settles in a transient from the solver's start guesses, and the operating point
-    is solved once more from where it settled. A point that is still false raises."""
+    spice3 gmin ladder and finer source steps. Where that too ends on a false point, the channel settles
+    in a transient from the solver's start guesses, and the operating point is solved once more from
+    where it settled. A point that is still false raises."""
     from .channel import static_channel
     check = oppoint.check_lines("xdut.", linear=vdet * 10 ** ((36 + gain) / 20) < LINEAR_SWING)
     base = [f"* static channel at gain {gain}, otrim {otrim}, rtrim {rtrim}, vdet {vdet:.6g} V",
             f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', f'.include "{detector}"']
-    base += static_channel(otrim, rtrim, gain, vdet)
+    base += static_channel(otrim, rtrim, gain, vdet, guess=guess)
     solve = [".control", "set num_threads=1", "let retries = 0", "op", *check,
              "if wild", "  let const.retries = 1", "  option gminsteps=100 srcsteps=300", "  op",
              *["  " + line for line in check], "end", "let false_point = wild", "print false_point",
@@ -333,11 +344,12 @@ def level_shift(time, level, begin, end):
 
 
 def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", level_shift_window=None,
-             **options):
+             point=None, guess=None, **options):
     """Writes the deck into folder, runs it from the static channel's operating point and returns a
     Result. A failed or garbled run, or a start that differs from that point, raises. level_shift_window
     (seconds before the crossing) asks for the level's move from count start to that time, which is
-    None when the crossing comes sooner."""
+    None when the crossing comes sooner. point is that operating point where a static_point at the same
+    gain, codes and detector input has already found it; otherwise it is found here, from guess."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(header or os.environ.get("SIGNOFF_HEADER", ""))
@@ -355,14 +367,16 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
 
     crossing = options.pop("crossing", False)
     lits = tuple(options.get("lits", (False,)))
-    point, static_cpu = static_point(folder, header, netlist, gain=options.get("gain", 7),
-                                     otrim=options.get("otrim", 64), rtrim=options.get("rtrim", 8),
-                                     vdet=options.get("vdet", 0.0))
+    static_cpu = 0.0
+    if point is None:
+        point, static_cpu = static_point(folder, header, netlist, gain=options.get("gain", 7),
+                                         otrim=options.get("otrim", 64), rtrim=options.get("rtrim", 8),
+                                         vdet=options.get("vdet", 0.0), guess=guess)
     wanted = [f"conv{len(lits)}_bit{bit}" for bit in range(8)] + ["end_s", "bound_s"]
     wanted += ["start_level", "start_aout", "start_ramp"]
     cpu = 0.0
     runs = []
-    for step in (options.get("max_step", 10e-9), options.get("max_step", 10e-9) / 2):
+    for step in (options.get("max_step", MAX_STEP), RETRY_STEP):
         deck = conversion_deck(header, netlist, f"./{VVP_LINK}", start_point=point, **(options | {"max_step": step}))
         found, more = spice.run(deck, folder, name, wanted, tolerated=REVERSAL)
         cpu += more
@@ -373,8 +387,8 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
         (folder / f"{name}.log").rename(folder / f"{name}_step{len(runs)}.log")
     else:
         # Icarus cannot step back, so a time step that ngspice rejects after kr_ctrl has run ahead
-        # shows as a time reversal. A run with half the largest step moves every step; where it meets
-        # one too, the conversion stands only if both runs wrote the same codes at the same times.
+        # shows as a time reversal. A run with RETRY_STEP moves every step; where it meets one too,
+        # the conversion stands only if both runs wrote the same codes at the same times.
         keys = [key for key in runs[0] if re.fullmatch(r"conv\d+_bit\d|latch\d+_s", key)]
         if any(abs(runs[0][key] - runs[1].get(key, float("inf"))) > 1e-9 for key in keys):
             raise SimulationError(f"{folder / name}: two runs with a time reversal in the Icarus shim disagree")

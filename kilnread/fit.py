@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from . import oppoint, spice
-from .channel import START_GUESS
+from .channel import RAIL_MARGIN, START_GUESS
 from .comparator import SLOPE as COMPARATOR_SLOPE
 from .comparator import comparator_crossing, on_trip, servo_deck
+from .ramp import MAX_STEP as RAMP_MAX_STEP
 from .ramp import read_waveforms
 from .model import GAINS, OFFSET_BITS, RAMP_BITS, Model
 from .spice import ROOT, SimulationError
@@ -150,13 +151,15 @@ def amplifier_deck(header, netlist, points, start=None):
 
 def read_start(path):
     """{node: volts} of the circuit's nodes in a 'print all' listing. Device-internal nodes are left out,
-    and so are the nodes that the sources of each point drive."""
+    and so are the nodes that the sources of each point drive and the nodes within RAIL_MARGIN of a
+    rail, which the next point's codes may throw to the other one (kilnread.channel)."""
     point = {}
     for line in Path(path).read_text().splitlines():
         found = re.match(r"^\s*(?:v\()?([\w.]+)\)?\s*=\s*(\S+)\s*$", line)
         if found and not re.match(r"m\.|@|(otrim|sel)\d(_s)?$|det_[ab]$|xdet\.|vdda$", found[1].lower()):
             point[found[1].lower()] = float(found[2])
-    return point
+    top = max(point.values(), default=0.0)
+    return {node: volts for node, volts in point.items() if RAIL_MARGIN < volts < top - RAIL_MARGIN}
 
 
 def run_amplifier(folder, header, netlist, lit=LIT_VOLTS):
@@ -254,7 +257,7 @@ def ramp_deck(header, netlist, codes):
     high = "$&supply"
     for code in codes:
         lines += [f"alter vrtrim{k} dc = {high if code >> k & 1 else 0}" for k in range(RAMP_BITS)]
-        lines += [f"tran 20n {stop:.6g}", f"wrdata ramp_rtrim{code}.txt v(ramp) v(rst_a) v(level)"]
+        lines += [f"tran 20n {stop:.6g} 0 {RAMP_MAX_STEP:g}", f"wrdata ramp_rtrim{code}.txt v(ramp) v(rst_a) v(level)"]
     lines += ["echo ramp_done", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -15,8 +15,9 @@ JOBS = int(os.environ.get("KILNREAD_JOBS", min(4, os.cpu_count() or 1)))
 
 def convert(job):
     """One conversion in a process of its own, so that its CPU time is its own."""
-    folder, header, netlist, rtrim, otrim, vdet, name = job
+    folder, header, netlist, points, rtrim, otrim, vdet, name = job
     channel = TransistorChannel(folder, header, netlist)
+    channel.points = points
     if vdet == 0:
         return channel.dark(rtrim, otrim)
     return channel.convert(otrim, rtrim, vdet, name)
@@ -26,7 +27,7 @@ def conversions(channel, wanted):
     """{name: Result} for (rtrim, otrim, vdet) each. Each setting runs once, side by side with the others,
     and dark ones that the trim already ran are not run again."""
     settings = {setting: name for name, setting in wanted.items()}
-    jobs = {setting: (channel.folder, channel.header, channel.netlist, *setting, name)
+    jobs = {setting: (channel.folder, channel.header, channel.netlist, channel.points, *setting, name)
             for setting, name in settings.items() if not (setting[2] == 0 and setting[:2] in channel.darks)}
     done = {}
     if jobs:

@@ -16,6 +16,9 @@ RELEASE = 1e-6
 EDGE = 1e-9
 RTRIM_BITS = 4
 TARGET_V = 1.0
+# Largest time step of a ramp transient. At tt and rtrim 8, with every leaf extracted, the full scale read
+# 0.978663 V with 20 ns, 0.978673 V with 80 ns and 0.978679 V with 160 ns, in 1380, 368 and 200 points.
+MAX_STEP = 80e-9
 
 DECK = """kr_ramp full scale, rtrim {code}
 .include "{header}"
@@ -44,7 +47,7 @@ cw_rst ramp_rst 0 0.05p $ wire-load estimate
 .control
 set num_threads=1
 save v(ramp) v(ramp_rst) v(level)
-tran {step} {stop}
+tran {step} {stop} 0 {max_step}
 wrdata {data} v(ramp) v(ramp_rst) v(level)
 echo "deck_done"
 .endc
@@ -114,7 +117,8 @@ def ramp_full_scale(rtrim, workdir, header, netlist):
     stop = RELEASE + (COUNTS + 5) * CLOCK
     data = f"ramp_rtrim{rtrim}.txt"
     deck = DECK.format(code=rtrim, header=header, netlist=netlist, bias_wires=spice.BIAS_WIRES, trim_sources=trim_sources,
-                       release=RELEASE, release_end=RELEASE + EDGE, step=20e-9, stop=stop, data=data)
+                       release=RELEASE, release_end=RELEASE + EDGE, step=20e-9, max_step=MAX_STEP, stop=stop,
+                       data=data)
     run_ngspice(deck, workdir, f"ramp_rtrim{rtrim}")
     time, (ramp, reset, level) = read_waveforms(Path(workdir) / data, 3, stop)
 

@@ -8,7 +8,9 @@ from .channel import TransistorChannel
 
 LEVELS = (0.4e-3, 1.4e-3, 2.6e-3)
 GAINS = range(8)
-WORKERS = 4
+# signoff/kilnread.toml starts this bench late among its long ones: on 8 cores it began 546 s into the
+# spec check and, four conversions at a time, ended it at 1088 s. It runs eight at a time.
+WORKERS = 8
 
 
 def reversals(codes):

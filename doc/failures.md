@@ -75,7 +75,7 @@ Each note gives what went wrong, why, and what we changed.
 - On sample 10 of the mismatch run at tt, kr_trimdac's code 64 read 1.9 mV (about 1.4 steps) below code 63, an error at the DAC's major carry. The search read its direction from those two codes, so it ran the wrong way and stopped with a target inside the range. The offset searches now take the direction from the design (a higher otrim raises the dark level), and a pytest case with that carry error checks it.
 - The trim's settled operating points had a looser check of their own and no retry. In the first whole run with the new sizes, frame at ss_cold stopped on a false point (aout 0.016 V, level 2.511 V), and trimlevel sample 10 stopped with a target inside the range that the search could not reach, because one false point bent its measure. The settled points now come from the same static channel deck as each conversion's start, with its check and retry. That deck then still ended on the false point at ss_cold (otrim 64, rtrim 12) after the retry, until it was given the amplifier benches' nodesets on the level, aout, the amplifier's inputs and the string nodes. Under signoff's hsa compatibility mode the same point was still false after both solver paths, so as a last step the channel settles for 80 us in a transient from those guesses and the point is solved again from where it settled (aout 0.395 V, the true point).
 - In the next whole run the frame at ss_hot trimmed to code 4. Its settled point at otrim 56 had aout just inside the rail, so the rail check passed it, and the second offset search bent around a dark level of 326 LSB. Below full scale the static check now also asks the amplifier's inputs to agree within 5 mV; the same point is then solved again and reads 6.0 LSB.
-- A lit conversion at ff_cold stopped on a time reversal in the Icarus shim: ngspice rejected a time step after kr_ctrl had run 0.7 ps ahead. The conversion is run once more with half the largest step; in a rerun of that case the run that met the reversal and the repeated one both read 125. At ss, 0 C, 1.62 V with low passives (make crossings) a dark conversion met a reversal in both runs, at the same clock edge just after its crossing. A conversion now stands there only if both runs wrote the same codes at the same latch times (both read 17), and fails otherwise. The reversals came with the event-domain clock: each clock edge is an event that Icarus has already taken when ngspice rejects a step across it.
+- A lit conversion at ff_cold stopped on a time reversal in the Icarus shim: ngspice rejected a time step after kr_ctrl had run 0.7 ps ahead. The conversion is run once more with a smaller largest step (then half of 10 ns; now 10 ns after a first run at 40 ns, see CI time); in a rerun of that case the run that met the reversal and the repeated one both read 125. At ss, 0 C, 1.62 V with low passives (make crossings) a dark conversion met a reversal in both runs, at the same clock edge just after its crossing. A conversion now stands there only if both runs wrote the same codes at the same latch times (both read 17), and fails otherwise. The reversals came with the event-domain clock: each clock edge is an event that Icarus has already taken when ngspice rejects a step across it.
 - After the bias diode became nine units, the loop bench at the fs, 0 C crossing read a loop gain of -207 dB at DC and its measures failed (make crossings). Every node of that operating point lay inside the rails (aout 0.273 V, the level 0.252 V), so the rail check passed it, and the loop still had no gain. The loop deck now solves both injections again with the spice3 gmin ladder when the loop is under 40 dB at DC, as the gain deck does for an AC point with no gain, and measures only a loop that has its gain (81.0 dB and 67.7 degrees there after one retry). The option has to follow each reset, which drops it.
 
 ## CI time
@@ -99,4 +99,8 @@ Each note gives what went wrong, why, and what we changed.
 
 ## CI time
 
-- With every leaf extracted, one dark conversion took 70.6 to 90.0 s of CPU at the four corners in the CI run of b0c4dff, against 27 to 34 s with only the core extracted, and signoff/kilnread.toml took 2434 s on 6 cores. The whole CI took 40.7 minutes, over the 30 minutes aimed at. The ramp's own share is small (27.2 s against 24.9 s at tt), so the rise comes with the extracted network and trim DAC, and it is not mended yet.
+- With every leaf extracted, one dark conversion took 70.6 to 90.0 s of CPU at the four corners in the CI run of b0c4dff, against 27 to 34 s with only the core extracted, and signoff/kilnread.toml took 2434 s on 6 cores. The whole CI took 40.7 minutes, over the 30 minutes aimed at. The ramp's own share is small (27.2 s against 24.9 s at tt), so the rise comes with the extracted network and trim DAC, as that run read it.
+- Timed by parts, the extraction's own share is about a fifth: one dark conversion's transient took 44 s of CPU with every leaf extracted and 35 s with every leaf as its schematic, six such runs side by side (tt, otrim 65, rtrim 9). The rest was work that the benches asked for. Its 2324 time points were set by the 10 ns largest step over the 19.2 us dwell; each settled operating point took 9 s, most of it gmin stepping; and a conversion solved again the point that the trim search had already found at the same codes. In a whole run of signoff/kilnread.toml on 8 cores (b4dc2d3, 42.3 minutes, file times of each bench's folder), the 16 trimlevel samples took 5907 s of the benches' 16760 s, the ramp bench 2353 s, frame 2086 s and the model bench 1532 s.
+- A settled point started from the point of the nearest code found before still needed gmin stepping, and Newton's method did not converge from it even in 1000 iterations: the trim bits' complements and the switch nodes sat on the old code's rail. Left out of the start (every node within 0.1 V of a rail), the point converged at once, across otrim 65 to 0 too, to within 2 uV at aout. The model fit's amplifier deck met the same at its seven otrim points, which had needed true gmin stepping.
+- Conversions now take 40 ns as their largest step and, after a time reversal in the Icarus shim, 10 ns. The 50 conversions of that run, repeated at 40 ns, wrote the same codes, their crossings moved at most 0.014 counts and 8 of them met a reversal (4 at 20 ns, none at 10 ns). The ramp transients take 80 ns (0.978663 V at 20 ns, 0.978673 V at 80 ns, tt), and the start-up deck 200 ns (22.94 us at 50 ns, 22.96 us at 200 ns). The power deck makes its clock in the event domain; at 40 ns it met a reversal at the end marker, which the sign-off reads as an error, so it keeps 10 ns. The noise deck takes its spectrum in one sweep, and the gain deck checks the AC analysis's own operating point: ngspice solves the point again for every ac and noise analysis, so each point had been solved twice, and in the noise deck seventeen times in all. The gain deck's figures are unchanged to the last printed digit at tt and ss_cold, and the noise deck's at tt and at its worst corner.
+
