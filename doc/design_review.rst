@@ -337,7 +337,9 @@ are not built yet; until then they stand as open items.
      - breaks the CI time
      - kr_ramp's replica is fed from a divided reference current, so it needs 52 cells and 13
        cascodes; one conversion was timed with the extracted leaves before the arrays were
-       frozen; the short configurations run side by side beside ``signoff/kilnread.toml``.
+       frozen; the short configurations run side by side beside ``signoff/kilnread.toml``; the
+       benches start each operating point from a neighbouring one, solve it once and take the
+       largest time steps that left their figures in place (Design failures, CI time).
      - CI log with each configuration's wall time; conversion_cpu_s of the frame bench
    * - R33
      - Four comparators and the column wire take the ramp's whole 4-sigma spare at ss_hot, and

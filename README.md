@@ -33,12 +33,12 @@ doc/datasheet.md holds the table of every row at every corner of the last whole 
 
 ## Results
 
-The figures below come from the whole sign-off run of CI on a clean clone of commit b0c4dff (2026-12-23, `bash .ci/run` with an empty HOME, 8 cores, 40.7 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only) with the wires between leaves as estimated loads. That run ended SIGNOFF PASS for all eight configurations, and every planted fault was caught (three in kilnread.toml, one each in kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the macro top and the column, which are not built yet. The commits after b0c4dff move the leaf scripts' command line into layout/devices.py (the six GDS files compare equal before and after) and rewrite the documents from that run; they were not run through CI again. doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source and the main curves.
+The figures below come from the whole sign-off run of CI on a clean clone of commit 6634157 (2026-12-23, `bash .ci/run` with an empty HOME, 8 cores, 19.6 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only) with the wires between leaves as estimated loads. That run ended SIGNOFF PASS for all eight configurations, and every planted fault was caught (three in kilnread.toml, one each in kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the macro top and the column, which are not built yet. The commits after 6634157 rewrite the documents from that run and were not run through CI again. doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source and the main curves.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
 | Dark code after trim, 43 dB | 14 to 18 | 15 to 17 | frame, extracted leaves, CI run |
-| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.73 to +0.54 LSB | trimlevel, extracted leaves, CI run |
+| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.72 to +0.54 LSB | trimlevel, extracted leaves, CI run |
 | Untrimmed dark level spread, 48 mismatch samples at tt | sigma at most 15 LSB | 10.7 LSB | spread, extracted leaves, CI run |
 | Untrimmed dark code (otrim 64, rtrim 8) | printed | 10 to 21 | frame, extracted leaves, CI run |
 | Lit rise for 3.10 mV, 43 dB | 79 to 158 | 107 to 137 | frame, extracted leaves, CI run |
@@ -52,7 +52,7 @@ The figures below come from the whole sign-off run of CI on a clean clone of com
 | Ramp full scale after trim, 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.984 to 1.016 V | ramp, extracted leaves, CI run |
 | Offset trim step at 43 dB (own row) | 0.95 to 1.5 LSB | 1.06 to 1.45 LSB | trimstep, extracted trim DAC, CI run of kr_trimdac.toml |
 | Comparator delay at 39 mV/us, worst of eight input levels (own row) | at most 100 ns | 76.3 to 88.4 ns | comparator, extracted comparator, CI run of kr_comp.toml |
-| Start-up settling | at most 100 us | 21.1 to 25.6 us (channel), 23.2 to 28.1 us (kr_bias.toml) | startup, extracted leaves, CI run |
+| Start-up settling | at most 100 us | 21.3 to 25.7 us (channel), 23.2 to 28.0 us (kr_bias.toml) | startup, extracted leaves, CI run |
 | Analog power | at most 250 uW | 177.1 uW (tt) | power, extracted leaves, CI run |
 | Code reversals over 3 levels at 8 gains | 0 | 0 (tt) | sweep, extracted leaves, CI run |
 | Drift of the dark code after a 27 C trim | printed | 0 (0 C), 1 (85 C) | drift, extracted leaves, CI run |
@@ -64,16 +64,16 @@ The figures below come from the whole sign-off run of CI on a clean clone of com
 | Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 168 clocks after a reset | make backtoback, extracted core with the other leaves as schematics, doc/backtoback.md (not run again on the drawn leaves) |
 | Each block's shortest bench at the four crossings | the specification's rows | all met, ramp step 3.03 to 3.30% | make crossings, schematic, doc/crossings.md (before the leaves were drawn, not run again) |
 
-| Leaf | Area | Extracted devices (dummies included) | Configuration's wall time in the CI run (1 core) |
+| Leaf | Area | Extracted devices (dummies included) | Configuration's wall time in the CI run (-j 1, on cores shared with the others) |
 |---|---|---|---|
-| kr_core | 84218 um2 | 391 | 140 s |
-| kr_ramp | 25209 um2 | 264 | 433 s |
-| kr_gainnet | 40072 um2 | 108 | 531 s |
-| kr_trimdac | 22403 um2 | 267 | 293 s |
-| kr_comp | 5214 um2 | 49 | 159 s |
-| kr_bias | 36728 um2 | 76 | 478 s |
+| kr_core | 84218 um2 | 391 | 155 s |
+| kr_ramp | 25209 um2 | 264 | 259 s |
+| kr_gainnet | 40072 um2 | 108 | 343 s |
+| kr_trimdac | 22403 um2 | 267 | 357 s |
+| kr_comp | 5214 um2 | 49 | 180 s |
+| kr_bias | 36728 um2 | 76 | 166 s |
 
-signoff/kilnread.toml took 2434 s on 6 cores and signoff/ff_hot_loop.toml 44 s, so the whole CI took 40.7 minutes, over the 30 minutes that the plan aims at. One dark conversion took 70.6 to 90.0 s of CPU at the four corners with every leaf extracted (27 to 34 s with only the core extracted in the run of 04becc1), and the sweep 572 s of wall time. The ramp's redesign kept its own share small (27.2 s against 24.9 s with its schematic, at tt, measured while drawing it), so most of the rise comes with the extracted gain network and trim DAC; it has not been split further.
+signoff/kilnread.toml took 1169 s with -j 8 (spec 1000 s, faults 168 s) and signoff/ff_hot_loop.toml 42 s; the leaf configurations ran beside it and ended within 357 s, so the whole CI took 19.6 minutes. The CI run of b0c4dff had taken 40.7 minutes, and timing it by parts put most of that on work the benches repeated, not on the extraction (Design failures, CI time): each settled operating point now starts from the nearest one found before, each conversion starts from the trim's own point, conversions take 40 ns steps (10 ns again after a time reversal in the Icarus shim), the ramp 80 ns and start-up 200 ns, the noise deck takes its spectrum in one sweep and the gain deck checks the AC analysis's own operating point. In this run one trimmed dark conversion's transient took 19.7 to 20.6 s of CPU at tt, ss_cold and ff_cold and 62.4 s at ss_hot, where it met a time reversal and ran again at 10 ns; the sweep took 404 s of wall time.
 
 The untrimmed spread was split by block once more on the schematic netlists of commit 25bd9d8 (the core as drawn now, the other leaves before they were drawn), 48 samples at tt, with one block's mismatch removed in turn by mult=1e6 in a scratch copy: 9.6 LSB with every block, 9.0 without the OTA's input pair, 8.6 without the preamp pair and 9.7 without the loads. That puts about 3.3 LSB on the OTA pair and 4.3 LSB on the preamp pair in quadrature, while the loads' share is smaller than the error of a 48-sample sigma (about 1 LSB) and was not resolved. The rest, about 7.9 LSB, stays with the loads and the blocks whose mismatch was not removed (bias, trim DAC, network and comparator).
 

@@ -7,7 +7,7 @@ trimmed current ramp, and the conversion control counts 10 MHz clocks until the 
 one dark and one lit conversion, each an 8-bit code, and the channel is trimmed to code 16 in the dark.
 
 This file and its plots are written by `make datasheet` (kilnread/datasheet.py) from the last sign-off run
-in build/signoff. Sign-off run of commit b0c4dff, started 2026-12-23 16:23 UTC on 8 cores. It took 44 s for signoff/ff_hot_loop.toml, 140 s for signoff/kr_core.toml, 159 s for signoff/kr_comp.toml, 293 s for signoff/kr_trimdac.toml, 433 s for signoff/kr_ramp.toml, 478 s for signoff/kr_bias.toml, 531 s for signoff/kr_gainnet.toml, 2434 s for signoff/kilnread.toml.
+in build/signoff. Sign-off run of commit 6634157, started 2026-12-23 22:48 UTC on 8 cores. It took 42 s for signoff/ff_hot_loop.toml, 155 s for signoff/kr_core.toml, 166 s for signoff/kr_bias.toml, 180 s for signoff/kr_comp.toml, 259 s for signoff/kr_ramp.toml, 343 s for signoff/kr_gainnet.toml, 357 s for signoff/kr_trimdac.toml, 1169 s for signoff/kilnread.toml.
 
 ## Pins
 
@@ -52,9 +52,9 @@ transistors (extracted leaves).
 | Thermal noise that .noise gives 1 Mohm of res_xhigh_po at 10 kHz (4kTR gives 129), printed | printed (stretch) | nV/rtHz | 1.746 |  |  |  |  | schematic |
 | Untrimmed dark level at otrim 64 and 43 dB against the level, settled operating point, sigma over the mismatch run | at most 15 | LSB |  |  |  |  | 10.67 | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
 | Largest move of the level from count start to two clocks before the trimmed dark crossing, 43 dB | -0.25 to 0.25 | LSB | -0.0096 | -0.007 | -0.0069 | -0.0134 |  | extracted leaves |
-| Ramp full scale over 256 counts after ramp trim, over the mismatch run | 0.97 to 1.03 | V | 0.9842 to 1.016 (16 samples) | 0.9886 to 1.011 (16 samples) |  |  |  | extracted kr_bias, kr_comp, kr_ramp, other blocks schematic |
+| Ramp full scale over 256 counts after ramp trim, over the mismatch run | 0.97 to 1.03 | V | 0.9843 to 1.016 (16 samples) | 0.9886 to 1.011 (16 samples) |  |  |  | extracted kr_bias, kr_comp, kr_ramp, other blocks schematic |
 | Dark code after trim at 43 dB, extracted core | 14 to 18 | code | 16 | 15 | 17 | 16 |  | extracted leaves |
-| Trimmed dark level against the code-16 level, 43 dB, over the mismatch run | -2 to 2 | LSB | -0.7277 to 0.5383 (16 samples) |  |  |  |  | extracted leaves |
+| Trimmed dark level against the code-16 level, 43 dB, over the mismatch run | -2 to 2 | LSB | -0.7211 to 0.5406 (16 samples) |  |  |  |  | extracted leaves |
 | Dark code at mid-scale trim codes, printed | printed (stretch) | code | 14 | 21 | 19 | 10 |  | extracted leaves |
 | Dark-code change at 0 C after a 27 C trim, printed | printed (stretch) | code | 0 |  |  |  |  | extracted leaves |
 | Dark-code change at 85 C after a 27 C trim, printed | printed (stretch) | code | 1 |  |  |  |  | extracted leaves |
@@ -68,9 +68,9 @@ transistors (extracted leaves).
 | Analog supply power over a conversion, reference current included | at most 250 | uW | 177.1 |  |  |  |  | extracted leaves |
 | Code pairs that fail to rise with detector output, three levels at each of eight gains | at most 0 | count | 0 |  |  |  |  | extracted leaves |
 | Lit minus dark code for a 3.10 mV detector output at 43 dB (112 codes within 3 dB) | 79 to 158 | code | 120 | 137 | 137 | 107 |  | extracted leaves |
-| Time from the supply reaching 90% until every bias node is within 1% of its operating point | at most 100 | us | 22.94 | 25.56 | 23.36 | 21.14 |  | extracted leaves |
+| Time from the supply reaching 90% until every bias node is within 1% of its operating point | at most 100 | us | 22.96 | 25.74 | 23.39 | 21.29 |  | extracted leaves |
 | Model code against the transistor code for a mid-scale lit conversion | at most 3 | code | 1 |  |  |  |  | model (code_error against the extracted leaves) |
-| Integral nonlinearity over all codes on the fitted model, stretch | at most 1 (stretch) | LSB | 0.0627 | 0.0055 | 0.1718 | 0.0795 |  | model |
+| Integral nonlinearity over all codes on the fitted model, stretch | at most 1 (stretch) | LSB | 0.0628 | 0.0056 | 0.1717 | 0.0794 |  | model |
 | Self-checking bench mismatches against the model | at most 0 | count | 0 |  |  |  |  | RTL in Icarus |
 | Codes compared by the self-checking bench | at least 256 | count | 265 |  |  |  |  | RTL in Icarus |
 | Outputs still unknown after reset in Icarus | at most 0 | count | 0 |  |  |  |  | RTL in Icarus |
@@ -114,7 +114,7 @@ transistors (extracted leaves).
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| Time from the supply reaching 90% until every bias node is within 1% of its operating point, extracted bias | at most 100 | us | 25.35 | 28.11 | 26.18 | 23.25 | extracted kr_bias, other blocks schematic |
+| Time from the supply reaching 90% until every bias node is within 1% of its operating point, extracted bias | at most 100 | us | 25.28 | 28 | 26.31 | 23.22 | extracted kr_bias, other blocks schematic |
 
 ### signoff/ff_hot_loop.toml, PASS
 
