@@ -258,9 +258,10 @@ Two further cases were found by arithmetic on the plan. Both held.
        amplifier, whose closed-loop pole at 43 dB is tens of kHz, so aout was still high at
        code 16 of a back-to-back conversion.
      - degrades margin
-     - Dwell of 192 clocks. At ss_hot aout returns within 0.25 LSB of its settled value 167
-       clocks after a full-scale reset on the extracted core (124 on the first circuit, before
-       the amplifier's resizing), and stands 0.08 LSB from it when the second count starts.
+     - Dwell of 192 clocks. At ss_hot aout returns within 0.25 LSB of its settled value 171
+       clocks after a full-scale reset with every leaf extracted (167 with the core alone
+       extracted, 124 on the first circuit, before the amplifier's resizing), and stands 0.08 LSB
+       from it when the second count starts.
      - ``make backtoback`` at ss_hot (doc/backtoback.md): aout's residue at the second count start
        and the codes against single conversions
 

@@ -43,6 +43,20 @@ def test_record_judges_the_worst_difference(tmp_path, worst, holds):
     assert "2026-12-22 12:00 UTC" in text
 
 
+def test_record_names_the_extracted_cells_of_its_run(tmp_path):
+    write_log(tmp_path, "worst_diff_codes = 0\n")
+    for cell in ("kr_ramp", "kr_core"):
+        (tmp_path / "cells" / cell).mkdir(parents=True)
+    text, _ = record.record("backtoback", "ss_hot", tmp_path, NOW)
+    assert "with kr_core, kr_ramp simulated from their extraction and every other cell from its schematic" in text
+
+
+def test_record_of_a_run_without_extractions_says_so(tmp_path):
+    write_log(tmp_path, "worst_diff_codes = 0\n")
+    text, _ = record.record("backtoback", "ss_hot", tmp_path, NOW)
+    assert "with every cell simulated from its schematic" in text
+
+
 def test_record_without_a_log_fails(tmp_path):
     with pytest.raises(SimulationError):
         record.record("backtoback", "ss_hot", tmp_path, NOW)

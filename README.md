@@ -61,7 +61,7 @@ The figures below come from the whole sign-off run of CI on a clean clone of com
 | Logic bench mismatches, codes compared, unknown outputs after reset | 0, at least 256, 0 | 0, 265, 0 | logic, RTL in Icarus, CI run |
 | Route violations, setup and hold slack at slow and fast Liberty, derate | 0, at least 0, at least 0, at least 5% | 0, 1.38 ns, 0.10 ns, 5% | flow, routed kr_ctrl, CI run |
 | Loop gain and phase margin at ff, 85 C, 1.62 V, res and cap high | at least 65 dB and 55 degrees (own rows) | 79.0 dB, 62.0 degrees | loop, extracted leaves, CI run of signoff/ff_hot_loop.toml |
-| Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 168 clocks after a reset | make backtoback, extracted core with the other leaves as schematics, doc/backtoback.md (not run again on the drawn leaves) |
+| Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 171 clocks after a reset | make backtoback at ss_hot, every leaf extracted, run on the tree of f2b74b4, doc/backtoback.md |
 | Each block's shortest bench at the four crossings | the specification's rows | all met, ramp step 3.03 to 3.30% | make crossings, schematic, doc/crossings.md (before the leaves were drawn, not run again) |
 
 | Leaf | Area | Extracted devices (dummies included) | Configuration's wall time in the CI run (-j 1, on cores shared with the others) |
