@@ -7,7 +7,7 @@ trimmed current ramp, and the conversion control counts 10 MHz clocks until the 
 one dark and one lit conversion, each an 8-bit code, and the channel is trimmed to code 16 in the dark.
 
 This file and its plots are written by `make datasheet` (kilnread/datasheet.py) from the last sign-off run
-in build/signoff. Sign-off run of commit b3b3ecf, started 2026-12-23 23:19 UTC on 8 cores. It took 45 s for signoff/ff_hot_loop.toml, 152 s for signoff/kr_core.toml, 158 s for signoff/kr_bias.toml, 159 s for signoff/kr_comp.toml, 263 s for signoff/kr_ramp.toml, 365 s for signoff/kr_gainnet.toml, 375 s for signoff/kr_trimdac.toml, 1361 s for signoff/kilnread.toml.
+in build/signoff. Sign-off run of commit 7c4aa7a, started 2026-12-23 23:57 UTC on 8 cores. It took 41 s for signoff/ff_hot_loop.toml, 135 s for signoff/kr_core.toml, 141 s for signoff/kr_bias.toml, 154 s for signoff/kr_comp.toml, 234 s for signoff/kr_ramp.toml, 323 s for signoff/kr_gainnet.toml, 325 s for signoff/kr_trimdac.toml, 1196 s for signoff/kilnread.toml.
 
 ## Pins
 
