@@ -27,6 +27,14 @@ for side, ends in QUARTERS.items():
 RAIL_MARGIN = 0.1
 
 
+def warm_start(point):
+    """The nodes of a solved point ({node: volts}) that a neighbouring point can start from: those more
+    than RAIL_MARGIN from ground and from the highest node, which stands at the supply. The trim bits'
+    complements and the switch nodes sit on a rail, and the next codes may throw them to the other one."""
+    top = max(point.values(), default=0.0)
+    return {node: volts for node, volts in point.items() if RAIL_MARGIN < volts < top - RAIL_MARGIN}
+
+
 def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True, guess=None):
     """The analog top with its logic lines held by DC sources, as while idle. The solver starts from guess
     ({node: volts} of a whole point, with the xdut. prefix) where one is given, else from START_GUESS."""
@@ -115,12 +123,7 @@ class TransistorChannel:
         if (otrim, rtrim, vdet) not in self.points:
             from .conversion import static_point
             near = sorted((abs(o - otrim), abs(r - rtrim), o, r) for o, r, v in self.points if v == vdet)
-            guess = None
-            if near:
-                start = self.points[near[0][2], near[0][3], vdet]
-                top = max(start.values())
-                guess = {node: volts for node, volts in start.items()
-                         if RAIL_MARGIN < volts < top - RAIL_MARGIN}
+            guess = warm_start(self.points[near[0][2], near[0][3], vdet]) if near else None
             name = f"settled_o{otrim}_r{rtrim}" + (f"_{vdet * 1e3:.3f}mv" if vdet else "")
             point, cpu = static_point(self.folder, self.header, self.netlist, gain=self.sel, otrim=otrim,
                                       rtrim=rtrim, vdet=vdet, name=name, guess=guess)

@@ -270,9 +270,10 @@ def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0
     """Operating point of the channel with its logic lines held idle by DC sources: {node: volts} of every
     node inside the channel, and the CPU seconds it took.
 
-    guess ({node: volts}, every node of a neighbouring point) replaces the solver's start guesses. Each
-    code of a trim search moves the trim currents alone, so the solver starts a few millivolts from the
-    answer and needs no gmin stepping; the check below judges the point as it judges any other.
+    guess ({node: volts}, a neighbouring point as channel.warm_start keeps it) replaces the solver's start
+    guesses. Each code of a trim search moves the trim currents alone, so the solver starts a few
+    millivolts from the answer and needs no gmin stepping; the check below judges the point as it judges
+    any other.
     A false point (kilnread.oppoint; the inputs' rule only below full scale) is solved again with the
     spice3 gmin ladder and finer source steps. Where that too ends on a false point, the channel settles
     in a transient from the solver's start guesses, and the operating point is solved once more from
@@ -344,12 +345,12 @@ def level_shift(time, level, begin, end):
 
 
 def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", level_shift_window=None,
-             point=None, guess=None, **options):
+             point=None, **options):
     """Writes the deck into folder, runs it from the static channel's operating point and returns a
     Result. A failed or garbled run, or a start that differs from that point, raises. level_shift_window
     (seconds before the crossing) asks for the level's move from count start to that time, which is
     None when the crossing comes sooner. point is that operating point where a static_point at the same
-    gain, codes and detector input has already found it; otherwise it is found here, from guess."""
+    gain, codes and detector input has already found it; otherwise it is found here."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(header or os.environ.get("SIGNOFF_HEADER", ""))
@@ -371,7 +372,7 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
     if point is None:
         point, static_cpu = static_point(folder, header, netlist, gain=options.get("gain", 7),
                                          otrim=options.get("otrim", 64), rtrim=options.get("rtrim", 8),
-                                         vdet=options.get("vdet", 0.0), guess=guess)
+                                         vdet=options.get("vdet", 0.0))
     wanted = [f"conv{len(lits)}_bit{bit}" for bit in range(8)] + ["end_s", "bound_s"]
     wanted += ["start_level", "start_aout", "start_ramp"]
     cpu = 0.0

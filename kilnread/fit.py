@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import oppoint, spice
-from .channel import RAIL_MARGIN, START_GUESS
+from .channel import START_GUESS, warm_start
 from .comparator import SLOPE as COMPARATOR_SLOPE
 from .comparator import comparator_crossing, on_trip, servo_deck
 from .ramp import MAX_STEP as RAMP_MAX_STEP
@@ -151,15 +151,14 @@ def amplifier_deck(header, netlist, points, start=None):
 
 def read_start(path):
     """{node: volts} of the circuit's nodes in a 'print all' listing. Device-internal nodes are left out,
-    and so are the nodes that the sources of each point drive and the nodes within RAIL_MARGIN of a
-    rail, which the next point's codes may throw to the other one (kilnread.channel)."""
+    and so are the nodes that the sources of each point drive and those that kilnread.channel.warm_start
+    leaves out."""
     point = {}
     for line in Path(path).read_text().splitlines():
         found = re.match(r"^\s*(?:v\()?([\w.]+)\)?\s*=\s*(\S+)\s*$", line)
         if found and not re.match(r"m\.|@|(otrim|sel)\d(_s)?$|det_[ab]$|xdet\.|vdda$", found[1].lower()):
             point[found[1].lower()] = float(found[2])
-    top = max(point.values(), default=0.0)
-    return {node: volts for node, volts in point.items() if RAIL_MARGIN < volts < top - RAIL_MARGIN}
+    return warm_start(point)
 
 
 def run_amplifier(folder, header, netlist, lit=LIT_VOLTS):
