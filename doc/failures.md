@@ -102,5 +102,7 @@ Each note gives what went wrong, why, and what we changed.
 - With every leaf extracted, one dark conversion took 70.6 to 90.0 s of CPU at the four corners in the CI run of b0c4dff, against 27 to 34 s with only the core extracted, and signoff/kilnread.toml took 2434 s on 6 cores. The whole CI took 40.7 minutes, over the 30 minutes aimed at. The ramp's own share is small (27.2 s against 24.9 s at tt), so the rise comes with the extracted network and trim DAC, as that run read it.
 - Timed by parts, the extraction's own share is about a fifth: one dark conversion's transient took 44 s of CPU with every leaf extracted and 35 s with every leaf as its schematic, six such runs side by side (tt, otrim 65, rtrim 9). The rest was work that the benches asked for. Its 2324 time points were set by the 10 ns largest step over the 19.2 us dwell; each settled operating point took 9 s, most of it gmin stepping; and a conversion solved again the point that the trim search had already found at the same codes. In a whole run of signoff/kilnread.toml on 8 cores (b4dc2d3, 42.3 minutes, file times of each bench's folder), the 16 trimlevel samples took 5907 s of the benches' 16760 s, the ramp bench 2353 s, frame 2086 s and the model bench 1532 s.
 - A settled point started from the point of the nearest code found before still needed gmin stepping, and Newton's method did not converge from it even in 1000 iterations: the trim bits' complements and the switch nodes sat on the old code's rail. Left out of the start (every node within 0.1 V of a rail), the point converged at once, across otrim 65 to 0 too, to within 2 uV at aout. The model fit's amplifier deck met the same at its seven otrim points, which had needed true gmin stepping.
+- The first warm-started frame at tt named every settled point by its codes alone, and the lit and over-range conversions, which run side by side in processes of their own, wrote and read the same settled_o66_r9 files as the dark point: all three reported aout 0.834 V. The settled files now carry the detector input in their names, and the frame's conversion processes take the trim's points with them, so a dark conversion does not solve its point again.
+- The noise deck's spectrum sweep first read no onoise_spectrum: a noise sweep of more than one point ends in the plot of its integrated noise. The deck now steps back to the spectrum's plot before reading it.
 - Conversions now take 40 ns as their largest step and, after a time reversal in the Icarus shim, 10 ns. The 50 conversions of that run, repeated at 40 ns, wrote the same codes, their crossings moved at most 0.014 counts and 8 of them met a reversal (4 at 20 ns, none at 10 ns). The ramp transients take 80 ns and the start-up deck 200 ns: that run's decks, repeated at tt, read 0.978663 V at 20 ns and 0.978673 V at 80 ns (rtrim 8), and 22.94 us at 50 ns and 22.96 us at 200 ns. The power deck makes its clock in the event domain; at 40 ns it met a reversal at the end marker, which the sign-off reads as an error, so it keeps 10 ns. The noise deck takes its spectrum in one sweep, and the gain deck checks the AC analysis's own operating point: ngspice solves the point again for every ac and noise analysis, so each point had been solved twice, and in the noise deck seventeen times in all. The gain deck's figures are unchanged to the last printed digit at tt and ss_cold, and the noise deck's at tt and at its worst corner. CI on clean clones of 6634157, b3b3ecf and 7c4aa7a then took 19.6, 22.8 and 20.1 minutes, with every configuration at SIGNOFF PASS.
 
