@@ -33,7 +33,7 @@ doc/datasheet.md holds the table of every row at every corner of the last whole 
 
 ## Results
 
-The figures below come from the whole sign-off run of CI on a clean clone of commit 7c4aa7a (2026-12-23, `bash .ci/run` with an empty HOME, 8 cores, 20.1 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only) with the wires between leaves as estimated loads. That run ended SIGNOFF PASS for all eight configurations, and every planted fault was caught (three in kilnread.toml, one each in kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the macro top and the column, which are not built yet. The commits after 7c4aa7a rewrite the documents from that run and were not run through CI again. doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source and the main curves.
+The figures below come from the whole sign-off run of CI on a clean clone of commit b35c4ee (2026-12-24, `bash .ci/run` with an empty HOME, 8 cores, 22.1 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only) with the wires between leaves as estimated loads. That run ended SIGNOFF PASS for all eight configurations, and every planted fault was caught (three in kilnread.toml, one each in kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the macro top and the column, which are not built yet. The commits after b35c4ee rewrite the documents from that run and were not run through CI again. doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source and the main curves.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
@@ -66,14 +66,14 @@ The figures below come from the whole sign-off run of CI on a clean clone of com
 
 | Leaf | Area | Extracted devices (dummies included) | Configuration's wall time in the CI run (-j 1, on cores shared with the others) |
 |---|---|---|---|
-| kr_core | 84218 um2 | 391 | 135 s |
-| kr_ramp | 25209 um2 | 264 | 234 s |
-| kr_gainnet | 40072 um2 | 108 | 323 s |
-| kr_trimdac | 22403 um2 | 267 | 325 s |
-| kr_comp | 5214 um2 | 49 | 154 s |
-| kr_bias | 36728 um2 | 76 | 141 s |
+| kr_core | 84218 um2 | 391 | 171 s |
+| kr_ramp | 25209 um2 | 264 | 302 s |
+| kr_gainnet | 40072 um2 | 108 | 392 s |
+| kr_trimdac | 22403 um2 | 267 | 415 s |
+| kr_comp | 5214 um2 | 49 | 209 s |
+| kr_bias | 36728 um2 | 76 | 194 s |
 
-signoff/kilnread.toml took 1196 s with -j 8 (spec 985 s, faults 210 s) and signoff/ff_hot_loop.toml 41 s; the leaf configurations ran beside it and ended within 325 s, so the whole CI took 20.1 minutes. The CI runs of 6634157 and b3b3ecf, with the same benches and the same figures, took 19.6 and 22.8 minutes (kilnread.toml 1169 and 1361 s), so the run time varies by some minutes between runs. The CI run of b0c4dff had taken 40.7 minutes, and timing it by parts put most of that on work the benches repeated, not on the extraction (Design failures, CI time): each settled operating point now starts from the nearest one found before, each conversion starts from the trim's own point, conversions take 40 ns steps (10 ns again after a time reversal in the Icarus shim), the ramp 80 ns and start-up 200 ns, the noise deck takes its spectrum in one sweep and the gain deck checks the AC analysis's own operating point. In the run of 7c4aa7a one trimmed dark conversion's transient took 20.3 to 22.3 s of CPU at tt, ss_cold and ff_cold and 66.3 s at ss_hot, where it met a time reversal and ran again at 10 ns; the sweep took 411 s of wall time.
+signoff/kilnread.toml took 1314 s with -j 8 (spec 1124 s, faults 190 s) and signoff/ff_hot_loop.toml 55 s; the leaf configurations ran beside it and ended within 415 s, so the whole CI took 22.1 minutes. The CI runs of 6634157, b3b3ecf and 7c4aa7a, with the same benches and the same figures, took 19.6, 22.8 and 20.1 minutes, so the run time varies by some minutes between runs. The CI run of b0c4dff had taken 40.7 minutes, and timing it by parts put most of that on work the benches repeated, not on the extraction (Design failures, CI time): each settled operating point now starts from the nearest one found before, each conversion starts from the trim's own point, conversions take 40 ns steps (10 ns again after a time reversal in the Icarus shim), the ramp 80 ns and start-up 200 ns, the noise deck takes its spectrum in one sweep and the gain deck checks the AC analysis's own operating point. In the run of b35c4ee one trimmed dark conversion's transient took 22.9 to 25.2 s of CPU at tt, ss_cold and ff_cold and 79.5 s at ss_hot, where it met a time reversal and ran again at 10 ns; the sweep took 449 s of wall time.
 
 The untrimmed spread was split by block once more on the schematic netlists of commit 25bd9d8 (the core as drawn now, the other leaves before they were drawn), 48 samples at tt, with one block's mismatch removed in turn by mult=1e6 in a scratch copy: 9.6 LSB with every block, 9.0 without the OTA's input pair, 8.6 without the preamp pair and 9.7 without the loads. That puts about 3.3 LSB on the OTA pair and 4.3 LSB on the preamp pair in quadrature, while the loads' share is smaller than the error of a 48-sample sigma (about 1 LSB) and was not resolved. The rest, about 7.9 LSB, stays with the loads and the blocks whose mismatch was not removed (bias, trim DAC, network and comparator).
 

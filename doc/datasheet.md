@@ -7,7 +7,7 @@ trimmed current ramp, and the conversion control counts 10 MHz clocks until the 
 one dark and one lit conversion, each an 8-bit code, and the channel is trimmed to code 16 in the dark.
 
 This file and its plots are written by `make datasheet` (kilnread/datasheet.py) from the last sign-off run
-in build/signoff. Sign-off run of commit 7c4aa7a, started 2026-12-23 23:57 UTC on 8 cores. It took 41 s for signoff/ff_hot_loop.toml, 135 s for signoff/kr_core.toml, 141 s for signoff/kr_bias.toml, 154 s for signoff/kr_comp.toml, 234 s for signoff/kr_ramp.toml, 323 s for signoff/kr_gainnet.toml, 325 s for signoff/kr_trimdac.toml, 1196 s for signoff/kilnread.toml.
+in build/signoff. Sign-off run of commit b35c4ee, started 2026-12-24 00:26 UTC on 8 cores. It took 55 s for signoff/ff_hot_loop.toml, 171 s for signoff/kr_core.toml, 194 s for signoff/kr_bias.toml, 209 s for signoff/kr_comp.toml, 302 s for signoff/kr_ramp.toml, 392 s for signoff/kr_gainnet.toml, 415 s for signoff/kr_trimdac.toml, 1314 s for signoff/kilnread.toml.
 
 ## Pins
 

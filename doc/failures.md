@@ -104,5 +104,5 @@ Each note gives what went wrong, why, and what we changed.
 - A settled point started from the point of the nearest code found before still needed gmin stepping, and Newton's method did not converge from it even in 1000 iterations: the trim bits' complements and the switch nodes sat on the old code's rail. Left out of the start (every node within 0.1 V of a rail), the point converged at once, across otrim 65 to 0 too, to within 2 uV at aout. The model fit's amplifier deck met the same at its seven otrim points, which had needed true gmin stepping.
 - The first warm-started frame at tt named every settled point by its codes alone, and the lit and over-range conversions, which run side by side in processes of their own, wrote and read the same settled_o66_r9 files as the dark point: all three reported aout 0.834 V. The settled files now carry the detector input in their names, and the frame's conversion processes take the trim's points with them, so a dark conversion does not solve its point again.
 - The noise deck's spectrum sweep first read no onoise_spectrum: a noise sweep of more than one point ends in the plot of its integrated noise. The deck now steps back to the spectrum's plot before reading it.
-- Conversions now take 40 ns as their largest step and, after a time reversal in the Icarus shim, 10 ns. The 50 conversions of that run, repeated at 40 ns, wrote the same codes, their crossings moved at most 0.014 counts and 8 of them met a reversal (4 at 20 ns, none at 10 ns). The ramp transients take 80 ns and the start-up deck 200 ns: that run's decks, repeated at tt, read 0.978663 V at 20 ns and 0.978673 V at 80 ns (rtrim 8), and 22.94 us at 50 ns and 22.96 us at 200 ns. The power deck makes its clock in the event domain; at 40 ns it met a reversal at the end marker, which the sign-off reads as an error, so it keeps 10 ns. The noise deck takes its spectrum in one sweep, and the gain deck checks the AC analysis's own operating point: ngspice solves the point again for every ac and noise analysis, so each point had been solved twice, and in the noise deck seventeen times in all. The gain deck's figures are unchanged to the last printed digit at tt and ss_cold, and the noise deck's at tt and at its worst corner. CI on clean clones of 6634157, b3b3ecf and 7c4aa7a then took 19.6, 22.8 and 20.1 minutes, with every configuration at SIGNOFF PASS.
+- Conversions now take 40 ns as their largest step and, after a time reversal in the Icarus shim, 10 ns. The 50 conversions of that run, repeated at 40 ns, wrote the same codes, their crossings moved at most 0.014 counts and 8 of them met a reversal (4 at 20 ns, none at 10 ns). The ramp transients take 80 ns and the start-up deck 200 ns: that run's decks, repeated at tt, read 0.978663 V at 20 ns and 0.978673 V at 80 ns (rtrim 8), and 22.94 us at 50 ns and 22.96 us at 200 ns. The power deck makes its clock in the event domain; at 40 ns it met a reversal at the end marker, which the sign-off reads as an error, so it keeps 10 ns. The noise deck takes its spectrum in one sweep, and the gain deck checks the AC analysis's own operating point: ngspice solves the point again for every ac and noise analysis, so each point had been solved twice, and in the noise deck seventeen times in all. The gain deck's figures are unchanged to the last printed digit at tt and ss_cold, and the noise deck's at tt and at its worst corner. CI on clean clones of 6634157, b3b3ecf, 7c4aa7a and b35c4ee then took 19.6, 22.8, 20.1 and 22.1 minutes, with every configuration at SIGNOFF PASS.
 
