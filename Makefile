@@ -7,7 +7,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build requirements rtl layout frame backtoback crossings unit signoff test datasheet clean
+.PHONY: build requirements rtl layout wireloads frame backtoback crossings unit signoff test datasheet clean
 
 build: requirements rtl layout
 
@@ -25,14 +25,27 @@ $(BUILD)/rtl/kr_ctrl_cosim.vvp: rtl/kr_ctrl.sv rtl/kr_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/kr_ctrl_cosim.sv rtl/kr_ctrl.sv
 
-# Every drawn leaf's GDS, each drawn by its script from its netlist
+# Every drawn leaf's GDS, each drawn by its script from its netlist, then the macro and its LEF
 LEAVES := $(patsubst layout/%.py,%,$(wildcard layout/kr_*.py))
-layout: $(patsubst %,$(BUILD)/gds/%.gds,$(LEAVES))
+LEAF_GDS := $(patsubst %,$(BUILD)/gds/%.gds,$(LEAVES))
+layout: $(LEAF_GDS) $(BUILD)/gds/kilnread.gds
 
 $(BUILD)/gds/%.gds: layout/%.py layout/devices.py circuits/%.spice
 	$(KLAYOUT_PYTHON) layout/$*.py $@
 
 $(BUILD)/gds/kr_core.gds: circuits/kr_preamp.spice circuits/kr_ota.spice
+
+$(BUILD)/gds/kilnread.gds: layout/kilnread.py layout/devices.py circuits/kilnread.spice $(LEAF_GDS)
+	$(KLAYOUT_PYTHON) layout/kilnread.py $@ --lef $(BUILD)/lef/kilnread.lef
+
+# benches/wireloads.spice, the load of each net between the leaves, from the macro's flat extraction less
+# the leaves' own capacitance on their ports. The kit buffers are leaves too, so they are extracted by name.
+wireloads: layout
+	signoff extract signoff/kilnread.toml
+	signoff extract signoff/kilnread.toml sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_1
+	signoff extract signoff/kilnread_macro.toml kilnread
+	@changes=$$(git status --porcelain 2>/dev/null | grep -q . && echo ' with local changes'); \
+	$(PYTHON) layout/wireloads.py --run "signoff extract of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$changes"
 
 # One frame (trim, then untrimmed, dark, lit and over-range conversions) at CORNER, tt unless given.
 # The bench's progress lines are shown as they come, and its figures at the end.

@@ -1,13 +1,14 @@
 * comparator: kr_comp's delay on a 39 mV/us ramp, counted from its static trip point, at levels over the ramp's range
 .include ../circuits/kr_bias.spice
 .include ../circuits/kr_comp.spice
+.include wireloads.spice
 
 vdd vdda 0 {vdd}
 iref 0 iref 1u
 xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias
-cw_level level 0 0.2p $ wire-load estimate: level runs to network, ramp and dump
-cw_vbp vbp 0 0.1p $ wire-load estimate: bias lines
-cw_vbn vbn 0 0.1p $ wire-load estimate: bias lines
+cw_level level 0 {wire_level}
+cw_vbp vbp 0 {wire_vbp}
+cw_vbn vbn 0 {wire_vbn}
 
 * Inputs
 * inn is held at the level under test, and the ramp reaches inp through the same source resistance.

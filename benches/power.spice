@@ -1,9 +1,32 @@
 * power: analog supply power over one dark conversion at 43 dB, kr_ctrl co-simulated in Icarus
 .include ../circuits/kilnread.spice
 .include ../benches/detector.spice
+.include wireloads.spice
 
 xdut vdda vddd 0 det_a det_b iref ramp_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cmp
 + otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 otrim6 rtrim0 rtrim1 rtrim2 rtrim3 kilnread
+* Wire loads between the leaves
+cw_level xdut.level 0 {wire_level}
+cw_vbp xdut.vbp 0 {wire_vbp}
+cw_vbpc xdut.vbpc 0 {wire_vbpc}
+cw_vbn xdut.vbn 0 {wire_vbn}
+cw_vbnc xdut.vbnc 0 {wire_vbnc}
+cw_pre_sig xdut.pre_sig 0 {wire_pre_sig}
+cw_pre_ref xdut.pre_ref 0 {wire_pre_ref}
+cw_inp xdut.inp 0 {wire_inp}
+cw_inn xdut.inn 0 {wire_inn}
+cw_aout xdut.aout 0 {wire_aout}
+cw_sel_a0 xdut.sel_a0 0 {wire_sel_a0}
+cw_sel_a1 xdut.sel_a1 0 {wire_sel_a1}
+cw_sel_a2 xdut.sel_a2 0 {wire_sel_a2}
+cw_sel_a3 xdut.sel_a3 0 {wire_sel_a3}
+cw_sel_a4 xdut.sel_a4 0 {wire_sel_a4}
+cw_sel_a5 xdut.sel_a5 0 {wire_sel_a5}
+cw_sel_a6 xdut.sel_a6 0 {wire_sel_a6}
+cw_sel_a7 xdut.sel_a7 0 {wire_sel_a7}
+cw_ramp xdut.ramp 0 {wire_ramp}
+cw_rst_a xdut.rst_a 0 {wire_rst_a}
+cw_cmp_a xdut.cmp_a 0 {wire_cmp_a}
 xdet det_a det_b 0 kr_detector vdet=0
 ccmp cmp 0 5f $ wire-load estimate: cmp to the logic
 
@@ -96,7 +119,10 @@ rsel7 sel7_o sel7 1k
 
 * Solver
 * A 1 Tohm shunt on every node keeps early Newton steps from overflowing the res_xhigh_po body.
+* Without a start guess the solver once landed on a false point with aout at 2.4 V, so the main
+* nodes start near their operating point and the run is refused unless the point it used holds.
 .option rshunt=1e12
+.nodeset v(xdut.level)=0.3 v(xdut.aout)=0.35 v(xdut.inp)=0.21 v(xdut.inn)=0.21 v(xdut.pre_sig)=0.2 v(xdut.pre_ref)=0.2
 
 * End marker
 afinished [d_finished] [finished] marker_out
@@ -109,13 +135,17 @@ afinished [d_finished] [finished] marker_out
 * sign-off reads as an error.
 .control
 set num_threads=1
-save i(vdda) v(finished) v(vdda)
+save i(vdda) v(finished) v(vdda) v(xdut.aout) v(xdut.level)
 stop when v(finished) > 0.5
 tran 1n 110u 0 10n
 let last = length(time) - 1
 let end_s = time[last]
 let supply = v(vdda)[last]
-if end_s lt 109u
+let false_start = v(xdut.aout)[0] lt 0 or v(xdut.aout)[0] gt supply or v(xdut.level)[0] lt 0 or v(xdut.level)[0] gt 1
+if false_start
+  echo "false operating point: aout $&v(xdut.aout)[0] V, level $&v(xdut.level)[0] V"
+end
+if end_s lt 109u and not false_start
   meas tran vdda_amps avg i(vdda) from=350.5n to=$&end_s
   let analog_uw = (1e-6 - vdda_amps) * supply * 1e6
   print end_s analog_uw

@@ -4,6 +4,7 @@ kilnread untrimmed dark level at 43 dB and otrim 64
 .include ../circuits/kr_gainnet.spice
 .include ../circuits/kr_comp.spice
 .include detector.spice
+.include wireloads.spice
 
 .param sel=7 otrim=64
 
@@ -14,9 +15,9 @@ iref vdda iref dc 1u
 * Channel
 xdet det_a det_b 0 kr_detector vdet=0 acmag=0
 xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias
-cw_level level 0 0.2p $ wire-load estimate: level runs to network, ramp and dump
-cw_vbp vbp 0 0.1p $ wire-load estimate: bias lines
-cw_vbn vbn 0 0.1p $ wire-load estimate: bias lines
+cw_level level 0 {wire_level}
+cw_vbp vbp 0 {wire_vbp}
+cw_vbn vbn 0 {wire_vbn}
 xcore vdda 0 det_a det_b pre_sig pre_ref inp inn aout vbp vbpc kr_core
 xdac vdda 0 ot0 ot1 ot2 ot3 ot4 ot5 ot6 pre_sig pre_ref vbn vbnc kr_trimdac
 xnet vdda 0 pre_sig pre_ref level aout inp inn sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 kr_gainnet
@@ -25,11 +26,11 @@ xnet vdda 0 pre_sig pre_ref level aout inp inn sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 k
 xcomp vdda 0 level aout cmp vbp vbpc vbn vbnc kr_comp
 
 * Wire loads
-cw_sig pre_sig 0 50f $ wire-load estimate: preamp to trim DAC and network
-cw_ref pre_ref 0 50f $ wire-load estimate: preamp to trim DAC and network
-cw_inp inp 0 30f $ wire-load estimate: gain network to the amplifier inputs
-cw_inn inn 0 30f $ wire-load estimate: gain network to the amplifier inputs
-cw_aout aout 0 0.15p $ wire-load estimate: core to comparator
+cw_pre_sig pre_sig 0 {wire_pre_sig}
+cw_pre_ref pre_ref 0 {wire_pre_ref}
+cw_inp inp 0 {wire_inp}
+cw_inn inn 0 {wire_inn}
+cw_aout aout 0 {wire_aout}
 
 * Offset trim, binary from otrim
 vot0 ot0s 0 {vdd*(floor(otrim/1)%2)}

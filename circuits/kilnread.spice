@@ -1,6 +1,6 @@
 * kilnread: analog top of one pixel channel
 * The conversion control (kr_ctrl) is SystemVerilog and closes the loop through ramp_rst, sel and cmp.
-* Leaf blocks come from their own files, so this file holds instances only.
+* Leaf blocks come from their own files and wire loads from the decks, so this file holds instances only.
 
 .subckt kilnread vdda vddd vss det_a det_b iref ramp_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cmp
 + otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 otrim6 rtrim0 rtrim1 rtrim2 rtrim3
@@ -28,17 +28,5 @@ xbsel5 sel5 vss vss vddd vddd sel_a5 sky130_fd_sc_hd__buf_2
 xbsel6 sel6 vss vss vddd vddd sel_a6 sky130_fd_sc_hd__buf_2
 xbsel7 sel7 vss vss vddd vddd sel_a7 sky130_fd_sc_hd__buf_2
 xbcmp cmp_a vss vss vddd vddd cmp sky130_fd_sc_hd__buf_1
-
-* Wire loads
-cw_sig pre_sig vss 50f $ wire-load estimate: preamp to trim DAC and network
-cw_ref pre_ref vss 50f $ wire-load estimate: preamp to trim DAC and network
-cw_inp inp vss 30f $ wire-load estimate: gain network to the amplifier inputs
-cw_inn inn vss 30f $ wire-load estimate: gain network to the amplifier inputs
-cw_aout aout vss 0.15p $ wire-load estimate: core to comparator
-cw_ramp ramp vss 0.13p $ wire-load estimate: ramp to comparator
-cw_level level vss 0.2p $ wire-load estimate: level runs to network, ramp and dump
-cw_vbp vbp vss 0.1p $ wire-load estimate: bias lines
-cw_vbn vbn vss 0.1p $ wire-load estimate: bias lines
-cw_rst rst_a vss 0.05p $ wire-load estimate
 
 .ends kilnread

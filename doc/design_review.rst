@@ -200,7 +200,7 @@ mismatch at a time in scratch copies (mult=1e6 on its devices).
        its schematic would have lost them.
      - blocks the drawn core's configuration
      - kr_core.spice includes its children; the benches list kr_core; the core's port wire loads
-       sit in circuits/kilnread.spice and the bench fixture.
+       sit in the decks, valued from benches/wireloads.spice.
      - signoff run on both configurations
    * - R22
      - A 192-clock dwell lengthens a dark conversion by 128 clocks, and crossings kept as corners
@@ -322,8 +322,8 @@ are not built yet; until then they stand as open items.
      - A top that included its children after ``$SIGNOFF_NETLIST`` would put the schematic leaves
        back silently, and every command bench would claim extracted leaves.
      - blocks every extracted row silently
-     - ``circuits/kilnread.spice`` holds instances only; the leaves' wire loads live in the top
-       and in the decks that hold a leaf without it.
+     - ``circuits/kilnread.spice`` holds instances only; the wire loads between leaves live in
+       the decks, each valued from ``benches/wireloads.spice``.
      - ``tests/test_decks.py`` expands every generated deck and fails on a subcircuit defined
        twice
    * - R31

@@ -40,6 +40,7 @@ def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True, guess=No
     ({node: volts} of a whole point, with the xdut. prefix) where one is given, else from START_GUESS."""
     lines = ["xdut vdda vddd 0 det_a det_b iref ramp_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cmp",
              "+ otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 otrim6 rtrim0 rtrim1 rtrim2 rtrim3 kilnread",
+             *spice.top_wires(),
              f"xdet det_a det_b 0 kr_detector vdet={vdet}",
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "iref vdda iref 1u",
              "ccmp cmp 0 5f",

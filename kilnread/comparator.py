@@ -20,6 +20,7 @@ LEVELS = {"low": 0.25, "high": 1.38}
 DECK = """kr_comp delay at {level} V
 .include "{header}"
 .include "{netlist}"
+.include "{wire_loads}"
 
 vdd vdda 0 {{vdd}}
 iref 0 iref 1u
@@ -65,8 +66,9 @@ def comparator_crossing(workdir, header, netlist, level):
     stop = RUN_UP + 2 * START_BELOW / SLOPE
     name = f"comparator_{level:.3f}".replace(".", "v")
     data = f"{name}.txt"
-    deck = DECK.format(level=level, header=header, netlist=netlist, bias_wires=spice.BIAS_WIRES, ohms=SOURCE_OHMS, start=start,
-                       end=end, run_up=RUN_UP, stop=stop, data=data)
+    deck = DECK.format(level=level, header=header, netlist=netlist, wire_loads=spice.WIRE_LOADS,
+                       bias_wires=spice.BIAS_WIRES, ohms=SOURCE_OHMS, start=start, end=end, run_up=RUN_UP,
+                       stop=stop, data=data)
     run_ngspice(deck, workdir, name)
     time, (inp, inn, out) = read_waveforms(Path(workdir) / data, 3, stop)
 
@@ -90,7 +92,7 @@ def servo_deck(header, netlist, level, control=()):
     """
     return "\n".join([
         f"kr_comp static trip at {level:.4g} V",
-        f'.include "{header}"', f'.include "{netlist}"', "",
+        f'.include "{header}"', f'.include "{netlist}"', spice.WIRE_INCLUDE, "",
         "vdd vdda 0 {vdd}", "iref 0 iref 1u",
         "xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias", spice.BIAS_WIRES, "",
         "* Inputs through the delay deck's source resistance, noiseless",

@@ -150,6 +150,7 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
     lines += ["* Channel",
               "xdut vdda vddd 0 det_a det_b iref ramp_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cmp",
               "+ otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 otrim6 rtrim0 rtrim1 rtrim2 rtrim3 kilnread",
+              *spice.top_wires(),
               "ccmp cmp 0 5f $ wire-load estimate: cmp to the logic", "",
               "* Supplies and reference", f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}", "iref 0 iref 1u", ""]
     lines += _detector(detector, vdet) + [""]

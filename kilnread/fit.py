@@ -78,7 +78,7 @@ def amplifier_netlist(header, netlist, point, start=None, detector=DETECTOR):
     the level, the amplifier and the network."""
     sel, otrim, vdet = point
     lines = ["kilnread model fit: amplifier operating points",
-             f'.include "{header}"', f'.include "{netlist}"', f'.include "{detector}"', "",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{detector}"', spice.WIRE_INCLUDE, "",
              "* Supply and reference", "vdda vdda 0 {vdd}", "iref vdda iref dc 1u", ""]
 
     # The element order follows the amplifier benches' fixture, whose operating points converge at
@@ -91,16 +91,12 @@ def amplifier_netlist(header, netlist, point, start=None, detector=DETECTOR):
               "xnet vdda 0 pre_sig_net pre_ref_net level aout inp inn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 kr_gainnet",
               "", "* Comparator as the load, with the ramp held at the level",
               "xcomp vdda 0 level aout cmp vbp vbpc vbn vbnc kr_comp",
-              "cw_aout aout 0 0.15p $ wire-load estimate: core to comparator", ""]
+              spice.wire("aout"), ""]
     lines += ["* Offset trim", *spice.bits("otrim", otrim, OFFSET_BITS)]
     lines += ["* Gain select, one-hot", *spice.bits("sel", 1 << sel, GAINS)]
     lines += ["", "* Zero-volt links in place of the loop and string probes",
               "vprobe aout aout_core 0", "vam_sig pre_sig pre_sig_net 0", "vam_ref pre_ref pre_ref_net 0", "",
-              "* Wire loads",
-              "cw_sig pre_sig 0 50f $ wire-load estimate: preamp to trim DAC and network",
-              "cw_ref pre_ref 0 50f $ wire-load estimate: preamp to trim DAC and network",
-              "cw_inp inp 0 30f $ wire-load estimate: gain network to the amplifier inputs",
-              "cw_inn inn 0 30f $ wire-load estimate: gain network to the amplifier inputs", ""]
+              "* Wire loads", *[spice.wire(net) for net in ("pre_sig", "pre_ref", "inp", "inn")], ""]
 
     # The res_xhigh_po strings admit false points far off the rails, so every node gets a 1 Tohm
     # shunt and the solver starts near the true point.
@@ -237,7 +233,7 @@ def ramp_deck(header, netlist, codes):
     for each rtrim code writes ramp_rtrimN.txt (time and the ramp, ramp_rst at the ramp and the level)."""
     stop = RAMP_RELEASE + (COUNTS + 5) * CLOCK
     lines = ["kilnread model fit: ramp at rtrim 0 and each single bit",
-             f'.include "{header}"', f'.include "{netlist}"', "",
+             f'.include "{header}"', f'.include "{netlist}"', spice.WIRE_INCLUDE, "",
              "vdd vdda 0 {vdd}", "iref 0 iref 1u",
              "xbias vdda 0 iref level vbp vbpc vbn vbnc kr_bias", spice.BIAS_WIRES, "",
              "* ramp_rst through the kit buffer of the top",
@@ -250,8 +246,7 @@ def ramp_deck(header, netlist, codes):
              "xcomp vdda 0 ramp inn cmp_a vbp vbpc vbn vbnc kr_comp",
              "xbcmp cmp_a 0 0 vdda vdda cmp sky130_fd_sc_hd__buf_1", "",
              "* Wire loads of the top",
-             "cw_ramp ramp 0 0.13p $ wire-load estimate: ramp to comparator",
-             "cw_rst rst_a 0 0.05p $ wire-load estimate", "",
+             spice.wire("ramp"), spice.wire("rst_a"), "",
              ".control", "set num_threads=1", "let supply = @vdd[dc]", "save v(ramp) v(rst_a) v(level)"]
     high = "$&supply"
     for code in codes:

@@ -23,6 +23,7 @@ MAX_STEP = 80e-9
 DECK = """kr_ramp full scale, rtrim {code}
 .include "{header}"
 .include "{netlist}"
+.include "{wire_loads}"
 
 vdd vdda 0 {{vdd}}
 iref 0 iref 1u
@@ -41,8 +42,8 @@ xramp vdda 0 level ramp ramp_rst rtrim0 rtrim1 rtrim2 rtrim3 vbn vbnc kr_ramp
 * ramp 2.2% low.
 vinn inn 0 {{vdd}}
 xload vdda 0 ramp inn cmp vbp vbpc vbn vbnc kr_comp
-cw_ramp ramp 0 0.13p $ wire-load estimate: ramp to comparator
-cw_rst ramp_rst 0 0.05p $ wire-load estimate
+cw_ramp ramp 0 {{wire_ramp}}
+cw_rst_a ramp_rst 0 {{wire_rst_a}}
 
 .control
 set num_threads=1
@@ -116,9 +117,9 @@ def ramp_full_scale(rtrim, workdir, header, netlist):
     trim_sources = "\n".join(f"vtrim{k} rtrim{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(bits))
     stop = RELEASE + (COUNTS + 5) * CLOCK
     data = f"ramp_rtrim{rtrim}.txt"
-    deck = DECK.format(code=rtrim, header=header, netlist=netlist, bias_wires=spice.BIAS_WIRES, trim_sources=trim_sources,
-                       release=RELEASE, release_end=RELEASE + EDGE, step=20e-9, max_step=MAX_STEP, stop=stop,
-                       data=data)
+    deck = DECK.format(code=rtrim, header=header, netlist=netlist, wire_loads=spice.WIRE_LOADS,
+                       bias_wires=spice.BIAS_WIRES, trim_sources=trim_sources, release=RELEASE,
+                       release_end=RELEASE + EDGE, step=20e-9, max_step=MAX_STEP, stop=stop, data=data)
     run_ngspice(deck, workdir, f"ramp_rtrim{rtrim}")
     time, (ramp, reset, level) = read_waveforms(Path(workdir) / data, 3, stop)
 

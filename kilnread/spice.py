@@ -13,14 +13,50 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
                     re.I | re.M)
 
 
-# Wire loads that the top gives the bias lines, for every deck that holds kr_bias without the top
-BIAS_WIRES = """cw_level level 0 0.2p $ wire-load estimate: level runs to network, ramp and dump
-cw_vbp vbp 0 0.1p $ wire-load estimate: bias lines
-cw_vbn vbn 0 0.1p $ wire-load estimate: bias lines"""
+# Wire loads between the leaves, one parameter wire_NET for each net, written by layout/wireloads.py
+WIRE_LOADS = ROOT / "benches" / "wireloads.spice"
+WIRE_INCLUDE = f'.include "{WIRE_LOADS}"'
 
 
 class SimulationError(RuntimeError):
     """ngspice failed, or did not print what the bench reads."""
+
+
+def wire(net, node=None):
+    """The wire load of net to ground, on node where the deck names that net otherwise."""
+    return f"cw_{net} {node or net} 0 {{wire_{net}}}"
+
+
+# Wire loads that the top gives the bias lines, for every deck that holds kr_bias without the top
+BIAS_WIRES = "\n".join(wire(net) for net in ("level", "vbp", "vbn"))
+
+
+def wire_loads(path=WIRE_LOADS):
+    """[(net, fF, source)] of every parameter in the wire-load file, source being the comment above it."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no wire-load file {path}")
+    loads, note = [], None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("*"):
+            note = line[1:].strip()
+        elif match := re.fullmatch(rf"\.param\s+wire_(\w+)\s*=\s*({NUMBER})f\s*", line):
+            if note is None:
+                raise SimulationError(f"{path}:{number}: wire_{match[1]} has no source above it")
+            loads.append((match[1], float(match[2]), note))
+            note = None
+        elif line.strip():
+            raise SimulationError(f"{path}:{number}: unparsed line: {line}")
+        else:
+            note = None
+    if not loads:
+        raise SimulationError(f"{path} holds no wire load")
+    return loads
+
+
+def top_wires(instance="xdut"):
+    """The include of the wire loads and a capacitor on every net between the leaves of a top instance."""
+    return [WIRE_INCLUDE] + [wire(net, f"{instance}.{net}") for net, _, _ in wire_loads()]
 
 
 def environment():

@@ -722,10 +722,11 @@ def floorplan(top, devices, ports, columns, mims=(), output=None, trunk_order=()
 
     columns: {"left": [block spec], "right": [block spec]}. mims: dicts with pattern, side (the
     column whose trunks the plates join), over (index of the block they sit over, default the top one)
-    and across (plates a row, default 1). Every port gets a pin on its trunk. trunk_order lists nets
-    whose trunks come first after the supplies, and whose bars between the columns come first below
-    the blocks, in that order, to keep chosen wires short or apart. labels names inner nets that
-    get a text on one of their metal 2 lanes, so that the extraction keeps their names for probes.
+    and across (plates a row, default 1). Every port gets a pin where its trunk meets the top edge.
+    trunk_order lists nets whose trunks come first after the supplies, and whose bars between the
+    columns come first below the blocks, in that order, to keep chosen wires short or apart. labels
+    names inner nets that get a text on one of their metal 2 lanes, so that the extraction keeps
+    their names for probes.
     """
     columns = {side: [Block(devices, spec, side) for spec in specs] for side, specs in columns.items()}
     arrays = []
@@ -846,22 +847,24 @@ def floorplan(top, devices, ports, columns, mims=(), output=None, trunk_order=()
             via_stack(canvas, x, bar_y, "met3", "met4")
             spans[side][net].append(bar_y)
 
-    # trunks and port pins
+    # trunks, and port pins in one row along the top edge, where the macro's routes meet them
+    drawn_top = max([canvas.cell.dbbox().top] + [max(ys) + 0.5 for nets in spans.values() for ys in nets.values()])
+    pin_y = drawn_top + 1.0
     labelled = set()
     for side in ("left", "right"):
         for net, ys in spans[side].items():
             x, half = trunk_x[side][net], trunk_width(net) / 2
             low, high = min(ys) - 0.5, max(ys) + 0.5
-            canvas.box("met3", x - half, low, x + half, high)
             if net in ports and net not in labelled:
-                canvas.pin("met3", net, x - half, high - 1.0, x + half, high)
+                high = pin_y + 1.0
+                canvas.pin("met3", net, x - half, pin_y, x + half, high)
                 labelled.add(net)
+            canvas.box("met3", x - half, low, x + half, high)
     spare_x = right_edge + 1.0
-    bottom = -2.0 - len(shared) * 1.2 - 2.0
     for net in ports:
         if net not in labelled:
-            canvas.box("met3", spare_x, bottom - 2.0, spare_x + 0.6, bottom)
-            canvas.pin("met3", net, spare_x, bottom - 2.0, spare_x + 0.6, bottom)
+            canvas.box("met3", spare_x, pin_y, spare_x + 0.6, pin_y + 1.0)
+            canvas.pin("met3", net, spare_x, pin_y, spare_x + 0.6, pin_y + 1.0)
             labelled.add(net)
             spare_x += 1.5
     for net in labels:

@@ -80,6 +80,52 @@ def test_no_generated_deck_defines_a_subcircuit_twice(inputs, tmp_path, monkeypa
     assert seen == 9
 
 
+def expanded(deck, folder):
+    """The deck with every include written out in place."""
+    lines = []
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            path = Path(words[1].strip("\"'"))
+            path = path if path.is_absolute() else folder / path
+            lines.append(expanded(path.read_text(), path.parent))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def plain_decks():
+    for path in sorted((spice.ROOT / "benches").glob("*.spice")):
+        yield path.name, path.read_text(), path.parent
+
+
+def test_every_wire_load_takes_its_value_from_the_wire_load_file(inputs, tmp_path, monkeypatch):
+    nets = {net for net, _, _ in spice.wire_loads()}
+    decks = [(label, deck, tmp_path) for label, deck in writers(inputs, tmp_path, monkeypatch)]
+    for label, deck, folder in decks + list(plain_decks()):
+        text = expanded(deck, folder)
+        loads = re.findall(r"(?im)^cw_(\w+)\s+(\S+)\s+0\s+(\S+)", text)
+        assert all(value == f"{{wire_{net}}}" and net in nets for net, _, value in loads), label
+        if loads:
+            assert re.search(r"(?m)^\.param wire_", text), label
+
+
+def test_every_deck_of_the_schematic_top_loads_each_net_between_the_leaves(inputs, tmp_path, monkeypatch):
+    # A deck of the extracted macro (benches/startup_macro.spice) takes the top from signoff and has its wires.
+    nets = [net for net, _, _ in spice.wire_loads()]
+    decks = [(label, deck, tmp_path) for label, deck in writers(inputs, tmp_path, monkeypatch)]
+    seen = 0
+    for label, deck, folder in decks + list(plain_decks()):
+        if not re.search(r"(?im)^\.include\s+\S*circuits/kilnread\.spice", deck):
+            continue
+        text = expanded(deck, folder)
+        assert re.search(r"(?im)^xdut\b.*\n\+.*\bkilnread\s*$", text), label
+        loads = re.findall(r"(?im)^cw_(\w+)\s+xdut\.(\w+)\s+0\s+\{wire_(\w+)\}\s*$", text)
+        assert sorted(loads) == sorted((net, net, net) for net in nets), label
+        seen += 1
+    assert seen >= 4
+
+
 def test_a_top_that_includes_its_children_is_caught(inputs, tmp_path):
     # A top that included a leaf after the netlist would put the schematic back silently (R30).
     header, netlist = inputs

@@ -23,7 +23,7 @@ kilnread is a hard-macro readout channel in SKY130 for one pixel of a sub-terahe
 
 The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst and sel into them. kr_ctrl closes the loop in the benches through ngspice's d_cosim with Icarus, so the architecture's logic pins (clk, rst_n, start, lit, gain, code_dark, code_lit, done) are those of the co-simulated module. Its reset dwell is one parameter, 192 clocks, sized on aout's recovery after a full-scale ramp reset.
 
-Every analog leaf is drawn by its own short klayout.db script under layout/, from the device sizes in its netlist, on the device and placement functions of layout/devices.py. Matched devices share one array: the preamp halves in common centroid, the OTA's and the comparator's input pairs interdigitated, the ramp's base, trim and replica cells on one centroid, the trim DAC's bits in common centroid, the gain network's two strings interdigitated segment by segment with end dummies, and the bias units and diode strings in one array. Each leaf's configuration checks DRC (KLayout and Magic), LVS and its own row on the extraction, and signoff/kilnread.toml simulates every leaf's extraction in every bench, with the wires between leaves as estimated loads in circuits/kilnread.spice and in the decks that hold a leaf without the top. The macro top is not drawn yet.
+Every analog leaf is drawn by its own short klayout.db script under layout/, from the device sizes in its netlist, on the device and placement functions of layout/devices.py. Matched devices share one array: the preamp halves in common centroid, the OTA's and the comparator's input pairs interdigitated, the ramp's base, trim and replica cells on one centroid, the trim DAC's bits in common centroid, the gain network's two strings interdigitated segment by segment with end dummies, and the bias units and diode strings in one array. Each leaf's configuration checks DRC (KLayout and Magic), LVS and its own row on the extraction, and signoff/kilnread.toml simulates every leaf's extraction in every bench, with the wires between leaves as loads in the decks, each valued from benches/wireloads.spice. That file, written by layout/wireloads.py, holds the estimates until `make wireloads` writes the loads from the macro's extraction. The macro top is not drawn yet.
 
 ![Drawn leaves, left to right: kr_core, kr_ramp, kr_gainnet, kr_trimdac, kr_comp, kr_bias](doc/leaves_layout.png)
 
