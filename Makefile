@@ -104,6 +104,7 @@ test: unit signoff
 # doc/datasheet.md and its plots, from the last make signoff
 datasheet: requirements layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(patsubst %,$(BUILD)/gds/%.gds,kr_core kr_ramp kr_gainnet kr_trimdac kr_comp kr_bias) doc/leaves_layout.png --width 1100
+	$(KLAYOUT_PYTHON) layout/plot.py $(BUILD)/gds/kilnread.gds doc/macro_layout.png --cell kilnread --width 700
 	$(PYTHON) -m kilnread.datasheet
 
 clean:

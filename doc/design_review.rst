@@ -271,8 +271,8 @@ Review of the finished specification
 The landed design was cloned clean and signed off whole, its netlists, decks and layout script were
 read, and the trimmed dark conversion was run again with the bias lines probed. The findings below
 cover what the drawn macro and the column of channels must answer. Rows that name
-``signoff/kilnread_column.toml`` or ``signoff/kilnread_macro.toml`` belong to configurations that
-are not built yet; until then they stand as open items.
+``signoff/kilnread_column.toml`` belong to a configuration that is not built yet; until then they
+stand as open items.
 
 .. list-table::
    :header-rows: 1
@@ -330,8 +330,10 @@ are not built yet; until then they stand as open items.
      - The macro's flat extraction holds no kr_ramp or kr_comp, so the trim's block benches cannot
        run on it.
      - blocks the macro's row
-     - The macro's row is the start-up deck on the whole extraction.
-     - startup row of ``signoff/kilnread_macro.toml`` (not built yet)
+     - The macro's row is the start-up deck on the whole extraction, and the extracted
+       capacitance of each net between leaves, less the leaves' own on their ports, replaces its
+       wire-load estimate in the decks (``benches/wireloads.spice``, written by ``make wireloads``).
+     - startup row of ``signoff/kilnread_macro.toml`` at every corner
    * - R32
      - A drawn ramp with its 363 replica and 363 cascode units would roughly double the channel's
        device count and its conversion time, and the configurations ran one after another.
@@ -341,7 +343,8 @@ are not built yet; until then they stand as open items.
        frozen; the short configurations run side by side beside ``signoff/kilnread.toml``; the
        benches start each operating point from a neighbouring one, solve it once and take the
        largest time steps that left their figures in place (Design failures, CI time).
-     - CI log with each configuration's wall time; conversion_cpu_s of the frame bench
+     - CI log with each configuration's wall time, ``signoff/kilnread_macro.toml`` among them;
+       conversion_cpu_s of the frame bench
    * - R33
      - Four comparators and the column wire take the ramp's whole 4-sigma spare at ss_hot, and
        kr_irefs raises the ramp current's mismatch from about 2.0 to 2.9% sigma.

@@ -19,10 +19,14 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 RUN_NOTE = ROOT / "build" / "signoff-run.txt"
 DOC = ROOT / "doc"
-CONFIGS = ("kilnread", "kr_core", "kr_ramp", "kr_gainnet", "kr_trimdac", "kr_comp", "kr_bias", "ff_hot_loop")
+CONFIGS = ("kilnread", "kilnread_macro", "kr_core", "kr_ramp", "kr_gainnet", "kr_trimdac", "kr_comp", "kr_bias",
+           "ff_hot_loop")
 LEAVES = ("kr_core", "kr_ramp", "kr_gainnet", "kr_trimdac", "kr_comp", "kr_bias")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 NOISE_POINTS = {"100": 1e2, "1k": 1e3, "10k": 1e4, "100k": 1e5, "1meg": 1e6}
+LEF = ROOT / "build" / "lef" / "kilnread.lef"
+CONTROL_DEF = RUNS / "kilnread" / "spec" / "flow" / "tt" / "results" / "sky130hd" / "kr_ctrl" / "base" / "6_final.def"
+CONTROL_PINS = ("ramp_rst", "sel", "cmp")
 
 HEAD = """# kilnread datasheet
 
@@ -64,7 +68,8 @@ in build/signoff. {run}
 The sign-off corners are tt (27 C, 1.8 V), ss_hot (85 C, 1.62 V), ss_cold (0 C, 1.62 V) and ff_cold
 (0 C, 1.98 V). Every analog leaf is drawn, and every bench of signoff/kilnread.toml simulates each leaf's
 extraction (capacitance only) with the wires between leaves as the loads listed below. Each leaf also has its own
-configuration, which checks its DRC, LVS and its own row on the extraction. A model row's figure comes from the
+configuration, which checks its DRC, LVS and its own row on the extraction, and the drawn macro's configuration
+runs the start-up row on the macro's whole flat extraction. A model row's figure comes from the
 model fitted to block simulations at that corner, and model agreement compares it with one conversion of the
 transistors (extracted leaves).
 
@@ -95,10 +100,37 @@ Input-referred noise at 43 dB against frequency, detector resistance excluded (n
 
 ## Layout
 
+![kilnread macro](macro_layout.png)
+
+layout/kilnread.py places the drawn leaves in two rows that face one routing channel: kr_trimdac, kr_core and
+kr_gainnet below, and kr_ramp, kr_comp and kr_bias above, mirrored so that their pins face down. Every leaf
+brings its ports to pins along the edge that faces the channel, and the pin fields of the two rows never share
+an x. The channel holds straight metal 4 tracks, each joined to its pins by metal 3 risers, in three bands:
+the preamplifier, network and amplifier nets next to the lower row, the logic lines in the middle, and the bias
+lines and the ramp next to the upper row, with vss and vdda between the bands as shields. The ten kit buffers
+sit in a row of their own at the upper right, next to the ports of the logic. The detector inputs, iref, otrim
+and the analog supply enter at the left edge, and sel, ramp_rst, cmp, rtrim and vddd at the right edge, where
+kr_ctrl is placed.
+
+{macro}
 ![Drawn leaves](leaves_layout.png)
 
 From left to right: kr_core (preamplifier and main amplifier), kr_ramp, kr_gainnet, kr_trimdac, kr_comp and
-kr_bias, each drawn by its script under layout/ from its netlist. The wires between them are not drawn yet.
+kr_bias, each drawn by its script under layout/ from its netlist.
+
+## Views for integration
+
+| View | Where | Made by |
+|---|---|---|
+| SPICE leaves | circuits/kr_*.spice | written by hand |
+| SPICE top | circuits/kilnread.spice (instances only), circuits/kilnread_macro.spice (leaves and top, for LVS) | written by hand |
+| GDS | build/gds/kilnread.gds | `make layout` |
+| LEF abstract | build/lef/kilnread.lef | `make layout` |
+| Extracted netlist, flat, capacitance only | build/extracted/kilnread.spice | `signoff extract signoff/kilnread_macro.toml kilnread` |
+| Wire loads between leaves for the decks | benches/wireloads.spice | `make wireloads` |
+| Python model | kilnread/model.py, fitted by kilnread/fit.py | the model bench of signoff/kilnread.toml |
+| SystemVerilog stand-in of the channel | benches/logic/kr_channel_stub.sv | written by hand, used by the logic bench |
+| Conversion control, routed | build/signoff/kilnread/spec/flow/tt/results/sky130hd/kr_ctrl/base/6_final.gds and .def | the flow bench of signoff/kilnread.toml (`signoff sim signoff/kilnread.toml flow`) |
 """
 
 
@@ -125,6 +157,82 @@ def wire_table(path=spice.WIRE_LOADS):
              f"the estimates made before the macro was drawn. The file in use was {origin[0].lower()}{origin[1:]}", "",
              "| Net | Load (fF) | Source |", "|---|---|---|"]
     lines += [f"| {net} | {value:.1f} | {source} |" for net, value, source in loads]
+    return "\n".join(lines) + "\n"
+
+
+def lef_pins(path=LEF):
+    """The macro's size and its pins [(name, direction, layer, (x0, y0, x1, y1))], from its LEF."""
+    if not path.is_file():
+        raise SystemExit(f"no {path}: run make layout first")
+    text = path.read_text()
+    size = re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M)
+    leaves = re.search(r"^# The leaves' bounding boxes cover (\d+) um2", text, re.M)
+    pins = []
+    for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1\n", text, re.M | re.S):
+        direction = re.search(r"DIRECTION (\w+)", body)[1]
+        layer = re.search(r"LAYER (\w+)", body)[1]
+        box = tuple(float(value) for value in re.search(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", body).groups())
+        pins.append((name, direction, layer, box))
+    if not size or not pins or not leaves:
+        raise SystemExit(f"{path} has no SIZE, no PIN or no leaf area")
+    return (float(size[1]), float(size[2])), pins, float(leaves[1])
+
+
+def def_pins(path=CONTROL_DEF):
+    """The routed block's die size and its pins {name: (layer, x, y)} in um, from its DEF."""
+    if not path.is_file():
+        raise SystemExit(f"no {path}: the run of the flow bench left no DEF")
+    text = path.read_text()
+    units = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text)[1])
+    die = [float(value) / units for value in re.search(r"DIEAREA \( (\S+) (\S+) \) \( (\S+) (\S+) \)", text).groups()]
+    block = re.search(r"^PINS \d+ ;\n(.*?)^END PINS", text, re.M | re.S)[1]
+    pins = {}
+    for entry in re.split(r"(?m)^\s*- ", block)[1:]:
+        name = entry.split()[0]
+        layer, place = re.search(r"LAYER (\w+)", entry), re.search(r"PLACED \( (\S+) (\S+) \)", entry)
+        if layer and place:
+            pins[name] = (layer[1], float(place[1]) / units, float(place[2]) / units)
+    return (die[2] - die[0], die[3] - die[1]), pins
+
+
+def side(x, y, width, height):
+    """The edge that a point lies on, and its place along that edge."""
+    if x <= 1.0:
+        return "left", y
+    if x >= width - 1.0:
+        return "right", y
+    return ("bottom" if y <= 1.0 else "top"), x
+
+
+def macro_section():
+    """The macro's outline and pin table from its LEF, and kr_ctrl's outline and the pins between them."""
+    (width, height), pins, leaf_area = lef_pins()
+    lines = [f"The macro is {width:.1f} x {height:.1f} um ({width * height / 1e6:.3f} mm2), the size in "
+             f"build/lef/kilnread.lef, of which the leaves' own bounding boxes cover {leaf_area / 1e6:.3f} mm2. "
+             "The leaves alone are larger than one 455 um pixel pitch squared (0.207 mm2), and kr_core alone is "
+             "taller than the pitch, so no floorplan of these leaves meets the area stretch row. Every pin is a 2 um length of its metal 4 track at the boundary, and the LEF "
+             "covers everything else on li1 to metal 4 as obstruction.", "",
+             "| Pin | Direction | Side | Centre from the corner (um) | Width (um) | Metal |", "|---|---|---|---|---|---|"]
+    for name, direction, layer, (x0, y0, x1, y1) in pins:
+        edge, place = side((x0 + x1) / 2 if x0 > 0 else 0.0, (y0 + y1) / 2, width, height)
+        across = y1 - y0 if edge in ("left", "right") else x1 - x0
+        lines.append(f"| {name} | {direction.lower()} | {edge} | {place:.2f} | {across:.2f} | {layer} |")
+    (die_width, die_height), control = def_pins()
+    lines += ["", f"kr_ctrl is routed by the flow bench into a {die_width:g} x {die_height:g} um die (flow/config.mk), "
+              "to be placed beside the macro's right edge by the chip. Its pins toward the macro, from the DEF of "
+              "that run, are placed by the flow and not yet lined up with the macro's:", "",
+              "| Net | Macro pin (side, um) | kr_ctrl pin (side, um, metal) |", "|---|---|---|"]
+    macro = {name: side((box[0] + box[2]) / 2 if box[0] > 0 else 0.0, (box[1] + box[3]) / 2, width, height)
+             for name, _, _, box in pins}
+    for name in sorted(control, key=lambda pin: [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", pin)]):
+        base = re.sub(r"\[(\d+)\]", r"\1", name)
+        if not any(base.startswith(prefix) for prefix in CONTROL_PINS):
+            continue
+        if base not in macro:
+            raise SystemExit(f"kr_ctrl pin {name} has no macro pin {base}")
+        layer, x, y = control[name]
+        edge, place = side(x, y, die_width, die_height)
+        lines.append(f"| {base} | {macro[base][0]}, {macro[base][1]:.2f} | {edge}, {place:.2f}, {layer} |")
     return "\n".join(lines) + "\n"
 
 
@@ -206,6 +314,8 @@ def source(spec, config):
         return "model (code_error against the extracted leaves)" if spec["figure"] == "model.code_error" else "model"
     if bench_name in ("logic", "flow"):
         return {"logic": "RTL in Icarus", "flow": "routed kr_ctrl"}[bench_name]
+    if spec["figure"].endswith(".area_um2"):
+        return "drawn layout"
     found, drawn = benches(config)
     bench = found.get(bench_name, {})
     if "deck" in bench:
@@ -217,6 +327,8 @@ def source(spec, config):
         uses = drawn & set(bench.get("cell", []))
     if not uses:
         return "schematic"
+    if "kilnread" in uses:
+        return "extracted macro, flat"
     if uses >= set(LEAVES):
         return "extracted leaves"
     return "extracted " + ", ".join(sorted(uses)) + ", other blocks schematic"
@@ -325,7 +437,8 @@ def main():
     times = [re.match(r"Wall time of (\S+): (\d+) s", line) for line in run.splitlines()[1:]]
     took = ", ".join(f"{found[2]} s for {found[1]}" for found in times if found)
     sentence = f"{title}." + (f" It took {took}." if took else "")
-    (DOC / "datasheet.md").write_text(HEAD.format(run=sentence, tables=tables, wires=wire_table()))
+    (DOC / "datasheet.md").write_text(HEAD.format(run=sentence, tables=tables, wires=wire_table(),
+                                                   macro=macro_section()))
     print(f"wrote {DOC / 'datasheet.md'} and its plots from: {title}")
     return 0
 

@@ -141,18 +141,35 @@ def via3_array(canvas, x0, x1, y0, y1):
     return columns * rows
 
 
-def pack(intervals):
-    """Left-edge packing: {net: lane}, lanes counted from 0, nets in one lane 2 um apart or more."""
-    lanes, ends = {}, []
-    for net, low, high in sorted(intervals, key=lambda item: (item[1], dev.natural(item[0]))):
-        for lane, end in enumerate(ends):
-            if low > end + 2.0:
-                lanes[net], ends[lane] = lane, high
-                break
-        else:
-            lanes[net] = len(ends)
-            ends.append(high)
-    return lanes, len(ends)
+def pack(intervals, ports):
+    """Lanes of one band: {net: lane}, counted from 0, with nets in one lane 2 um apart or more.
+
+    Inner nets go first, by left end. Ports follow bus by bus, each bit in a lane above the one before,
+    so that a bus reaches the boundary in order.
+    """
+    taken, lanes = [], {}
+
+    def free(lane, low, high):
+        return all(high + 2.0 < start or low > end + 2.0 for start, end in taken[lane])
+
+    def place(net, low, high, first=0):
+        lane = first
+        while lane < len(taken) and not free(lane, low, high):
+            lane += 1
+        if lane == len(taken):
+            taken.append([])
+        taken[lane].append((low, high))
+        lanes[net] = lane
+
+    inner = sorted((item for item in intervals if item[0] not in ports), key=lambda item: (item[1], dev.natural(item[0])))
+    for net, low, high in inner:
+        place(net, low, high)
+    above = {}
+    for net, low, high in sorted((item for item in intervals if item[0] in ports), key=lambda item: dev.natural(item[0])):
+        bus = re.sub(r"\d+$", "", net)
+        place(net, low, high, above.get(bus, 0))
+        above[bus] = lanes[net] + 1
+    return lanes, len(taken)
 
 
 def draw(gds, lef, schematic):
@@ -162,7 +179,7 @@ def draw(gds, lef, schematic):
     top = layout.create_cell(TOP)
     canvas = dev.Canvas(layout, top)
 
-    # leaves: size, pins and each row's edge
+    # leaves, and the lower row's edge
     leaves = {}
     for name, x in BELOW + ABOVE:
         cell_name = instances[name][0]
@@ -181,7 +198,7 @@ def draw(gds, lef, schematic):
         if name.split("__")[1] not in (TAP, FILL):
             kit_geometry[name] = kit_pins(name)
 
-    # every pin as (net, x0, x1, y at its edge, direction into the channel); y is filled in later
+    # every leaf pin becomes a riser: its net, its x range, and whether it rises from the lower row
     risers = []
     for name, leaf in leaves.items():
         for port, boxes in leaf["pins"].items():
@@ -190,8 +207,7 @@ def draw(gds, lef, schematic):
             net = instances[name][1][port]
             for box in boxes:
                 shift = leaf["x"] - leaf["box"].left
-                risers.append({"net": net, "x0": box.left + shift, "x1": box.right + shift, "leaf": name,
-                               "up": not leaf["above"]})
+                risers.append({"net": net, "x0": box.left + shift, "x1": box.right + shift, "up": not leaf["above"]})
 
     # buffer row cells and their pins
     row, cursor, placed = [], BUFFER_X, 0
@@ -250,7 +266,7 @@ def draw(gds, lef, schematic):
             track_y[net] = cursor + WIDE[net] / 2
             cursor += WIDE[net] + 0.6
         narrow = [(net, spans[net][0] - 0.5, spans[net][1] + 0.5) for net in nets if net not in WIDE]
-        lanes, count = pack(narrow)
+        lanes, count = pack(narrow, ports)
         for net, lane in lanes.items():
             track_y[net] = cursor + lane * TRACK_PITCH + TRACK / 2
         cursor += count * TRACK_PITCH + 0.3
@@ -321,8 +337,10 @@ def draw(gds, lef, schematic):
     gds = pathlib.Path(gds)
     gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))
-    write_lef(lef, width, height, {net: (spans[net], track_y[net], WIDE.get(net, TRACK)) for net in ports})
-    print(f"{TOP}: {width:.1f} x {height:.1f} um, {width * height:.0f} um2, channel {upper_edge - lower_edge:.1f} um")
+    leaf_area = sum(leaf["box"].width() * leaf["box"].height() for leaf in leaves.values())
+    write_lef(lef, width, height, {net: (spans[net], track_y[net], WIDE.get(net, TRACK)) for net in ports}, leaf_area)
+    print(f"{TOP}: {width:.1f} x {height:.1f} um, {width * height:.0f} um2, channel {upper_edge - lower_edge:.1f} um, "
+          f"leaves {leaf_area:.0f} um2")
 
 
 DIRECTIONS = {"cmp": ("OUTPUT", "SIGNAL"), "vdda": ("INOUT", "POWER"), "vddd": ("INOUT", "POWER"),
@@ -330,9 +348,10 @@ DIRECTIONS = {"cmp": ("OUTPUT", "SIGNAL"), "vdda": ("INOUT", "POWER"), "vddd": (
               "iref": ("INPUT", "ANALOG")}
 
 
-def write_lef(path, width, height, pins):
+def write_lef(path, width, height, pins, leaf_area):
     """Every port a met4 pin at its end of the channel; all else obstruction."""
-    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+    lines = [f"# {TOP} abstract, written by layout/kilnread.py", f"# The leaves' bounding boxes cover {leaf_area:.0f} um2",
+             "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {TOP}", "  CLASS BLOCK ;", f"  FOREIGN {TOP} ;", "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;"]
     for net in sorted(pins, key=dev.natural):

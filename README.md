@@ -16,16 +16,20 @@ kilnread is a hard-macro readout channel in SKY130 for one pixel of a sub-terahe
 | Gain network | circuits/kr_gainnet.spice | layout/kr_gainnet.py | signoff/kr_gainnet.toml |
 | Ramp | circuits/kr_ramp.spice | layout/kr_ramp.py | signoff/kr_ramp.toml |
 | Comparator | circuits/kr_comp.spice | layout/kr_comp.py | signoff/kr_comp.toml |
-| Analog top (instances only) | circuits/kilnread.spice | not drawn yet | signoff/kilnread.toml (every bench) |
+| Macro: analog top (instances only) and the kit buffers | circuits/kilnread.spice; circuits/kilnread_macro.spice (leaves and top, for LVS) | layout/kilnread.py (GDS and LEF) | signoff/kilnread_macro.toml; signoff/kilnread.toml (every bench) |
 | Conversion control | rtl/kr_ctrl.sv | flow/ (OpenROAD) | signoff/kilnread.toml (logic, flow) |
 | Channel model and its block fits | kilnread/model.py, kilnread/fit.py | | signoff/kilnread.toml (model) |
 | Logic testbench and channel stand-in | benches/logic/ | | |
 
 The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst and sel into them. kr_ctrl closes the loop in the benches through ngspice's d_cosim with Icarus, so the architecture's logic pins (clk, rst_n, start, lit, gain, code_dark, code_lit, done) are those of the co-simulated module. Its reset dwell is one parameter, 192 clocks, sized on aout's recovery after a full-scale ramp reset.
 
-Every analog leaf is drawn by its own short klayout.db script under layout/, from the device sizes in its netlist, on the device and placement functions of layout/devices.py. Matched devices share one array: the preamp halves in common centroid, the OTA's and the comparator's input pairs interdigitated, the ramp's base, trim and replica cells on one centroid, the trim DAC's bits in common centroid, the gain network's two strings interdigitated segment by segment with end dummies, and the bias units and diode strings in one array. Each leaf's configuration checks DRC (KLayout and Magic), LVS and its own row on the extraction, and signoff/kilnread.toml simulates every leaf's extraction in every bench, with the wires between leaves as loads in the decks, each valued from benches/wireloads.spice. That file, written by layout/wireloads.py, holds the estimates until `make wireloads` writes the loads from the macro's extraction. The macro top is not drawn yet.
+Every analog leaf is drawn by its own short klayout.db script under layout/, from the device sizes in its netlist, on the device and placement functions of layout/devices.py. Matched devices share one array: the preamp halves in common centroid, the OTA's and the comparator's input pairs interdigitated, the ramp's base, trim and replica cells on one centroid, the trim DAC's bits in common centroid, the gain network's two strings interdigitated segment by segment with end dummies, and the bias units and diode strings in one array. Each leaf's configuration checks DRC (KLayout and Magic), LVS and its own row on the extraction, and signoff/kilnread.toml simulates every leaf's extraction in every bench, with the wires between leaves as loads in the decks, each valued from benches/wireloads.spice. `make wireloads` (layout/wireloads.py) writes that file from the macro's flat extraction: the capacitance of each net between leaves less each leaf's own capacitance on its ports.
 
 ![Drawn leaves, left to right: kr_core, kr_ramp, kr_gainnet, kr_trimdac, kr_comp, kr_bias](doc/leaves_layout.png)
+
+layout/kilnread.py draws the macro from the drawn leaves and the kit buffers. Two rows of leaves face one routing channel of straight metal 4 tracks, joined to the leaves' pins by metal 3 risers: kr_trimdac, kr_core and kr_gainnet below, and kr_ramp, kr_comp and kr_bias above. The channel keeps the preamplifier, network and amplifier nets in one band next to the lower row, the logic lines in a band of their own, and the bias lines and the ramp next to the upper row, with vss and vdda between the bands as shields. The detector inputs enter at the left edge and sel, ramp_rst and cmp at the right, next to kr_ctrl. The same script writes the LEF abstract, with every port a metal 4 pin at the boundary and the rest obstruction. signoff/kilnread_macro.toml checks DRC, LVS against the leaves and the kit buffers, the extraction and the LEF, runs the start-up row on the whole flat extraction at every corner, and prints the area against one 455 um pixel pitch squared as a stretch row. The macro misses that row: the leaves' own bounding boxes already cover 0.216 mm2 against 0.207 mm2. A crossed pair of sel wires at the gain network is planted as its fault, which LVS must refuse.
+
+![The kilnread macro: kr_trimdac, kr_core and kr_gainnet below the channel, kr_ramp, kr_comp and kr_bias above it, the kit buffers at the upper right](doc/macro_layout.png)
 
 The model (kilnread/model.py) maps detector voltage to code with the circuit's own terms: preamp and network gain at each setting, the trim DAC's bit weights, the ramp's slope, bow and pedestal against rtrim, and the comparator's offset and delay, which move with its input level. The model bench fits it at each corner from block decks of its own (no deck includes the analog top), trims it with the same procedure as the transistors, and compares a mid-scale lit conversion with one transistor conversion. The logic bench runs kr_ctrl in Icarus around a stand-in of the channel that fires the comparator where the model puts the crossing, and the flow bench runs the kit's stock OpenROAD flow on kr_ctrl at 10 MHz with slow and fast Liberty and a 5% derate. kr_ctrl expects rst_n to be released synchronously to clk, as the flow's constraints assume.
 
@@ -105,8 +109,12 @@ Run each block's shortest bench at the crossings of the supply, temperature and 
 
     make crossings
 
-Draw every leaf into build/gds/ (make build does it too; the scripts need KLayout's Python module):
+Draw every leaf and then the macro into build/gds/, and the macro's LEF into build/lef/ (make build does it too; the scripts need KLayout's Python module):
 
     make layout
+
+Extract the leaves and the macro, and write the wire loads between leaves into benches/wireloads.spice:
+
+    make wireloads
 
 The trim procedure (kilnread/trim.py) binary-searches the ramp bits on the ramp alone, then the offset bits on the settled dark output against the code-16 level, and ends on the nearer of its last two codes. A first offset search uses the comparator's own offset, one dark conversion there measures the whole chain's offset, and a second search corrects it. Every conversion starts from the operating point of the static channel deck and fails when its start differs from it.

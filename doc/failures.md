@@ -78,11 +78,6 @@ Each note gives what went wrong, why, and what we changed.
 - A lit conversion at ff_cold stopped on a time reversal in the Icarus shim: ngspice rejected a time step after kr_ctrl had run 0.7 ps ahead. The conversion is run once more with a smaller largest step (then half of 10 ns; now 10 ns after a first run at 40 ns, see CI time); in a rerun of that case the run that met the reversal and the repeated one both read 125. At ss, 0 C, 1.62 V with low passives (make crossings) a dark conversion met a reversal in both runs, at the same clock edge just after its crossing. A conversion now stands there only if both runs wrote the same codes at the same latch times (both read 17), and fails otherwise. The reversals came with the event-domain clock: each clock edge is an event that Icarus has already taken when ngspice rejects a step across it.
 - After the bias diode became nine units, the loop bench at the fs, 0 C crossing read a loop gain of -207 dB at DC and its measures failed (make crossings). Every node of that operating point lay inside the rails (aout 0.273 V, the level 0.252 V), so the rail check passed it, and the loop still had no gain. The loop deck now solves both injections again with the spice3 gmin ladder when the loop is under 40 dB at DC, as the gain deck does for an AC point with no gain, and measures only a loop that has its gain (81.0 dB and 67.7 degrees there after one retry). The option has to follow each reset, which drops it.
 
-## CI time
-
-- With the 192-clock dwell and the extracted core, the first whole run's spec check took 41 minutes on 8 cores, and one lit conversion took 160 s of CPU. Three quarters of the transient's time points sat on the edges of the analog clock, which fed only kr_ctrl through its pin resistance and an ideal bridge and drove no analog node. The clock is now an event-domain oscillator at the same edges: the same lit conversion reads the same code (133) in 44 s, with 3465 time points instead of 9788. The other logic inputs keep their analog sources, which switch a few times a conversion.
-- A second conversion at codes that one bench had already converted repeated the first exactly. TransistorChannel runs each dark conversion once for each pair of codes, so frame's trimmed dark conversion and trimlevel's judging conversion reuse the search's conversion when the search ends on its codes.
-
 ## Drawn leaves
 
 - Drawn as it stood, the ramp would have listed 895 units in its extraction, 726 of them the replica diode and its cascode at the full 1 uA, which roughly doubles the channel's device count. The replica is now fed from a divided reference current: two NMOS strings of 13 and 14 units in series pull 148 nA, so the replica needs 52 source cells and 13 cascodes. The drawn ramp lists 264 devices, and one dark conversion at tt took 27.2 s of CPU with the ramp extracted against 24.9 s with its schematic in the same tree.
@@ -97,8 +92,14 @@ Each note gives what went wrong, why, and what we changed.
 - The spread deck checked its operating point with its own copy of the rules. Moved to the shared script, it failed every sample, because ngspice sets const.wild only where the const plot already holds it, and the spread deck had no control block before its first analysis. It now creates the flag first, and a test holds every deck that sources the check to that.
 - With every leaf extracted, the gain, loop and bandwidth decks and the model fit's first point ended on false operating points at ss_cold, and the gain and loop decks spent over 14 minutes of CPU in a transient operating point before the run was stopped. The network's top strings are now written in the sixteen pieces that the layout draws, and the joints inside each quarter had no start guess. They now start on a straight line between their quarter's ends, and the three decks meet their rows at ss_cold (gain steps 1.0018 to 1.0038 dB, 48.8 kHz, 59.5 degrees after two retries).
 
+## Drawn macro
+
+- After the leaves' pins moved to their top edges, where the macro's risers meet them, the power deck read -49320 uW at tt: its transient started from an operating point with aout at 2.43 V, and vdda took in 27 mA over the conversion. The longer trunks change only capacitance, which an operating point does not see, so the solver took another path to another point; we did not find which change in the extracted netlists moved it. The deck had no start guess. Run by hand without the HSPICE compatibility mode that the sign-off sets, the same deck found the true point (177.1 uW). The deck now starts its six main nodes near their operating point and withholds its figure when the transient starts with aout outside the supply or the level outside 0 to 1 V; it reads 177.12 uW at tt (signoff sim of the power bench on the tree committed as 7e7a0c1).
+
 ## CI time
 
+- With the 192-clock dwell and the extracted core, the first whole run's spec check took 41 minutes on 8 cores, and one lit conversion took 160 s of CPU. Three quarters of the transient's time points sat on the edges of the analog clock, which fed only kr_ctrl through its pin resistance and an ideal bridge and drove no analog node. The clock is now an event-domain oscillator at the same edges: the same lit conversion reads the same code (133) in 44 s, with 3465 time points instead of 9788. The other logic inputs keep their analog sources, which switch a few times a conversion.
+- A second conversion at codes that one bench had already converted repeated the first exactly. TransistorChannel runs each dark conversion once for each pair of codes, so frame's trimmed dark conversion and trimlevel's judging conversion reuse the search's conversion when the search ends on its codes.
 - With every leaf extracted, one dark conversion took 70.6 to 90.0 s of CPU at the four corners in the CI run of b0c4dff, against 27 to 34 s with only the core extracted, and signoff/kilnread.toml took 2434 s on 6 cores. The whole CI took 40.7 minutes, over the 30 minutes aimed at. The ramp's own share is small (27.2 s against 24.9 s at tt), so the rise comes with the extracted network and trim DAC, as that run read it.
 - Timed by parts, the extraction's own share is about a fifth: one dark conversion's transient took 44 s of CPU with every leaf extracted and 35 s with every leaf as its schematic, six such runs side by side (tt, otrim 65, rtrim 9). The rest was work that the benches asked for. Its 2324 time points were set by the 10 ns largest step over the 19.2 us dwell; each settled operating point took 9 s, most of it gmin stepping; and a conversion solved again the point that the trim search had already found at the same codes. In a whole run of signoff/kilnread.toml on 8 cores (b4dc2d3, 42.3 minutes, file times of each bench's folder), the 16 trimlevel samples took 5907 s of the benches' 16760 s, the ramp bench 2353 s, frame 2086 s and the model bench 1532 s.
 - A settled point started from the point of the nearest code found before still needed gmin stepping, and Newton's method did not converge from it even in 1000 iterations: the trim bits' complements and the switch nodes sat on the old code's rail. Left out of the start (every node within 0.1 V of a rail), the point converged at once, across otrim 65 to 0 too, to within 2 uV at aout. The model fit's amplifier deck met the same at its seven otrim points, which had needed true gmin stepping.
