@@ -39,10 +39,10 @@ $(BUILD)/gds/kilnread.gds: layout/kilnread.py layout/devices.py circuits/kilnrea
 	$(KLAYOUT_PYTHON) layout/kilnread.py $@ --lef $(BUILD)/lef/kilnread.lef
 
 # benches/wireloads.spice, the load of each net between the leaves, from the macro's flat extraction less
-# the leaves' own capacitance on their ports. The kit buffers are leaves too, so they are extracted by name.
+# the drawn leaves' own capacitance on their ports. The decks simulate the kit buffers from their
+# schematics, so the buffers' own wiring stays in the load.
 wireloads: layout
 	signoff extract signoff/kilnread.toml
-	signoff extract signoff/kilnread.toml sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_1
 	signoff extract signoff/kilnread_macro.toml kilnread
 	@changes=$$(git status --porcelain 2>/dev/null | grep -q . && echo ' with local changes'); \
 	$(PYTHON) layout/wireloads.py --run "signoff extract of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$changes"

@@ -17,6 +17,9 @@ OUT = ROOT / "benches" / "wireloads.spice"
 # Anything lower means the leaves carry more on a net than the macro does, which no wiring explains.
 ROUNDING = 0.5
 
+# The decks simulate the kit's cells from their schematics, so the kit cells' own wiring stays in the load
+KIT_CELLS = "sky130_"
+
 # Estimates from before the macro was drawn, fF
 ESTIMATES = {
     "pre_sig": (50, "preamp to trim DAC and network"),
@@ -130,7 +133,7 @@ def measure(top=TOP, macro=EXTRACTED / f"{TOP_CELL}.spice", cells=EXTRACTED):
 
     # Each leaf's own capacitance on each of its ports, from the leaf's extraction
     leaves = {}
-    for cell in sorted({cell for _, cell, _ in placed}):
+    for cell in sorted({cell for _, cell, _ in placed if not cell.startswith(KIT_CELLS)}):
         path = Path(cells) / f"{cell}.spice"
         cell_ports, _ = subcircuit(path, cell)
         leaves[cell] = cell_ports, capacitors(path, cell)[0]
@@ -143,6 +146,8 @@ def measure(top=TOP, macro=EXTRACTED / f"{TOP_CELL}.spice", cells=EXTRACTED):
 
         inside, users = 0.0, []
         for instance, cell, nodes in placed:
+            if cell not in leaves:
+                continue
             cell_ports, caps = leaves[cell]
             if len(cell_ports) != len(nodes):
                 raise WireLoadError(f"{instance} in {top} has {len(nodes)} nodes, {cell} has {len(cell_ports)} ports")
