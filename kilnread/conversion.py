@@ -63,6 +63,7 @@ class Result:
     position: float | None = None
     count_starts: tuple = ()
     static_aout: float | None = None
+    analog_uw: float | None = None
 
     @property
     def code(self):
@@ -120,13 +121,15 @@ def _detector(path, vdet):
 
 def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet=0.0, gain=7,
                     otrim=64, rtrim=8, stop_after_latch=False, restart=None, start_point=None,
-                    top=DEFAULT_TOP, detector=DEFAULT_DETECTOR, max_step=MAX_STEP):
+                    top=DEFAULT_TOP, detector=DEFAULT_DETECTOR, max_step=MAX_STEP, supply_power=False):
     """The text of a deck for one conversion, or several back to back, each started by the test logic one
     clock after the previous one ends. lits gives lit for each conversion. With restart, the first of
     them starts during count number restart of an earlier conversion, which it cuts short. start_point
     ({node: volts}) becomes the nodesets of the transient's operating point. The deck prints
     conv{n}_bit{k} for the frame register that conversion n wrote, latch{n}_s, the start values of the
-    level, aout and the ramp, and writes ramp_rst, cmp, vddd, the level and aout to WAVEFORM_DATA."""
+    level, aout and the ramp, and writes ramp_rst, cmp, vddd, the level and aout to WAVEFORM_DATA. With
+    supply_power it also prints analog_uw, the mean power from vdda from the start edge to the end, with
+    the reference current's 1 uA counted at the supply."""
     if not 1 <= len(lits) <= 3 + (restart is None) or not 0 <= gain < 8 or not 0 <= otrim < 128 or not 0 <= rtrim < 16:
         raise ValueError("lits holds one to four conversions, three with a restart; gain, otrim and rtrim must fit")
     if restart is not None and not RESTART_LEAD <= restart < COUNTS:
@@ -210,6 +213,7 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
     probes = ["xdut.level", "xdut.aout", "xdut.ramp"]
     saved = [f"v({name})" for name in readout] + ["v(ramp_rst)", "v(cmp)", "v(vddd)"]
     saved += [f"v({name})" for name in probes]
+    saved += ["i(vdda)", "v(vdda)"] if supply_power else []
     stop = edge_time(START_EDGE + BOUND_CLOCKS * starts)
     control = [".control", "set num_threads=1", f"save {' '.join(saved)}",
                f"stop when v({stop_flag}) > 0.5",
@@ -228,8 +232,11 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
                 control.append(f"meas tran {name} find v({register}{bit}) when v(ended)=0.5 rise={index}")
             else:
                 control += [f"let {name} = v({register}{bit})[last]", f"print {name}"]
-    control += ["let end_s = time[last]", "print end_s", f"let bound_s = {stop:.6g}", "print bound_s",
-                "echo conversion_done", ".endc", ".end", ""]
+    control += ["let end_s = time[last]", "print end_s", f"let bound_s = {stop:.6g}", "print bound_s"]
+    if supply_power:
+        control += [f"meas tran vdda_amps avg i(vdda) from={edge_time(START_EDGE):.6g} to=$&end_s",
+                    "let analog_uw = (1e-6 - vdda_amps) * v(vdda)[last] * 1e6", "print analog_uw"]
+    control += ["echo conversion_done", ".endc", ".end", ""]
     return "\n".join(lines + control)
 
 
@@ -375,7 +382,7 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
                                          otrim=options.get("otrim", 64), rtrim=options.get("rtrim", 8),
                                          vdet=options.get("vdet", 0.0))
     wanted = [f"conv{len(lits)}_bit{bit}" for bit in range(8)] + ["end_s", "bound_s"]
-    wanted += ["start_level", "start_aout", "start_ramp"]
+    wanted += ["start_level", "start_aout", "start_ramp"] + (["analog_uw"] if options.get("supply_power") else [])
     cpu = 0.0
     runs = []
     for step in (options.get("max_step", MAX_STEP), RETRY_STEP):
@@ -434,7 +441,8 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
         # A crossing within the window of the count start leaves no level shift to measure.
         end = begins[-1] + position * CLOCK - level_shift_window
         shift = level_shift(time, level, begins[-1], end) if end > begins[-1] else None
-    return Result(codes, latches, cpu + static_cpu, shift, folder, position, tuple(begins), point["xdut.aout"])
+    return Result(codes, latches, cpu + static_cpu, shift, folder, position, tuple(begins), point["xdut.aout"],
+                  found.get("analog_uw"))
 
 
 def crossing_position(time, cmp, supply, begin):

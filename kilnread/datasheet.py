@@ -264,6 +264,7 @@ def values(config):
     with path.open() as handle:
         for line in csv.DictReader(handle):
             corner = line["where"].split(" sample")[0]
+            corner = "layout" if corner.startswith("the bounding box") else corner
             found.setdefault(line["row"], {}).setdefault(corner, []).append((float(line["value"]), line["netlist"]))
     return found
 

@@ -116,3 +116,12 @@ def test_clock_is_an_event_source_at_ten_megahertz():
     assert re.search(r"(?m)^\.model clock d_osc\(.*freq_array=\[1e\+07 1e\+07\]", deck)
     assert not re.search(r"(?m)^vclk ", deck)
     assert "d_clk" in re.search(r"(?m)^actrl \[(.*?)\]", deck)[1].split()
+
+
+def test_the_power_deck_averages_the_supply_from_the_start_edge():
+    deck = conversion.conversion_deck("header.spice", "cells.spice", supply_power=True)
+    start = conversion.edge_time(conversion.START_EDGE)
+    assert re.search(r"(?m)^save .*\bi\(vdda\) v\(vdda\)$", deck)
+    assert f"meas tran vdda_amps avg i(vdda) from={start:.6g} to=$&end_s" in deck
+    assert deck.index("let end_s") < deck.index("meas tran vdda_amps") < deck.index("print analog_uw")
+    assert "analog_uw" not in conversion.conversion_deck("header.spice", "cells.spice")

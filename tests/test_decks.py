@@ -59,6 +59,7 @@ def captured(monkeypatch, call):
 def writers(inputs, tmp_path, monkeypatch):
     header, netlist = inputs
     yield "conversion", conversion.conversion_deck(header, netlist)
+    yield "power", conversion.conversion_deck(header, netlist, supply_power=True)
     yield "static channel", captured(monkeypatch, lambda: conversion.static_point(tmp_path, header, netlist))[0]
     yield "ramp", captured(monkeypatch, lambda: ramp.ramp_full_scale(8, tmp_path, header, netlist))[0]
     yield "comparator ramp", captured(monkeypatch, lambda: comparator.comparator_crossing(tmp_path, header, netlist, 0.3))[0]
@@ -77,7 +78,7 @@ def test_no_generated_deck_defines_a_subcircuit_twice(inputs, tmp_path, monkeypa
         names = definitions(deck, tmp_path)
         assert all(names.count(cell) == 1 for cell in LEAVES), label
         seen += 1
-    assert seen == 9
+    assert seen == 10
 
 
 def expanded(deck, folder):

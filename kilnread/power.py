@@ -1,0 +1,17 @@
+"""power bench: analog supply power over one dark conversion at 43 dB, with the trims at mid-scale."""
+
+import sys
+
+from . import conversion, spice
+
+
+def main():
+    header, netlist, folder = spice.environment()
+    result = conversion.simulate(folder / "power", header=header, netlist=netlist, name="power", supply_power=True)
+    print(f"dark_code = {result.code}")
+    print(f"analog_uw = {result.analog_uw:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
