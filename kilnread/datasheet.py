@@ -108,9 +108,9 @@ brings its ports to pins along the edge that faces the channel, and the pin fiel
 an x. The channel holds straight metal 4 tracks, each joined to its pins by metal 3 risers, in three bands:
 the preamplifier, network and amplifier nets next to the lower row, the logic lines in the middle, and the bias
 lines and the ramp next to the upper row, with vss and vdda between the bands as shields. The ten kit buffers
-sit in a row of their own at the upper right, next to the ports of the logic. The detector inputs, iref, otrim
-and the analog supply enter at the left edge, and sel, ramp_rst, cmp, rtrim and vddd at the right edge, where
-kr_ctrl is placed.
+sit in a row of their own at the upper right, next to the ports of the logic. The detector inputs, iref, otrim,
+vdda and vss enter at the left edge, and sel, ramp_rst, cmp, rtrim and vddd at the right edge, where kr_ctrl is
+placed.
 
 {macro}
 ![Drawn leaves](leaves_layout.png)
@@ -153,8 +153,10 @@ def wire_table(path=spice.WIRE_LOADS):
     lines = ["## Wire loads between leaves", "",
              "Every deck that holds the top, or leaves joined as in the top, loads each net between the leaves "
              "with the capacitance below, taken from benches/wireloads.spice. layout/wireloads.py writes that "
-             "file, either from the macro's extraction less each leaf's own capacitance on its ports or from "
-             f"the estimates made before the macro was drawn. The file in use was {origin[0].lower()}{origin[1:]}", "",
+             "file, either from the macro's extraction less each drawn leaf's own capacitance on its ports or from "
+             "the estimates made before the macro was drawn. The decks simulate the kit buffers from their "
+             "schematics, so the buffers' own wiring stays in the load."
+             f" The file in use was {origin[0].lower()}{origin[1:]}", "",
              "| Net | Load (fF) | Source |", "|---|---|---|"]
     lines += [f"| {net} | {value:.1f} | {source} |" for net, value, source in loads]
     return "\n".join(lines) + "\n"

@@ -23,7 +23,7 @@ kilnread is a hard-macro readout channel in SKY130 for one pixel of a sub-terahe
 
 The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst and sel into them. kr_ctrl closes the loop in the benches through ngspice's d_cosim with Icarus, so the architecture's logic pins (clk, rst_n, start, lit, gain, code_dark, code_lit, done) are those of the co-simulated module. Its reset dwell is one parameter, 192 clocks, sized on aout's recovery after a full-scale ramp reset.
 
-Every analog leaf is drawn by its own short klayout.db script under layout/, from the device sizes in its netlist, on the device and placement functions of layout/devices.py. Matched devices share one array: the preamp halves in common centroid, the OTA's and the comparator's input pairs interdigitated, the ramp's base, trim and replica cells on one centroid, the trim DAC's bits in common centroid, the gain network's two strings interdigitated segment by segment with end dummies, and the bias units and diode strings in one array. Each leaf's configuration checks DRC (KLayout and Magic), LVS and its own row on the extraction, and signoff/kilnread.toml simulates every leaf's extraction in every bench, with the wires between leaves as loads in the decks, each valued from benches/wireloads.spice. `make wireloads` (layout/wireloads.py) writes that file from the macro's flat extraction: the capacitance of each net between leaves less each leaf's own capacitance on its ports.
+Every analog leaf is drawn by its own short klayout.db script under layout/, from the device sizes in its netlist, on the device and placement functions of layout/devices.py. Matched devices share one array: the preamp halves in common centroid, the OTA's and the comparator's input pairs interdigitated, the ramp's base, trim and replica cells on one centroid, the trim DAC's bits in common centroid, the gain network's two strings interdigitated segment by segment with end dummies, and the bias units and diode strings in one array. Each leaf's configuration checks DRC (KLayout and Magic), LVS and its own row on the extraction, and signoff/kilnread.toml simulates every leaf's extraction in every bench, with the wires between leaves as loads in the decks, each valued from benches/wireloads.spice. `make wireloads` (layout/wireloads.py) writes that file from the macro's flat extraction: the capacitance of each net between leaves less each drawn leaf's own capacitance on its ports (the decks simulate the kit buffers from their schematics, so the buffers' own wiring stays in the load).
 
 ![Drawn leaves, left to right: kr_core, kr_ramp, kr_gainnet, kr_trimdac, kr_comp, kr_bias](doc/leaves_layout.png)
 
@@ -37,47 +37,49 @@ doc/datasheet.md holds the table of every row at every corner of the last whole 
 
 ## Results
 
-The figures below come from the whole sign-off run of CI on a clean clone of commit b35c4ee (2026-12-24, `bash .ci/run` with an empty HOME, 8 cores, 22.1 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only) with the wires between leaves as estimated loads. That run ended SIGNOFF PASS for all eight configurations, and every planted fault was caught (three in kilnread.toml, one each in kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the macro top and the column, which are not built yet. The commits after b35c4ee rewrite the documents from that run and were not run through CI again. doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source and the main curves.
+The figures below come from the whole sign-off run of CI on a clean clone of commit eef1349 (2026-12-24, `bash .ci/run` with an empty HOME, 8 cores, 24.1 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only), with the wires between leaves as the loads that benches/wireloads.spice takes from the drawn macro's extraction. signoff/kilnread_macro.toml simulates the macro's whole flat extraction. That run ended SIGNOFF PASS for all nine configurations, and every planted fault was caught (three in kilnread.toml, one each in kilnread_macro, kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the column, which is not built yet. The commits after eef1349 change only the documents, the two records named below and the wording of kilnread/datasheet.py; the unit tests were run on them, and the whole CI was not run again. doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source, the macro's pin table and the main curves.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| Dark code after trim, 43 dB | 14 to 18 | 15 to 17 | frame, extracted leaves, CI run |
-| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.72 to +0.54 LSB | trimlevel, extracted leaves, CI run |
+| Dark code after trim, 43 dB | 14 to 18 | 16 at all four corners | frame, extracted leaves, CI run |
+| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.76 to +0.64 LSB | trimlevel, extracted leaves, CI run |
 | Untrimmed dark level spread, 48 mismatch samples at tt | sigma at most 15 LSB | 10.7 LSB | spread, extracted leaves, CI run |
 | Untrimmed dark code (otrim 64, rtrim 8) | printed | 10 to 21 | frame, extracted leaves, CI run |
-| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 107 to 137 | frame, extracted leaves, CI run |
+| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 105 to 135 | frame, extracted leaves, CI run |
 | Over-range conversion, 12 mV at 43 dB | 255 | 255 at all four corners | frame, extracted leaves, CI run |
-| Level shift from count start to two clocks before the dark crossing | at most 0.25 LSB | -0.013 to -0.007 LSB | frame, extracted leaves, CI run |
+| Level shift from count start to two clocks before the dark crossing | at most 0.25 LSB | -0.014 to -0.007 LSB | frame, extracted leaves, CI run |
 | Gain steps | 0.6 to 1.4 dB | 0.9986 to 1.0038 dB | gain, extracted leaves, CI run (kilnread.toml and kr_gainnet.toml) |
-| Bandwidth at 43 dB | at least 20 kHz | 43.7 kHz (ss_hot) to 54.5 kHz | bandwidth, extracted leaves, CI run |
-| Phase margin at 36 dB | at least 55 degrees | 59.5 (ss_cold) to 64.1 degrees | loop, extracted leaves, CI run |
-| Input noise at 10 kHz, 43 dB | at most 90 (60 at tt) nV/rtHz | 29.8 (ss_cold) to 32.8 (ss_hot) nV/rtHz | noise, extracted leaves, CI run |
-| Ramp full scale after trim | 0.97 to 1.03 V | 0.991 to 1.011 V (kilnread.toml), 0.984 to 0.999 V (kr_ramp.toml) | ramp, extracted ramp, CI run |
-| Ramp full scale after trim, 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.984 to 1.016 V | ramp, extracted leaves, CI run |
+| Bandwidth at 43 dB | at least 20 kHz | 43.9 kHz (ss_hot) to 54.7 kHz | bandwidth, extracted leaves, CI run |
+| Phase margin at 36 dB | at least 55 degrees | 58.1 (ss_cold) to 62.7 degrees | loop, extracted leaves, CI run |
+| Input noise at 10 kHz, 43 dB | at most 90 (60 at tt) nV/rtHz | 29.9 (ss_cold) to 32.8 (ss_hot) nV/rtHz | noise, extracted leaves, CI run |
+| Ramp full scale after trim | 0.97 to 1.03 V | 0.999 to 1.016 V (kilnread.toml), 0.987 to 1.006 V (kr_ramp.toml) | ramp, extracted ramp, CI run |
+| Ramp full scale after trim, 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.984 to 1.015 V | ramp, extracted leaves, CI run |
 | Offset trim step at 43 dB (own row) | 0.95 to 1.5 LSB | 1.06 to 1.45 LSB | trimstep, extracted trim DAC, CI run of kr_trimdac.toml |
-| Comparator delay at 39 mV/us, worst of eight input levels (own row) | at most 100 ns | 76.3 to 88.4 ns | comparator, extracted comparator, CI run of kr_comp.toml |
-| Start-up settling | at most 100 us | 21.3 to 25.7 us (channel), 23.2 to 28.0 us (kr_bias.toml) | startup, extracted leaves, CI run |
+| Comparator delay at 39 mV/us, worst of eight input levels (own row) | at most 100 ns | 76.8 to 89.0 ns | comparator, extracted comparator, CI run of kr_comp.toml |
+| Start-up settling | at most 100 us | 21.1 to 25.6 us (channel), 23.2 to 28.1 us (kr_bias.toml), 26.5 to 30.1 us (whole macro) | startup, extracted leaves, and the macro's flat extraction in kilnread_macro.toml, CI run |
 | Analog power | at most 250 uW | 177.1 uW (tt) | power, extracted leaves, CI run |
 | Code reversals over 3 levels at 8 gains | 0 | 0 (tt) | sweep, extracted leaves, CI run |
-| Drift of the dark code after a 27 C trim | printed | 0 (0 C), 1 (85 C) | drift, extracted leaves, CI run |
+| Drift of the dark code after a 27 C trim | printed | -1 (0 C), 1 (85 C) | drift, extracted leaves, CI run |
 | Model against one transistor conversion near code 128, 43 dB | at most 3 codes (tt) | 1 code | model bench, model against the extracted leaves, CI run |
-| Integral nonlinearity over all codes | at most 1 LSB (stretch) | 0.006 to 0.172 LSB | model bench, model, CI run |
+| Integral nonlinearity over all codes | at most 1 LSB (stretch) | 0.008 to 0.186 LSB | model bench, model, CI run |
 | Logic bench mismatches, codes compared, unknown outputs after reset | 0, at least 256, 0 | 0, 265, 0 | logic, RTL in Icarus, CI run |
 | Route violations, setup and hold slack at slow and fast Liberty, derate | 0, at least 0, at least 0, at least 5% | 0, 1.38 ns, 0.10 ns, 5% | flow, routed kr_ctrl, CI run |
-| Loop gain and phase margin at ff, 85 C, 1.62 V, res and cap high | at least 65 dB and 55 degrees (own rows) | 79.0 dB, 62.0 degrees | loop, extracted leaves, CI run of signoff/ff_hot_loop.toml |
-| Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 171 clocks after a reset | make backtoback at ss_hot, every leaf extracted, run on the tree of f2b74b4, doc/backtoback.md |
-| Each block's shortest bench at the four crossings | the specification's rows | all met, ramp step 3.12 to 3.29% | make crossings, every leaf extracted, run on the sources committed as 7c4aa7a, doc/crossings.md |
+| Loop gain and phase margin at ff, 85 C, 1.62 V, res and cap high | at least 65 dB and 55 degrees (own rows) | 79.0 dB, 60.8 degrees | loop, extracted leaves, CI run of signoff/ff_hot_loop.toml |
+| Macro area against one 455 um pixel pitch squared | at most 0.207 mm2 (stretch) | 0.406 mm2, missed (the leaves alone cover 0.216 mm2) | lvs figure of the drawn macro, CI run of kilnread_macro.toml |
+| Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 171 clocks after a reset | make backtoback at ss_hot, every leaf extracted, run on the tree of eef1349, doc/backtoback.md |
+| Each block's shortest bench at the four crossings | the specification's rows | all met, ramp step 3.05 to 3.30% | make crossings, every leaf extracted, run on the tree of eef1349, doc/crossings.md |
 
-| Leaf | Area | Extracted devices (dummies included) | Configuration's wall time in the CI run (-j 1, on cores shared with the others) |
+| Block | Area | Extracted devices (dummies included) | Configuration's wall time in the CI run (-j 1, on cores shared with the others) |
 |---|---|---|---|
-| kr_core | 84218 um2 | 391 | 171 s |
-| kr_ramp | 25209 um2 | 264 | 302 s |
-| kr_gainnet | 40072 um2 | 108 | 392 s |
-| kr_trimdac | 22403 um2 | 267 | 415 s |
-| kr_comp | 5214 um2 | 49 | 209 s |
-| kr_bias | 36728 um2 | 76 | 194 s |
+| kr_core | 84583 um2 | 391 | 211 s |
+| kr_ramp | 25541 um2 | 264 | 363 s |
+| kr_gainnet | 40376 um2 | 108 | 452 s |
+| kr_trimdac | 22842 um2 | 267 | 499 s |
+| kr_comp | 4976 um2 | 49 | 220 s |
+| kr_bias | 37234 um2 | 76 | 188 s |
+| kilnread, the whole macro | 406090 um2 (601.8 x 674.8 um) | 1213 | 439 s |
 
-signoff/kilnread.toml took 1314 s with -j 8 (spec 1124 s, faults 190 s) and signoff/ff_hot_loop.toml 55 s; the leaf configurations ran beside it and ended within 415 s, so the whole CI took 22.1 minutes. The CI runs of 6634157, b3b3ecf and 7c4aa7a, with the same benches and the same figures, took 19.6, 22.8 and 20.1 minutes, so the run time varies by some minutes between runs. The CI run of b0c4dff had taken 40.7 minutes, and timing it by parts put most of that on work the benches repeated, not on the extraction (Design failures, CI time): each settled operating point now starts from the nearest one found before, each conversion starts from the trim's own point, conversions take 40 ns steps (10 ns again after a time reversal in the Icarus shim), the ramp 80 ns and start-up 200 ns, the noise deck takes its spectrum in one sweep and the gain deck checks the AC analysis's own operating point. In the run of b35c4ee one trimmed dark conversion's transient took 22.9 to 25.2 s of CPU at tt, ss_cold and ff_cold and 79.5 s at ss_hot, where it met a time reversal and ran again at 10 ns; the sweep took 449 s of wall time.
+signoff/kilnread.toml took 1431 s with -j 8 (spec 1192 s, faults 238 s) and signoff/ff_hot_loop.toml 56 s; the other configurations ran beside it and ended within 499 s, so the whole CI took 24.1 minutes. The two CI runs before it, of 85e0329 and 75bdb0a, took 20.7 and 23.3 minutes; the second failed on the power row, whose plain deck met a time reversal in the Icarus shim at its end marker (Design failures, Drawn macro), and the power row has been a command bench on the conversion code since. The CI run of b0c4dff had taken 40.7 minutes, and timing it by parts put most of that on work the benches repeated, not on the extraction (Design failures, CI time): each settled operating point now starts from the nearest one found before, each conversion starts from the trim's own point, conversions take 40 ns steps (10 ns again after a time reversal in the Icarus shim), the ramp 80 ns and start-up 200 ns, the noise deck takes its spectrum in one sweep and the gain deck checks the AC analysis's own operating point. In the run of eef1349 one trimmed dark conversion's transient took 24.2 to 27.9 s of CPU at tt, ss_hot and ss_cold and 78.9 s at ff_cold, where it met a time reversal and ran again at 10 ns; the sweep took 426 s of wall time.
 
 The untrimmed spread was split by block once more on the schematic netlists of commit 25bd9d8 (the core as drawn now, the other leaves before they were drawn), 48 samples at tt, with one block's mismatch removed in turn by mult=1e6 in a scratch copy: 9.6 LSB with every block, 9.0 without the OTA's input pair, 8.6 without the preamp pair and 9.7 without the loads. That puts about 3.3 LSB on the OTA pair and 4.3 LSB on the preamp pair in quadrature, while the loads' share is smaller than the error of a 48-sample sigma (about 1 LSB) and was not resolved. The rest, about 7.9 LSB, stays with the loads and the blocks whose mismatch was not removed (bias, trim DAC, network and comparator).
 

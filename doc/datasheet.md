@@ -7,7 +7,7 @@ trimmed current ramp, and the conversion control counts 10 MHz clocks until the 
 one dark and one lit conversion, each an 8-bit code, and the channel is trimmed to code 16 in the dark.
 
 This file and its plots are written by `make datasheet` (kilnread/datasheet.py) from the last sign-off run
-in build/signoff. Sign-off run of commit b35c4ee, started 2026-12-24 00:26 UTC on 8 cores. It took 55 s for signoff/ff_hot_loop.toml, 171 s for signoff/kr_core.toml, 194 s for signoff/kr_bias.toml, 209 s for signoff/kr_comp.toml, 302 s for signoff/kr_ramp.toml, 392 s for signoff/kr_gainnet.toml, 415 s for signoff/kr_trimdac.toml, 1314 s for signoff/kilnread.toml.
+in build/signoff. Sign-off run of commit eef1349, started 2026-12-24 03:40 UTC on 8 cores. It took 56 s for signoff/ff_hot_loop.toml, 188 s for signoff/kr_bias.toml, 211 s for signoff/kr_core.toml, 220 s for signoff/kr_comp.toml, 363 s for signoff/kr_ramp.toml, 439 s for signoff/kilnread_macro.toml, 452 s for signoff/kr_gainnet.toml, 499 s for signoff/kr_trimdac.toml, 1431 s for signoff/kilnread.toml.
 
 ## Pins
 
@@ -37,8 +37,9 @@ in build/signoff. Sign-off run of commit b35c4ee, started 2026-12-24 00:26 UTC o
 
 The sign-off corners are tt (27 C, 1.8 V), ss_hot (85 C, 1.62 V), ss_cold (0 C, 1.62 V) and ff_cold
 (0 C, 1.98 V). Every analog leaf is drawn, and every bench of signoff/kilnread.toml simulates each leaf's
-extraction (capacitance only) with the wires between leaves as estimated loads. Each leaf also has its own
-configuration, which checks its DRC, LVS and its own row on the extraction. A model row's figure comes from the
+extraction (capacitance only) with the wires between leaves as the loads listed below. Each leaf also has its own
+configuration, which checks its DRC, LVS and its own row on the extraction, and the drawn macro's configuration
+runs the start-up row on the macro's whole flat extraction. A model row's figure comes from the
 model fitted to block simulations at that corner, and model agreement compares it with one conversion of the
 transistors (extracted leaves).
 
@@ -51,26 +52,26 @@ transistors (extracted leaves).
 | Code of a 12 mV detector output at 43 dB, far over full scale, so the OTA, ramp and comparator reach the top of the range | at least 255 | code | 255 | 255 | 255 | 255 |  | extracted leaves |
 | Thermal noise that .noise gives 1 Mohm of res_xhigh_po at 10 kHz (4kTR gives 129), printed | printed (stretch) | nV/rtHz | 1.746 |  |  |  |  | schematic |
 | Untrimmed dark level at otrim 64 and 43 dB against the level, settled operating point, sigma over the mismatch run | at most 15 | LSB |  |  |  |  | 10.67 | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
-| Largest move of the level from count start to two clocks before the trimmed dark crossing, 43 dB | -0.25 to 0.25 | LSB | -0.0096 | -0.007 | -0.0069 | -0.0134 |  | extracted leaves |
-| Ramp full scale over 256 counts after ramp trim, over the mismatch run | 0.97 to 1.03 | V | 0.9843 to 1.016 (16 samples) | 0.9886 to 1.011 (16 samples) |  |  |  | extracted kr_bias, kr_comp, kr_ramp, other blocks schematic |
-| Dark code after trim at 43 dB, extracted core | 14 to 18 | code | 16 | 15 | 17 | 16 |  | extracted leaves |
-| Trimmed dark level against the code-16 level, 43 dB, over the mismatch run | -2 to 2 | LSB | -0.7211 to 0.5406 (16 samples) |  |  |  |  | extracted leaves |
-| Dark code at mid-scale trim codes, printed | printed (stretch) | code | 14 | 21 | 19 | 10 |  | extracted leaves |
-| Dark-code change at 0 C after a 27 C trim, printed | printed (stretch) | code | 0 |  |  |  |  | extracted leaves |
+| Largest move of the level from count start to two clocks before the trimmed dark crossing, 43 dB | -0.25 to 0.25 | LSB | -0.0099 | -0.007 | -0.0077 | -0.0135 |  | extracted leaves |
+| Ramp full scale over 256 counts after ramp trim, over the mismatch run | 0.97 to 1.03 | V | 0.9876 to 1.015 (16 samples) | 0.9838 to 1.015 (16 samples) |  |  |  | extracted kr_bias, kr_comp, kr_ramp, other blocks schematic |
+| Dark code after trim at 43 dB, extracted core | 14 to 18 | code | 16 | 16 | 16 | 16 |  | extracted leaves |
+| Trimmed dark level against the code-16 level, 43 dB, over the mismatch run | -2 to 2 | LSB | -0.7614 to 0.6438 (16 samples) |  |  |  |  | extracted leaves |
+| Dark code at mid-scale trim codes, printed | printed (stretch) | code | 15 | 21 | 19 | 10 |  | extracted leaves |
+| Dark-code change at 0 C after a 27 C trim, printed | printed (stretch) | code | -1 |  |  |  |  | extracted leaves |
 | Dark-code change at 85 C after a 27 C trim, printed | printed (stretch) | code | 1 |  |  |  |  | extracted leaves |
 | Smallest of the seven 1 dB gain steps, referred to the detector drains | at least 0.6 | dB | 1 | 0.9986 | 1.002 | 1.001 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
 | Largest of the seven 1 dB gain steps, referred to the detector drains | at most 1.4 | dB | 1.001 | 1 | 1.004 | 1.002 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
-| Closed-loop -3 dB bandwidth at 43 dB from the detector source, extracted core | at least 20000 | Hz | 4.944e+04 | 4.366e+04 | 4.885e+04 | 5.453e+04 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
-| Main amplifier loop phase margin at 36 dB | at least 55 | deg | 62.88 | 62.34 | 59.45 | 64.07 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
-| Input-referred noise at 10 kHz and 43 dB, detector resistance excluded, .noise estimate | at most 90 | nV/rtHz | 31.78 | 32.79 | 29.82 | 31.85 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
-| Input-referred noise at 10 kHz and 43 dB at typical, stretch | at most 60 (stretch) | nV/rtHz | 31.78 |  |  |  |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
-| Ramp full scale over 256 counts after ramp trim | 0.97 to 1.03 | V | 1.011 | 0.991 | 0.9938 | 0.9928 |  | extracted kr_bias, kr_comp, kr_ramp, other blocks schematic |
+| Closed-loop -3 dB bandwidth at 43 dB from the detector source, extracted core | at least 20000 | Hz | 4.963e+04 | 4.385e+04 | 4.908e+04 | 5.467e+04 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Main amplifier loop phase margin at 36 dB | at least 55 | deg | 61.54 | 61.06 | 58.07 | 62.69 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Input-referred noise at 10 kHz and 43 dB, detector resistance excluded, .noise estimate | at most 90 | nV/rtHz | 31.83 | 32.84 | 29.87 | 31.89 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Input-referred noise at 10 kHz and 43 dB at typical, stretch | at most 60 (stretch) | nV/rtHz | 31.83 |  |  |  |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Ramp full scale over 256 counts after ramp trim | 0.97 to 1.03 | V | 0.9995 | 1.01 | 1.013 | 1.016 |  | extracted kr_bias, kr_comp, kr_ramp, other blocks schematic |
 | Analog supply power over a conversion, reference current included | at most 250 | uW | 177.1 |  |  |  |  | extracted leaves |
 | Code pairs that fail to rise with detector output, three levels at each of eight gains | at most 0 | count | 0 |  |  |  |  | extracted leaves |
-| Lit minus dark code for a 3.10 mV detector output at 43 dB (112 codes within 3 dB) | 79 to 158 | code | 120 | 137 | 137 | 107 |  | extracted leaves |
-| Time from the supply reaching 90% until every bias node is within 1% of its operating point | at most 100 | us | 22.96 | 25.74 | 23.39 | 21.29 |  | extracted leaves |
+| Lit minus dark code for a 3.10 mV detector output at 43 dB (112 codes within 3 dB) | 79 to 158 | code | 121 | 134 | 135 | 105 |  | extracted leaves |
+| Time from the supply reaching 90% until every bias node is within 1% of its operating point | at most 100 | us | 22.94 | 25.57 | 23.27 | 21.13 |  | extracted leaves |
 | Model code against the transistor code for a mid-scale lit conversion | at most 3 | code | 1 |  |  |  |  | model (code_error against the extracted leaves) |
-| Integral nonlinearity over all codes on the fitted model, stretch | at most 1 (stretch) | LSB | 0.0628 | 0.0056 | 0.1717 | 0.0794 |  | model |
+| Integral nonlinearity over all codes on the fitted model, stretch | at most 1 (stretch) | LSB | 0.0682 | 0.0076 | 0.1855 | 0.0838 |  | model |
 | Self-checking bench mismatches against the model | at most 0 | count | 0 |  |  |  |  | RTL in Icarus |
 | Codes compared by the self-checking bench | at least 256 | count | 265 |  |  |  |  | RTL in Icarus |
 | Outputs still unknown after reset in Icarus | at most 0 | count | 0 |  |  |  |  | RTL in Icarus |
@@ -79,17 +80,24 @@ transistors (extracted leaves).
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | ns | 0.1 |  |  |  |  | routed kr_ctrl |
 | On-chip variation derate applied by the flow, early and late | at least 5 | % | 5 |  |  |  |  | routed kr_ctrl |
 
+### signoff/kilnread_macro.toml, PASS
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | layout | Source |
+|---|---|---|---|---|---|---|---|---|
+| Macro area against one 455 um pixel pitch | at most 207025 (stretch) | um2 |  |  |  |  | 4.061e+05 | drawn layout |
+| Time from the supply reaching 90% until every bias node is within 1% of its operating point, whole extracted macro | at most 100 | us | 28.13 | 28.37 | 30.1 | 26.46 |  | extracted macro, flat |
+
 ### signoff/kr_core.toml, PASS
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| Closed-loop -3 dB bandwidth at 43 dB from the detector source, extracted core | at least 20000 | Hz | 4.713e+04 | 4.15e+04 | 4.623e+04 | 5.221e+04 | extracted kr_core, other blocks schematic |
+| Closed-loop -3 dB bandwidth at 43 dB from the detector source, extracted core | at least 20000 | Hz | 4.719e+04 | 4.157e+04 | 4.631e+04 | 5.223e+04 | extracted kr_core, other blocks schematic |
 
 ### signoff/kr_ramp.toml, PASS
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| Ramp full scale over 256 counts after ramp trim, extracted ramp | 0.97 to 1.03 | V | 0.9844 | 0.9963 | 0.9992 | 0.9992 | extracted kr_ramp, other blocks schematic |
+| Ramp full scale over 256 counts after ramp trim, extracted ramp | 0.97 to 1.03 | V | 1.006 | 0.9867 | 0.9896 | 0.9869 | extracted kr_ramp, other blocks schematic |
 
 ### signoff/kr_gainnet.toml, PASS
 
@@ -108,20 +116,48 @@ transistors (extracted leaves).
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| Worst delay from the static trip point to out at half the supply, 39 mV/us ramp through 10 kohm, inn from 0.25 to 1.38 V, kit buffer load, extracted comparator | at most 100 | ns | 80.66 | 88.38 | 82.03 | 76.26 | extracted kr_comp, other blocks schematic |
+| Worst delay from the static trip point to out at half the supply, 39 mV/us ramp through 10 kohm, inn from 0.25 to 1.38 V, kit buffer load, extracted comparator | at most 100 | ns | 81.23 | 88.99 | 82.34 | 76.79 | extracted kr_comp, other blocks schematic |
 
 ### signoff/kr_bias.toml, PASS
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| Time from the supply reaching 90% until every bias node is within 1% of its operating point, extracted bias | at most 100 | us | 25.28 | 28 | 26.31 | 23.22 | extracted kr_bias, other blocks schematic |
+| Time from the supply reaching 90% until every bias node is within 1% of its operating point, extracted bias | at most 100 | us | 25.43 | 28.08 | 26.15 | 23.21 | extracted kr_bias, other blocks schematic |
 
 ### signoff/ff_hot_loop.toml, PASS
 
 | Row | Limit | Unit | ff_hot_low | Source |
 |---|---|---|---|---|
 | Main amplifier DC loop gain at 36 dB, ff, 85 C, 1.62 V with res and cap high (51.7 dB when the LVT input pair left saturation) | at least 65 | dB | 78.95 | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
-| Main amplifier loop phase margin at 36 dB at the same crossing | at least 55 | deg | 62.03 | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Main amplifier loop phase margin at 36 dB at the same crossing | at least 55 | deg | 60.75 | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+
+## Wire loads between leaves
+
+Every deck that holds the top, or leaves joined as in the top, loads each net between the leaves with the capacitance below, taken from benches/wireloads.spice. layout/wireloads.py writes that file, either from the macro's extraction less each drawn leaf's own capacitance on its ports or from the estimates made before the macro was drawn. The decks simulate the kit buffers from their schematics, so the buffers' own wiring stays in the load. The file in use was generated by layout/wireloads.py on 2026-12-24 from build/extracted/kilnread.spice, the leaves' extractions in build/extracted and the instances in circuits/kilnread.spice, made by signoff extract of commit cc7a7cd.
+
+| Net | Load (fF) | Source |
+|---|---|---|
+| level | 56.5 | extracted: 1248.9 fF on the net in the macro less 1192.4 fF on the ports of xbias, xnet, xramp |
+| vbp | 30.5 | extracted: 357.2 fF on the net in the macro less 326.7 fF on the ports of xbias, xcore, xcomp |
+| vbpc | 28.6 | extracted: 268.4 fF on the net in the macro less 239.8 fF on the ports of xbias, xcore, xcomp |
+| vbn | 54.5 | extracted: 199.2 fF on the net in the macro less 144.7 fF on the ports of xbias, xdac, xramp, xcomp |
+| vbnc | 57.3 | extracted: 159.8 fF on the net in the macro less 102.5 fF on the ports of xbias, xdac, xramp, xcomp |
+| pre_sig | 46.7 | extracted: 491.3 fF on the net in the macro less 444.6 fF on the ports of xcore, xdac, xnet |
+| pre_ref | 61.7 | extracted: 482.1 fF on the net in the macro less 420.4 fF on the ports of xcore, xdac, xnet |
+| inp | 36.5 | extracted: 162.8 fF on the net in the macro less 126.3 fF on the ports of xcore, xnet |
+| inn | 45.8 | extracted: 153.2 fF on the net in the macro less 107.4 fF on the ports of xcore, xnet |
+| aout | 55.1 | extracted: 162.8 fF on the net in the macro less 107.6 fF on the ports of xcore, xnet, xcomp |
+| sel_a0 | 12.3 | extracted: 71.5 fF on the net in the macro less 59.2 fF on the ports of xnet |
+| sel_a1 | 14.0 | extracted: 75.6 fF on the net in the macro less 61.5 fF on the ports of xnet |
+| sel_a2 | 14.9 | extracted: 77.2 fF on the net in the macro less 62.3 fF on the ports of xnet |
+| sel_a3 | 15.7 | extracted: 78.8 fF on the net in the macro less 63.1 fF on the ports of xnet |
+| sel_a4 | 16.5 | extracted: 80.4 fF on the net in the macro less 63.9 fF on the ports of xnet |
+| sel_a5 | 17.4 | extracted: 82.1 fF on the net in the macro less 64.8 fF on the ports of xnet |
+| sel_a6 | 18.2 | extracted: 83.8 fF on the net in the macro less 65.6 fF on the ports of xnet |
+| sel_a7 | 18.4 | extracted: 72.3 fF on the net in the macro less 53.9 fF on the ports of xnet |
+| ramp | 20.1 | extracted: 264.3 fF on the net in the macro less 244.2 fF on the ports of xramp, xcomp |
+| rst_a | 69.6 | extracted: 98.1 fF on the net in the macro less 28.5 fF on the ports of xramp |
+| cmp_a | 61.0 | extracted: 81.1 fF on the net in the macro less 20.2 fF on the ports of xcomp |
 
 ## Transfer
 
@@ -146,7 +182,80 @@ Input-referred noise at 43 dB against frequency, detector resistance excluded (n
 
 ## Layout
 
+![kilnread macro](macro_layout.png)
+
+layout/kilnread.py places the drawn leaves in two rows that face one routing channel: kr_trimdac, kr_core and
+kr_gainnet below, and kr_ramp, kr_comp and kr_bias above, mirrored so that their pins face down. Every leaf
+brings its ports to pins along the edge that faces the channel, and the pin fields of the two rows never share
+an x. The channel holds straight metal 4 tracks, each joined to its pins by metal 3 risers, in three bands:
+the preamplifier, network and amplifier nets next to the lower row, the logic lines in the middle, and the bias
+lines and the ramp next to the upper row, with vss and vdda between the bands as shields. The ten kit buffers
+sit in a row of their own at the upper right, next to the ports of the logic. The detector inputs, iref, otrim,
+vdda and vss enter at the left edge, and sel, ramp_rst, cmp, rtrim and vddd at the right edge, where kr_ctrl is
+placed.
+
+The macro is 601.8 x 674.8 um (0.406 mm2), the size in build/lef/kilnread.lef, of which the leaves' own bounding boxes cover 0.216 mm2. The leaves alone are larger than one 455 um pixel pitch squared (0.207 mm2), and kr_core alone is taller than the pitch, so no floorplan of these leaves meets the area stretch row. Every pin is a 2 um length of its metal 4 track at the boundary, and the LEF covers everything else on li1 to metal 4 as obstruction.
+
+| Pin | Direction | Side | Centre from the corner (um) | Width (um) | Metal |
+|---|---|---|---|---|---|
+| cmp | output | right | 483.81 | 0.40 | met4 |
+| det_a | input | left | 475.71 | 0.40 | met4 |
+| det_b | input | left | 476.61 | 0.40 | met4 |
+| iref | input | left | 513.21 | 0.40 | met4 |
+| otrim0 | input | left | 484.71 | 0.40 | met4 |
+| otrim1 | input | left | 485.61 | 0.40 | met4 |
+| otrim2 | input | left | 486.51 | 0.40 | met4 |
+| otrim3 | input | left | 487.41 | 0.40 | met4 |
+| otrim4 | input | left | 488.31 | 0.40 | met4 |
+| otrim5 | input | left | 489.21 | 0.40 | met4 |
+| otrim6 | input | left | 490.11 | 0.40 | met4 |
+| ramp_rst | input | right | 492.81 | 0.40 | met4 |
+| rtrim0 | input | right | 493.71 | 0.40 | met4 |
+| rtrim1 | input | right | 494.61 | 0.40 | met4 |
+| rtrim2 | input | right | 495.51 | 0.40 | met4 |
+| rtrim3 | input | right | 496.41 | 0.40 | met4 |
+| sel0 | input | right | 497.31 | 0.40 | met4 |
+| sel1 | input | right | 498.21 | 0.40 | met4 |
+| sel2 | input | right | 499.11 | 0.40 | met4 |
+| sel3 | input | right | 500.01 | 0.40 | met4 |
+| sel4 | input | right | 500.91 | 0.40 | met4 |
+| sel5 | input | right | 501.81 | 0.40 | met4 |
+| sel6 | input | right | 502.71 | 0.40 | met4 |
+| sel7 | input | right | 503.61 | 0.40 | met4 |
+| vdda | inout | left | 506.11 | 3.00 | met4 |
+| vddd | inout | right | 482.26 | 1.50 | met4 |
+| vss | inout | left | 479.11 | 3.00 | met4 |
+
+kr_ctrl is routed by the flow bench into a 90 x 90 um die (flow/config.mk), to be placed beside the macro's right edge by the chip. Its pins toward the macro, from the DEF of that run, are placed by the flow and not yet lined up with the macro's:
+
+| Net | Macro pin (side, um) | kr_ctrl pin (side, um, metal) |
+|---|---|---|
+| cmp | right, 483.81 | bottom, 45.31, met2 |
+| ramp_rst | right, 492.81 | left, 42.50, met3 |
+| sel0 | right, 497.31 | top, 27.83, met2 |
+| sel1 | right, 498.21 | top, 23.23, met2 |
+| sel2 | right, 499.11 | top, 24.15, met2 |
+| sel3 | right, 500.01 | top, 28.75, met2 |
+| sel4 | right, 500.91 | top, 25.07, met2 |
+| sel5 | right, 501.81 | top, 31.51, met2 |
+| sel6 | right, 502.71 | top, 29.67, met2 |
+| sel7 | right, 503.61 | top, 30.59, met2 |
+
 ![Drawn leaves](leaves_layout.png)
 
 From left to right: kr_core (preamplifier and main amplifier), kr_ramp, kr_gainnet, kr_trimdac, kr_comp and
-kr_bias, each drawn by its script under layout/ from its netlist. The wires between them are not drawn yet.
+kr_bias, each drawn by its script under layout/ from its netlist.
+
+## Views for integration
+
+| View | Where | Made by |
+|---|---|---|
+| SPICE leaves | circuits/kr_*.spice | written by hand |
+| SPICE top | circuits/kilnread.spice (instances only), circuits/kilnread_macro.spice (leaves and top, for LVS) | written by hand |
+| GDS | build/gds/kilnread.gds | `make layout` |
+| LEF abstract | build/lef/kilnread.lef | `make layout` |
+| Extracted netlist, flat, capacitance only | build/extracted/kilnread.spice | `signoff extract signoff/kilnread_macro.toml kilnread` |
+| Wire loads between leaves for the decks | benches/wireloads.spice | `make wireloads` |
+| Python model | kilnread/model.py, fitted by kilnread/fit.py | the model bench of signoff/kilnread.toml |
+| SystemVerilog stand-in of the channel | benches/logic/kr_channel_stub.sv | written by hand, used by the logic bench |
+| Conversion control, routed | build/signoff/kilnread/spec/flow/tt/results/sky130hd/kr_ctrl/base/6_final.gds and .def | the flow bench of signoff/kilnread.toml (`signoff sim signoff/kilnread.toml flow`) |

@@ -94,7 +94,7 @@ Each note gives what went wrong, why, and what we changed.
 
 ## Drawn macro
 
-- After the leaves' pins moved to their top edges, where the macro's risers meet them, the power deck read -49320 uW at tt: its transient started from an operating point with aout at 2.43 V, and vdda took in 27 mA over the conversion. The longer trunks change only capacitance, which an operating point does not see, so the solver took another path to another point; we did not find which change in the extracted netlists moved it. The deck had no start guess. Run by hand without the HSPICE compatibility mode that the sign-off sets, the same deck found the true point (177.1 uW). With its six main nodes started near their operating point it read 177.12 uW at tt, but in the CI run of 75bdb0a, with the drawn macro's wire loads, it met a time reversal in the Icarus shim at its end marker even at 10 ns, which the sign-off reads as an error, and the row had no value. A plain deck can neither start from a checked point nor run again, so the power row is now a command bench (kilnread/power.py) on the conversion decks' own code: it starts from the static channel's operating point, fails on a start more than 2 mV away, and after a reversal runs again at 10 ns. It reads 177.13 uW at tt, at 40 ns and with no reversal (signoff sim of the power bench on the tree of the commit after 75bdb0a).
+- After the leaves' pins moved to their top edges, where the macro's risers meet them, the power deck read -49320 uW at tt: its transient started from an operating point with aout at 2.43 V, and vdda took in 27 mA over the conversion. The longer trunks change only capacitance, which an operating point does not see, so the solver took another path to another point; we did not find which change in the extracted netlists moved it. The deck had no start guess. Run by hand without the HSPICE compatibility mode that the sign-off sets, the same deck found the true point (177.1 uW). With its six main nodes started near their operating point it read 177.12 uW at tt, but in the CI run of 75bdb0a, with the drawn macro's wire loads, it met a time reversal in the Icarus shim at its end marker even at 10 ns, which the sign-off reads as an error, and the row had no value. A plain deck can neither start from a checked point nor run again, so the power row is now a command bench (kilnread/power.py) on the conversion decks' own code: it starts from the static channel's operating point, fails on a start more than 2 mV away, and after a reversal runs again at 10 ns. It reads 177.13 uW at tt, at 40 ns and with no reversal (signoff sim of the power bench on the tree committed as eef1349, and 177.1 uW in the CI run of eef1349).
 
 ## CI time
 
