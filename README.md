@@ -37,7 +37,7 @@ doc/datasheet.md holds the table of every row at every corner of the last whole 
 
 ## Results
 
-The figures below come from the whole sign-off run of CI on a clean clone of commit eef1349 (2026-12-24, `bash .ci/run` with an empty HOME, 8 cores, 24.1 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only), with the wires between leaves as the loads that benches/wireloads.spice takes from the drawn macro's extraction. signoff/kilnread_macro.toml simulates the macro's whole flat extraction. That run ended SIGNOFF PASS for all nine configurations, and every planted fault was caught (three in kilnread.toml, one each in kilnread_macro, kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the column, which is not built yet. The commits after eef1349 change only the documents, the two records named below and the wording of kilnread/datasheet.py; the unit tests were run on them, and the whole CI was not run again. doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source, the macro's pin table and the main curves.
+The figures below come from the whole sign-off run of CI on a clean clone of commit eef1349 (2026-12-24, `bash .ci/run` with an empty HOME, 8 cores, 24.1 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only), with the wires between leaves as the loads that benches/wireloads.spice takes from the drawn macro's extraction. signoff/kilnread_macro.toml simulates the macro's whole flat extraction. That run ended SIGNOFF PASS for all nine configurations, and every planted fault was caught (three in kilnread.toml, one each in kilnread_macro, kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the column, which is not built yet. The commits after eef1349 change only the documents, the two records named below and the wording of kilnread/datasheet.py; the whole CI on a clean clone of 5700e1a, the commit that brought these documents, again ended SIGNOFF PASS for all nine configurations, with every figure of doc/datasheet.md unchanged, in 25.3 minutes (kilnread.toml 1505 s with -j 8). doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source, the macro's pin table and the main curves.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
