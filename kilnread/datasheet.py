@@ -212,11 +212,14 @@ def macro_section():
     lines = [f"The macro is {width:.1f} x {height:.1f} um ({width * height / 1e6:.3f} mm2), the size in "
              f"build/lef/kilnread.lef, of which the leaves' own bounding boxes cover {leaf_area / 1e6:.3f} mm2. "
              "The leaves alone are larger than one 455 um pixel pitch squared (0.207 mm2), and kr_core alone is "
-             "taller than the pitch, so no floorplan of these leaves meets the area stretch row. Every pin is a 2 um length of its metal 4 track at the boundary, and the LEF "
-             "covers everything else on li1 to metal 4 as obstruction.", "",
+             "taller than the pitch, so no floorplan of these leaves meets the area stretch row. Every pin is a "
+             "2 um length of its metal 4 track at the boundary, and the LEF covers everything else on li1 to "
+             "metal 4 as obstruction.", "",
              "| Pin | Direction | Side | Centre from the corner (um) | Width (um) | Metal |", "|---|---|---|---|---|---|"]
+    macro = {name: side((x0 + x1) / 2 if x0 > 0 else 0.0, (y0 + y1) / 2, width, height)
+             for name, _, _, (x0, y0, x1, y1) in pins}
     for name, direction, layer, (x0, y0, x1, y1) in pins:
-        edge, place = side((x0 + x1) / 2 if x0 > 0 else 0.0, (y0 + y1) / 2, width, height)
+        edge, place = macro[name]
         across = y1 - y0 if edge in ("left", "right") else x1 - x0
         lines.append(f"| {name} | {direction.lower()} | {edge} | {place:.2f} | {across:.2f} | {layer} |")
     (die_width, die_height), control = def_pins()
@@ -224,8 +227,6 @@ def macro_section():
               "to be placed beside the macro's right edge by the chip. Its pins toward the macro, from the DEF of "
               "that run, are placed by the flow and not yet lined up with the macro's:", "",
               "| Net | Macro pin (side, um) | kr_ctrl pin (side, um, metal) |", "|---|---|---|"]
-    macro = {name: side((box[0] + box[2]) / 2 if box[0] > 0 else 0.0, (box[1] + box[3]) / 2, width, height)
-             for name, _, _, box in pins}
     for name in sorted(control, key=lambda pin: [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", pin)]):
         base = re.sub(r"\[(\d+)\]", r"\1", name)
         if not any(base.startswith(prefix) for prefix in CONTROL_PINS):

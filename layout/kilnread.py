@@ -134,11 +134,9 @@ def li_stack(canvas, x, y):
 
 def via3_array(canvas, x0, x1, y0, y1):
     """Metal 3 to metal 4 cuts over an overlap, 0.2 um at a 0.4 um pitch, inside both enclosures."""
-    columns = dev.cut_row(canvas, "via3", 0.2, 0.4, x0 + 0.09, x1 - 0.09, y0 + 0.09, y0 + 0.29, vertical=False)
     rows = max(1, int((y1 - y0 - 0.18 - 0.2) / 0.4 + 1e-6) + 1)
-    for row in range(1, rows):
+    for row in range(rows):
         dev.cut_row(canvas, "via3", 0.2, 0.4, x0 + 0.09, x1 - 0.09, y0 + 0.09 + 0.4 * row, y0 + 0.29 + 0.4 * row, vertical=False)
-    return columns * rows
 
 
 def pack(intervals, ports):
@@ -210,10 +208,8 @@ def draw(gds, lef, schematic):
                 risers.append({"net": net, "x0": box.left + shift, "x1": box.right + shift, "up": not leaf["above"]})
 
     # buffer row cells and their pins
-    row, cursor, placed = [], BUFFER_X, 0
-    row.append((KIT_PREFIX + TAP, cursor))
-    cursor += 0.46
-    for buffer in BUFFERS:
+    row, cursor = [(KIT_PREFIX + TAP, BUFFER_X)], BUFFER_X + 0.46
+    for placed, buffer in enumerate(BUFFERS, 1):
         cell_name = instances[buffer][0]
         pins, width = kit_geometry[cell_name]
         row.append((cell_name, cursor))
@@ -224,7 +220,6 @@ def draw(gds, lef, schematic):
         cursor += width
         row.append((KIT_PREFIX + FILL, cursor))
         cursor += 1.84
-        placed += 1
         if placed % 3 == 0 or buffer == BUFFERS[-1]:
             row.append((KIT_PREFIX + TAP, cursor))
             cursor += 0.46
@@ -254,13 +249,13 @@ def draw(gds, lef, schematic):
             spans[net] = (low, width)
         else:
             raise SystemExit(f"port {net} has no side")
-    unplaced = sorted(set(spans) - {net for net in spans for band in BANDS if matches(net, band) or net in band})
+    unplaced = sorted(net for net in spans if not any(matches(net, band) for band in BANDS))
     if unplaced:
         raise SystemExit(f"nets in no band: {unplaced}")
 
     track_y, cursor = {}, lower_edge + CHANNEL_CLEARANCE
     for band in BANDS:
-        nets = [net for net in spans if net in band or matches(net, band)]
+        nets = [net for net in spans if matches(net, band)]
         wide = [net for net in nets if net in WIDE]
         for net in wide:
             track_y[net] = cursor + WIDE[net] / 2
