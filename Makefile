@@ -72,11 +72,13 @@ unit: build
 # The whole sign-off on every configuration; SIGNOFF FAIL or ERROR stops the build.
 # signoff/kilnread.toml, the long one, runs SIGNOFF_CORES jobs at a time, and the short configurations run
 # side by side beside it, one job each, on the same cores: they end in the first minutes, and the long
-# one then has every core. Each log is printed whole as its run ends, with its wall time.
+# one then has every core. Each log is printed whole as its run ends, with its wall time and its CPU time
+# (user plus system of signoff and every process under it), and the total CPU comes at the end.
 # build/signoff-run.txt names the run for make datasheet.
 SIGNOFF_CORES ?= $(shell nproc)
 LONG_CONFIG := signoff/kilnread.toml
 
+signoff: SHELL := /bin/bash
 signoff: build
 	@changes=$$(git status --porcelain 2>/dev/null | grep -q . && echo ' with local changes'); \
 	echo "Sign-off run of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$changes," \
@@ -84,11 +86,18 @@ signoff: build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cores=1; [ $$config = $(LONG_CONFIG) ] && cores=$(SIGNOFF_CORES); \
-	  ( start=$$(date +%s); \
-	    signoff run $$config -j $$cores > $(BUILD)/signoff-$$name.log 2>&1; \
-	    line="Wall time of $$config: $$(( $$(date +%s) - start )) s with -j $$cores"; \
+	  ( start=$$(date +%s); TIMEFORMAT='%U %S'; \
+	    { time signoff run $$config -j $$cores > $(BUILD)/signoff-$$name.log 2>&1; } 2> $(BUILD)/signoff-$$name.cpu; \
+	    cpu=$$(awk 'NF == 2 { printf "%.0f", $$1 + $$2 }' $(BUILD)/signoff-$$name.cpu); \
+	    line="Wall time of $$config: $$(( $$(date +%s) - start )) s with -j $$cores, CPU time $${cpu:-unknown} s"; \
 	    flock $(BUILD)/signoff-run.txt sh -c "cat $(BUILD)/signoff-$$name.log; echo '$$line'; echo '$$line' >> $(BUILD)/signoff-run.txt" ) & \
 	done; wait
+	@total=0; for config in $(CONFIGS); do \
+	  cpu=$$(awk 'NF == 2 { printf "%.0f", $$1 + $$2 }' $(BUILD)/signoff-$$(basename $$config .toml).cpu); \
+	  [ -n "$$cpu" ] || { echo "no CPU time for $$config"; exit 1; }; total=$$(( total + cpu )); \
+	done; \
+	line="CPU time of the whole sign-off: $$total s ($$(( (total + 30) / 60 )) minutes, user plus system)"; \
+	echo "$$line"; echo "$$line" >> $(BUILD)/signoff-run.txt
 	@failed=0; for config in $(CONFIGS); do \
 	  log=$(BUILD)/signoff-$$(basename $$config .toml).log; \
 	  verdict=$$(tail -n 1 $$log); echo "$$config: $$verdict"; \

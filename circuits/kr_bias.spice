@@ -5,7 +5,7 @@
 * Cascoded NMOS diode on iref
 * The diode is three strings of three units in series: one unit's W/L, so 1 uA, with a third of its
 * threshold mismatch. As a single unit it spread the ramp's full scale by about 4% sigma.
-xmn_ref1a nref vbn nr1a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cells, 1 uA at 0.5 uA/sq in all
+xmn_ref1a nref vbn nr1a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cells, 1 uA at 1 uA/sq in all
 xmn_ref1b nr1a vbn nr1b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_ref1c nr1b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_ref2a nref vbn nr2a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -75,8 +75,8 @@ xmp_lc7 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 xmp_lc8 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_lc9 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_lc10 level vbpc npl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The 30 kohm is two equal segments at a width that the kit characterises, each as long as the
-* pieces of the 200 kohm resistors, so all of them fit one row.
+* The 30 kohm is two equal segments at a width that the kit characterises, each a little shorter than
+* the 71.7 um pieces of the 200 kohm resistors, so all of them fit one row.
 xrl1 level nl1 vss sky130_fd_pr__res_high_po w=1.41 l=63.79 $ 15 kohm, half the level's resistor
 xrl2 nl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=63.79 $ equal to xrl1
 xcl1 level vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 8 x 3 pF decoupling

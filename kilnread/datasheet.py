@@ -438,9 +438,12 @@ def main():
     tables = "\n".join(table(config) for config in CONFIGS)
     for plot in (plot_transfer, plot_gain, plot_ramp, plot_noise):
         plot(title)
-    times = [re.match(r"Wall time of (\S+): (\d+) s", line) for line in run.splitlines()[1:]]
-    took = ", ".join(f"{found[2]} s for {found[1]}" for found in times if found)
+    times = [re.match(r"Wall time of (\S+): (\d+) s.*?(?:CPU time (\d+) s)?$", line) for line in run.splitlines()[1:]]
+    took = ", ".join(f"{found[2]} s for {found[1]}" + (f" ({found[3]} s of CPU)" if found[3] else "")
+                     for found in times if found)
+    total = re.search(r"(?m)^CPU time of the whole sign-off: (\d+) s", run)
     sentence = f"{title}." + (f" It took {took}." if took else "")
+    sentence += f" The whole sign-off took {int(total[1]) / 60:.0f} CPU-minutes." if total else ""
     (DOC / "datasheet.md").write_text(HEAD.format(run=sentence, tables=tables, wires=wire_table(),
                                                    macro=macro_section()))
     print(f"wrote {DOC / 'datasheet.md'} and its plots from: {title}")

@@ -11,7 +11,8 @@ TOP = "kr_bias"
 
 # Placement groups, by instance name inside kr_bias. Every device must land in exactly one row.
 # The diode's strings (R) and the copy that sets the PMOS reference (P) alternate as R P P R R P,
-# a string at a time, so each string keeps its shared diffusions.
+# a string at a time, so each string keeps its shared diffusions. Three strings a side in one row of
+# six cannot share a centroid, and this order leaves them a third of a string's pitch apart (2.6 um).
 NMOS = [
     {"name": "resistors", "ring": "p", "rows": [
         ("res", ["xrl*", "xr_vbn", "xrn_nc", "xrp_pcb"], {"dummies": True}),

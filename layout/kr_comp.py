@@ -13,7 +13,9 @@ TOP = "kr_comp"
 # in exactly one row, and single names keep the order given.
 # Every femtofarad on the first gain node x adds delay, and what x has to y is multiplied by the
 # second stage's gain. The devices on x therefore sit at the field end of the bottom rows, next to the
-# bars between the columns, and each mirror pair is still A B B A.
+# bars between the columns. The input pairs are A B B A. The summing mirrors' diodes sit beside their
+# copies with no common centroid (about 8 um apart), because the trim's chain-offset conversion takes
+# out the comparator's offset with the rest of the channel's.
 NMOS = [
     {"name": "nmos", "ring": "p", "rows": [
         ("mos", ["xmnc", "xmnb", "xmnb2", "xmnx", "xmg"], {}),
