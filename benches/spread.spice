@@ -69,7 +69,8 @@ rsl7 sl7s sl7 1k
 * Solver
 * The res_xhigh_po body is a behavioural resistor that admits false operating points far
 * beyond the rails, so every node gets a 1 Tohm shunt and the network starts near its point.
-.option rshunt=1e12
+* KLU solves the point in about half the CPU of the default solver, to the same digits
+.option rshunt=1e12 klu
 .nodeset v(level)=0.3 v(aout)=0.35 v(inp)=0.21 v(inn)=0.21 v(pre_sig)=0.2 v(pre_ref)=0.2
 .nodeset v(xnet.ns0)=0.21 v(xnet.ns1)=0.21 v(xnet.ns2)=0.21 v(xnet.ns3)=0.21
 .nodeset v(xnet.ns4)=0.21 v(xnet.ns5)=0.21 v(xnet.ns6)=0.21 v(xnet.ns7)=0.21

@@ -30,8 +30,9 @@ rrtrim0 rtrim0 0 1k
 rrtrim1 rtrim1 0 1k
 rrtrim2 rtrim2 0 1k
 ccmp cmp 0 5f
-* res_xhigh_po overflows on early Newton steps without a shunt (3 uV at aout)
-.option rshunt=1e12
+* res_xhigh_po overflows on early Newton steps without a shunt (3 uV at aout). KLU takes about a
+* fifth less CPU than the default solver here.
+.option rshunt=1e12 klu
 
 * Largest time step 200 ns: at tt with every leaf extracted the settling read 22.94 us with 50 ns,
 * 22.96 us with 200 ns and 22.93 us with 500 ns, in 6037, 1570 and 664 time points.

@@ -107,3 +107,32 @@ Each note gives what went wrong, why, and what we changed.
 - The noise deck's spectrum sweep first read no onoise_spectrum: a noise sweep of more than one point ends in the plot of its integrated noise. The deck now steps back to the spectrum's plot before reading it.
 - Conversions now take 40 ns as their largest step and, after a time reversal in the Icarus shim, 10 ns. The 50 conversions of that run, repeated at 40 ns, wrote the same codes, their crossings moved at most 0.014 counts and 8 of them met a reversal (4 at 20 ns, none at 10 ns). The ramp transients take 80 ns and the start-up deck 200 ns: that run's decks, repeated at tt, read 0.978663 V at 20 ns and 0.978673 V at 80 ns (rtrim 8), and 22.94 us at 50 ns and 22.96 us at 200 ns. The power deck makes its clock in the event domain; at 40 ns it met a reversal at the end marker, which the sign-off reads as an error, so it keeps 10 ns. The noise deck takes its spectrum in one sweep, and the gain deck checks the AC analysis's own operating point: ngspice solves the point again for every ac and noise analysis, so each point had been solved twice, and in the noise deck seventeen times in all. The gain deck's figures are unchanged to the last printed digit at tt and ss_cold, and the noise deck's at tt and at its worst corner. CI on clean clones of 6634157, b3b3ecf, 7c4aa7a and b35c4ee then took 19.6, 22.8, 20.1 and 22.1 minutes, with every configuration at SIGNOFF PASS.
 
+- The CI run of 82abdf4 took 184 CPU-minutes (user plus system), and the same CI pinned to 2 cores took 86.6 minutes of the 120 that a CI run may take there, before the column adds four channels to every conversion. The tally below is the CPU time of one `signoff sim signoff/kilnread.toml BENCH --corner C --samples 0` for each bench and corner on the tree of 82abdf4 (every leaf extracted), the mismatch rows with their sample counts, and one `signoff run` of each other configuration, in seconds. Each `signoff sim` also extracts the leaves that it names (about 18 s of CPU). The runs went six at a time on 8 cores beside other work, with a load near 13, so each figure reads higher than the same run alone: their sum is 291 CPU-minutes against the CI run's 184. The shares are what we went by: the 16 trimmed-level samples took a quarter, the sweep a sixth (each of its 24 conversions solved its static point from a cold start, and 5 met a time reversal and ran again at 10 ns), the four frames another sixth and the ramp's 32 mismatch samples a ninth.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | Mismatch run |
+|---|---|---|---|---|---|
+| frame | 638 | 820 | 710 | 667 | |
+| trimlevel | | | | | 3917 (16 samples at tt) |
+| sweep | 2659 | | | | |
+| ramp | 51 | 47 | 65 | 39 | 1742 (16 samples at each of tt and ss_hot) |
+| spread | | | | | 1028 (48 samples at tt) |
+| drift | 356 | | | | |
+| model | 226 | | | | |
+| power | 102 | | | | |
+| gain | 189 | 191 | 364 | 82 | |
+| loop | 81 | 73 | 140 | 43 | |
+| noise | 131 | 126 | 209 | 59 | |
+| bandwidth | 69 | 72 | 118 | 43 | |
+| startup | 88 | 86 | 87 | 75 | |
+| resnoise, logic, flow | 3, 3, 205 | | | | |
+
+| Configuration | CPU (s) |
+|---|---|
+| kr_trimdac | 426 |
+| kr_gainnet | 376 |
+| kilnread_macro | 313 |
+| kr_ramp | 276 |
+| kr_bias | 152 |
+| kr_core | 151 |
+| kr_comp | 137 |
+| ff_hot_loop | 48 |
