@@ -19,11 +19,16 @@ $(BUILD)/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-rtl: $(BUILD)/rtl/kr_ctrl_cosim.vvp
+rtl: $(BUILD)/rtl/kr_ctrl_cosim.vvp $(BUILD)/rtl/kr_ctrl_cosim_short_dwell.vvp
 
+# kr_ctrl_cosim with kr_ctrl's own dwell, and with the short dwell of conversions from the settled point
 $(BUILD)/rtl/kr_ctrl_cosim.vvp: rtl/kr_ctrl.sv rtl/kr_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/kr_ctrl_cosim.sv rtl/kr_ctrl.sv
+
+$(BUILD)/rtl/kr_ctrl_cosim_short_dwell.vvp: rtl/kr_ctrl.sv rtl/kr_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -P kr_ctrl_cosim.SHORT_DWELL=1 -o $@ rtl/kr_ctrl_cosim.sv rtl/kr_ctrl.sv
 
 # Every drawn leaf's GDS, each drawn by its script from its netlist, then the macro and its LEF
 LEAVES := $(patsubst layout/%.py,%,$(wildcard layout/kr_*.py))

@@ -64,17 +64,20 @@ def worst(found):
     return max(found.values(), key=abs)
 
 
+def convert(folder, header, netlist, name):
+    """One run of RUNS. Each keeps kr_ctrl's own dwell, because aout's recovery after the reset of a
+    conversion is what these runs judge."""
+    vdet, lits, restart = RUNS[name]
+    return simulate(folder / name, header=header, netlist=netlist, vdet=vdet, gain=SEL_43DB, otrim=OTRIM,
+                    rtrim=RTRIM, lits=lits, restart=restart, product_dwell=True)
+
+
 def main():
     header, netlist, folder = spice.environment()
     start = time.monotonic()
 
-    def convert(item):
-        name, (vdet, lits, restart) = item
-        return name, simulate(folder / name, header=header, netlist=netlist, vdet=vdet, gain=SEL_43DB,
-                              otrim=OTRIM, rtrim=RTRIM, lits=lits, restart=restart)
-
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(pool.map(convert, RUNS.items()))
+        results = dict(zip(RUNS, pool.map(lambda name: convert(folder, header, netlist, name), RUNS)))
     codes = {name: result.codes for name, result in results.items()}
 
     for name, found in codes.items():

@@ -24,6 +24,10 @@ BOUND_CLOCKS = 1024
 RELEASE = 20e-9
 RESET_END = 220e-9
 START_TOLERANCE = 2e-3
+# Largest move of the level or aout from their start values before the first count, V (0.01 LSB). The
+# deck holds the channel at its operating point until ramp_rst first falls, so the short dwell costs
+# nothing only while both stay there.
+REST_TOLERANCE = 0.01 / 256
 WAVEFORM_DATA = "conversion_waves.txt"
 # Largest time step of a conversion, and of its second run after a time reversal in the Icarus shim.
 # The 50 conversions of the sign-off run of b4dc2d3 (every leaf extracted; the trimlevel samples and
@@ -33,9 +37,12 @@ WAVEFORM_DATA = "conversion_waves.txt"
 MAX_STEP = 40e-9
 RETRY_STEP = 10e-9
 PIN_OHMS = "1k"
-VVP_LINK = "kr_ctrl_cosim.vvp"
 
-DEFAULT_VVP = ROOT / "build" / "rtl" / VVP_LINK
+# kr_ctrl_cosim as the Makefile's rtl rule builds it: with kr_ctrl's own dwell, and with the short dwell
+# that a conversion from the static operating point runs
+RTL_IMAGES = ROOT / "build" / "rtl"
+PRODUCT_IMAGE = "kr_ctrl_cosim.vvp"
+SHORT_DWELL_IMAGE = "kr_ctrl_cosim_short_dwell.vvp"
 DEFAULT_TOP = ROOT / "circuits" / "kilnread.spice"
 DEFAULT_DETECTOR = ROOT / "benches" / "detector.spice"
 
@@ -64,6 +71,7 @@ class Result:
     count_starts: tuple = ()
     static_aout: float | None = None
     analog_uw: float | None = None
+    rest_moves: dict = dataclasses.field(default_factory=dict)
 
     @property
     def code(self):
@@ -119,12 +127,19 @@ def _detector(path, vdet):
     return lines + [f"xdetector {' '.join(nodes)} {name}{setting}"]
 
 
-def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet=0.0, gain=7,
+def image(product_dwell=False):
+    """File name of the kr_ctrl image that a deck runs."""
+    return PRODUCT_IMAGE if product_dwell else SHORT_DWELL_IMAGE
+
+
+def conversion_deck(header, netlist, vvp=None, *, product_dwell=False, lits=(False,), vdet=0.0, gain=7,
                     otrim=64, rtrim=8, stop_after_latch=False, restart=None, start_point=None,
                     top=DEFAULT_TOP, detector=DEFAULT_DETECTOR, max_step=MAX_STEP, supply_power=False):
     """The text of a deck for one conversion, or several back to back, each started by the test logic one
     clock after the previous one ends. lits gives lit for each conversion. With restart, the first of
-    them starts during count number restart of an earlier conversion, which it cuts short. start_point
+    them starts during count number restart of an earlier conversion, which it cuts short. kr_ctrl runs
+    its short dwell unless product_dwell is set, which conversions after another one need; vvp overrides
+    the image's relative path. start_point
     ({node: volts}) becomes the nodesets of the transient's operating point. The deck prints
     conv{n}_bit{k} for the frame register that conversion n wrote, latch{n}_s, the start values of the
     level, aout and the ramp, and writes ramp_rst, cmp, vddd, the level and aout to WAVEFORM_DATA. With
@@ -134,6 +149,7 @@ def conversion_deck(header, netlist, vvp=f"./{VVP_LINK}", *, lits=(False,), vdet
         raise ValueError("lits holds one to four conversions, three with a restart; gain, otrim and rtrim must fit")
     if restart is not None and not RESTART_LEAD <= restart < COUNTS:
         raise ValueError(f"a restart comes during one of the counts {RESTART_LEAD} to {COUNTS - 1}")
+    vvp = vvp or f"./{image(product_dwell)}"
     if vvp != vvp.lower() or os.path.isabs(vvp):
         raise ValueError("ngspice lowers the case of sim_args, so give a relative lower-case path")
     top, detector = Path(top), Path(detector)
@@ -353,9 +369,11 @@ def level_shift(time, level, begin, end):
 
 
 def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", level_shift_window=None,
-             point=None, **options):
+             point=None, product_dwell=False, **options):
     """Writes the deck into folder, runs it from the static channel's operating point and returns a
-    Result. A failed or garbled run, or a start that differs from that point, raises. level_shift_window
+    Result. A failed or garbled run, or a start that differs from that point, raises. kr_ctrl runs the
+    short dwell of its image for conversions from that point, and its own dwell with product_dwell; vvp
+    names another image. level_shift_window
     (seconds before the crossing) asks for the level's move from count start to that time, which is
     None when the crossing comes sooner. point is that operating point where a static_point at the same
     gain, codes and detector input has already found it; otherwise it is found here."""
@@ -363,12 +381,12 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(header or os.environ.get("SIGNOFF_HEADER", ""))
     netlist = Path(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
-    vvp = Path(vvp or DEFAULT_VVP)
+    vvp = Path(vvp or RTL_IMAGES / image(product_dwell))
     for label, path in (("header", header), ("netlist", netlist), ("kr_ctrl image", vvp)):
         if not path.is_file():
             raise SimulationError(f"no {label} at '{path}'")
 
-    link = folder / VVP_LINK
+    link = folder / image(product_dwell)
     link.unlink(missing_ok=True)
     link.symlink_to(vvp.resolve())
     if "SPICE_USERINIT_DIR" not in os.environ:
@@ -386,7 +404,8 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
     cpu = 0.0
     runs = []
     for step in (options.get("max_step", MAX_STEP), RETRY_STEP):
-        deck = conversion_deck(header, netlist, f"./{VVP_LINK}", start_point=point, **(options | {"max_step": step}))
+        deck = conversion_deck(header, netlist, product_dwell=product_dwell, start_point=point,
+                               **(options | {"max_step": step}))
         found, more = spice.run(deck, folder, name, wanted, tolerated=REVERSAL)
         cpu += more
         log = (folder / f"{name}.log").read_text()
@@ -422,12 +441,17 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
         raise SimulationError(f"a conversion in {folder} never latched")
 
     # Count starts from the simulated fall of ramp_rst; a cut conversion's fall comes first
-    time, (ramp_rst, cmp, supply, level, _) = read_waveforms(folder / WAVEFORM_DATA, 5, found["end_s"])
+    time, (ramp_rst, cmp, supply, level, aout) = read_waveforms(folder / WAVEFORM_DATA, 5, found["end_s"])
     falls = falling_times(time, ramp_rst, supply)
     cut = options.get("restart") is not None
     if len(falls) != len(lits) + cut:
         raise SimulationError(f"ramp_rst fell {len(falls)} times for {len(lits) + cut} starts")
     begins = falls[cut:]
+    moves = rest_moves(time, {"level": level, "aout": aout}, falls[0])
+    for label, move in moves.items():
+        if abs(move) > REST_TOLERANCE:
+            raise SimulationError(f"{folder / name}: {label} moved {move * 1e6:+.1f} uV from its start value "
+                                  "before the first count")
     for index, (begin, latch) in enumerate(zip(begins, latches)):
         if not begin < latch <= begin + (COUNTS + 3) * CLOCK:
             raise SimulationError(f"conversion {index + 1} latched at {latch:.4g} s, outside its count")
@@ -442,7 +466,20 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
         end = begins[-1] + position * CLOCK - level_shift_window
         shift = level_shift(time, level, begins[-1], end) if end > begins[-1] else None
     return Result(codes, latches, cpu + static_cpu, shift, folder, position, tuple(begins), point["xdut.aout"],
-                  found.get("analog_uw"))
+                  found.get("analog_uw"), moves)
+
+
+def rest_moves(time, waves, begin):
+    """{name: the signed largest move of each waveform from its first value} up to a quarter clock before
+    begin, ahead of the falling edge of ramp_rst."""
+    before = time <= begin - CLOCK / 4
+    if not before.any():
+        raise SimulationError(f"no time point before the count start at {begin:.4g} s")
+    moves = {}
+    for name, wave in waves.items():
+        move = wave[before] - wave[0]
+        moves[name] = float(move[np.argmax(np.abs(move))])
+    return moves
 
 
 def crossing_position(time, cmp, supply, begin):

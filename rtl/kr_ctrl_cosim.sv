@@ -7,7 +7,9 @@
 //   pins_out: 0 ramp_rst, 1..8 sel[0..7], 9..16 code_dark[0..7], 17..24 code_lit[0..7], 25 done,
 //             26 latched, 27 latched three clocks ago, 28 ended, 29 finished, 30 last conversion latched
 //             three clocks ago
-module kr_ctrl_cosim (
+module kr_ctrl_cosim #(
+    parameter bit SHORT_DWELL = 1'b0
+) (
     input  logic [0:21] pins_in,
     output logic [0:30] pins_out
 );
@@ -43,8 +45,9 @@ module kr_ctrl_cosim (
   logic       cut;
   logic       last;
 
-  assign ending  = ctrl.state == ctrl.FLUSH && ctrl.flush_last;
-  assign cut     = restart && started == 2'd0 && ctrl.state == ctrl.COUNT && ctrl.count == restart_count;
+  assign ending  = g_ctrl.ctrl.state == g_ctrl.ctrl.FLUSH && g_ctrl.ctrl.flush_last;
+  assign cut     = restart && started == 2'd0 && g_ctrl.ctrl.state == g_ctrl.ctrl.COUNT
+                   && g_ctrl.ctrl.count == restart_count;
   assign start   = pins_in[2] || chained;
   assign lit     = pins_in[2] ? pins_in[3] : lits_after[started];
   assign last    = started == further;
@@ -60,19 +63,45 @@ module kr_ctrl_cosim (
     end
   end
 
-  kr_ctrl ctrl (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .start    (start),
-      .lit      (lit),
-      .gain     ({pins_in[6], pins_in[5], pins_in[4]}),
-      .cmp      (pins_in[7]),
-      .ramp_rst (pins_out[0]),
-      .sel      (sel),
-      .code_dark(code_dark),
-      .code_lit (code_lit),
-      .done     (pins_out[25])
-  );
+  // Dwell
+  // Every deck starts from the static channel's operating point, which has the ramp in reset and aout
+  // settled, so the first dwell only has to outlast the reset release and the start, which come within
+  // three clocks. The conversion benches take the image with SHORT_DWELL and so skip 19.2 us of a
+  // circuit at rest. Back-to-back conversions keep kr_ctrl's own dwell, because there the ramp was just
+  // reset from full scale and aout must recover.
+  localparam int SHORT_DWELL_CLOCKS = 16;
+
+  if (SHORT_DWELL) begin : g_ctrl
+    kr_ctrl #(
+        .DWELL_CLOCKS(SHORT_DWELL_CLOCKS)
+    ) ctrl (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (start),
+        .lit      (lit),
+        .gain     ({pins_in[6], pins_in[5], pins_in[4]}),
+        .cmp      (pins_in[7]),
+        .ramp_rst (pins_out[0]),
+        .sel      (sel),
+        .code_dark(code_dark),
+        .code_lit (code_lit),
+        .done     (pins_out[25])
+    );
+  end else begin : g_ctrl
+    kr_ctrl ctrl (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (start),
+        .lit      (lit),
+        .gain     ({pins_in[6], pins_in[5], pins_in[4]}),
+        .cmp      (pins_in[7]),
+        .ramp_rst (pins_out[0]),
+        .sel      (sel),
+        .code_dark(code_dark),
+        .code_lit (code_lit),
+        .done     (pins_out[25])
+    );
+  end
 
   // Markers
   // They read the write strobe and state inside kr_ctrl, because no port shows when a code lands or a
@@ -94,7 +123,7 @@ module kr_ctrl_cosim (
       finished      <= 1'b0;
     end else begin
       if (start) latched <= 1'b0;
-      else if (ctrl.code_write && marked) latched <= 1'b1;
+      else if (g_ctrl.ctrl.code_write && marked) latched <= 1'b1;
       latched_delay <= {latched_delay[1:0], latched && !start};
       ended <= ending && marked;
       if (ending && last) finished <= 1'b1;

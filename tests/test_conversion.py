@@ -125,3 +125,73 @@ def test_the_power_deck_averages_the_supply_from_the_start_edge():
     assert f"meas tran vdda_amps avg i(vdda) from={start:.6g} to=$&end_s" in deck
     assert deck.index("let end_s") < deck.index("meas tran vdda_amps") < deck.index("print analog_uw")
     assert "analog_uw" not in conversion.conversion_deck("header.spice", "cells.spice")
+
+
+def sim_args(deck):
+    return re.search(r'(?m)^\.model ctrl d_cosim .*sim_args=\["(.*?)"\]', deck)[1]
+
+
+def test_decks_run_the_short_dwell_image_unless_asked_for_the_product_dwell():
+    assert sim_args(conversion.conversion_deck("h.spice", "n.spice")) == f"./{conversion.SHORT_DWELL_IMAGE}"
+    product = conversion.conversion_deck("h.spice", "n.spice", product_dwell=True)
+    assert sim_args(product) == f"./{conversion.PRODUCT_IMAGE}"
+
+
+def test_the_rtl_rule_builds_both_images_and_only_the_short_one_overrides_the_dwell():
+    makefile = (conversion.ROOT / "Makefile").read_text()
+    targets = re.search(r"(?m)^rtl: (.*)$", makefile)[1].split()
+    assert targets == [f"$(BUILD)/rtl/{name}" for name in (conversion.PRODUCT_IMAGE, conversion.SHORT_DWELL_IMAGE)]
+    for name, override in ((conversion.PRODUCT_IMAGE, False), (conversion.SHORT_DWELL_IMAGE, True)):
+        recipe = re.search(rf"(?m)^\$\(BUILD\)/rtl/{re.escape(name)}:.*\n(?:\t.*\n)+", makefile)[0]
+        assert ("-P kr_ctrl_cosim.SHORT_DWELL=1" in recipe) is override
+
+
+def test_a_missing_image_fails_before_ngspice_runs(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("* models\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setattr(conversion, "RTL_IMAGES", tmp_path / "rtl")
+    with pytest.raises(SimulationError, match="kr_ctrl image"):
+        conversion.simulate(tmp_path / "run", header=header, netlist=netlist, point={})
+
+
+def captured_simulate(monkeypatch, module):
+    calls = []
+
+    def fake(folder, **options):
+        calls.append(options)
+        return conversion.Result((16,), (2e-6,), 1.0, 0.0, folder, 16.4, (1e-6,), 0.35, 170.0)
+
+    monkeypatch.setattr(module, "simulate", fake)
+    return calls
+
+
+def test_backtoback_runs_keep_the_product_dwell(tmp_path, monkeypatch):
+    from kilnread import backtoback
+    calls = captured_simulate(monkeypatch, backtoback)
+    for name in backtoback.RUNS:
+        backtoback.convert(tmp_path, "h.spice", "n.spice", name)
+    assert len(calls) == len(backtoback.RUNS)
+    assert all(call.get("product_dwell") is True for call in calls)
+
+
+def test_channel_conversions_run_the_short_dwell(tmp_path, monkeypatch):
+    from kilnread.channel import TransistorChannel
+    calls = captured_simulate(monkeypatch, conversion)
+    channel = TransistorChannel(tmp_path, "h.spice", "n.spice")
+    channel.points[64, 8, 0.0] = {"xdut.aout": 0.35, "xdut.level": 0.3}
+    channel.convert(64, 8, 0.0, "dark")
+    assert len(calls) == 1 and not calls[0].get("product_dwell", False)
+
+
+def test_rest_moves_take_the_largest_move_before_the_count_start():
+    time = np.linspace(0, 4e-6, 4001)
+    aout = 0.35 + np.where((time > 1e-6) & (time < 1.2e-6), 2e-6, 0.0) + np.where(time > 3e-6, 5e-3, 0.0)
+    moves = conversion.rest_moves(time, {"aout": aout, "level": np.full_like(time, 0.3)}, 3e-6)
+    assert moves["aout"] == pytest.approx(2e-6) and moves["level"] == 0.0
+
+
+def test_rest_moves_without_a_point_before_the_count_start_fail():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(SimulationError):
+        conversion.rest_moves(time, {"aout": np.zeros_like(time)}, 1e-8)
