@@ -80,23 +80,26 @@ xmi6n otrim6_b otrim6 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 
 * Steered cells
 * A set bit sends its cells to pre_ref. The switches are PMOS with their sources at the cell
-* drains, so the one that is on also works as the cell's cascode (its source settles near 1 V).
+* drains, so the one that is on also works as the cell's cascode (its source settles near 0.85 V).
+* Every switch runs at the same current a micron, so every cell sees the same drain voltage. With
+* one switch size for all bits, bit 6's cells sat 0.21 V closer to their drains than bit 0's, lost
+* about 0.8% of their current to it, and the major carry came out 16% short.
 * bit 0, 1 cell
 xmc0_1 ncell0 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8 nA unit cell: 1.2 LSB a code at 43 dB, deep weak inversion
-xms0r pre_ref otrim0_b ncell0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch and cascode
+xms0r pre_ref otrim0_b ncell0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch and cascode, 2.8 nA a 0.42 um of width
 xms0s pre_sig otrim0   ncell0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * bit 1, 2 cells
 xmc1_1 ncell1 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc1_2 ncell1 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms1r pre_ref otrim1_b ncell1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xms1s pre_sig otrim1   ncell1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xms1r pre_ref otrim1_b ncell1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ width follows the bit's current
+xms1s pre_sig otrim1   ncell1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * bit 2, 4 cells
 xmc2_1 ncell2 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc2_2 ncell2 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc2_3 ncell2 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc2_4 ncell2 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms2r pre_ref otrim2_b ncell2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xms2s pre_sig otrim2   ncell2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xms2r pre_ref otrim2_b ncell2 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xms2s pre_sig otrim2   ncell2 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * bit 3, 8 cells
 xmc3_1 ncell3 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc3_2 ncell3 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,8 +109,8 @@ xmc3_5 ncell3 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd
 xmc3_6 ncell3 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc3_7 ncell3 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc3_8 ncell3 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms3r pre_ref otrim3_b ncell3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xms3s pre_sig otrim3   ncell3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xms3r pre_ref otrim3_b ncell3 vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ eight cells a 3.36 um unit
+xms3s pre_sig otrim3   ncell3 vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * bit 4, 16 cells
 xmc4_1 ncell4 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc4_2 ncell4 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -125,8 +128,8 @@ xmc4_13 ncell4 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 p
 xmc4_14 ncell4 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc4_15 ncell4 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc4_16 ncell4 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms4r pre_ref otrim4_b ncell4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xms4s pre_sig otrim4   ncell4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xms4r pre_ref otrim4_b ncell4 vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m=2 mult=2
+xms4s pre_sig otrim4   ncell4 vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m=2 mult=2
 * bit 5, 32 cells
 xmc5_1 ncell5 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc5_2 ncell5 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -160,8 +163,8 @@ xmc5_29 ncell5 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 p
 xmc5_30 ncell5 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc5_31 ncell5 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc5_32 ncell5 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms5r pre_ref otrim5_b ncell5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xms5s pre_sig otrim5   ncell5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xms5r pre_ref otrim5_b ncell5 vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m=4 mult=4
+xms5s pre_sig otrim5   ncell5 vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m=4 mult=4
 * bit 6, 64 cells
 xmc6_1 ncell6 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc6_2 ncell6 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -227,8 +230,8 @@ xmc6_61 ncell6 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 p
 xmc6_62 ncell6 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc6_63 ncell6 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc6_64 ncell6 vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms6r pre_ref otrim6_b ncell6 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xms6s pre_sig otrim6   ncell6 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xms6r pre_ref otrim6_b ncell6 vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m=8 mult=8
+xms6s pre_sig otrim6   ncell6 vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m=8 mult=8
 
 * Fixed cell
 * 24 more cells into pre_ref put the nominal dark level at code 16 for otrim = 64.
@@ -256,7 +259,7 @@ xmf_21 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 xmf_22 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf_23 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf_24 nfix vcell vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsf pre_ref vss nfix vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always-on copy of a steering switch
+xmsf pre_ref vss nfix vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m=3 mult=3 $ always on, three units for 24 cells
 
 * Array dummy
 xmc_dummy vdda vdda vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror image of bit 0 through the array centre, off

@@ -50,7 +50,8 @@ def groups(devices):
     ]}
     pmos = {"name": "pmos", "ring": "n", "rows": [
         ("mos", ["xmp1_[1-4]", "xmp1_o", "xmp1_[5-9]"], {}),
-        ("mos", ["xms[0-6][rs]", "xmsf"], {}),
+        ("mos", ["xms[0-2][rs]"], {}),
+        ("mos", ["xms[3-6][rs]*", "xmsf*"], {}),
         ("mos", ["xmi[0-6]p"], {"apart": True}),
     ]}
     nmos = {"name": "nmos", "ring": "p", "rows": [

@@ -108,3 +108,38 @@ def test_every_deck_that_sources_the_check_creates_its_flag_first():
         first_control = text.split(".control", 1)[1]
         before = re.split(r"(?m)^\s*(op|ac|dc|tran|noise)\b", first_control)[0]
         assert re.search(r"(?m)^let wild = 0$", before), deck.name
+
+
+def test_committed_rail_script_is_the_generated_one():
+    assert oppoint.RAIL_SCRIPT.read_text() == oppoint.rail_script()
+
+
+RAIL_POINTS = {
+    "low rail, inputs apart": ({"aout": 0.02, "inp": 0.2, "inn": 0.21}, 1),
+    "high rail, inputs apart": ({"aout": 1.75, "inp": 0.26}, 2),
+    "inputs apart in mid range": ({"aout": 0.35, "inp": 0.26}, 0),
+    "low rail with a string node far off": ({"aout": 0.02, "nst1": 312.0}, 0),
+    "aout below ground": ({"aout": -0.05}, 0),
+}
+
+
+@pytest.mark.parametrize("case", RAIL_POINTS)
+def test_rail_script_names_the_rail_of_a_point_that_keeps_the_other_rules(tmp_path, case):
+    point, rail = RAIL_POINTS[case]
+    deck = "\n".join(circuit(TRUE_POINT | point, "") + [".control", "op", f"source {oppoint.RAIL_SCRIPT}", "print rail",
+                                                         ".endc", ".end", ""])
+    (tmp_path / "point.spice").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "point.spice"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.findall(r"(?m)^rail = (\S+)", done.stdout)
+    assert done.returncode == 0 and len(found) == 1, done.stdout + done.stderr
+    assert float(found[0]) == rail
+
+
+def test_every_deck_that_sources_the_rail_check_creates_its_flag_first():
+    for deck in sorted((spice.ROOT / "benches").glob("*.spice")):
+        text = deck.read_text()
+        if "op_rail.ngs" not in text:
+            continue
+        first_control = text.split(".control", 1)[1]
+        before = re.split(r"(?m)^\s*(op|ac|dc|tran|noise)\b", first_control)[0]
+        assert re.search(r"(?m)^let rail = 0$", before), deck.name

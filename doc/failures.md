@@ -18,6 +18,9 @@ Each note gives what went wrong, why, and what we changed.
 
 - Start-up took 101.3 us at ss_cold against 100 us. The divider ended in a 14 nA diode that had to charge the gates of all 151 cells (about 3 pF), and 14 nA moves 3 pF only about 0.5 V in 100 us. The divider now divides by 9 and then by 40, so the last diode runs at 111 nA and mirrors into forty 2.8 nA fingers; start-up reads 17.1 us at ss_cold (startup bench, schematic, 2026-12-22).
 
+- The major carry (otrim 63 to 64) stepped 0.85 of the mean step without mismatch at tt, on the schematic and on the extraction alike (1.051 against 1.241 LSB, trimstep at tt on the extracted DAC). Every steering switch was W=0.42 L=0.5, and the switch that is on is also its cells' cascode with its gate at ground, so its source rose with its bit's current: 0.849 V for bit 0 and 1.057 V for bit 6 at tt. Bit 6's cells thus had 0.21 V less across them and gave about 0.8% less current than bit 0's, which the 63 cells of the lower bits did not share. Each switch now carries the same current a micron: 0.42, 0.84 and 1.68 um for bits 0 to 2 and one to eight 3.36 um units for bits 3 to 6 (three for the fixed cell). The carry reads 0.99 step without mismatch (trimstep at tt, extracted DAC, against 0.847 before), and 0.985 to 0.989 at the four corners in a scratch deck of the schematic DAC with its loads held at 0.2 V. The 3.36 um unit sits in another width bin than the narrow switches, which leaves about 1% of a step. Over 32 mismatch samples at tt the carry was 1.12 step on average with 0.63 sigma, against 0.89 and 0.52 for the old switches; the draws differ between the two netlists, so the samples are not paired.
+- The trimstep deck read the amplifier at its low rail as a false point, so 6 of 32 mismatch samples gave no figure: at otrim 0 a die with a low offset asks for a dark level below ground, aout stops near 18 mV, and the closed-loop gain falls below the deck's 20 dB floor. A point at a rail now keeps every rule of the check but the inputs' one, lies within 0.1 V of the rail of its end of the range, and has lost more than 1 dB of code 64's gain; its code is not read, and the next code inward (16, then 32) closes the range. At 27 mV (tt, otrim 0, the detector input lowered in a scratch copy of the deck) the gain was 0.82 dB under code 64's and the dark level about 0.15 LSB off the straight line, so such a point is read. Every one of 32 samples then gave a figure, 10 of them from otrim 16. The deck sets the later codes on the bit sources instead of a reset, which took 8.7 s of CPU a code, and checks the AC analysis's own operating point, so a run at tt takes 30 s of CPU instead of 77.
+
 ## kr_ramp and kr_comp
 
 - The ramp trim step was 2.25%, so ss_hot and ss_cold needed rtrim 13 of 15 and ff_cold needed 3, which left about 4% of range for mismatch. An rtrim LSB is now two unit cells on 46 base cells, 3.19% a step with -25.6/+22.3% of range at every corner (ramp bench, schematic).
