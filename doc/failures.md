@@ -18,6 +18,9 @@ Each note gives what went wrong, why, and what we changed.
 
 - Start-up took 101.3 us at ss_cold against 100 us. The divider ended in a 14 nA diode that had to charge the gates of all 151 cells (about 3 pF), and 14 nA moves 3 pF only about 0.5 V in 100 us. The divider now divides by 9 and then by 40, so the last diode runs at 111 nA and mirrors into forty 2.8 nA fingers; start-up reads 17.1 us at ss_cold (startup bench, schematic, 2026-12-22).
 
+- The major carry (otrim 63 to 64) stepped 0.85 of the mean step without mismatch at tt, on the schematic and on the extraction alike (1.051 against 1.241 LSB, trimstep at tt on the extracted DAC). Every steering switch was W=0.42 L=0.5, and the switch that is on is also its cells' cascode with its gate at ground, so its source rose with its bit's current: 0.849 V for bit 0 and 1.057 V for bit 6 at tt. Bit 6's cells thus had 0.21 V less across them and gave about 0.8% less current than bit 0's, which the 63 cells of the lower bits did not share. Each switch now carries the same current a micron: 0.42, 0.84 and 1.68 um for bits 0 to 2 and one to eight 3.36 um units for bits 3 to 6 (three for the fixed cell). The carry reads 0.99 step without mismatch (trimstep at tt, extracted DAC, against 0.847 before), and 0.985 to 0.989 at the four corners in a scratch deck of the schematic DAC with its loads held at 0.2 V. The 3.36 um unit sits in another width bin than the narrow switches, which leaves about 1% of a step. Over 32 mismatch samples at tt the carry was 1.12 step on average with 0.63 sigma, against 0.89 and 0.52 for the old switches; the draws differ between the two netlists, so the samples are not paired.
+- The trimstep deck read the amplifier at its low rail as a false point, so 6 of 32 mismatch samples gave no figure: at otrim 0 a die with a low offset asks for a dark level below ground, aout stops near 18 mV, and the closed-loop gain falls below the deck's 20 dB floor. A point at a rail now keeps every rule of the check but the inputs' one, lies within 0.1 V of the rail of its end of the range, and has lost more than 1 dB of code 64's gain; its code is not read, and the next code inward (16, then 32) closes the range. At 27 mV (tt, otrim 0, the detector input lowered in a scratch copy of the deck) the gain was 0.82 dB under code 64's and the dark level about 0.15 LSB off the straight line, so such a point is read. Every one of 32 samples then gave a figure, 10 of them from otrim 16. The deck sets the later codes on the bit sources instead of a reset, which took 8.7 s of CPU a code, and checks the AC analysis's own operating point, so a run at tt takes 30 s of CPU instead of 77.
+
 ## kr_ramp and kr_comp
 
 - The ramp trim step was 2.25%, so ss_hot and ss_cold needed rtrim 13 of 15 and ff_cold needed 3, which left about 4% of range for mismatch. An rtrim LSB is now two unit cells on 46 base cells, 3.19% a step with -25.6/+22.3% of range at every corner (ramp bench, schematic).
@@ -77,6 +80,8 @@ Each note gives what went wrong, why, and what we changed.
 - In the next whole run the frame at ss_hot trimmed to code 4. Its settled point at otrim 56 had aout just inside the rail, so the rail check passed it, and the second offset search bent around a dark level of 326 LSB. Below full scale the static check now also asks the amplifier's inputs to agree within 5 mV; the same point is then solved again and reads 6.0 LSB.
 - A lit conversion at ff_cold stopped on a time reversal in the Icarus shim: ngspice rejected a time step after kr_ctrl had run 0.7 ps ahead. The conversion is run once more with a smaller largest step (then half of 10 ns; now 10 ns after a first run at 40 ns, see CI time); in a rerun of that case the run that met the reversal and the repeated one both read 125. At ss, 0 C, 1.62 V with low passives (make crossings) a dark conversion met a reversal in both runs, at the same clock edge just after its crossing. A conversion now stands there only if both runs wrote the same codes at the same latch times (both read 17), and fails otherwise. The reversals came with the event-domain clock: each clock edge is an event that Icarus has already taken when ngspice rejects a step across it.
 - After the bias diode became nine units, the loop bench at the fs, 0 C crossing read a loop gain of -207 dB at DC and its measures failed (make crossings). Every node of that operating point lay inside the rails (aout 0.273 V, the level 0.252 V), so the rail check passed it, and the loop still had no gain. The loop deck now solves both injections again with the spice3 gmin ladder when the loop is under 40 dB at DC, as the gain deck does for an AC point with no gain, and measures only a loop that has its gain (81.0 dB and 67.7 degrees there after one retry). The option has to follow each reset, which drops it.
+
+- With every leaf extracted the phase margin at 36 dB read 58.1 degrees at ss_cold and 60.8 at the ff, 85 C, 1.62 V crossing, against a design margin of 62. Broken down at ss_cold (a scratch copy of the loop deck on the extracted netlists, voltage injection), the amplifier lost only 0.5 degrees beyond its dominant pole at the 92.6 kHz crossover, and the network's feedback factor 32.4: the input pair's 0.7 pF a side behind the network's 0.4 Mohm taps, with the strings' own capacitance, gives two poles near 300 kHz. The nulling resistor went from about 10 kohm (two 2.85 um segments) to about 80 kohm (two 0.35 um segments of the same length, so kr_core's outline is unchanged), which puts the zero near 350 kHz as lead. The loop bench then reads 75.5 to 77.7 degrees at the four corners and 78.5 at the crossing, the gain margin at ss_cold rose from 15.9 to 20.6 dB (scratch copy), and the loop gain is unchanged. The 43 dB bandwidth at ss_hot fell from 43.9 to 38.2 kHz, because the closed loop no longer peaks. A 4th Miller plate (8 pF) gave only 63.9 degrees at ss_cold, at a lower crossover.
 
 ## Drawn leaves
 
