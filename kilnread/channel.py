@@ -44,7 +44,7 @@ def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True, guess=No
              f"xdet det_a det_b 0 kr_detector vdet={vdet}",
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "iref vdda iref 1u",
              "ccmp cmp 0 5f",
-             ".option rshunt=1e12"]
+             ".option rshunt=1e12 klu"]
     lines += spice.bits("otrim", otrim, 7) + spice.bits("rtrim", rtrim, 4)
     lines += spice.bits("sel", 1 << sel, 8)
     lines += [f"vrst ramp_rst_s 0 {'{vdd}' if ramp_rst else 0}", "rrst ramp_rst_s ramp_rst 1k"]
@@ -158,5 +158,6 @@ class TransistorChannel:
         self.cpu += result.cpu_seconds
         self.runs += 1
         place = "" if result.position is None else f", comparator at count {result.position:.2f}"
+        place += ", run again after a time reversal in the Icarus shim" if result.reversals else ""
         report(f"conversion {name} at {vdet * 1e3:.2f} mV, rtrim {rtrim}, otrim {otrim}: code {result.code}{place}")
         return result

@@ -30,11 +30,10 @@ START_TOLERANCE = 2e-3
 REST_TOLERANCE = 0.01 / 256
 WAVEFORM_DATA = "conversion_waves.txt"
 # Largest time step of a conversion, and of its second run after a time reversal in the Icarus shim.
-# The 50 conversions of the sign-off run of b4dc2d3 (every leaf extracted; the trimlevel samples and
-# every frame conversion), run again at 40 ns, wrote the same codes, and their crossings moved at most
-# 0.014 counts from the 10 ns runs, in about 720 time points against 2300. Eight of them met a reversal
-# at 40 ns and four at 20 ns; none did at 10 ns.
-MAX_STEP = 40e-9
+# The deck puts a time point on every rising clock edge and halfway between, so half a clock lets the
+# steps fall on that grid. The crossings of the frame's conversions at ff_cold and tt lay within 0.009
+# counts of 10 ns runs.
+MAX_STEP = CLOCK / 2
 RETRY_STEP = 10e-9
 PIN_OHMS = "1k"
 
@@ -72,6 +71,7 @@ class Result:
     static_aout: float | None = None
     analog_uw: float | None = None
     rest_moves: dict = dataclasses.field(default_factory=dict)
+    reversals: int = 0
 
     @property
     def code(self):
@@ -160,7 +160,9 @@ def conversion_deck(header, netlist, vvp=None, *, product_dwell=False, lits=(Fal
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', ""]
 
     # A 1 Tohm shunt on every node keeps early Newton steps from overflowing the res_xhigh_po body.
-    lines += ["* Solver", ".option rshunt=1e12"]
+    # KLU takes about 40% less CPU than the default solver on this netlist, with the same codes and latch
+    # times.
+    lines += ["* Solver", ".option rshunt=1e12 klu"]
     if start_point:
         lines += ["* Operating point of the static channel deck"]
         lines += [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(start_point.items())]
@@ -192,6 +194,18 @@ def conversion_deck(header, netlist, vvp=None, *, product_dwell=False, lits=(Fal
               "aclk clk_control d_clk clock",
               f".model clock d_osc(cntl_array=[0 2] freq_array=[{1 / CLOCK:g} {1 / CLOCK:g}] duty_cycle=0.5 "
               f"init_phase=0 rise_delay={FIRST_EDGE - CLOCK / 2:.6g} fall_delay={FIRST_EDGE - CLOCK / 2:.6g})", ""]
+    # kr_ctrl's outputs change on a rising edge, one step after it in ngspice's time. d_cosim then cuts
+    # that step back to just after the edge, and ngspice solves it again as a backward Euler step from the
+    # last time point. From a point up to a whole step before the edge, that step often failed its
+    # truncation-error check, and the shorter step that replaced it ended before the time kr_ctrl had
+    # already reached (a time reversal in the Icarus shim). The square wave's breakpoints put a time point
+    # on every edge, so the step solved again is under a nanosecond long. They are temporary breakpoints,
+    # so no short steps follow them as they follow a source's corners.
+    lines += ["* Time points on the clock edges and halfway between",
+              "agrid clk_control grid grid",
+              f".model grid square(cntl_array=[0 2] freq_array=[{1 / CLOCK:g} {1 / CLOCK:g}] out_low=0 out_high=1 "
+              f"duty_cycle=0.5 rise_time={CLOCK / 2:g} fall_time={CLOCK / 2:g})",
+              "rgrid grid 0 1meg", ""]
     lines += ["* Logic inputs, with real edges through the pin resistance",
               f"vrst_n rst_n_s 0 {_pwl([(0, 0), (RESET_END, 0), (RESET_END + EDGE, vdd)])}",
               f"vstart start_s 0 {_pwl(_pulse_points([START_EDGE]))}",
@@ -402,7 +416,7 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
     wanted = [f"conv{len(lits)}_bit{bit}" for bit in range(8)] + ["end_s", "bound_s"]
     wanted += ["start_level", "start_aout", "start_ramp"] + (["analog_uw"] if options.get("supply_power") else [])
     cpu = 0.0
-    runs = []
+    runs, logs = [], []
     for step in (options.get("max_step", MAX_STEP), RETRY_STEP):
         deck = conversion_deck(header, netlist, product_dwell=product_dwell, start_point=point,
                                **(options | {"max_step": step}))
@@ -410,13 +424,15 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
         cpu += more
         log = (folder / f"{name}.log").read_text()
         runs.append(found)
+        logs.append(log)
         if not re.search(REVERSAL, log):
             break
         (folder / f"{name}.log").rename(folder / f"{name}_step{len(runs)}.log")
     else:
         # Icarus cannot step back, so a time step that ngspice rejects after kr_ctrl has run ahead
-        # shows as a time reversal. A run with RETRY_STEP moves every step; where it meets one too,
-        # the conversion stands only if both runs wrote the same codes at the same times.
+        # shows as a time reversal. The grid of time points on the clock edges removes the cause that
+        # the conversions met, and this second run with shorter steps stays as a guard. Where it meets
+        # a reversal too, the conversion stands only if both runs wrote the same codes at the same times.
         keys = [key for key in runs[0] if re.fullmatch(r"conv\d+_bit\d|latch\d+_s", key)]
         if any(abs(runs[0][key] - runs[1].get(key, float("inf"))) > 1e-9 for key in keys):
             raise SimulationError(f"{folder / name}: two runs with a time reversal in the Icarus shim disagree")
@@ -466,7 +482,7 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
         end = begins[-1] + position * CLOCK - level_shift_window
         shift = level_shift(time, level, begins[-1], end) if end > begins[-1] else None
     return Result(codes, latches, cpu + static_cpu, shift, folder, position, tuple(begins), point["xdut.aout"],
-                  found.get("analog_uw"), moves)
+                  found.get("analog_uw"), moves, sum(bool(re.search(REVERSAL, text)) for text in logs))
 
 
 def rest_moves(time, waves, begin):

@@ -100,7 +100,7 @@ def amplifier_netlist(header, netlist, point, start=None, detector=DETECTOR):
 
     # The res_xhigh_po strings admit false points far off the rails, so every node gets a 1 Tohm
     # shunt and the solver starts near the true point.
-    lines += ["* Solver", ".option rshunt=1e12"]
+    lines += ["* Solver", ".option rshunt=1e12 klu"]
     lines += [f".nodeset v({node})={volts:.10g}" for node, volts in (start or START_GUESS).items()]
     return lines + [""]
 
@@ -246,7 +246,7 @@ def ramp_deck(header, netlist, codes):
              "xcomp vdda 0 ramp inn cmp_a vbp vbpc vbn vbnc kr_comp",
              "xbcmp cmp_a 0 0 vdda vdda cmp sky130_fd_sc_hd__buf_1", "",
              "* Wire loads of the top",
-             spice.wire("ramp"), spice.wire("rst_a"), "",
+             spice.wire("ramp"), spice.wire("rst_a"), "", ".option klu", "",
              ".control", "set num_threads=1", "let supply = @vdd[dc]", "save v(ramp) v(rst_a) v(level)"]
     high = "$&supply"
     for code in codes:

@@ -45,6 +45,8 @@ xload vdda 0 ramp inn cmp vbp vbpc vbn vbnc kr_comp
 cw_ramp ramp 0 {{wire_ramp}}
 cw_rst_a ramp_rst 0 {{wire_rst_a}}
 
+.option klu
+
 .control
 set num_threads=1
 save v(ramp) v(ramp_rst) v(level)

@@ -195,3 +195,21 @@ def test_rest_moves_without_a_point_before_the_count_start_fail():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(SimulationError):
         conversion.rest_moves(time, {"aout": np.zeros_like(time)}, 1e-8)
+
+
+def model_parameters(deck, name):
+    text = re.search(rf"(?m)^\.model {name} \w+\((.*)\)$", deck)[1]
+    return dict(re.findall(r"(\w+)=(\[[^\]]*\]|\S+)", text))
+
+
+def test_the_time_point_grid_rises_with_the_clock_and_holds_the_step_to_its_spacing():
+    deck = conversion.conversion_deck("h.spice", "n.spice")
+    grid, clock = model_parameters(deck, "grid"), model_parameters(deck, "clock")
+    assert grid["freq_array"] == clock["freq_array"]
+    period = 1 / float(grid["freq_array"].strip("[]").split()[0])
+    # Both rise from the same phase; the clock's event then comes rise_delay later.
+    first_rise = (1 - float(grid["duty_cycle"])) * period
+    assert first_rise + float(clock["rise_delay"]) == pytest.approx(conversion.FIRST_EDGE)
+    assert float(grid["rise_time"]) + float(grid["fall_time"]) == pytest.approx(period)
+    spacing = float(grid["rise_time"])
+    assert re.search(r"(?m)^tran \S+ \S+ 0 (\S+)$", deck)[1] == f"{spacing:g}"
