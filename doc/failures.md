@@ -141,3 +141,7 @@ Each note gives what went wrong, why, and what we changed.
 | kr_core | 151 |
 | kr_comp | 137 |
 | ff_hot_loop | 48 |
+- Conversions from the settled point started with the ramp already in reset and aout settled, yet each simulated kr_ctrl's 192 clocks of dwell first, 19.2 us of a dark conversion's 21 us. The co-simulation wrapper now takes a short dwell of 16 clocks in a second image (build/rtl/kr_ctrl_cosim_short_dwell.vvp), which every conversion from the settled point uses; a conversion fails where the level or aout moves by more than 0.01 LSB before its first count. kr_ctrl keeps its 192 clocks, which the logic bench holds, and the back-to-back run keeps the product image, because there the ramp has just been reset from full scale.
+- The time reversals in the Icarus shim came at kr_ctrl's output edges. Its outputs change on a rising clock edge, one ngspice step after it; d_cosim cuts that step back to just after the edge, and ngspice solves it again from the last time point, up to a whole step before the edge. That long step often failed its truncation-error check, and the shorter step that replaced it ended before the time that kr_ctrl had already reached. A square wave on the clock's control now puts a time point on every clock edge and halfway between, so the step solved again is under a nanosecond long, and the largest step is half a clock. The 10 ns run after a reversal stays as a guard.
+- ngspice used its default sparse solver. With `.option klu` a static point of the channel took 9.9 s of CPU against 20.9 s, and a conversion 23.5 s against 37.8 s, with the same node voltages to 10 nV and the same codes and latch times (tt, every leaf extracted, both runs side by side). The static channel, conversion, ramp, spread, start-up and model-fit decks take KLU. The AC decks do not: the gain deck took as long with KLU and its steps moved in the fourth digit, and ngspice runs no noise analysis with KLU at all.
+- The power row ran a whole conversion with the product dwell, 971 s of wall time in the CI run of 82abdf4. It now runs the short dwell and the whole count from the checked static point, about 28 us: 184.0 uW at tt against 177.1 uW before, because the count, in which the comparator sits high after the crossing, now weighs more against the idle dwell (stopped a few clocks after the latch, with the comparator still low, it read 169.2 uW). `signoff sim` of the power bench at tt took 62 s of CPU, extraction included.
