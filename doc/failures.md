@@ -81,8 +81,6 @@ Each note gives what went wrong, why, and what we changed.
 - A lit conversion at ff_cold stopped on a time reversal in the Icarus shim: ngspice rejected a time step after kr_ctrl had run 0.7 ps ahead. The conversion is run once more with a smaller largest step (then half of 10 ns; now 10 ns after a first run at 40 ns, see CI time); in a rerun of that case the run that met the reversal and the repeated one both read 125. At ss, 0 C, 1.62 V with low passives (make crossings) a dark conversion met a reversal in both runs, at the same clock edge just after its crossing. A conversion now stands there only if both runs wrote the same codes at the same latch times (both read 17), and fails otherwise. The reversals came with the event-domain clock: each clock edge is an event that Icarus has already taken when ngspice rejects a step across it.
 - After the bias diode became nine units, the loop bench at the fs, 0 C crossing read a loop gain of -207 dB at DC and its measures failed (make crossings). Every node of that operating point lay inside the rails (aout 0.273 V, the level 0.252 V), so the rail check passed it, and the loop still had no gain. The loop deck now solves both injections again with the spice3 gmin ladder when the loop is under 40 dB at DC, as the gain deck does for an AC point with no gain, and measures only a loop that has its gain (81.0 dB and 67.7 degrees there after one retry). The option has to follow each reset, which drops it.
 
-- With every leaf extracted the phase margin at 36 dB read 58.1 degrees at ss_cold and 60.8 at the ff, 85 C, 1.62 V crossing, against a design margin of 62. Broken down at ss_cold (a scratch copy of the loop deck on the extracted netlists, voltage injection), the amplifier lost only 0.5 degrees beyond its dominant pole at the 92.6 kHz crossover, and the network's feedback factor 32.4: the input pair's 0.7 pF a side behind the network's 0.4 Mohm taps, with the strings' own capacitance, gives two poles near 300 kHz. The nulling resistor went from about 10 kohm (two 2.85 um segments) to about 80 kohm (two 0.35 um segments of the same length, so kr_core's outline is unchanged), which puts the zero near 350 kHz as lead. The loop bench then reads 75.5 to 77.7 degrees at the four corners and 78.5 at the crossing, the gain margin at ss_cold rose from 15.9 to 20.6 dB (scratch copy), and the loop gain is unchanged. The 43 dB bandwidth at ss_hot fell from 43.9 to 38.2 kHz, because the closed loop no longer peaks. A 4th Miller plate (8 pF) gave only 63.9 degrees at ss_cold, at a lower crossover.
-
 ## Drawn leaves
 
 - Drawn as it stood, the ramp would have listed 895 units in its extraction, 726 of them the replica diode and its cascode at the full 1 uA, which roughly doubles the channel's device count. The replica is now fed from a divided reference current: two NMOS strings of 13 and 14 units in series pull 148 nA, so the replica needs 52 source cells and 13 cascodes. The drawn ramp lists 264 devices, and one dark conversion at tt took 27.2 s of CPU with the ramp extracted against 24.9 s with its schematic in the same tree.
