@@ -94,7 +94,7 @@ class TransistorChannel:
             self.comparator = comparator_figures(self.folder / "comparator", self.header, self.netlist,
                                                  self.level())
             offset, delay, _ = self.comparator
-            report(f"comparator on the ramp: offset {offset * 1e3:.2f} mV, delay {delay * 1e9:.1f} ns")
+            report(f"comparator on the ramp: effective offset {offset * 1e3:.2f} mV, delay {delay * 1e9:.1f} ns")
         return self.comparator
 
     def dark(self, rtrim, otrim):

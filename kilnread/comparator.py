@@ -59,8 +59,12 @@ def first_rising(time, signal, threshold):
     return time[k] + (threshold - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
 
 
-def comparator_crossing(workdir, header, netlist, level):
-    """Simulates one ramp through the level; returns (effective offset in V, delay in s)."""
+def comparator_crossing(workdir, header, netlist, level, static=0.0):
+    """Simulates one ramp through the level; returns (effective offset in V, delay in s).
+
+    The effective offset is the input difference at out's edge, after the comparator's own kick through
+    the source resistance. The delay runs from the moment the inputs pass static (the static trip point,
+    V) to that edge, as kr_comp's delay row counts it."""
     start = level - START_BELOW
     end = level + START_BELOW
     stop = RUN_UP + 2 * START_BELOW / SLOPE
@@ -76,7 +80,7 @@ def comparator_crossing(workdir, header, netlist, level):
     if np.max(out) < 0.9 * supply or out[0] > 0.1 * supply:
         raise SimulationError(f"comparator output never switched cleanly at {level} V")
     fired = first_rising(time, out, supply / 2)
-    crossed = first_rising(time, inp - inn, 0.0)
+    crossed = first_rising(time, inp - inn, static)
     offset = float(np.interp(fired, time, inp) - np.interp(fired, time, inn))
     return offset, fired - crossed
 
@@ -127,12 +131,12 @@ def static_offset(workdir, header, netlist, level):
 def comparator_figures(workdir, header, netlist, level):
     """Effective offset on the ramp (V), delay counted from the static trip point (s), static offset (V).
 
-    The delay is counted from the moment the ramp passes the static trip point, so a systematic
-    offset does not make it negative. The effective offset is the one that the trim target uses.
+    The effective offset is the one that the trim target uses. It holds the kick of out's edge, so it
+    lies further above the static offset than the delay times the slope.
     """
-    offset, _ = comparator_crossing(workdir, header, netlist, level)
     static = static_offset(workdir, header, netlist, level)
-    return offset, (offset - static) / SLOPE, static
+    offset, delay = comparator_crossing(workdir, header, netlist, level, static)
+    return offset, delay, static
 
 
 def main():

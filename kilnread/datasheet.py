@@ -76,6 +76,13 @@ transistors (extracted leaves).
 ## Results
 
 {tables}
+The comparator's delay is kr_comp's row: from the moment its inputs pass the static trip point to its output
+at half the supply, at most 100 ns. The frame bench prints the same delay (cmp_delay_ns) and, apart from it,
+the effective offset on the ramp (cmp_effective_offset_mv), the input difference at the output's edge, which
+the comparator's own kick moves by a few millivolts through the 10 kohm source. The trim's first offset
+search uses the effective offset. Its lag behind the static trip on the 39 mV/us ramp (cmp_lag_ns) is the
+model's comparator term, and is no delay.
+
 {wires}
 ## Transfer
 

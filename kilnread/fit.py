@@ -351,7 +351,8 @@ def run_comparator(folder, header, netlist, level):
 
 
 def comparator_delay(effective, static):
-    """Delay from the static trip on the comparator bench's ramp, s."""
+    """The effective offset's lag behind the static trip on the comparator bench's ramp, s. It holds the
+    kick of the comparator's edge, so it is longer than the delay that kr_comp's row measures."""
     return (effective - static) / COMPARATOR_SLOPE
 
 

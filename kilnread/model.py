@@ -34,7 +34,7 @@ class Model:
     ramp_bow: float                 # rise per count squared, V
     ramp_pedestal: float            # ramp less the level when the count begins, V
     comparator_offset_v: float      # ramp above aout at which the comparator trips, static, V
-    comparator_delay: float         # from the trip point to the comparator's edge, s
+    comparator_delay: float         # effective offset less the static one over the ramp's slope, s
     comparator_noise_v: float = 0.0  # input-referred rms over the comparator's own band, an estimate from .noise
     comparator_offset_slope: float = 0.0  # offset change per volt that the trip point lies above the level
     comparator_delay_slope: float = 0.0   # delay change per volt that the trip point lies above the level, s/V

@@ -55,10 +55,10 @@ def figures(model, rtrim):
     rows["ramp_pedestal_mv"] = model.ramp_pedestal * 1e3
     rows["cmp_offset_mv"] = model.comparator_offset_v * 1e3
     rows["cmp_effective_offset_mv"] = model.comparator_offset(rtrim) * 1e3
-    rows["cmp_delay_ns"] = model.comparator_delay * 1e9
+    rows["cmp_lag_ns"] = model.comparator_delay * 1e9
     rows["cmp_noise_uv"] = model.comparator_noise_v * 1e6
     rows["cmp_offset_slope_mv_per_v"] = model.comparator_offset_slope * 1e3
-    rows["cmp_delay_slope_ns_per_v"] = model.comparator_delay_slope * 1e9
+    rows["cmp_lag_slope_ns_per_v"] = model.comparator_delay_slope * 1e9
     return rows
 
 
@@ -84,7 +84,7 @@ def main():
     rtrim, otrim = result["trim"].rtrim, result["trim"].otrim
 
     report("every figure comes from the fitted model except transistor_code and transistor_position (the "
-           "transistor conversion), cmp_mid_offset_mv and cmp_mid_delay_ns (comparator decks at mid-scale) "
+           "transistor conversion), cmp_mid_offset_mv and cmp_mid_lag_ns (comparator decks at mid-scale) "
            "and the CPU times")
     print(f"code_error = {result['code_error']}")
     print(f"inl_lsb = {inl(model, rtrim, otrim):.4f}")
@@ -100,7 +100,7 @@ def main():
     print(f"cmp_mid_offset_mv = {fit.number(comparator, 'mid_static_offset') * 1e3:.6g}")
     mid_delay = fit.comparator_delay(fit.number(comparator, "mid_effective_offset"),
                                      fit.number(comparator, "mid_static_offset"))
-    print(f"cmp_mid_delay_ns = {mid_delay * 1e9:.6g}")
+    print(f"cmp_mid_lag_ns = {mid_delay * 1e9:.6g}")
     print(f"conversion_cpu_s = {conversion_cpu:.1f}")
     print(f"fit_cpu_s = {fit_cpu:.1f}")
     return 0
