@@ -76,8 +76,8 @@ unit: build
 
 # The whole sign-off on every configuration; SIGNOFF FAIL or ERROR stops the build.
 # signoff/kilnread.toml, the long one, runs SIGNOFF_CORES jobs at a time, and the short configurations run
-# side by side beside it, one job each, on the same cores: they end in the first minutes, and the long
-# one then has every core. Each log is printed whole as its run ends, with its wall time and its CPU time
+# side by side beside it, two jobs each, on the same cores: they end first, and the long one then has
+# every core. kr_trimdac's mismatch samples ran 28 minutes one at a time. Each log is printed whole as its run ends, with its wall time and its CPU time
 # (user plus system of signoff and every process under it), and the total CPU comes at the end.
 # build/signoff-run.txt names the run for make datasheet.
 SIGNOFF_CORES ?= $(shell nproc)
@@ -90,7 +90,7 @@ signoff: build
 	  "started $$(date -u '+%Y-%m-%d %H:%M UTC') on $$(nproc) cores" > $(BUILD)/signoff-run.txt
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  cores=1; [ $$config = $(LONG_CONFIG) ] && cores=$(SIGNOFF_CORES); \
+	  cores=2; [ $$config = $(LONG_CONFIG) ] && cores=$(SIGNOFF_CORES); \
 	  ( start=$$(date +%s); TIMEFORMAT='%U %S'; \
 	    { time signoff run $$config -j $$cores > $(BUILD)/signoff-$$name.log 2>&1; } 2> $(BUILD)/signoff-$$name.cpu; \
 	    cpu=$$(awk 'NF == 2 { printf "%.0f", $$1 + $$2 }' $(BUILD)/signoff-$$name.cpu); \

@@ -414,19 +414,20 @@ scripts, the macro script, its LEF and the wire-load generator were read. Rows t
    * - R40
      - With every leaf extracted the phase margin at 36 dB fell to 58.1 degrees at ss_cold.
      - degrades margin
-     - The network's feedback factor and the input pair's capacitance behind the network's taps
-       put two poles near 300 kHz. The nulling resistor went from about 10 to about 80 kohm, a
-       zero near those poles: 75.5 to 77.7 degrees at the four corners and 78.5 at the ff hot
-       low-supply crossing.
+     - Not done yet. The network's feedback factor and the input pair's capacitance behind the
+       network's taps put two poles near 300 kHz. A nulling resistor of about 80 kohm in place of
+       10 gave 75.5 to 77.7 degrees, but the comparator then chattered at its crossing, and it was
+       taken back (Design failures, Main amplifier; the record of phase-margin attempts).
      - own phase-margin rows at 62 degrees in ``signoff/kilnread.toml`` and
-       ``signoff/ff_hot_loop.toml``; bandwidth
+       ``signoff/ff_hot_loop.toml``, open in ``signoff/pending``
    * - R41
      - The whole CI took 184 CPU-minutes, and 86.6 minutes pinned to 2 cores, before the column.
      - blocks the column on a small machine
      - ``make signoff`` prints every configuration's CPU time and the total. Conversions run a
-       short dwell and meet no time reversal, the channel's decks take KLU, and the power row runs
-       a short transient (Design failures, CI time). The trim search's static points still run one
-       process each.
+       short dwell with a time point on every clock edge, the channel's static, conversion, ramp,
+       spread and start-up decks take KLU, and the power row runs a short transient (Design
+       failures, CI time). Not done yet: the trim search's static points still run one process
+       each, and the whole CI is not yet within 140 CPU-minutes.
      - CI log with each configuration's CPU and wall time
    * - R42
      - The stock flow's power script connects only the standard cells' supply names, so the
@@ -465,6 +466,7 @@ scripts, the macro script, its LEF and the wire-load generator were read. Rows t
        name one quantity with two values; the frame reads the input difference at the edge, after
        the comparator's own kick.
      - cosmetic
-     - Not done yet: the frame's figure is to be named as the effective offset on the ramp, apart
-       from the delay.
-     - frame and kr_comp figures in the datasheet
+     - The frame prints the delay from the static trip point, as kr_comp's row counts it
+       (80.7 ns at tt), apart from the effective offset on the ramp that the trim uses and its lag
+       behind the static trip (157.1 ns), which is the model's comparator term.
+     - frame's cmp_delay_ns, cmp_effective_offset_mv and cmp_lag_ns; the datasheet's Results

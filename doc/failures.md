@@ -143,3 +143,8 @@ Each note gives what went wrong, why, and what we changed.
 - The time reversals in the Icarus shim came at kr_ctrl's output edges. Its outputs change on a rising clock edge, one ngspice step after it; d_cosim cuts that step back to just after the edge, and ngspice solves it again from the last time point, up to a whole step before the edge. That long step often failed its truncation-error check, and the shorter step that replaced it ended before the time that kr_ctrl had already reached. A square wave on the clock's control now puts a time point on every clock edge and halfway between, so the step solved again is under a nanosecond long, and the largest step is half a clock. The 10 ns run after a reversal stays as a guard.
 - ngspice used its default sparse solver. With `.option klu` a static point of the channel took 9.9 s of CPU against 20.9 s, and a conversion 23.5 s against 37.8 s, with the same node voltages to 10 nV and the same codes and latch times (tt, every leaf extracted, both runs side by side). The static channel, conversion, ramp, spread, start-up and model-fit decks take KLU. The AC decks do not: the gain deck took as long with KLU and its steps moved in the fourth digit, and ngspice runs no noise analysis with KLU at all.
 - The power row ran a whole conversion with the product dwell, 971 s of wall time in the CI run of 82abdf4. It now runs the short dwell and the whole count from the checked static point, about 28 us: 184.0 uW at tt against 177.1 uW before, because the count, in which the comparator sits high after the crossing, now weighs more against the idle dwell (stopped a few clocks after the latch, with the comparator still low, it read 169.2 uW). `signoff sim` of the power bench at tt took 62 s of CPU, extraction included.
+- The whole sign-off of this tree's first state on 8 cores (`make signoff`, with a frame bench of another worktree beside it) took 246 CPU-minutes and 37 minutes, against 184 and 28 for 82abdf4: kr_trimdac's new carry rows over 16 mismatch samples took 1135 s of CPU and 28 minutes one sample at a time, and one dark conversion read 25 to 80 s of CPU with up to 16 processes on the 8 cores. The short configurations now run two jobs each. The budget of 140 CPU-minutes is not met yet; the trim search in one ngspice process, which the tally puts first, is not built.
+
+## Main amplifier
+
+- With every leaf extracted the phase margin at 36 dB read 58.1 degrees at ss_cold and 60.8 at the ff, 85 C, 1.62 V crossing, against a design margin of 62. The loop loses its phase in the network: the input pair's 0.7 pF a side behind the network's 0.4 Mohm taps gives two poles near 300 kHz at ss_cold against 93 kHz of crossover. A nulling resistor of about 80 kohm (two w=0.35 segments) in place of about 10 kohm put a zero near them: 75.5 to 77.7 degrees at the four corners and 78.5 at the crossing (loop bench, extracted leaves). In the whole sign-off that followed, the comparator chattered at its crossing: cmp rose at count 13.99, fell within 0.1 us and rose again at 16.66, so kr_ctrl wrote 16 and the conversion check stopped 9 of 16 trimlevel samples, the frame at ss_hot and the model bench at ss_hot. The same deck chattered with 10 ns steps, without the time-point grid, and with the product dwell, and not with the 10 kohm resistor (trimlevel samples 1 and 2 at tt and the frame at ss_hot, run again). The larger resistor leaves aout's impedance higher where the comparator's kick arrives. The resistor is back at about 10 kohm, and the phase-margin rows at 62 degrees stand open.
