@@ -39,7 +39,7 @@ doc/datasheet.md holds the table of every row at every corner of the last whole 
 
 The figures below come from the whole sign-off run of CI on a clean clone of commit eef1349 (2026-12-24, `bash .ci/run` with an empty HOME, 8 cores, 24.1 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only), with the wires between leaves as the loads that benches/wireloads.spice takes from the drawn macro's extraction. signoff/kilnread_macro.toml simulates the macro's whole flat extraction. That run ended SIGNOFF PASS for all nine configurations, and every planted fault was caught (three in kilnread.toml, one each in kilnread_macro, kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the column, which is not built yet. The commits after eef1349 change only the documents, the two records named below and the wording of kilnread/datasheet.py; the whole CI on a clean clone of 5700e1a, the commit that brought these documents, again ended SIGNOFF PASS for all nine configurations, with every figure of doc/datasheet.md unchanged, in 25.3 minutes (kilnread.toml 1505 s with -j 8). doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source, the macro's pin table and the main curves.
 
-The whole CI on a clean clone of a6681d3 (2026-12-24, `bash .ci/run` with an empty HOME, 8 cores) passed in 33.5 minutes and 211 CPU-minutes (user plus system, printed by `make signoff`). Seven configurations ended SIGNOFF PASS, and kilnread.toml and ff_hot_loop.toml ended SIGNOFF OPEN on the design's own phase-margin rows at 62 degrees alone (58.1 degrees at ss_cold, 60.8 at the crossing, both listed in signoff/pending). Every planted fault was caught. In that run a trimmed dark conversion took 15.8 to 19.6 s of CPU at the four corners in the frame, the sweep 265 s of wall time, and kr_trimdac.toml 989 s of CPU with its new carry rows: the major carry reads 0.99 step without mismatch, and 1.23 step mean and 0.63 step sigma over 16 samples at tt. The frame's comparator delay from the static trip point reads 80.7 ns at tt, apart from the effective offset's lag of 157.1 ns (signoff sim of the frame at tt). The table below is from the earlier run named under it; every row of kilnread.toml in the run of a6681d3 was met but the phase-margin row at 62 degrees, with dark code 16 at every corner, the trimmed dark level from -0.78 to +0.47 LSB over 16 samples, analog power 184.0 uW (now averaged over the short dwell and the whole count) and phase margin 58.1 to 62.7 degrees.
+The whole CI on a clean clone of a6681d3 (2026-12-24, `bash .ci/run` with an empty HOME, 8 cores) passed in 33.5 minutes and 211 CPU-minutes (user plus system, printed by `make signoff`). Seven configurations ended SIGNOFF PASS, and kilnread.toml and ff_hot_loop.toml ended SIGNOFF OPEN on the design's own phase-margin rows at 62 degrees alone (58.1 degrees at ss_cold, 60.8 at the crossing, both listed in signoff/pending). Every planted fault was caught. In that run a trimmed dark conversion took 15.8 to 19.6 s of CPU at the four corners in the frame, the sweep 265 s of wall time, and kr_trimdac.toml 989 s of CPU with its new carry rows: the major carry reads 0.99 step without mismatch, and 1.23 step mean and 0.63 step sigma over 16 samples at tt. The frame's comparator delay from the static trip point reads 80.7 ns at tt, apart from the effective offset's lag of 157.1 ns (signoff sim of the frame at tt). The table below is from the run of eef1349 named above; every row of kilnread.toml in the run of a6681d3 was met but the phase-margin row at 62 degrees, with dark code 16 at every corner, the trimmed dark level from -0.78 to +0.47 LSB over 16 samples, analog power 184.0 uW (now averaged over the short dwell and the whole count) and phase margin 58.1 to 62.7 degrees.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
