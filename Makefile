@@ -77,8 +77,9 @@ unit: build
 # The whole sign-off on every configuration; SIGNOFF FAIL or ERROR stops the build.
 # signoff/kilnread.toml, the long one, runs SIGNOFF_CORES jobs at a time, and the short configurations run
 # side by side beside it, two jobs each, on the same cores: they end first, and the long one then has
-# every core. kr_trimdac's mismatch samples ran 28 minutes one at a time. Each log is printed whole as its run ends, with its wall time and its CPU time
-# (user plus system of signoff and every process under it), and the total CPU comes at the end.
+# every core (kr_trimdac's mismatch samples ran 28 minutes one at a time). Each log is printed whole as
+# its run ends, with its wall time and its CPU time (user plus system of signoff and every process
+# under it), and the total CPU comes at the end.
 # build/signoff-run.txt names the run for make datasheet.
 SIGNOFF_CORES ?= $(shell nproc)
 LONG_CONFIG := signoff/kilnread.toml

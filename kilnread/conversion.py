@@ -416,7 +416,7 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
     wanted = [f"conv{len(lits)}_bit{bit}" for bit in range(8)] + ["end_s", "bound_s"]
     wanted += ["start_level", "start_aout", "start_ramp"] + (["analog_uw"] if options.get("supply_power") else [])
     cpu = 0.0
-    runs, logs = [], []
+    runs, reversals = [], 0
     for step in (options.get("max_step", MAX_STEP), RETRY_STEP):
         deck = conversion_deck(header, netlist, product_dwell=product_dwell, start_point=point,
                                **(options | {"max_step": step}))
@@ -424,9 +424,9 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
         cpu += more
         log = (folder / f"{name}.log").read_text()
         runs.append(found)
-        logs.append(log)
         if not re.search(REVERSAL, log):
             break
+        reversals += 1
         (folder / f"{name}.log").rename(folder / f"{name}_step{len(runs)}.log")
     else:
         # Icarus cannot step back, so a time step that ngspice rejects after kr_ctrl has run ahead
@@ -482,7 +482,7 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
         end = begins[-1] + position * CLOCK - level_shift_window
         shift = level_shift(time, level, begins[-1], end) if end > begins[-1] else None
     return Result(codes, latches, cpu + static_cpu, shift, folder, position, tuple(begins), point["xdut.aout"],
-                  found.get("analog_uw"), moves, sum(bool(re.search(REVERSAL, text)) for text in logs))
+                  found.get("analog_uw"), moves, reversals)
 
 
 def rest_moves(time, waves, begin):

@@ -3,7 +3,7 @@
 import os
 from concurrent.futures import ProcessPoolExecutor
 
-from . import comparator, trim
+from . import fit, trim
 from .spice import SimulationError
 from .channel import TransistorChannel
 
@@ -62,8 +62,7 @@ def main():
     print(f"cmp_effective_offset_mv = {offset * 1e3:.4f}")
     print(f"cmp_delay_ns = {delay * 1e9:.2f}")
     print(f"cmp_static_offset_mv = {static * 1e3:.4f}")
-    # The effective offset less the static one, as a time on the bench's ramp: the model's term
-    print(f"cmp_lag_ns = {(offset - static) / comparator.SLOPE * 1e9:.2f}")
+    print(f"cmp_lag_ns = {fit.comparator_delay(offset, static) * 1e9:.2f}")
     for code, level in levels.items():
         print(f"dark_level_otrim{code}_lsb = {level / result.lsb:.3f}")
     print(f"rtrim_code = {result.rtrim}")
