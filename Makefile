@@ -75,29 +75,32 @@ unit: build
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off on every configuration; SIGNOFF FAIL or ERROR stops the build.
-# signoff/kilnread.toml, the long one, runs SIGNOFF_CORES jobs at a time, and the short configurations run
-# side by side beside it, two jobs each, on the same cores: they end first, and the long one then has
-# every core (kr_trimdac's mismatch samples ran 28 minutes one at a time). Each log is printed whole as
-# its run ends, with its wall time and its CPU time (user plus system of signoff and every process
-# under it), and the total CPU comes at the end.
+# signoff/kilnread.toml, the long one, runs LONG_JOBS jobs at a time, and the short configurations run one
+# after another beside it, SHORT_JOBS jobs each, so that no more jobs run than there are cores. All nine
+# side by side, 24 jobs on 8 cores with up to 0.9 GB an ngspice process, took 211 CPU-minutes in the CI run
+# of a6681d3; the same tree took 90 one configuration at a time (Design failures, CI time). Each log is
+# printed whole as its run ends, with its wall time and its CPU time (user plus system of signoff and every
+# process under it), and the total CPU comes at the end.
 # build/signoff-run.txt names the run for make datasheet.
 SIGNOFF_CORES ?= $(shell nproc)
+SHORT_JOBS := $(if $(filter 1 2 3,$(SIGNOFF_CORES)),1,2)
+LONG_JOBS := $(shell echo $$(( $(SIGNOFF_CORES) > $(SHORT_JOBS) ? $(SIGNOFF_CORES) - $(SHORT_JOBS) : 1 )))
 LONG_CONFIG := signoff/kilnread.toml
+SHORT_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
 
 signoff: SHELL := /bin/bash
 signoff: build
 	@changes=$$(git status --porcelain 2>/dev/null | grep -q . && echo ' with local changes'); \
 	echo "Sign-off run of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$changes," \
 	  "started $$(date -u '+%Y-%m-%d %H:%M UTC') on $$(nproc) cores" > $(BUILD)/signoff-run.txt
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  cores=2; [ $$config = $(LONG_CONFIG) ] && cores=$(SIGNOFF_CORES); \
-	  ( start=$$(date +%s); TIMEFORMAT='%U %S'; \
-	    { time signoff run $$config -j $$cores > $(BUILD)/signoff-$$name.log 2>&1; } 2> $(BUILD)/signoff-$$name.cpu; \
-	    cpu=$$(awk 'NF == 2 { printf "%.0f", $$1 + $$2 }' $(BUILD)/signoff-$$name.cpu); \
-	    line="Wall time of $$config: $$(( $$(date +%s) - start )) s with -j $$cores, CPU time $${cpu:-unknown} s"; \
-	    flock $(BUILD)/signoff-run.txt sh -c "cat $(BUILD)/signoff-$$name.log; echo '$$line'; echo '$$line' >> $(BUILD)/signoff-run.txt" ) & \
-	done; wait
+	@run() { config=$$1; cores=$$2; name=$$(basename $$config .toml); \
+	  start=$$(date +%s); TIMEFORMAT='%U %S'; \
+	  { time signoff run $$config -j $$cores > $(BUILD)/signoff-$$name.log 2>&1; } 2> $(BUILD)/signoff-$$name.cpu; \
+	  cpu=$$(awk 'NF == 2 { printf "%.0f", $$1 + $$2 }' $(BUILD)/signoff-$$name.cpu); \
+	  line="Wall time of $$config: $$(( $$(date +%s) - start )) s with -j $$cores, CPU time $${cpu:-unknown} s"; \
+	  flock $(BUILD)/signoff-run.txt sh -c "cat $(BUILD)/signoff-$$name.log; echo '$$line'; echo '$$line' >> $(BUILD)/signoff-run.txt"; }; \
+	run $(LONG_CONFIG) $(LONG_JOBS) & \
+	for config in $(SHORT_CONFIGS); do run $$config $(SHORT_JOBS); done; wait
 	@total=0; for config in $(CONFIGS); do \
 	  cpu=$$(awk 'NF == 2 { printf "%.0f", $$1 + $$2 }' $(BUILD)/signoff-$$(basename $$config .toml).cpu); \
 	  [ -n "$$cpu" ] || { echo "no CPU time for $$config"; exit 1; }; total=$$(( total + cpu )); \

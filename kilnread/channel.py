@@ -62,7 +62,8 @@ def report(line):
 
 
 class TransistorChannel:
-    """Each measurement is its own ngspice run in the bench's folder."""
+    """The measurements run in the bench's folder: the ramp's codes in one ngspice process, the static
+    points in another, and each comparator deck and conversion in one of its own."""
 
     def __init__(self, folder=None, header=None, netlist=None, sel=SEL_43DB):
         if folder is None:
@@ -74,11 +75,17 @@ class TransistorChannel:
         self.comparator = None
         self.darks = {}
         self.points = {}
+        self.session = None
+        self.ramp = None
 
     def ramp_full_scale(self, rtrim):
         if rtrim not in self.full_scales:
-            from .ramp import ramp_full_scale
-            full_scale, _ = ramp_full_scale(rtrim, self.folder / f"ramp{rtrim}", self.header, self.netlist)
+            from .ramp import RampSession
+            if self.ramp is None:
+                self.ramp = RampSession(self.folder / "ramp", self.header, self.netlist)
+            full_scale, _ = self.ramp.full_scale(rtrim)
+            self.cpu += self.ramp.cpu_seconds()
+            self.runs += 1
             self.full_scales[rtrim] = full_scale
             report(f"ramp at rtrim {rtrim}: {full_scale:.4f} V over 256 counts")
         return self.full_scales[rtrim]
@@ -115,19 +122,33 @@ class TransistorChannel:
         """Operating point with the ramp held in reset, checked and solved again when false, found once for
         each pair of codes and detector input: {node: volts}.
 
-        The solver starts from the point found before at the nearest otrim (then rtrim) and the same
-        detector input, where there is one, so only the first point of a channel starts from START_GUESS.
-        Nodes within RAIL_MARGIN of either rail there are left out of that start: they are the trim bits'
-        complements and the switch nodes, which the new codes throw to the other rail, and Newton's method
+        The points of a channel are solved in an ngspice process (conversion.StaticSession) that alters the
+        sources of the codes and the detector input on the loaded deck. Its operating points start from
+        the nodesets that the process was loaded with, so a process loaded without a point to start from
+        (START_GUESS) serves one point, and the next one loads the deck again with that point as its start;
+        so does a point at another rtrim or detector input, once a point of its own rtrim and input is known.
+        Nodes within RAIL_MARGIN of either rail are left out of that start: they are the trim bits'
+        complements and the switch nodes, which other codes throw to the other rail, and Newton's method
         did not converge from a start that held them on the old one (tt, otrim 64 to 65), while the
-        remaining nodes are within a few millivolts of the answer."""
+        remaining nodes are within a few millivolts of the answer. From a start at otrim 65 without them,
+        points from otrim 0 to 127 converged directly."""
         if (otrim, rtrim, vdet) not in self.points:
-            from .conversion import static_point
-            near = sorted((abs(o - otrim), abs(r - rtrim), o, r) for o, r, v in self.points if v == vdet)
-            guess = warm_start(self.points[near[0][2], near[0][3], vdet]) if near else None
+            from .conversion import StaticSession
             name = f"settled_o{otrim}_r{rtrim}" + (f"_{vdet * 1e3:.3f}mv" if vdet else "")
-            point, cpu = static_point(self.folder, self.header, self.netlist, gain=self.sel, otrim=otrim,
-                                      rtrim=rtrim, vdet=vdet, name=name, guess=guess)
+            near = min(((v != vdet, r != rtrim, abs(o - otrim), o, r, v) for o, r, v in self.points), default=None)
+            start = near and near[3:]
+            # A new process where none runs, where the one that runs starts cold, and where it starts at
+            # another rtrim or detector input than a point found since: at ff_cold every point of a process
+            # that started at rtrim 8 needed gmin stepping at rtrim 5.
+            if (self.session is None or self.session.start is None and start
+                    or start and self.session.start[1:] != (rtrim, vdet) and start[1:] == (rtrim, vdet)):
+                self.close()
+                # Named after its first point, whose name no other point of the folder has
+                self.session = StaticSession(self.folder, self.header, self.netlist, gain=self.sel, otrim=otrim,
+                                             rtrim=rtrim, vdet=vdet, guess=start and warm_start(self.points[start]),
+                                             name=f"session_{name}")
+                self.session.start = start
+            point, cpu = self.session.point(gain=self.sel, otrim=otrim, rtrim=rtrim, vdet=vdet, name=name)
             self.cpu += cpu
             self.runs += 1
             self.points[otrim, rtrim, vdet] = point
@@ -135,6 +156,15 @@ class TransistorChannel:
             report(f"settled {f'point at {vdet * 1e3:.2f} mV' if vdet else 'dark point'} at otrim {otrim}, "
                    f"rtrim {rtrim}: aout {aout:.4f} V, {(aout - level) * 1e3:.2f} mV above the level")
         return self.points[otrim, rtrim, vdet]
+
+    def close(self):
+        """Ends the processes of the static points and the ramp, counting the CPU that no point took in."""
+        if self.session is not None:
+            self.cpu += self.session.close()
+            self.session = None
+        if self.ramp is not None:
+            self.cpu += self.ramp.close()
+            self.ramp = None
 
     def settled(self, otrim, rtrim, vdet=0.0):
         """aout and the level of that operating point, V."""

@@ -3,6 +3,7 @@
 import dataclasses
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -303,6 +304,19 @@ def _last_point(path):
     return point
 
 
+def _static_base(header, netlist, gain, otrim, rtrim, vdet, top, detector, guess):
+    """The static channel deck up to its analyses."""
+    from .channel import static_channel
+    base = [f"* static channel at gain {gain}, otrim {otrim}, rtrim {rtrim}, vdet {vdet:.6g} V",
+            f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', f'.include "{detector}"']
+    return base + static_channel(otrim, rtrim, gain, vdet, guess=guess)
+
+
+def _check(gain, vdet):
+    """The false-point rules for a static point; the inputs' rule only below full scale."""
+    return oppoint.check_lines("xdut.", linear=vdet * 10 ** ((36 + gain) / 20) < LINEAR_SWING)
+
+
 def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0, top=DEFAULT_TOP,
                  detector=DEFAULT_DETECTOR, name="static_point", guess=None):
     """Operating point of the channel with its logic lines held idle by DC sources: {node: volts} of every
@@ -316,11 +330,8 @@ def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0
     spice3 gmin ladder and finer source steps. Where that too ends on a false point, the channel settles
     in a transient from the solver's start guesses, and the operating point is solved once more from
     where it settled. A point that is still false raises."""
-    from .channel import static_channel
-    check = oppoint.check_lines("xdut.", linear=vdet * 10 ** ((36 + gain) / 20) < LINEAR_SWING)
-    base = [f"* static channel at gain {gain}, otrim {otrim}, rtrim {rtrim}, vdet {vdet:.6g} V",
-            f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', f'.include "{detector}"']
-    base += static_channel(otrim, rtrim, gain, vdet, guess=guess)
+    check = _check(gain, vdet)
+    base = _static_base(header, netlist, gain, otrim, rtrim, vdet, top, detector, guess)
     solve = [".control", "set num_threads=1", "let retries = 0", "op", *check,
              "if wild", "  let const.retries = 1", "  option gminsteps=100 srcsteps=300", "  op",
              *["  " + line for line in check], "end", "let false_point = wild", "print false_point",
@@ -343,11 +354,66 @@ def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0
         cpu += more
         if found["false_point"]:
             raise SimulationError(f"the static channel deck found no true operating point ({folder / name}.log)")
+    return _whole_point(Path(folder) / f"{name}.txt"), cpu
 
-    point = _read_point(Path(folder) / f"{name}.txt")
+
+def _whole_point(path):
+    point = _read_point(path)
     if not {"xdut.level", "xdut.aout", "xdut.ramp"} <= point.keys():
-        raise SimulationError(f"{folder / name}.txt holds no level, aout or ramp")
-    return point, cpu
+        raise SimulationError(f"{path} holds no level, aout or ramp")
+    return point
+
+
+class StaticSession:
+    """Static points of one channel in one ngspice process: each point sets the trim bits, the gain lines
+    and the detector input on the sources of the loaded deck and solves it again, with no new parse.
+
+    Every operating point in the process starts from the nodesets that it was loaded with (guess, or
+    channel.START_GUESS), as a static_point of its own does. A point that the checks find false, or that
+    fails in the process, is solved by static_point in a process of its own, with its retries.
+    start names the point that gave the guess, for the caller; None where there was none."""
+
+    def __init__(self, folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0, top=DEFAULT_TOP,
+                 detector=DEFAULT_DETECTOR, name="static_session", guess=None):
+        self.folder, self.header, self.netlist = Path(folder), header, netlist
+        self.top, self.detector, self.guess, self.start = top, detector, guess, None
+        deck = _static_base(header, netlist, gain, otrim, rtrim, vdet, top, detector, guess) + [".end", ""]
+        self.session = spice.Session("\n".join(deck), folder, name)
+        found, _ = self.session.command(["let supply = @vdda[dc]", "print supply"], ["supply"])
+        self.supply = found["supply"]
+        self.counted = 0.0
+
+    def _sources(self, gain, otrim, rtrim, vdet):
+        """alter lines for every source of the trim bits, the gain lines and the detector."""
+        lines = [f"alter {source}{bit} = {self.supply if code >> bit & 1 else 0:g}"
+                 for source, code, width in (("votrim", otrim, 7), ("vrtrim", rtrim, 4)) for bit in range(width)]
+        lines += [f"alter vsel{bit} = {self.supply if bit == gain else 0:g}" for bit in range(8)]
+        return lines + [f"alter v.xdet.vsrc_{side} = {vdet:.9g}" for side in "ab"]
+
+    def point(self, *, gain=7, otrim=64, rtrim=8, vdet=0.0, name="static_point"):
+        """({node: volts}, CPU seconds) of one point, as static_point gives them; the first point's CPU
+        takes in the process's load."""
+        check = _check(gain, vdet)
+        lines = self._sources(gain, otrim, rtrim, vdet) + ["op", *check, "let false_point = wild",
+                                                             "print false_point", f"print all > {name}.txt"]
+        try:
+            found, _ = self.session.command(lines, ["false_point"])
+            false = found["false_point"]
+        except SimulationError as error:
+            false = str(error)
+        now = self.session.cpu_seconds()
+        cpu, self.counted = now - self.counted, now
+        if not false:
+            return _whole_point(self.folder / f"{name}.txt"), cpu
+        reason = false if isinstance(false, str) else "a false point"
+        print(f"{name}: {reason} in {self.session.path.name}; solved in a process of its own", file=sys.stderr)
+        point, more = static_point(self.folder, self.header, self.netlist, gain=gain, otrim=otrim, rtrim=rtrim,
+                                   vdet=vdet, top=self.top, detector=self.detector, name=name, guess=self.guess)
+        return point, cpu + more
+
+    def close(self):
+        """Ends the process; returns the CPU seconds that no point counted."""
+        return self.session.close() - self.counted
 
 
 def _code(found, index):

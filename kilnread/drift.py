@@ -19,7 +19,9 @@ def header_at(header, folder, temp):
 
 def main():
     header, netlist, folder = spice.environment()
-    result = trim.trim(TransistorChannel(folder, header, netlist))
+    trimmed = TransistorChannel(folder, header, netlist)
+    result = trim.trim(trimmed)
+    trimmed.close()
     codes = {}
     for temp in (0, 27, 85):
         channel = TransistorChannel(folder / f"t{temp}", header_at(header, folder, temp), netlist)

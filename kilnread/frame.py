@@ -27,8 +27,12 @@ def conversions(channel, wanted):
     """{name: Result} for (rtrim, otrim, vdet) each. Each setting runs once, side by side with the others,
     and dark ones that the trim already ran are not run again."""
     settings = {setting: name for name, setting in wanted.items()}
-    jobs = {setting: (channel.folder, channel.header, channel.netlist, channel.points, *setting, name)
-            for setting, name in settings.items() if not (setting[2] == 0 and setting[:2] in channel.darks)}
+    todo = [setting for setting in settings if not (setting[2] == 0 and setting[:2] in channel.darks)]
+    # Their static points come from the channel's own process of static points, before the conversions
+    for rtrim, otrim, vdet in todo:
+        channel.point(otrim, rtrim, vdet)
+    jobs = {setting: (channel.folder, channel.header, channel.netlist, channel.points, *setting, settings[setting])
+            for setting in todo}
     done = {}
     if jobs:
         with ProcessPoolExecutor(max_workers=max(1, min(JOBS, len(jobs)))) as pool:
@@ -46,6 +50,7 @@ def main():
     found = conversions(channel, {"untrimmed": (8, 64, 0.0), "dark": (result.rtrim, result.otrim, 0.0),
                                   "lit": (result.rtrim, result.otrim, LIT_VOLTS),
                                   "overrange": (result.rtrim, result.otrim, OVER_VOLTS)})
+    channel.close()
     untrimmed, dark, lit, over = (found[name] for name in ("untrimmed", "dark", "lit", "overrange"))
 
     if dark.level_shift is None:

@@ -19,6 +19,8 @@ TARGET_V = 1.0
 # Largest time step of a ramp transient. At tt and rtrim 8, with every leaf extracted, the full scale read
 # 0.978663 V with 20 ns, 0.978673 V with 80 ns and 0.978679 V with 160 ns, in 1380, 368 and 200 points.
 MAX_STEP = 80e-9
+STEP = 20e-9
+STOP = RELEASE + (COUNTS + 5) * CLOCK
 
 DECK = """kr_ramp full scale, rtrim {code}
 .include "{header}"
@@ -46,14 +48,6 @@ cw_ramp ramp 0 {{wire_ramp}}
 cw_rst_a ramp_rst 0 {{wire_rst_a}}
 
 .option klu
-
-.control
-set num_threads=1
-save v(ramp) v(ramp_rst) v(level)
-tran {step} {stop} 0 {max_step}
-wrdata {data} v(ramp) v(ramp_rst) v(level)
-echo "deck_done"
-.endc
 .end
 """
 
@@ -112,23 +106,57 @@ def full_scale_from_waveform(time, ramp, release_time):
     return rise, last / middle
 
 
-def ramp_full_scale(rtrim, workdir, header, netlist):
-    """Simulates the ramp at one rtrim code; returns (full scale in volts, last-16 over middle-16 slope)."""
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0") or 0)
+def ramp_deck(header, netlist, rtrim):
+    """The ramp deck at one code, which RampSession loads and runs."""
     bits = [(rtrim >> k) & 1 for k in range(RTRIM_BITS)]
     trim_sources = "\n".join(f"vtrim{k} rtrim{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(bits))
-    stop = RELEASE + (COUNTS + 5) * CLOCK
-    data = f"ramp_rtrim{rtrim}.txt"
-    deck = DECK.format(code=rtrim, header=header, netlist=netlist, wire_loads=spice.WIRE_LOADS,
+    return DECK.format(code=rtrim, header=header, netlist=netlist, wire_loads=spice.WIRE_LOADS,
                        bias_wires=spice.BIAS_WIRES, trim_sources=trim_sources, release=RELEASE,
-                       release_end=RELEASE + EDGE, step=20e-9, max_step=MAX_STEP, stop=stop, data=data)
-    run_ngspice(deck, workdir, f"ramp_rtrim{rtrim}")
-    time, (ramp, reset, level) = read_waveforms(Path(workdir) / data, 3, stop)
+                       release_end=RELEASE + EDGE)
 
+
+def _figures(path):
+    """(full scale, slope ratio) of one wrdata file of the deck."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0") or 0)
+    time, (ramp, reset, level) = read_waveforms(path, 3, STOP)
     # the buffer output's swing gives the supply when the corner does not say
     supply = vdd if vdd > 0 else float(reset[0])
     release_time = falling_crossing(time, reset, supply / 2)
     return full_scale_from_waveform(time, ramp, release_time)
+
+
+class RampSession:
+    """The ramp deck loaded once in one ngspice process; each code alters the trim bits' sources and runs
+    the transient again. The ramp deck's load took about as long as its transient."""
+
+    def __init__(self, workdir, header, netlist, rtrim=8):
+        self.workdir = Path(workdir)
+        self.session = spice.Session(ramp_deck(header, netlist, rtrim), workdir, "ramp_session")
+        found, _ = self.session.command(["let supply = @vdd[dc]", "print supply",
+                                         "save v(ramp) v(ramp_rst) v(level)"], ["supply"])
+        self.supply = found["supply"]
+        self.results = {}
+        self.counted = 0.0
+
+    def full_scale(self, rtrim):
+        """(full scale in volts, last-16 over middle-16 slope) at one code, simulated once."""
+        if rtrim not in self.results:
+            data = f"ramp_rtrim{rtrim}.txt"
+            lines = [f"alter vtrim{k} = {self.supply if rtrim >> k & 1 else 0:g}" for k in range(RTRIM_BITS)]
+            lines += [f"tran {STEP} {STOP} 0 {MAX_STEP}", f"wrdata {data} v(ramp) v(ramp_rst) v(level)",
+                      "destroy all"]
+            self.session.command(lines)
+            self.results[rtrim] = _figures(self.workdir / data)
+        return self.results[rtrim]
+
+    def cpu_seconds(self):
+        """CPU seconds of the process since the last call."""
+        now = self.session.cpu_seconds()
+        cpu, self.counted = now - self.counted, now
+        return cpu
+
+    def close(self):
+        return self.session.close() - self.counted
 
 
 def trim_full_scale(measure):
@@ -150,12 +178,11 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    results = {}
+    session = RampSession(workdir / "ramp", header, netlist)
+    results = session.results
 
     def measure(code):
-        if code not in results:
-            results[code] = ramp_full_scale(code, workdir / f"rtrim{code}", header, netlist)
-        return results[code][0]
+        return session.full_scale(code)[0]
 
     code, full_scale, reached = trim_full_scale(measure)
 
@@ -177,6 +204,7 @@ def main():
     print(f"range_down_pct = {100 * (1 - results[0][0] / nominal):.3f}")
     print(f"range_up_pct = {100 * (results[top][0] / nominal - 1):.3f}")
     print(f"bow = {results[code][1]:.5f}")
+    session.close()
     return 0
 
 

@@ -18,6 +18,12 @@ WIRE_LOADS = ROOT / "benches" / "wireloads.spice"
 WIRE_INCLUDE = f'.include "{WIRE_LOADS}"'
 
 
+# The prompt that a Session's process prints before each command, on the line of the command's echo or,
+# after an error, of the command's first output
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+SESSION_ERRORS = re.compile(ERRORS.pattern + r"|interrupted due to error|^\s*command '\w+' failed", re.I | re.M)
+
+
 class SimulationError(RuntimeError):
     """ngspice failed, or did not print what the bench reads."""
 
@@ -104,6 +110,77 @@ def run(deck, folder, name, wanted=(), tolerated=None):
     if missing := [key for key in wanted if key.lower() not in found]:
         raise SimulationError(f"{path} printed no {', '.join(missing)}")
     return found, cpu
+
+
+class Session:
+    """One deck held loaded in an ngspice process (pipe mode), which takes command after command.
+
+    Loading the channel (the kit's models and the expansion of every subcircuit) took about 2.5 s of a
+    static point's 3.2 s of CPU, and the operating point 0.3 s (tt, every leaf extracted). A search that
+    alters the sources of the trim bits and solves each point in the same process loads the deck once.
+    The deck holds no .control section; each command's answer is read up to a marker that it echoes.
+    """
+
+    def __init__(self, deck, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.path = self.folder / f"{name}.spice"
+        self.path.write_text(deck)
+        self.log = self.folder / f"{name}.log"
+        self.log.write_text("")
+        self.marks = 0
+        self.closed_cpu = 0.0
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        env=os.environ | {"OMP_NUM_THREADS": "1"})
+        self.command(["set noaskquit", "set num_threads=1"])
+
+    def command(self, lines, wanted=(), tolerated=None):
+        """Send the lines, and return the {name: value} that they printed and their text. An error in the
+        answer, a name of wanted that it lacks or an ngspice that ends raises SimulationError."""
+        if self.process.poll() is not None:
+            raise SimulationError(f"ngspice of {self.path} has ended (exit code {self.process.returncode})")
+        self.marks += 1
+        mark = f"session_mark_{self.marks}"
+        self.process.stdin.write("\n".join([*lines, f"echo {mark}"]) + "\n")
+        self.process.stdin.flush()
+        answer = []
+        for line in self.process.stdout:
+            if PROMPT.sub("", line).strip() == mark:
+                break
+            answer.append(line)
+        else:
+            self._write(answer)
+            raise SimulationError(f"ngspice of {self.path} ended before it answered (see {self.log})")
+        self._write(answer)
+        # Echoed commands begin with a verb, so they read as no 'name = value' line.
+        answer = [PROMPT.sub("", line) for line in answer]
+        text = "".join(answer)
+        judged = "\n".join(line for line in answer if not (tolerated and re.search(tolerated, line)))
+        if bad := SESSION_ERRORS.search(judged):
+            raise SimulationError(f"ngspice failed in {self.path}: {bad.group(0)} (see {self.log})")
+        found = values(text)
+        if missing := [key for key in wanted if key.lower() not in found]:
+            raise SimulationError(f"{self.path} printed no {', '.join(missing)} (see {self.log})")
+        return found, text
+
+    def cpu_seconds(self):
+        """User plus system time of the ngspice process so far."""
+        if self.process.poll() is not None:
+            return self.closed_cpu
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rpartition(")")[2].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        """Ends the process; returns its CPU seconds, read just before it quits."""
+        if self.process.poll() is None:
+            self.closed_cpu = self.cpu_seconds()
+            self.process.communicate("quit\n")
+        return self.closed_cpu
+
+    def _write(self, answer):
+        with self.log.open("a") as log:
+            log.writelines(answer)
 
 
 def bits(name, value, width):

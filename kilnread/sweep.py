@@ -4,7 +4,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from . import spice, trim
-from .channel import TransistorChannel
+from .channel import TransistorChannel, warm_start
+from .conversion import StaticSession
 
 LEVELS = (0.4e-3, 1.4e-3, 2.6e-3)
 GAINS = range(8)
@@ -26,12 +27,24 @@ def reversals(codes):
 def main():
     header, netlist, folder = spice.environment()
     start = time.monotonic()
-    result = trim.trim(TransistorChannel(folder, header, netlist))
+    trimmed = TransistorChannel(folder, header, netlist)
+    result = trim.trim(trimmed)
 
-    def convert(point):
-        gain, level = point
+    # The 24 static points in one process, which starts them from the trimmed dark point
+    dark = warm_start(trimmed.point(result.otrim, result.rtrim))
+    trimmed.close()
+    session = StaticSession(folder / "points", header, netlist, otrim=result.otrim, rtrim=result.rtrim,
+                            guess=dark, name="session_points")
+    points = {(gain, level): session.point(gain=gain, otrim=result.otrim, rtrim=result.rtrim, vdet=level,
+                                           name=f"settled_g{gain}_{level * 1e3:.1f}mv")[0]
+              for gain in GAINS for level in LEVELS}
+    session.close()
+
+    def convert(setting):
+        gain, level = setting
         channel = TransistorChannel(folder / f"g{gain}_{level * 1e3:.1f}mv", header, netlist, sel=gain)
-        return point, channel.convert(result.otrim, result.rtrim, level, "conversion").code
+        channel.points[result.otrim, result.rtrim, level] = points[setting]
+        return setting, channel.convert(result.otrim, result.rtrim, level, "conversion").code
 
     with ThreadPoolExecutor(WORKERS) as pool:
         codes = dict(pool.map(convert, [(gain, level) for gain in GAINS for level in LEVELS]))

@@ -8,6 +8,7 @@ def main():
     channel = TransistorChannel()
     result = trim.trim(channel)
     error = trim.judged_error(channel, result)
+    channel.close()
     print(f"error_lsb = {error:.4f}")
     print(f"search_error_lsb = {result.error_lsb:.4f}")
     print(f"first_position_counts = {result.first_position:.3f}")

@@ -61,7 +61,7 @@ def writers(inputs, tmp_path, monkeypatch):
     yield "conversion", conversion.conversion_deck(header, netlist)
     yield "power", conversion.conversion_deck(header, netlist, supply_power=True)
     yield "static channel", captured(monkeypatch, lambda: conversion.static_point(tmp_path, header, netlist))[0]
-    yield "ramp", captured(monkeypatch, lambda: ramp.ramp_full_scale(8, tmp_path, header, netlist))[0]
+    yield "ramp", ramp.ramp_deck(header, netlist, 8)
     yield "comparator ramp", captured(monkeypatch, lambda: comparator.comparator_crossing(tmp_path, header, netlist, 0.3))[0]
     yield "comparator servo", comparator.servo_deck(header, netlist, 0.3)
     point = fit.amplifier_points()[0]
