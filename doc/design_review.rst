@@ -258,10 +258,10 @@ Two further cases were found by arithmetic on the plan. Both held.
        amplifier, whose closed-loop pole at 43 dB is tens of kHz, so aout was still high at
        code 16 of a back-to-back conversion.
      - degrades margin
-     - Dwell of 192 clocks. At ss_hot aout returns within 0.25 LSB of its settled value 171
-       clocks after a full-scale reset with every leaf extracted (167 with the core alone
-       extracted, 124 on the first circuit, before the amplifier's resizing), and stands 0.08 LSB
-       from it when the second count starts.
+     - Dwell of 224 clocks. At ss_hot aout returns within 0.25 LSB of its settled value 191
+       clocks after a full-scale reset with every leaf extracted and the 7 pF Miller capacitor
+       that R40 brought (171 with 6 pF, when the dwell was 192; 167 with the core alone extracted,
+       124 on the first circuit, before the amplifier's resizing).
      - ``make backtoback`` at ss_hot (doc/backtoback.md): aout's residue at the second count start
        and the codes against single conversions
 
@@ -414,20 +414,26 @@ scripts, the macro script, its LEF and the wire-load generator were read. Rows t
    * - R40
      - With every leaf extracted the phase margin at 36 dB fell to 58.1 degrees at ss_cold.
      - degrades margin
-     - Not done yet. The network's feedback factor and the input pair's capacitance behind the
-       network's taps put two poles near 300 kHz. A nulling resistor of about 80 kohm in place of
-       10 gave 75.5 to 77.7 degrees, but the comparator then chattered at its crossing, and it was
-       taken back (Design failures, Main amplifier; the record of phase-margin attempts).
+     - The network's feedback factor and the input pair's capacitance behind the network's taps
+       put two poles near 300 kHz. The Miller capacitor is now 7 pF (6 before) and the nulling
+       resistor about 20 kohm (10 before): 64.4 to 68.0 degrees at the four corners and 67.2 at the
+       ff, 85 C, 1.62 V crossing, with the 43 dB bandwidth at 37.4 kHz at ss_hot (signoff sim of
+       the loop and bandwidth benches and signoff run of ``signoff/ff_hot_loop.toml``, extracted
+       leaves). An 80 kohm resistor and a 40 kohm one made the comparator chatter at its crossing;
+       every conversion now fails where cmp rises more than once before its latch (Design failures,
+       Main amplifier; the record of phase-margin attempts).
      - own phase-margin rows at 62 degrees in ``signoff/kilnread.toml`` and
-       ``signoff/ff_hot_loop.toml``, open in ``signoff/pending``
+       ``signoff/ff_hot_loop.toml``; the single-rise check of every conversion
    * - R41
      - The whole CI took 184 CPU-minutes, and 86.6 minutes pinned to 2 cores, before the column.
      - blocks the column on a small machine
      - ``make signoff`` prints every configuration's CPU time and the total. Conversions run a
        short dwell with a time point on every clock edge, the channel's static, conversion, ramp,
        spread and start-up decks take KLU, and the power row runs a short transient (Design
-       failures, CI time). Not done yet: the trim search's static points still run one process
-       each, and the whole CI is not yet within 140 CPU-minutes.
+       failures, CI time). The static points of a channel run in one ngspice process that alters
+       the trim bits' sources, the ramp's codes in another, and ``make signoff`` runs no more jobs
+       than there are cores: nine configurations side by side had taken twice the CPU of the same
+       work one at a time.
      - CI log with each configuration's CPU and wall time
    * - R42
      - The stock flow's power script connects only the standard cells' supply names, so the
@@ -445,7 +451,8 @@ scripts, the macro script, its LEF and the wire-load generator were read. Rows t
        rows and the macro's conversion row would need about 237 CPU-minutes.
      - blocks the CPU budget and the 30 minutes
      - Conversions from the settled point run kr_ctrl with a 16-clock dwell from a second image;
-       kr_ctrl keeps 192 clocks, held by the logic bench and ``make backtoback``.
+       kr_ctrl keeps its product dwell (then 192 clocks, now 224), held by the logic bench and
+       ``make backtoback``.
      - conversion_cpu_s of the frame; CI log with each configuration's CPU time
    * - R45
      - A grounded metal 5 plate over the MIM arrays would add about 0.14 pF to the ramp and

@@ -438,6 +438,13 @@ def falling_times(time, signal, supply):
     return time[index] + above[index] / (above[index] - above[index + 1]) * (time[index + 1] - time[index])
 
 
+def rising_count(time, signal, supply, begin, end):
+    """How many times signal rises through half the supply from begin to end."""
+    inside = (time >= begin) & (time <= end)
+    above = signal[inside] > supply[inside] / 2
+    return int(np.count_nonzero(~above[:-1] & above[1:]))
+
+
 def level_shift(time, level, begin, end):
     """The level's largest move from its value at count start, from begin to end: signed, V."""
     if not begin < end <= time[-1]:
@@ -537,6 +544,9 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
     for index, (begin, latch) in enumerate(zip(begins, latches)):
         if not begin < latch <= begin + (COUNTS + 3) * CLOCK:
             raise SimulationError(f"conversion {index + 1} latched at {latch:.4g} s, outside its count")
+        if (rises := rising_count(time, cmp, supply, begin, latch)) > 1:
+            raise SimulationError(f"{folder / name}: cmp rose {rises} times in conversion {index + 1} before its "
+                                  "latch, so the comparator chattered at its crossing")
 
     position = shift = None
     if crossing or level_shift_window is not None:

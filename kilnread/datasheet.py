@@ -63,7 +63,7 @@ in build/signoff. {run}
 | Temperature | 0 to 85 C |
 | Reference current | 1 uA |
 | Clock | 10 MHz |
-| Conversion | 259 clocks plus the 192-clock reset dwell |
+| Conversion | 259 clocks plus the 224-clock reset dwell |
 
 The sign-off corners are tt (27 C, 1.8 V), ss_hot (85 C, 1.62 V), ss_cold (0 C, 1.62 V) and ff_cold
 (0 C, 1.98 V). Every analog leaf is drawn, and every bench of signoff/kilnread.toml simulates each leaf's

@@ -8,10 +8,12 @@
 
 `timescale 1ns / 1ps
 
-// The dwell covers aout's recovery from a full-scale ramp reset at 43 dB. At ss_hot aout comes within
-// 0.25 LSB of its settled value 168 clocks after the reset (make backtoback, extracted core).
+// The dwell covers aout's recovery from a full-scale ramp reset at 43 dB. With 7 pF of Miller capacitance
+// (for the phase margin) aout comes within 0.25 LSB of its settled value 191 clocks after the reset at
+// ss_hot (make backtoback, every leaf extracted), against 171 with 6 pF, so the dwell grew from 192 to 224
+// clocks to keep its margin.
 module kr_ctrl #(
-    parameter int DWELL_CLOCKS = 192
+    parameter int DWELL_CLOCKS = 224
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -104,6 +104,19 @@ def test_level_shift_without_a_window_fails():
         conversion.level_shift(time, np.full_like(time, 0.3), 5e-6, 4e-6)
 
 
+def test_rises_of_cmp_are_counted_inside_the_window():
+    # The comparator that chattered at its crossing (cmp rose at count 13.99, fell within 0.1 us and
+    # rose again at 16.66) reads as two rises; one clean crossing as one.
+    time = np.linspace(0, 5e-6, 50001)
+    supply = np.full_like(time, 1.8)
+    chatter = np.where((time > 2.399e-6) & (time < 2.49e-6) | (time > 2.666e-6), 1.8, 0.0)
+    clean = np.where(time > 2.666e-6, 1.8, 0.0)
+    assert conversion.rising_count(time, chatter, supply, 1e-6, 3e-6) == 2
+    assert conversion.rising_count(time, clean, supply, 1e-6, 3e-6) == 1
+    assert conversion.rising_count(time, chatter, supply, 2.5e-6, 3e-6) == 1
+    assert conversion.rising_count(time, clean, supply, 1e-6, 2e-6) == 0
+
+
 def test_ramp_rst_falls_are_found_in_order():
     time = np.linspace(0, 10e-6, 10001)
     ramp_rst = np.where((time < 2e-6) | ((time > 5e-6) & (time < 7e-6)), 1.8, 0.0)

@@ -21,7 +21,7 @@ kilnread is a hard-macro readout channel in SKY130 for one pixel of a sub-terahe
 | Channel model and its block fits | kilnread/model.py, kilnread/fit.py | | signoff/kilnread.toml (model) |
 | Logic testbench and channel stand-in | benches/logic/ | | |
 
-The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst and sel into them. kr_ctrl closes the loop in the benches through ngspice's d_cosim with Icarus, so the architecture's logic pins (clk, rst_n, start, lit, gain, code_dark, code_lit, done) are those of the co-simulated module. Its reset dwell is one parameter, 192 clocks, sized on aout's recovery after a full-scale ramp reset. Every conversion bench starts from the settled operating point, where the ramp is already in reset and aout has settled, so those benches run kr_ctrl from a second co-simulation image with a dwell of 16 clocks (build/rtl/kr_ctrl_cosim_short_dwell.vvp). The product's 192 clocks stay in kr_ctrl: the logic bench holds them, and `make backtoback`, which converts right after a full-scale reset, runs the product image.
+The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst and sel into them. kr_ctrl closes the loop in the benches through ngspice's d_cosim with Icarus, so the architecture's logic pins (clk, rst_n, start, lit, gain, code_dark, code_lit, done) are those of the co-simulated module. Its reset dwell is one parameter, 224 clocks, sized on aout's recovery after a full-scale ramp reset. Every conversion bench starts from the settled operating point, where the ramp is already in reset and aout has settled, so those benches run kr_ctrl from a second co-simulation image with a dwell of 16 clocks (build/rtl/kr_ctrl_cosim_short_dwell.vvp). The product's 224 clocks stay in kr_ctrl: the logic bench holds them, and `make backtoback`, which converts right after a full-scale reset, runs the product image.
 
 Every analog leaf is drawn by its own short klayout.db script under layout/, from the device sizes in its netlist, on the device and placement functions of layout/devices.py. Matched devices share one array: the preamp halves in common centroid, the OTA's and the comparator's input pairs interdigitated, the ramp's base, trim and replica cells on one centroid, the trim DAC's bits in common centroid, the gain network's two strings interdigitated segment by segment with end dummies, and the bias units and diode strings in one array. Each leaf's configuration checks DRC (KLayout and Magic), LVS and its own row on the extraction, and signoff/kilnread.toml simulates every leaf's extraction in every bench, with the wires between leaves as loads in the decks, each valued from benches/wireloads.spice. `make wireloads` (layout/wireloads.py) writes that file from the macro's flat extraction: the capacitance of each net between leaves less each drawn leaf's own capacitance on its ports (the decks simulate the kit buffers from their schematics, so the buffers' own wiring stays in the load).
 

@@ -148,3 +148,4 @@ Each note gives what went wrong, why, and what we changed.
 ## Main amplifier
 
 - With every leaf extracted the phase margin at 36 dB read 58.1 degrees at ss_cold and 60.8 at the ff, 85 C, 1.62 V crossing, against a design margin of 62. The loop loses its phase in the network: the input pair's 0.7 pF a side behind the network's 0.4 Mohm taps gives two poles near 300 kHz at ss_cold against 93 kHz of crossover. A nulling resistor of about 80 kohm (two w=0.35 segments) in place of about 10 kohm put a zero near them: 75.5 to 77.7 degrees at the four corners and 78.5 at the crossing (loop bench, extracted leaves). In the whole sign-off that followed, the comparator chattered at its crossing: cmp rose at count 13.99, fell within 0.1 us and rose again at 16.66, so kr_ctrl wrote 16 and the conversion check stopped 9 of 16 trimlevel samples, the frame at ss_hot and the model bench at ss_hot. The same deck chattered with 10 ns steps, without the time-point grid, and with the product dwell, and not with the 10 kohm resistor (trimlevel samples 1 and 2 at tt and the frame at ss_hot, run again). The larger resistor leaves aout's impedance higher where the comparator's kick arrives. The resistor is back at about 10 kohm, and the phase-margin rows at 62 degrees stand open.
+- A nulling resistor of about 40 kohm (attempt 2 in the record of phase-margin attempts) gave 66.2 to 69.5 degrees, and every trimlevel sample wrote a code that agreed with its crossing; a chattering comparator had shown itself before only where kr_ctrl latched on its second rise. Every conversion now counts the rises of cmp from its count start to its latch and fails on more than one: with that check, 2 of 16 trimlevel samples at tt and the model bench at ss_hot chattered at 40 kohm, and none on the 10 kohm design. The comparator's input loads aout as the ramp nears it (aout rose 10 mV in sample 2 before cmp first rose), and a larger resistor leaves aout's impedance higher there. The amplifier now takes 7 pF of Miller capacitance with about 20 kohm (attempt 3): 64.4 to 68.0 degrees, no chatter in those runs.
