@@ -86,8 +86,10 @@ rsl7 sl7s sl7 1k
 
 .control
 set num_threads=1
-* const.wild must exist before the first analysis for op_check.ngs to set it
+* const.wild must exist before the first analysis for op_check.ngs to set it, and so must the count of
+* retries, which the second op's new plot reaches only in the const plot
 let wild = 0
+let retries = 0
 option gminsteps=1
 op
 
@@ -95,14 +97,13 @@ op
 * A false point is solved again with the spice3 gmin ladder. If that one is off too, no
 * figure is printed, so the row fails.
 source $ROOT/benches/op_check.ngs
-let retries = 0
 if const.wild
-  let retries = 1
+  let const.retries = 1
   option gminsteps=100
   op
   source $ROOT/benches/op_check.ngs
 end
-echo "op_retries = $&retries"
+echo "op_retries = $&const.retries"
 
 if const.wild
   echo "false operating point: no dark level printed"

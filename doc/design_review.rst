@@ -433,7 +433,7 @@ scripts, the macro script, its LEF and the wire-load generator were read. Rows t
        failures, CI time). The static points of a channel run in one ngspice process that alters
        the trim bits' sources, the ramp's codes in another, and ``make signoff`` runs no more jobs
        than there are cores: nine configurations side by side had taken twice the CPU of the same
-       work one at a time.
+       work one at a time. make signoff of a635cbd took 79 CPU-minutes and 12.6 minutes on 8 cores.
      - CI log with each configuration's CPU and wall time
    * - R42
      - The stock flow's power script connects only the standard cells' supply names, so the

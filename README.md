@@ -39,20 +39,20 @@ doc/datasheet.md holds the table of every row at every corner of the last whole 
 
 The figures below come from the whole sign-off run of CI on a clean clone of commit eef1349 (2026-12-24, `bash .ci/run` with an empty HOME, 8 cores, 24.1 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only), with the wires between leaves as the loads that benches/wireloads.spice takes from the drawn macro's extraction. signoff/kilnread_macro.toml simulates the macro's whole flat extraction. That run ended SIGNOFF PASS for all nine configurations, and every planted fault was caught (three in kilnread.toml, one each in kilnread_macro, kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the column, which is not built yet. The commits after eef1349 change only the documents, the two records named below and the wording of kilnread/datasheet.py; the whole CI on a clean clone of 5700e1a, the commit that brought these documents, again ended SIGNOFF PASS for all nine configurations, with every figure of doc/datasheet.md unchanged, in 25.3 minutes (kilnread.toml 1505 s with -j 8). doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source, the macro's pin table and the main curves.
 
-The whole CI on a clean clone of a6681d3 (2026-12-24, `bash .ci/run` with an empty HOME, 8 cores) passed in 33.5 minutes and 211 CPU-minutes (user plus system, printed by `make signoff`). Seven configurations ended SIGNOFF PASS, and kilnread.toml and ff_hot_loop.toml ended SIGNOFF OPEN on the design's own phase-margin rows at 62 degrees alone (58.1 degrees at ss_cold, 60.8 at the crossing, both listed in signoff/pending). Every planted fault was caught. In that run a trimmed dark conversion took 15.8 to 19.6 s of CPU at the four corners in the frame, the sweep 265 s of wall time, and kr_trimdac.toml 989 s of CPU with its new carry rows: the major carry reads 0.99 step without mismatch, and 1.23 step mean and 0.63 step sigma over 16 samples at tt. The frame's comparator delay from the static trip point reads 80.7 ns at tt, apart from the effective offset's lag of 157.1 ns (signoff sim of the frame at tt). The table below is from the run of eef1349 named above; every row of kilnread.toml in the run of a6681d3 was met but the phase-margin row at 62 degrees, with dark code 16 at every corner, the trimmed dark level from -0.78 to +0.47 LSB over 16 samples, analog power 184.0 uW (now averaged over the short dwell and the whole count) and phase margin 58.1 to 62.7 degrees.
+`make signoff` of a635cbd (2026-12-24, 8 cores) took 12.6 minutes and 79 CPU-minutes (user plus system): make signoff now runs no more jobs than there are cores, the short configurations one after another beside signoff/kilnread.toml, and the static points of a channel and the ramp's codes each run in one ngspice process (Design failures, CI time); the same work with all nine configurations side by side had taken 211 CPU-minutes and 33.5 minutes in the CI run of a6681d3. Every row was met but the spread row, whose deck lost its retry count on a false point; that deck is mended, and its signoff sim read 11.76 LSB sigma over 48 samples. The main amplifier now takes 7 pF of Miller capacitance and a nulling resistor of about 20 kohm, for 64.4 to 68.0 degrees of phase margin at 36 dB (67.2 at the ff, 85 C, 1.62 V crossing) against the design's own 62; a 40 kohm resistor made the comparator chatter at its crossing, which every conversion now checks (cmp may rise only once before its latch). aout's recovery after a full-scale reset at ss_hot takes 191 clocks with the larger capacitor (171 before), so kr_ctrl's dwell is 224 clocks (make backtoback, doc/backtoback.md). The rows that these changes moved are given in the table below from that run, the others still from the run of eef1349.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
 | Dark code after trim, 43 dB | 14 to 18 | 16 at all four corners | frame, extracted leaves, CI run |
-| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.76 to +0.64 LSB | trimlevel, extracted leaves, CI run |
-| Untrimmed dark level spread, 48 mismatch samples at tt | sigma at most 15 LSB | 10.7 LSB | spread, extracted leaves, CI run |
+| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.52 to +0.60 LSB | trimlevel, extracted leaves, make signoff of a635cbd |
+| Untrimmed dark level spread, 48 mismatch samples at tt | sigma at most 15 LSB | 11.76 LSB | spread, extracted leaves, signoff sim of a635cbd with the spread deck mended |
 | Untrimmed dark code (otrim 64, rtrim 8) | printed | 10 to 21 | frame, extracted leaves, CI run |
 | Lit rise for 3.10 mV, 43 dB | 79 to 158 | 105 to 135 | frame, extracted leaves, CI run |
 | Over-range conversion, 12 mV at 43 dB | 255 | 255 at all four corners | frame, extracted leaves, CI run |
 | Level shift from count start to two clocks before the dark crossing | at most 0.25 LSB | -0.014 to -0.007 LSB | frame, extracted leaves, CI run |
 | Gain steps | 0.6 to 1.4 dB | 0.9986 to 1.0038 dB | gain, extracted leaves, CI run (kilnread.toml and kr_gainnet.toml) |
-| Bandwidth at 43 dB | at least 20 kHz | 43.9 kHz (ss_hot) to 54.7 kHz | bandwidth, extracted leaves, CI run |
-| Phase margin at 36 dB | at least 55 degrees | 58.1 (ss_cold) to 62.7 degrees | loop, extracted leaves, CI run |
+| Bandwidth at 43 dB | at least 20 kHz | 37.4 kHz (ss_hot) to 48.2 kHz | bandwidth, extracted leaves, make signoff of a635cbd |
+| Phase margin at 36 dB | at least 55 degrees (the design keeps 62) | 64.4 (ss_cold) to 68.0 degrees | loop, extracted leaves, make signoff of a635cbd |
 | Input noise at 10 kHz, 43 dB | at most 90 (60 at tt) nV/rtHz | 29.9 (ss_cold) to 32.8 (ss_hot) nV/rtHz | noise, extracted leaves, CI run |
 | Ramp full scale after trim | 0.97 to 1.03 V | 0.999 to 1.016 V (kilnread.toml), 0.987 to 1.006 V (kr_ramp.toml) | ramp, extracted ramp, CI run |
 | Ramp full scale after trim, 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.984 to 1.015 V | ramp, extracted leaves, CI run |

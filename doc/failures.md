@@ -80,6 +80,7 @@ Each note gives what went wrong, why, and what we changed.
 - In the next whole run the frame at ss_hot trimmed to code 4. Its settled point at otrim 56 had aout just inside the rail, so the rail check passed it, and the second offset search bent around a dark level of 326 LSB. Below full scale the static check now also asks the amplifier's inputs to agree within 5 mV; the same point is then solved again and reads 6.0 LSB.
 - A lit conversion at ff_cold stopped on a time reversal in the Icarus shim: ngspice rejected a time step after kr_ctrl had run 0.7 ps ahead. The conversion is run once more with a smaller largest step (then half of 10 ns; now 10 ns after a first run at 40 ns, see CI time); in a rerun of that case the run that met the reversal and the repeated one both read 125. At ss, 0 C, 1.62 V with low passives (make crossings) a dark conversion met a reversal in both runs, at the same clock edge just after its crossing. A conversion now stands there only if both runs wrote the same codes at the same latch times (both read 17), and fails otherwise. The reversals came with the event-domain clock: each clock edge is an event that Icarus has already taken when ngspice rejects a step across it.
 - After the bias diode became nine units, the loop bench at the fs, 0 C crossing read a loop gain of -207 dB at DC and its measures failed (make crossings). Every node of that operating point lay inside the rails (aout 0.273 V, the level 0.252 V), so the rail check passed it, and the loop still had no gain. The loop deck now solves both injections again with the spice3 gmin ladder when the loop is under 40 dB at DC, as the gain deck does for an AC point with no gain, and measures only a loop that has its gain (81.0 dB and 67.7 degrees there after one retry). The option has to follow each reset, which drops it.
+- The spread deck counted its retries in a vector of the first operating point's plot, which the second op replaced: the first sample to meet a false point at otrim 64 (sample 4 at tt, after the Miller capacitor grew) stopped on "&retries: no such variable" with no figure. The count is now made in the const plot before the first analysis, as the gain deck does (spread met at 11.76 LSB sigma over 48 samples, signoff sim).
 
 ## Drawn leaves
 
@@ -144,6 +145,11 @@ Each note gives what went wrong, why, and what we changed.
 - ngspice used its default sparse solver. With `.option klu` a static point of the channel took 9.9 s of CPU against 20.9 s, and a conversion 23.5 s against 37.8 s, with the same node voltages to 10 nV and the same codes and latch times (tt, every leaf extracted, both runs side by side). The static channel, conversion, ramp, spread, start-up and model-fit decks take KLU. The AC decks do not: the gain deck took as long with KLU and its steps moved in the fourth digit, and ngspice runs no noise analysis with KLU at all.
 - The power row ran a whole conversion with the product dwell, 971 s of wall time in the CI run of 82abdf4. It now runs the short dwell and the whole count from the checked static point, about 28 us: 184.0 uW at tt against 177.1 uW before, because the count, in which the comparator sits high after the crossing, now weighs more against the idle dwell (stopped a few clocks after the latch, with the comparator still low, it read 169.2 uW). `signoff sim` of the power bench at tt took 62 s of CPU, extraction included.
 - The whole sign-off of this tree's first state on 8 cores (`make signoff`, with a frame bench of another worktree beside it) took 246 CPU-minutes and 37 minutes, against 184 and 28 for 82abdf4: kr_trimdac's new carry rows over 16 mismatch samples took 1135 s of CPU and 28 minutes one sample at a time, and one dark conversion read 25 to 80 s of CPU with up to 16 processes on the 8 cores. The short configurations now run two jobs each. The budget of 140 CPU-minutes is not met yet; the trim search in one ngspice process, which the tally puts first, is not built.
+
+- The 211 CPU-minutes of the CI run of a6681d3 were mostly contention. On the tree of c52ed1d, `signoff run signoff/kilnread.toml -j 8` alone took 12.6 minutes and 76 CPU-minutes (a few runs by hand beside it), and the other eight configurations one after another with -j 8 took 1016 s of CPU (kr_trimdac.toml 431 s against 989 s in that CI run) and 4.8 minutes. make signoff had started all nine at once, 24 jobs on 8 cores, with up to 0.9 GB an ngspice process in 23 GB. It now runs the short configurations one after another with two jobs each beside kilnread.toml with the other six (one and one on fewer than four cores).
+- The tally of that kilnread.toml run, CPU seconds of the processes in each bench's folders (sampled from /proc every half second): trimlevel 901 in 284 ngspice processes, sweep 480 in 63, gain 420 in 4 (one a corner), frames 508, ramp mismatch 329 in 216, the planted gain-tap fault 308, spread 268 in 48, model 261, noise 192, loop 149, bandwidth 109, startup 100, drift 93, flow 68. A static point's deck (tt, every leaf extracted, one thread) spent about 2.5 s of its 3.2 s of CPU loading the kit's models and expanding the subcircuits and 0.3 s on the operating point from a warm start; the ramp deck loads in about a second.
+- The static points of a channel now come from one ngspice process in pipe mode (spice.Session, conversion.StaticSession), which alters the sources of the trim bits, the gain lines and the detector input and solves the loaded deck again; the ramp's codes run in another (ramp.RampSession), and the sweep solves its 24 points in one. Each operating point starts from the nodesets that its process was loaded with, so a process loaded without a point to start from serves one point, and one that starts at another rtrim loads again once a point of that rtrim is known: at ff_cold every point of a process started at rtrim 8 needed dynamic gmin stepping at rtrim 5. The same codes and crossing places came out at tt (frame, ramp, sweep); at ff_cold the trimmed crossing moved 0.003 count. signoff sim, extraction included: frame at tt 108 to 61 CPU-s, at ff_cold 124 to 76, the sweep 480 to 313 (95 s of wall time against 158), trimlevel's 16 samples about 900 to 720; a sample's cold first point (about 10 s) and its two conversions (about 11 s each) stay.
+- make signoff of a635cbd (8 cores, with the spread deck's retry mended afterwards, see Amplifier benches and operating points) took 12.6 minutes and 79 CPU-minutes (kilnread.toml 756 s of wall time with -j 6 and 3683 s of CPU; the eight others 1032 s of CPU, ending within 630 s). By folder: trimlevel 631 s in 113 processes, sweep 342 in 31, frames 346, ramp mismatch 226, spread 258, gain at the four corners 568.
 
 ## Main amplifier
 
