@@ -413,7 +413,7 @@ class StaticSession:
 
     def close(self):
         """Ends the process; returns the CPU seconds that no point counted."""
-        return self.session.close() - self.counted
+        return max(0.0, self.session.close() - self.counted)
 
 
 def _code(found, index):

@@ -156,7 +156,7 @@ class RampSession:
         return cpu
 
     def close(self):
-        return self.session.close() - self.counted
+        return max(0.0, self.session.close() - self.counted)
 
 
 def trim_full_scale(measure):

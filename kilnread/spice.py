@@ -129,7 +129,7 @@ class Session:
         self.log = self.folder / f"{name}.log"
         self.log.write_text("")
         self.marks = 0
-        self.closed_cpu = 0.0
+        self.last_cpu = 0.0
         self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         env=os.environ | {"OMP_NUM_THREADS": "1"})
@@ -165,18 +165,21 @@ class Session:
         return found, text
 
     def cpu_seconds(self):
-        """User plus system time of the ngspice process so far."""
-        if self.process.poll() is not None:
-            return self.closed_cpu
-        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rpartition(")")[2].split()
-        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        """User plus system time of the ngspice process so far; after it has ended, the last reading."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rpartition(")")[2].split()
+        except OSError:
+            return self.last_cpu
+        if self.process.poll() is None:
+            self.last_cpu = (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        return self.last_cpu
 
     def close(self):
         """Ends the process; returns its CPU seconds, read just before it quits."""
+        cpu = self.cpu_seconds()
         if self.process.poll() is None:
-            self.closed_cpu = self.cpu_seconds()
             self.process.communicate("quit\n")
-        return self.closed_cpu
+        return cpu
 
     def _write(self, answer):
         with self.log.open("a") as log:

@@ -37,51 +37,51 @@ doc/datasheet.md holds the table of every row at every corner of the last whole 
 
 ## Results
 
-The figures below come from the whole sign-off run of CI on a clean clone of commit eef1349 (2026-12-24, `bash .ci/run` with an empty HOME, 8 cores, 24.1 minutes), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only), with the wires between leaves as the loads that benches/wireloads.spice takes from the drawn macro's extraction. signoff/kilnread_macro.toml simulates the macro's whole flat extraction. That run ended SIGNOFF PASS for all nine configurations, and every planted fault was caught (three in kilnread.toml, one each in kilnread_macro, kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the column, which is not built yet. The commits after eef1349 change only the documents, the two records named below and the wording of kilnread/datasheet.py; the whole CI on a clean clone of 5700e1a, the commit that brought these documents, again ended SIGNOFF PASS for all nine configurations, with every figure of doc/datasheet.md unchanged, in 25.3 minutes (kilnread.toml 1505 s with -j 8). doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source, the macro's pin table and the main curves.
+The figures below come from the whole sign-off run of CI on a clean clone of commit 6056d8e (2026-12-24, `bash .ci/run` with an empty HOME, 8 cores, 17.1 minutes, 89 CPU-minutes of sign-off), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only), with the wires between leaves as the loads that benches/wireloads.spice takes from the drawn macro's extraction. signoff/kilnread_macro.toml simulates the macro's whole flat extraction. That run ended SIGNOFF PASS for all nine configurations, and every planted fault was caught (three in kilnread.toml, one each in kilnread_macro, kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the column, which is not built yet. The commits after eef1349 change only the documents, the two records named below and the wording of kilnread/datasheet.py; the whole CI on a clean clone of 5700e1a, the commit that brought these documents, again ended SIGNOFF PASS for all nine configurations, with every figure of doc/datasheet.md unchanged, in 25.3 minutes (kilnread.toml 1505 s with -j 8). doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source, the macro's pin table and the main curves.
 
-`make signoff` of a635cbd (2026-12-24, 8 cores) took 12.6 minutes and 79 CPU-minutes (user plus system): make signoff now runs no more jobs than there are cores, the short configurations one after another beside signoff/kilnread.toml, and the static points of a channel and the ramp's codes each run in one ngspice process (Design failures, CI time); the same work with all nine configurations side by side had taken 211 CPU-minutes and 33.5 minutes in the CI run of a6681d3. Every row was met but the spread row, whose deck lost its retry count on a false point; that deck is mended, and its signoff sim read 11.76 LSB sigma over 48 samples. The main amplifier now takes 7 pF of Miller capacitance and a nulling resistor of about 20 kohm, for 64.4 to 68.0 degrees of phase margin at 36 dB (67.2 at the ff, 85 C, 1.62 V crossing) against the design's own 62; a 40 kohm resistor made the comparator chatter at its crossing, which every conversion now checks (cmp may rise only once before its latch). aout's recovery after a full-scale reset at ss_hot takes 191 clocks with the larger capacitor (171 before), so kr_ctrl's dwell is 224 clocks (make backtoback, doc/backtoback.md). The rows that these changes moved are given in the table below from that run, the others still from the run of eef1349.
+In that run every configuration ended SIGNOFF PASS and every planted fault was caught; signoff/kilnread.toml took 1013 s with -j 6 and 4173 s of CPU, and the eight others ran one after another beside it with two jobs each. The same sign-off with all nine configurations side by side, 24 jobs on 8 cores, had taken 33.5 minutes and 211 CPU-minutes in the CI run of a6681d3; make signoff now runs no more jobs than there are cores, and the static points of a channel and the ramp's codes each run in one ngspice process (Design failures, CI time). The main amplifier now takes 7 pF of Miller capacitance and a nulling resistor of about 20 kohm, for 64.4 to 68.0 degrees of phase margin at 36 dB (67.2 at the ff, 85 C, 1.62 V crossing) against the design's own 62; a 40 kohm resistor made the comparator chatter at its crossing, which every conversion now checks (cmp may rise only once before its latch). aout's recovery after a full-scale reset at ss_hot takes 191 clocks with the larger capacitor (171 before), so kr_ctrl's dwell is 224 clocks (make backtoback, doc/backtoback.md).
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
 | Dark code after trim, 43 dB | 14 to 18 | 16 at all four corners | frame, extracted leaves, CI run |
-| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.52 to +0.60 LSB | trimlevel, extracted leaves, make signoff of a635cbd |
-| Untrimmed dark level spread, 48 mismatch samples at tt | sigma at most 15 LSB | 11.76 LSB | spread, extracted leaves, signoff sim of a635cbd with the spread deck mended |
+| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.52 to +0.60 LSB | trimlevel, extracted leaves, CI run |
+| Untrimmed dark level spread, 48 mismatch samples at tt | sigma at most 15 LSB | 11.76 LSB | spread, extracted leaves, CI run |
 | Untrimmed dark code (otrim 64, rtrim 8) | printed | 10 to 21 | frame, extracted leaves, CI run |
 | Lit rise for 3.10 mV, 43 dB | 79 to 158 | 105 to 135 | frame, extracted leaves, CI run |
 | Over-range conversion, 12 mV at 43 dB | 255 | 255 at all four corners | frame, extracted leaves, CI run |
 | Level shift from count start to two clocks before the dark crossing | at most 0.25 LSB | -0.014 to -0.007 LSB | frame, extracted leaves, CI run |
-| Gain steps | 0.6 to 1.4 dB | 0.9986 to 1.0038 dB | gain, extracted leaves, CI run (kilnread.toml and kr_gainnet.toml) |
-| Bandwidth at 43 dB | at least 20 kHz | 37.4 kHz (ss_hot) to 48.2 kHz | bandwidth, extracted leaves, make signoff of a635cbd |
-| Phase margin at 36 dB | at least 55 degrees (the design keeps 62) | 64.4 (ss_cold) to 68.0 degrees | loop, extracted leaves, make signoff of a635cbd |
-| Input noise at 10 kHz, 43 dB | at most 90 (60 at tt) nV/rtHz | 29.9 (ss_cold) to 32.8 (ss_hot) nV/rtHz | noise, extracted leaves, CI run |
+| Gain steps | 0.6 to 1.4 dB | 0.9987 to 1.004 dB | gain, extracted leaves, CI run (kilnread.toml and kr_gainnet.toml) |
+| Bandwidth at 43 dB | at least 20 kHz | 37.5 kHz (ss_hot) to 48.2 kHz | bandwidth, extracted leaves, CI run |
+| Phase margin at 36 dB | at least 55 degrees (the design keeps 62) | 64.4 (ss_cold) to 68.0 degrees | loop, extracted leaves, CI run |
+| Input noise at 10 kHz, 43 dB | at most 90 (60 at tt) nV/rtHz | 29.9 (ss_cold) to 32.9 (ss_hot) nV/rtHz | noise, extracted leaves, CI run |
 | Ramp full scale after trim | 0.97 to 1.03 V | 0.999 to 1.016 V (kilnread.toml), 0.987 to 1.006 V (kr_ramp.toml) | ramp, extracted ramp, CI run |
 | Ramp full scale after trim, 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.984 to 1.015 V | ramp, extracted leaves, CI run |
 | Offset trim step at 43 dB (own row) | 0.95 to 1.5 LSB | 1.06 to 1.45 LSB | trimstep, extracted trim DAC, CI run of kr_trimdac.toml |
 | Comparator delay at 39 mV/us, worst of eight input levels (own row) | at most 100 ns | 76.8 to 89.0 ns | comparator, extracted comparator, CI run of kr_comp.toml |
-| Start-up settling | at most 100 us | 21.1 to 25.6 us (channel), 23.2 to 28.1 us (kr_bias.toml), 26.5 to 30.1 us (whole macro) | startup, extracted leaves, and the macro's flat extraction in kilnread_macro.toml, CI run |
-| Analog power | at most 250 uW | 177.1 uW (tt) | power, extracted leaves, CI run |
+| Start-up settling | at most 100 us | 24.3 to 31.1 us (channel), 25.8 to 32.3 us (kr_bias.toml), 24.7 to 28.6 us (whole macro) | startup, extracted leaves, and the macro's flat extraction in kilnread_macro.toml, CI run |
+| Analog power | at most 250 uW | 184.0 uW (tt), over the short dwell and the whole count | power, extracted leaves, CI run |
 | Code reversals over 3 levels at 8 gains | 0 | 0 (tt) | sweep, extracted leaves, CI run |
-| Drift of the dark code after a 27 C trim | printed | -1 (0 C), 1 (85 C) | drift, extracted leaves, CI run |
+| Drift of the dark code after a 27 C trim | printed | 0 (0 C), 1 (85 C) | drift, extracted leaves, CI run |
 | Model against one transistor conversion near code 128, 43 dB | at most 3 codes (tt) | 1 code | model bench, model against the extracted leaves, CI run |
 | Integral nonlinearity over all codes | at most 1 LSB (stretch) | 0.008 to 0.186 LSB | model bench, model, CI run |
 | Logic bench mismatches, codes compared, unknown outputs after reset | 0, at least 256, 0 | 0, 265, 0 | logic, RTL in Icarus, CI run |
-| Route violations, setup and hold slack at slow and fast Liberty, derate | 0, at least 0, at least 0, at least 5% | 0, 1.38 ns, 0.10 ns, 5% | flow, routed kr_ctrl, CI run |
-| Loop gain and phase margin at ff, 85 C, 1.62 V, res and cap high | at least 65 dB and 55 degrees (own rows) | 79.0 dB, 60.8 degrees | loop, extracted leaves, CI run of signoff/ff_hot_loop.toml |
+| Route violations, setup and hold slack at slow and fast Liberty, derate | 0, at least 0, at least 0, at least 5% | 0, 1.38 ns, 0.097 ns, 5% | flow, routed kr_ctrl, CI run |
+| Loop gain and phase margin at ff, 85 C, 1.62 V, res and cap high | at least 65 dB and 55 degrees (own rows; the design keeps 62) | 77.8 dB, 67.2 degrees | loop, extracted leaves, CI run of signoff/ff_hot_loop.toml |
 | Macro area against one 455 um pixel pitch squared | at most 0.207 mm2 (stretch) | 0.406 mm2, missed (the leaves alone cover 0.216 mm2) | lvs figure of the drawn macro, CI run of kilnread_macro.toml |
-| Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 171 clocks after a reset | make backtoback at ss_hot, every leaf extracted, run on the tree of eef1349, doc/backtoback.md |
+| Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 191 clocks after a reset, 0.075 LSB at the second count start after the 224-clock dwell | make backtoback at ss_hot, every leaf extracted, run on the tree of a635cbd, doc/backtoback.md |
 | Each block's shortest bench at the four crossings | the specification's rows | all met, ramp step 3.05 to 3.30% | make crossings, every leaf extracted, run on the tree of eef1349, doc/crossings.md |
 
-| Block | Area | Extracted devices (dummies included) | Configuration's wall time in the CI run (-j 1, on cores shared with the others) |
+| Block | Area | Extracted devices (dummies included) | Configuration's wall time and CPU in the CI run (-j 2, one after another beside kilnread.toml) |
 |---|---|---|---|
-| kr_core | 84583 um2 | 391 | 211 s |
-| kr_ramp | 25541 um2 | 264 | 363 s |
-| kr_gainnet | 40376 um2 | 108 | 452 s |
-| kr_trimdac | 22842 um2 | 267 | 499 s |
-| kr_comp | 4976 um2 | 49 | 220 s |
-| kr_bias | 37234 um2 | 76 | 188 s |
-| kilnread, the whole macro | 406090 um2 (601.8 x 674.8 um) | 1213 | 439 s |
+| kr_core | 84583 um2 | 391 | 53 s, 86 s of CPU |
+| kr_ramp | 25541 um2 | 264 | 67 s, 85 s of CPU |
+| kr_gainnet | 40376 um2 | 108 | 100 s, 156 s of CPU |
+| kr_trimdac | 22842 um2 | 267 | 381 s, 527 s of CPU |
+| kr_comp | 4976 um2 | 49 | 37 s, 71 s of CPU |
+| kr_bias | 37234 um2 | 76 | 41 s, 74 s of CPU |
+| kilnread, the whole macro | 406090 um2 (601.8 x 674.8 um) | 1213 | 113 s, 162 s of CPU |
 
-signoff/kilnread.toml took 1431 s with -j 8 (spec 1192 s, faults 238 s) and signoff/ff_hot_loop.toml 56 s; the other configurations ran beside it and ended within 499 s, so the whole CI took 24.1 minutes. The two CI runs before it, of 85e0329 and 75bdb0a, took 20.7 and 23.3 minutes; the second failed on the power row, whose plain deck met a time reversal in the Icarus shim at its end marker (Design failures, Drawn macro), and the power row has been a command bench on the conversion code since. The CI run of b0c4dff had taken 40.7 minutes, and timing it by parts put most of that on work the benches repeated, not on the extraction (Design failures, CI time): each settled operating point now starts from the nearest one found before, each conversion starts from the trim's own point, conversions take 40 ns steps (10 ns again after a time reversal in the Icarus shim), the ramp 80 ns and start-up 200 ns, the noise deck takes its spectrum in one sweep and the gain deck checks the AC analysis's own operating point. In the run of eef1349 one trimmed dark conversion's transient took 24.2 to 27.9 s of CPU at tt, ss_hot and ss_cold and 78.9 s at ff_cold, where it met a time reversal and ran again at 10 ns; the sweep took 426 s of wall time.
+In the CI run of eef1349, signoff/kilnread.toml took 1431 s with -j 8 (spec 1192 s, faults 238 s) and signoff/ff_hot_loop.toml 56 s; the other configurations ran beside it and ended within 499 s, so the whole CI took 24.1 minutes. The two CI runs before that one, of 85e0329 and 75bdb0a, took 20.7 and 23.3 minutes; the second failed on the power row, whose plain deck met a time reversal in the Icarus shim at its end marker (Design failures, Drawn macro), and the power row has been a command bench on the conversion code since. The CI run of b0c4dff had taken 40.7 minutes, and timing it by parts put most of that on work the benches repeated, not on the extraction (Design failures, CI time): each settled operating point now starts from the nearest one found before, each conversion starts from the trim's own point, conversions take 40 ns steps (10 ns again after a time reversal in the Icarus shim), the ramp 80 ns and start-up 200 ns, the noise deck takes its spectrum in one sweep and the gain deck checks the AC analysis's own operating point. In the run of eef1349 one trimmed dark conversion's transient took 24.2 to 27.9 s of CPU at tt, ss_hot and ss_cold and 78.9 s at ff_cold, where it met a time reversal and ran again at 10 ns; the sweep took 426 s of wall time.
 
 The untrimmed spread was split by block once more on the schematic netlists of commit 25bd9d8 (the core as drawn now, the other leaves before they were drawn), 48 samples at tt, with one block's mismatch removed in turn by mult=1e6 in a scratch copy: 9.6 LSB with every block, 9.0 without the OTA's input pair, 8.6 without the preamp pair and 9.7 without the loads. That puts about 3.3 LSB on the OTA pair and 4.3 LSB on the preamp pair in quadrature, while the loads' share is smaller than the error of a 48-sample sigma (about 1 LSB) and was not resolved. The rest, about 7.9 LSB, stays with the loads and the blocks whose mismatch was not removed (bias, trim DAC, network and comparator).
 

@@ -7,7 +7,7 @@ trimmed current ramp, and the conversion control counts 10 MHz clocks until the 
 one dark and one lit conversion, each an 8-bit code, and the channel is trimmed to code 16 in the dark.
 
 This file and its plots are written by `make datasheet` (kilnread/datasheet.py) from the last sign-off run
-in build/signoff. Sign-off run of commit eef1349, started 2026-12-24 03:40 UTC on 8 cores. It took 56 s for signoff/ff_hot_loop.toml, 188 s for signoff/kr_bias.toml, 211 s for signoff/kr_core.toml, 220 s for signoff/kr_comp.toml, 363 s for signoff/kr_ramp.toml, 439 s for signoff/kilnread_macro.toml, 452 s for signoff/kr_gainnet.toml, 499 s for signoff/kr_trimdac.toml, 1431 s for signoff/kilnread.toml.
+in build/signoff. Sign-off run of commit 6056d8e, started 2026-12-24 19:58 UTC on 8 cores. It took 21 s for signoff/ff_hot_loop.toml (21 s of CPU), 113 s for signoff/kilnread_macro.toml (162 s of CPU), 41 s for signoff/kr_bias.toml (74 s of CPU), 37 s for signoff/kr_comp.toml (71 s of CPU), 53 s for signoff/kr_core.toml (86 s of CPU), 100 s for signoff/kr_gainnet.toml (156 s of CPU), 67 s for signoff/kr_ramp.toml (85 s of CPU), 381 s for signoff/kr_trimdac.toml (527 s of CPU), 1013 s for signoff/kilnread.toml (4173 s of CPU). The whole sign-off took 89 CPU-minutes.
 
 ## Pins
 
@@ -33,7 +33,7 @@ in build/signoff. Sign-off run of commit eef1349, started 2026-12-24 03:40 UTC o
 | Temperature | 0 to 85 C |
 | Reference current | 1 uA |
 | Clock | 10 MHz |
-| Conversion | 259 clocks plus the 192-clock reset dwell |
+| Conversion | 259 clocks plus the 224-clock reset dwell |
 
 The sign-off corners are tt (27 C, 1.8 V), ss_hot (85 C, 1.62 V), ss_cold (0 C, 1.62 V) and ff_cold
 (0 C, 1.98 V). Every analog leaf is drawn, and every bench of signoff/kilnread.toml simulates each leaf's
@@ -51,25 +51,26 @@ transistors (extracted leaves).
 |---|---|---|---|---|---|---|---|---|
 | Code of a 12 mV detector output at 43 dB, far over full scale, so the OTA, ramp and comparator reach the top of the range | at least 255 | code | 255 | 255 | 255 | 255 |  | extracted leaves |
 | Thermal noise that .noise gives 1 Mohm of res_xhigh_po at 10 kHz (4kTR gives 129), printed | printed (stretch) | nV/rtHz | 1.746 |  |  |  |  | schematic |
-| Untrimmed dark level at otrim 64 and 43 dB against the level, settled operating point, sigma over the mismatch run | at most 15 | LSB |  |  |  |  | 10.67 | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Untrimmed dark level at otrim 64 and 43 dB against the level, settled operating point, sigma over the mismatch run | at most 15 | LSB |  |  |  |  | 11.76 | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Main amplifier loop phase margin at 36 dB, with the margin that the design keeps above the specification's 55 degrees | at least 62 | deg | 67.28 | 67.11 | 64.42 | 68.04 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
 | Largest move of the level from count start to two clocks before the trimmed dark crossing, 43 dB | -0.25 to 0.25 | LSB | -0.0099 | -0.007 | -0.0077 | -0.0135 |  | extracted leaves |
 | Ramp full scale over 256 counts after ramp trim, over the mismatch run | 0.97 to 1.03 | V | 0.9876 to 1.015 (16 samples) | 0.9838 to 1.015 (16 samples) |  |  |  | extracted kr_bias, kr_comp, kr_ramp, other blocks schematic |
 | Dark code after trim at 43 dB, extracted core | 14 to 18 | code | 16 | 16 | 16 | 16 |  | extracted leaves |
-| Trimmed dark level against the code-16 level, 43 dB, over the mismatch run | -2 to 2 | LSB | -0.7614 to 0.6438 (16 samples) |  |  |  |  | extracted leaves |
+| Trimmed dark level against the code-16 level, 43 dB, over the mismatch run | -2 to 2 | LSB | -0.518 to 0.5969 (16 samples) |  |  |  |  | extracted leaves |
 | Dark code at mid-scale trim codes, printed | printed (stretch) | code | 15 | 21 | 19 | 10 |  | extracted leaves |
-| Dark-code change at 0 C after a 27 C trim, printed | printed (stretch) | code | -1 |  |  |  |  | extracted leaves |
+| Dark-code change at 0 C after a 27 C trim, printed | printed (stretch) | code | 0 |  |  |  |  | extracted leaves |
 | Dark-code change at 85 C after a 27 C trim, printed | printed (stretch) | code | 1 |  |  |  |  | extracted leaves |
-| Smallest of the seven 1 dB gain steps, referred to the detector drains | at least 0.6 | dB | 1 | 0.9986 | 1.002 | 1.001 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Smallest of the seven 1 dB gain steps, referred to the detector drains | at least 0.6 | dB | 1 | 0.9987 | 1.002 | 1.001 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
 | Largest of the seven 1 dB gain steps, referred to the detector drains | at most 1.4 | dB | 1.001 | 1 | 1.004 | 1.002 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
-| Closed-loop -3 dB bandwidth at 43 dB from the detector source, extracted core | at least 20000 | Hz | 4.963e+04 | 4.385e+04 | 4.908e+04 | 5.467e+04 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
-| Main amplifier loop phase margin at 36 dB | at least 55 | deg | 61.54 | 61.06 | 58.07 | 62.69 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
-| Input-referred noise at 10 kHz and 43 dB, detector resistance excluded, .noise estimate | at most 90 | nV/rtHz | 31.83 | 32.84 | 29.87 | 31.89 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
-| Input-referred noise at 10 kHz and 43 dB at typical, stretch | at most 60 (stretch) | nV/rtHz | 31.83 |  |  |  |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Closed-loop -3 dB bandwidth at 43 dB from the detector source, extracted core | at least 20000 | Hz | 4.303e+04 | 3.745e+04 | 4.218e+04 | 4.818e+04 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Main amplifier loop phase margin at 36 dB | at least 55 | deg | 67.28 | 67.11 | 64.42 | 68.04 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Input-referred noise at 10 kHz and 43 dB, detector resistance excluded, .noise estimate | at most 90 | nV/rtHz | 31.85 | 32.86 | 29.89 | 31.91 |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Input-referred noise at 10 kHz and 43 dB at typical, stretch | at most 60 (stretch) | nV/rtHz | 31.85 |  |  |  |  | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
 | Ramp full scale over 256 counts after ramp trim | 0.97 to 1.03 | V | 0.9995 | 1.01 | 1.013 | 1.016 |  | extracted kr_bias, kr_comp, kr_ramp, other blocks schematic |
-| Analog supply power over a conversion, reference current included | at most 250 | uW | 177.1 |  |  |  |  | extracted leaves |
+| Analog supply power over a conversion, reference current included | at most 250 | uW | 184 |  |  |  |  | extracted leaves |
 | Code pairs that fail to rise with detector output, three levels at each of eight gains | at most 0 | count | 0 |  |  |  |  | extracted leaves |
 | Lit minus dark code for a 3.10 mV detector output at 43 dB (112 codes within 3 dB) | 79 to 158 | code | 121 | 134 | 135 | 105 |  | extracted leaves |
-| Time from the supply reaching 90% until every bias node is within 1% of its operating point | at most 100 | us | 22.94 | 25.57 | 23.27 | 21.13 |  | extracted leaves |
+| Time from the supply reaching 90% until every bias node is within 1% of its operating point | at most 100 | us | 27.17 | 31.14 | 28.15 | 24.33 |  | extracted leaves |
 | Model code against the transistor code for a mid-scale lit conversion | at most 3 | code | 1 |  |  |  |  | model (code_error against the extracted leaves) |
 | Integral nonlinearity over all codes on the fitted model, stretch | at most 1 (stretch) | LSB | 0.0682 | 0.0076 | 0.1855 | 0.0838 |  | model |
 | Self-checking bench mismatches against the model | at most 0 | count | 0 |  |  |  |  | RTL in Icarus |
@@ -77,7 +78,7 @@ transistors (extracted leaves).
 | Outputs still unknown after reset in Icarus | at most 0 | count | 0 |  |  |  |  | RTL in Icarus |
 | Routing and DRC violations of the routed control logic | at most 0 | count | 0 |  |  |  |  | routed kr_ctrl |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | ns | 1.38 |  |  |  |  | routed kr_ctrl |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | ns | 0.1 |  |  |  |  | routed kr_ctrl |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | ns | 0.097 |  |  |  |  | routed kr_ctrl |
 | On-chip variation derate applied by the flow, early and late | at least 5 | % | 5 |  |  |  |  | routed kr_ctrl |
 
 ### signoff/kilnread_macro.toml, PASS
@@ -85,32 +86,35 @@ transistors (extracted leaves).
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | layout | Source |
 |---|---|---|---|---|---|---|---|---|
 | Macro area against one 455 um pixel pitch | at most 207025 (stretch) | um2 |  |  |  |  | 4.061e+05 | drawn layout |
-| Time from the supply reaching 90% until every bias node is within 1% of its operating point, whole extracted macro | at most 100 | us | 28.13 | 28.37 | 30.1 | 26.46 |  | extracted macro, flat |
+| Time from the supply reaching 90% until every bias node is within 1% of its operating point, whole extracted macro | at most 100 | us | 24.66 | 28.63 | 25.35 | 27.03 |  | extracted macro, flat |
 
 ### signoff/kr_core.toml, PASS
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| Closed-loop -3 dB bandwidth at 43 dB from the detector source, extracted core | at least 20000 | Hz | 4.719e+04 | 4.157e+04 | 4.631e+04 | 5.223e+04 | extracted kr_core, other blocks schematic |
+| Closed-loop -3 dB bandwidth at 43 dB from the detector source, extracted core | at least 20000 | Hz | 4.119e+04 | 3.578e+04 | 4.013e+04 | 4.629e+04 | extracted kr_core, other blocks schematic |
 
 ### signoff/kr_ramp.toml, PASS
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| Ramp full scale over 256 counts after ramp trim, extracted ramp | 0.97 to 1.03 | V | 1.006 | 0.9867 | 0.9896 | 0.9869 | extracted kr_ramp, other blocks schematic |
+| Ramp full scale over 256 counts after ramp trim, extracted ramp | 0.97 to 1.03 | V | 1.006 | 0.9867 | 0.9897 | 0.9869 | extracted kr_ramp, other blocks schematic |
 
 ### signoff/kr_gainnet.toml, PASS
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| Smallest of the seven 1 dB gain steps, referred to the detector drains, extracted network | at least 0.6 | dB | 1 | 0.9986 | 1.002 | 1.001 | extracted kr_gainnet, other blocks schematic |
+| Smallest of the seven 1 dB gain steps, referred to the detector drains, extracted network | at least 0.6 | dB | 1 | 0.9987 | 1.002 | 1.001 | extracted kr_gainnet, other blocks schematic |
 | Largest of the seven 1 dB gain steps, referred to the detector drains, extracted network | at most 1.4 | dB | 1.001 | 1 | 1.004 | 1.002 | extracted kr_gainnet, other blocks schematic |
 
 ### signoff/kr_trimdac.toml, PASS
 
-| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
-|---|---|---|---|---|---|---|---|
-| Mean offset trim step over otrim 0 to 127 at 43 dB, settled dark level at aout (1 LSB = 3.906 mV), extracted DAC | 0.95 to 1.5 | LSB | 1.241 | 1.447 | 1.343 | 1.061 | extracted kr_trimdac, other blocks schematic |
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | tt, mean of 16 | tt, sigma of 16 | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| Mean offset trim step at 43 dB over otrim 0 to 127, or the part of it that leaves the amplifier off its rails, settled dark level at aout (1 LSB = 3.906 mV), extracted DAC | 0.95 to 1.5 | LSB | 1.245 | 1.453 | 1.348 | 1.063 |  |  | extracted kr_trimdac, other blocks schematic |
+| Dark level step from otrim 63 to 64 in mean steps, 43 dB, without mismatch, extracted DAC | 0.9 to 1.1 | step | 0.9919 | 0.9934 | 0.9918 | 0.9912 |  |  | extracted kr_trimdac, other blocks schematic |
+| The same carry, mean over the mismatch run, printed | printed (stretch) | step |  |  |  |  | 1.229 |  | extracted kr_trimdac, other blocks schematic |
+| The same carry, sigma over the mismatch run, printed | printed (stretch) | step |  |  |  |  |  | 0.6284 | extracted kr_trimdac, other blocks schematic |
 
 ### signoff/kr_comp.toml, PASS
 
@@ -122,14 +126,22 @@ transistors (extracted leaves).
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| Time from the supply reaching 90% until every bias node is within 1% of its operating point, extracted bias | at most 100 | us | 25.43 | 28.08 | 26.15 | 23.21 | extracted kr_bias, other blocks schematic |
+| Time from the supply reaching 90% until every bias node is within 1% of its operating point, extracted bias | at most 100 | us | 28.67 | 32.29 | 29.84 | 25.83 | extracted kr_bias, other blocks schematic |
 
 ### signoff/ff_hot_loop.toml, PASS
 
 | Row | Limit | Unit | ff_hot_low | Source |
 |---|---|---|---|---|
-| Main amplifier DC loop gain at 36 dB, ff, 85 C, 1.62 V with res and cap high (51.7 dB when the LVT input pair left saturation) | at least 65 | dB | 78.95 | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
-| Main amplifier loop phase margin at 36 dB at the same crossing | at least 55 | deg | 60.75 | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Main amplifier DC loop gain at 36 dB, ff, 85 C, 1.62 V with res and cap high (51.7 dB when the LVT input pair left saturation) | at least 65 | dB | 77.8 | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| Main amplifier loop phase margin at 36 dB at the same crossing | at least 55 | deg | 67.2 | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+| The same loop phase margin with the design's own margin, at the same crossing | at least 62 | deg | 67.2 | extracted kr_bias, kr_comp, kr_core, kr_gainnet, kr_trimdac, other blocks schematic |
+
+The comparator's delay is kr_comp's row: from the moment its inputs pass the static trip point to its output
+at half the supply, at most 100 ns. The frame bench prints the same delay (cmp_delay_ns) and, apart from it,
+the effective offset on the ramp (cmp_effective_offset_mv), the input difference at the output's edge, which
+the comparator's own kick moves by a few millivolts through the 10 kohm source. The trim's first offset
+search uses the effective offset. Its lag behind the static trip on the 39 mV/us ramp (cmp_lag_ns) is the
+model's comparator term, and is no delay.
 
 ## Wire loads between leaves
 
@@ -230,16 +242,16 @@ kr_ctrl is routed by the flow bench into a 90 x 90 um die (flow/config.mk), to b
 
 | Net | Macro pin (side, um) | kr_ctrl pin (side, um, metal) |
 |---|---|---|
-| cmp | right, 483.81 | bottom, 45.31, met2 |
-| ramp_rst | right, 492.81 | left, 42.50, met3 |
-| sel0 | right, 497.31 | top, 27.83, met2 |
-| sel1 | right, 498.21 | top, 23.23, met2 |
-| sel2 | right, 499.11 | top, 24.15, met2 |
-| sel3 | right, 500.01 | top, 28.75, met2 |
-| sel4 | right, 500.91 | top, 25.07, met2 |
-| sel5 | right, 501.81 | top, 31.51, met2 |
-| sel6 | right, 502.71 | top, 29.67, met2 |
-| sel7 | right, 503.61 | top, 30.59, met2 |
+| cmp | right, 483.81 | left, 27.54, met3 |
+| ramp_rst | right, 492.81 | left, 47.94, met3 |
+| sel0 | right, 497.31 | top, 39.79, met2 |
+| sel1 | right, 498.21 | top, 36.11, met2 |
+| sel2 | right, 499.11 | top, 37.03, met2 |
+| sel3 | right, 500.01 | top, 43.47, met2 |
+| sel4 | right, 500.91 | top, 37.95, met2 |
+| sel5 | right, 501.81 | top, 42.55, met2 |
+| sel6 | right, 502.71 | top, 40.71, met2 |
+| sel7 | right, 503.61 | top, 41.63, met2 |
 
 ![Drawn leaves](leaves_layout.png)
 
