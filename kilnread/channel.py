@@ -76,6 +76,8 @@ class TransistorChannel:
         self.darks = {}
         self.points = {}
         self.session = None
+        # (otrim, rtrim, vdet) of the point that the session's process started from; None for START_GUESS
+        self.session_start = None
         self.ramp = None
 
     def ramp_full_scale(self, rtrim):
@@ -84,7 +86,7 @@ class TransistorChannel:
             if self.ramp is None:
                 self.ramp = RampSession(self.folder / "ramp", self.header, self.netlist)
             full_scale, _ = self.ramp.full_scale(rtrim)
-            self.cpu += self.ramp.cpu_seconds()
+            self.cpu += self.ramp.take_cpu()
             self.runs += 1
             self.full_scales[rtrim] = full_scale
             report(f"ramp at rtrim {rtrim}: {full_scale:.4f} V over 256 counts")
@@ -140,14 +142,14 @@ class TransistorChannel:
             # A new process where none runs, where the one that runs starts cold, and where it starts at
             # another rtrim or detector input than a point found since: at ff_cold every point of a process
             # that started at rtrim 8 needed gmin stepping at rtrim 5.
-            if (self.session is None or self.session.start is None and start
-                    or start and self.session.start[1:] != (rtrim, vdet) and start[1:] == (rtrim, vdet)):
+            if (self.session is None or self.session_start is None and start
+                    or start and self.session_start[1:] != (rtrim, vdet) and start[1:] == (rtrim, vdet)):
                 self.close()
                 # Named after its first point, whose name no other point of the folder has
                 self.session = StaticSession(self.folder, self.header, self.netlist, gain=self.sel, otrim=otrim,
                                              rtrim=rtrim, vdet=vdet, guess=start and warm_start(self.points[start]),
                                              name=f"session_{name}")
-                self.session.start = start
+                self.session_start = start
             point, cpu = self.session.point(gain=self.sel, otrim=otrim, rtrim=rtrim, vdet=vdet, name=name)
             self.cpu += cpu
             self.runs += 1

@@ -370,18 +370,16 @@ class StaticSession:
 
     Every operating point in the process starts from the nodesets that it was loaded with (guess, or
     channel.START_GUESS), as a static_point of its own does. A point that the checks find false, or that
-    fails in the process, is solved by static_point in a process of its own, with its retries.
-    start names the point that gave the guess, for the caller; None where there was none."""
+    fails in the process, is solved by static_point in a process of its own, with its retries."""
 
     def __init__(self, folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0, top=DEFAULT_TOP,
                  detector=DEFAULT_DETECTOR, name="static_session", guess=None):
         self.folder, self.header, self.netlist = Path(folder), header, netlist
-        self.top, self.detector, self.guess, self.start = top, detector, guess, None
+        self.top, self.detector, self.guess = top, detector, guess
         deck = _static_base(header, netlist, gain, otrim, rtrim, vdet, top, detector, guess) + [".end", ""]
         self.session = spice.Session("\n".join(deck), folder, name)
         found, _ = self.session.command(["let supply = @vdda[dc]", "print supply"], ["supply"])
         self.supply = found["supply"]
-        self.counted = 0.0
 
     def _sources(self, gain, otrim, rtrim, vdet):
         """alter lines for every source of the trim bits, the gain lines and the detector."""
@@ -401,8 +399,7 @@ class StaticSession:
             false = found["false_point"]
         except SimulationError as error:
             false = str(error)
-        now = self.session.cpu_seconds()
-        cpu, self.counted = now - self.counted, now
+        cpu = self.session.take_cpu()
         if not false:
             return _whole_point(self.folder / f"{name}.txt"), cpu
         reason = false if isinstance(false, str) else "a false point"
@@ -413,7 +410,7 @@ class StaticSession:
 
     def close(self):
         """Ends the process; returns the CPU seconds that no point counted."""
-        return max(0.0, self.session.close() - self.counted)
+        return self.session.close()
 
 
 def _code(found, index):

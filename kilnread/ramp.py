@@ -136,7 +136,6 @@ class RampSession:
                                          "save v(ramp) v(ramp_rst) v(level)"], ["supply"])
         self.supply = found["supply"]
         self.results = {}
-        self.counted = 0.0
 
     def full_scale(self, rtrim):
         """(full scale in volts, last-16 over middle-16 slope) at one code, simulated once."""
@@ -149,14 +148,13 @@ class RampSession:
             self.results[rtrim] = _figures(self.workdir / data)
         return self.results[rtrim]
 
-    def cpu_seconds(self):
-        """CPU seconds of the process since the last call."""
-        now = self.session.cpu_seconds()
-        cpu, self.counted = now - self.counted, now
-        return cpu
+    def take_cpu(self):
+        """CPU seconds of the process since the last take."""
+        return self.session.take_cpu()
 
     def close(self):
-        return max(0.0, self.session.close() - self.counted)
+        """Ends the process; returns the CPU seconds that no take counted."""
+        return self.session.close()
 
 
 def trim_full_scale(measure):

@@ -130,6 +130,7 @@ class Session:
         self.log.write_text("")
         self.marks = 0
         self.last_cpu = 0.0
+        self.taken_cpu = 0.0
         self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         env=os.environ | {"OMP_NUM_THREADS": "1"})
@@ -174,9 +175,15 @@ class Session:
             self.last_cpu = (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
         return self.last_cpu
 
+    def take_cpu(self):
+        """CPU seconds of the process since the last take (its load too, on the first one)."""
+        now = self.cpu_seconds()
+        cpu, self.taken_cpu = now - self.taken_cpu, now
+        return cpu
+
     def close(self):
-        """Ends the process; returns its CPU seconds, read just before it quits."""
-        cpu = self.cpu_seconds()
+        """Ends the process; returns the CPU seconds that no take counted, read just before it quits."""
+        cpu = self.take_cpu()
         if self.process.poll() is None:
             self.process.communicate("quit\n")
         return cpu
