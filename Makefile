@@ -65,11 +65,11 @@ frame: build
 # Conversions right after another one at 43 dB and ss_hot, recorded in doc/backtoback.md
 backtoback: build
 	signoff sim signoff/kilnread.toml backtoback --corner ss_hot --out $(BUILD)/backtoback
-	$(PYTHON) -m kilnread.record backtoback ss_hot $(BUILD)/backtoback doc/backtoback.md
+	$(PYTHON) -m benches.record backtoback ss_hot $(BUILD)/backtoback doc/backtoback.md
 
 # Each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.md
 crossings: build
-	$(PYTHON) -m kilnread.crossings doc/crossings.md
+	$(PYTHON) -m benches.crossings doc/crossings.md
 
 unit: build
 	$(PYTHON) -m pytest -q tests
@@ -123,7 +123,7 @@ test: unit signoff
 datasheet: requirements layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(patsubst %,$(BUILD)/gds/%.gds,kr_core kr_ramp kr_gainnet kr_trimdac kr_comp kr_bias) doc/leaves_layout.png --width 1100
 	$(KLAYOUT_PYTHON) layout/plot.py $(BUILD)/gds/kilnread.gds doc/macro_layout.png --cell kilnread --width 700
-	$(PYTHON) -m kilnread.datasheet
+	$(PYTHON) -m benches.datasheet
 
 clean:
 	rm -rf $(BUILD)

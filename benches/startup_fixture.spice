@@ -42,7 +42,7 @@ let last = length(time) - 1
 let below = time * (v(vdda) lt 0.9 * v(vdda)[last])
 let t90 = vecmax(below)
 let worst = t90
-foreach node xdut.vbp xdut.vbpc xdut.vbn xdut.vbnc xdut.level xdut.pre_sig xdut.pre_ref xdut.inp xdut.inn xdut.aout
+foreach node $settle_nodes
   let wave = v($node)
   let outside = time * (abs(wave - wave[last]) gt 0.01 * abs(wave[last]))
   if vecmax(outside) gt worst

@@ -5,4 +5,5 @@
 .include kr_gainnet.spice
 .include kr_ramp.spice
 .include kr_comp.spice
+.include kr_channel.spice
 .include kilnread.spice

@@ -3,57 +3,12 @@
 import sys
 from pathlib import Path
 
-from . import spice
+from . import conversion, spice
+from .static import SEL_43DB, StaticSession, warm_start
 
-SEL_43DB = 7
 # The level shift of a dark conversion is taken up to two clocks before its crossing, ahead of the
 # comparator's edge.
 SHIFT_MARGIN = 200e-9
-
-# Solver start near the true operating point of the amplifier and network. The res_xhigh_po strings
-# admit false points far off the rails, so every deck of the channel starts from here, as the amplifier
-# benches do.
-START_GUESS = {"level": 0.3, "aout": 0.35, "inp": 0.21, "inn": 0.21, "pre_sig": 0.2, "pre_ref": 0.2}
-START_GUESS |= {f"xnet.{side}s{tap}": 0.21 for side in "np" for tap in range(8)}
-# The top strings' quarter joints, and the joints inside each quarter on a straight line between its ends
-QUARTERS = {"n": (0.21, 0.25, 0.28, 0.32, 0.35), "p": (0.21, 0.23, 0.26, 0.28, 0.30)}
-for side, ends in QUARTERS.items():
-    START_GUESS |= {f"xnet.{side}st{quarter}": ends[quarter] for quarter in (1, 2, 3)}
-    START_GUESS |= {f"xnet.{side}st{quarter + 1}_{piece}": round(ends[quarter] + (ends[quarter + 1] - ends[quarter]) * piece / 4, 4)
-                    for quarter in range(4) for piece in (1, 2, 3)}
-
-
-# A warm start leaves out the nodes this close to a rail, V
-RAIL_MARGIN = 0.1
-
-
-def warm_start(point):
-    """The nodes of a solved point ({node: volts}) that a neighbouring point can start from: those more
-    than RAIL_MARGIN from ground and from the highest node, which stands at the supply. The trim bits'
-    complements and the switch nodes sit on a rail, and the next codes may throw them to the other one."""
-    top = max(point.values(), default=0.0)
-    return {node: volts for node, volts in point.items() if RAIL_MARGIN < volts < top - RAIL_MARGIN}
-
-
-def static_channel(otrim, rtrim, sel=SEL_43DB, vdet=0.0, ramp_rst=True, guess=None):
-    """The analog top with its logic lines held by DC sources, as while idle. The solver starts from guess
-    ({node: volts} of a whole point, with the xdut. prefix) where one is given, else from START_GUESS."""
-    lines = ["xdut vdda vddd 0 det_a det_b iref ramp_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cmp",
-             "+ otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 otrim6 rtrim0 rtrim1 rtrim2 rtrim3 kilnread",
-             *spice.top_wires(),
-             f"xdet det_a det_b 0 kr_detector vdet={vdet}",
-             "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "iref vdda iref 1u",
-             "ccmp cmp 0 5f",
-             ".option rshunt=1e12 klu"]
-    lines += spice.bits("otrim", otrim, 7) + spice.bits("rtrim", rtrim, 4)
-    lines += spice.bits("sel", 1 << sel, 8)
-    lines += [f"vrst ramp_rst_s 0 {'{vdd}' if ramp_rst else 0}", "rrst ramp_rst_s ramp_rst 1k"]
-
-    if guess:
-        lines += [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(guess.items())]
-    else:
-        lines += [f".nodeset v(xdut.{node})={volts}" for node, volts in (START_GUESS | {"ramp": 0.3}).items()]
-    return lines
 
 
 def report(line):
@@ -124,7 +79,7 @@ class TransistorChannel:
         """Operating point with the ramp held in reset, checked and solved again when false, found once for
         each pair of codes and detector input: {node: volts}.
 
-        The points of a channel are solved in an ngspice process (conversion.StaticSession) that alters the
+        The points of a channel are solved in an ngspice process (static.StaticSession) that alters the
         sources of the codes and the detector input on the loaded deck. Its operating points start from
         the nodesets that the process was loaded with, so a process loaded without a point to start from
         (START_GUESS) serves one point, and the next one loads the deck again with that point as its start;
@@ -135,7 +90,6 @@ class TransistorChannel:
         remaining nodes are within a few millivolts of the answer. From a start at otrim 65 without them,
         points from otrim 0 to 127 converged directly."""
         if (otrim, rtrim, vdet) not in self.points:
-            from .conversion import StaticSession
             name = f"settled_o{otrim}_r{rtrim}" + (f"_{vdet * 1e3:.3f}mv" if vdet else "")
             near = min(((v != vdet, r != rtrim, abs(o - otrim), o, r, v) for o, r, v in self.points), default=None)
             start = near and near[3:]
@@ -154,7 +108,7 @@ class TransistorChannel:
             self.cpu += cpu
             self.runs += 1
             self.points[otrim, rtrim, vdet] = point
-            aout, level = point["xdut.aout"], point["xdut.level"]
+            aout, level = point[spice.node("aout")], point[spice.node("level")]
             report(f"settled {f'point at {vdet * 1e3:.2f} mV' if vdet else 'dark point'} at otrim {otrim}, "
                    f"rtrim {rtrim}: aout {aout:.4f} V, {(aout - level) * 1e3:.2f} mV above the level")
         return self.points[otrim, rtrim, vdet]
@@ -171,7 +125,7 @@ class TransistorChannel:
     def settled(self, otrim, rtrim, vdet=0.0):
         """aout and the level of that operating point, V."""
         point = self.point(otrim, rtrim, vdet)
-        return point["xdut.aout"], point["xdut.level"]
+        return point[spice.node("aout")], point[spice.node("level")]
 
     def level(self):
         return self.settled(64, 8)[1]
@@ -182,8 +136,7 @@ class TransistorChannel:
 
     def convert(self, otrim, rtrim, vdet, name, level_shift_window=None, crossing=False):
         """One conversion with kr_ctrl co-simulated, stopped a few clocks after the latch."""
-        from .conversion import simulate
-        result = simulate(self.folder / name, header=self.header, netlist=self.netlist, vdet=vdet,
+        result = conversion.simulate(self.folder / name, header=self.header, netlist=self.netlist, vdet=vdet,
                           gain=self.sel, otrim=otrim, rtrim=rtrim, lits=(vdet > 0,),
                           stop_after_latch=True, level_shift_window=level_shift_window, crossing=crossing,
                           point=self.point(otrim, rtrim, vdet))

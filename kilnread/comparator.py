@@ -1,7 +1,6 @@
 """Comparator delay and offset on kr_bias and kr_comp with a 39 mV/us ramp."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +12,6 @@ SLOPE = 0.039e6
 START_BELOW = 0.06
 RUN_UP = 1e-6
 SOURCE_OHMS = 10e3
-LEVELS = {"low": 0.25, "high": 1.38}
 
 # The ramp reaches inp through a resistor and inn sits behind about the closed-loop OTA's output
 # impedance, so both inputs see a real source.
@@ -137,19 +135,3 @@ def comparator_figures(workdir, header, netlist, level):
     static = static_offset(workdir, header, netlist, level)
     offset, delay = comparator_crossing(workdir, header, netlist, level, static)
     return offset, delay, static
-
-
-def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    workdir = Path(os.environ.get("SIGNOFF_DIR", ".")) / "comparator"
-    for label, level in LEVELS.items():
-        offset, delay, static = comparator_figures(workdir, header, netlist, level)
-        print(f"cmp_delay_ns_{label} = {delay * 1e9:.2f}")
-        print(f"cmp_offset_mv_{label} = {offset * 1e3:.3f}")
-        print(f"cmp_static_offset_mv_{label} = {static * 1e3:.3f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

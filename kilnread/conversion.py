@@ -8,10 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import oppoint, spice
+from . import spice
 from .comparator import first_rising
 from .ramp import read_waveforms
 from .spice import ROOT, SimulationError
+from .static import AOUT, DEFAULT_DETECTOR, DEFAULT_TOP, LEVEL, RAMP, static_point
 
 CLOCK = 100e-9
 EDGE = 1e-9
@@ -43,8 +44,6 @@ PIN_OHMS = "1k"
 RTL_IMAGES = ROOT / "build" / "rtl"
 PRODUCT_IMAGE = "kr_ctrl_cosim.vvp"
 SHORT_DWELL_IMAGE = "kr_ctrl_cosim_short_dwell.vvp"
-DEFAULT_TOP = ROOT / "circuits" / "kilnread.spice"
-DEFAULT_DETECTOR = ROOT / "benches" / "detector.spice"
 
 # Bit order of the d_cosim vectors, as in rtl/kr_ctrl_cosim.sv
 INPUTS = (["clk", "rst_n", "start", "lit", "gain0", "gain1", "gain2", "cmp", "further0", "further1"]
@@ -153,12 +152,12 @@ def conversion_deck(header, netlist, vvp=None, *, product_dwell=False, lits=(Fal
     vvp = vvp or f"./{image(product_dwell)}"
     if vvp != vvp.lower() or os.path.isabs(vvp):
         raise ValueError("ngspice lowers the case of sim_args, so give a relative lower-case path")
-    top, detector = Path(top), Path(detector)
+    detector = Path(detector)
     starts = len(lits) + (restart is not None)
     vdd = "{vdd}"
 
     lines = [f"kilnread conversion at gain {gain}, otrim {otrim}, rtrim {rtrim}, vdet {vdet:.6g} V",
-             f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', ""]
+             f'.include "{header}"', f'.include "{netlist}"', *spice.includes(top), ""]
 
     # A 1 Tohm shunt on every node keeps early Newton steps from overflowing the res_xhigh_po body.
     # KLU takes about 40% less CPU than the default solver on this netlist, with the same codes and latch
@@ -241,7 +240,7 @@ def conversion_deck(header, netlist, vvp=None, *, product_dwell=False, lits=(Fal
               f"aread [{' '.join('d_' + name for name in readout)}] [{' '.join(readout)}] bit_out",
               ".model bit_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)", ""]
 
-    probes = ["xdut.level", "xdut.aout", "xdut.ramp"]
+    probes = [LEVEL, AOUT, RAMP]
     saved = [f"v({name})" for name in readout] + ["v(ramp_rst)", "v(cmp)", "v(vddd)"]
     saved += [f"v({name})" for name in probes]
     saved += ["i(vdda)", "v(vdda)"] if supply_power else []
@@ -250,7 +249,7 @@ def conversion_deck(header, netlist, vvp=None, *, product_dwell=False, lits=(Fal
                f"stop when v({stop_flag}) > 0.5",
                f"tran {EDGE:g} {stop:.6g} 0 {max_step:g}",
                "let last = length(time) - 1",
-               f"wrdata {WAVEFORM_DATA} v(ramp_rst) v(cmp) v(vddd) v(xdut.level) v(xdut.aout)"]
+               f"wrdata {WAVEFORM_DATA} v(ramp_rst) v(cmp) v(vddd) v({LEVEL}) v({AOUT})"]
     for name in probes:
         label = name.split(".")[-1]
         control += [f"let start_{label} = v({name})[0]", f"print start_{label}"]
@@ -269,148 +268,6 @@ def conversion_deck(header, netlist, vvp=None, *, product_dwell=False, lits=(Fal
                     "let analog_uw = (1e-6 - vdda_amps) * v(vdda)[last] * 1e6", "print analog_uw"]
     control += ["echo conversion_done", ".endc", ".end", ""]
     return "\n".join(lines + control)
-
-
-SETTLE_TIME = 80e-6
-# Largest aout swing above the level that a detector input may ask for and stay in the linear range
-LINEAR_SWING = 1.2
-
-
-def _read_point(path):
-    """{node: volts} of every channel node in a 'print all' listing."""
-    point = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"^\s*(?:v\()?(xdut\.[\w.]+)\)?\s*=\s*(\S+)\s*$", line, re.I)
-        if match and "#" not in match[1]:
-            point[match[1].lower()] = float(match[2])
-    return point
-
-
-def _last_point(path):
-    """{node: volts} of the channel nodes at the last point of an ASCII rawfile."""
-    text = Path(path).read_text()
-    head, _, values = text.partition("Values:")
-    names = re.findall(r"(?m)^\s*(\d+)\s+(\S+)\s+\S+\s*$", head.partition("Variables:")[2])
-    numbers = values.split()
-    width = len(names) + 1
-    if not names or len(numbers) < width or len(numbers) % width:
-        raise SimulationError(f"{path} holds no whole point")
-    last = numbers[-width:]
-    point = {}
-    for (index, name), value in zip(names, last[1:]):
-        node = re.sub(r"^v\((.*)\)$", r"\1", name.lower())
-        if node.startswith("xdut.") and "#" not in node:
-            point[node] = float(value)
-    return point
-
-
-def _static_base(header, netlist, gain, otrim, rtrim, vdet, top, detector, guess):
-    """The static channel deck up to its analyses."""
-    from .channel import static_channel
-    base = [f"* static channel at gain {gain}, otrim {otrim}, rtrim {rtrim}, vdet {vdet:.6g} V",
-            f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', f'.include "{detector}"']
-    return base + static_channel(otrim, rtrim, gain, vdet, guess=guess)
-
-
-def _check(gain, vdet):
-    """The false-point rules for a static point; the inputs' rule only below full scale."""
-    return oppoint.check_lines("xdut.", linear=vdet * 10 ** ((36 + gain) / 20) < LINEAR_SWING)
-
-
-def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0, top=DEFAULT_TOP,
-                 detector=DEFAULT_DETECTOR, name="static_point", guess=None):
-    """Operating point of the channel with its logic lines held idle by DC sources: {node: volts} of every
-    node inside the channel, and the CPU seconds it took.
-
-    guess ({node: volts}, a neighbouring point as channel.warm_start keeps it) replaces the solver's start
-    guesses. Each code of a trim search moves the trim currents alone, so the solver starts a few
-    millivolts from the answer and needs no gmin stepping; the check below judges the point as it judges
-    any other.
-    A false point (kilnread.oppoint; the inputs' rule only below full scale) is solved again with the
-    spice3 gmin ladder and finer source steps. Where that too ends on a false point, the channel settles
-    in a transient from the solver's start guesses, and the operating point is solved once more from
-    where it settled. A point that is still false raises."""
-    check = _check(gain, vdet)
-    base = _static_base(header, netlist, gain, otrim, rtrim, vdet, top, detector, guess)
-    solve = [".control", "set num_threads=1", "let retries = 0", "op", *check,
-             "if wild", "  let const.retries = 1", "  option gminsteps=100 srcsteps=300", "  op",
-             *["  " + line for line in check], "end", "let false_point = wild", "print false_point",
-             "print const.retries", f"print all > {name}.txt", ".endc", ".end", ""]
-    found, cpu = spice.run("\n".join(base + solve), folder, name, ["false_point"])
-
-    if found["false_point"]:
-        # The circuit itself never reaches the false points, so a transient from near the true one
-        # settles there.
-        guesses = [line.replace(".nodeset", ".ic", 1) for line in base if line.startswith(".nodeset")]
-        settle = [".control", "set num_threads=1", "set filetype=ascii",
-                  f"tran {SETTLE_TIME / 200:g} {SETTLE_TIME:g} {SETTLE_TIME * 0.99:g} uic",
-                  f"write {name}_settle.raw", "echo settled", ".endc", ".end", ""]
-        _, more = spice.run("\n".join(base + guesses + settle), folder, f"{name}_settle")
-        cpu += more
-        settled = _last_point(Path(folder) / f"{name}_settle.raw")
-        start = [line for line in base if not line.startswith(".nodeset")]
-        start += [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(settled.items())]
-        found, more = spice.run("\n".join(start + solve), folder, name, ["false_point"])
-        cpu += more
-        if found["false_point"]:
-            raise SimulationError(f"the static channel deck found no true operating point ({folder / name}.log)")
-    return _whole_point(Path(folder) / f"{name}.txt"), cpu
-
-
-def _whole_point(path):
-    point = _read_point(path)
-    if not {"xdut.level", "xdut.aout", "xdut.ramp"} <= point.keys():
-        raise SimulationError(f"{path} holds no level, aout or ramp")
-    return point
-
-
-class StaticSession:
-    """Static points of one channel in one ngspice process: each point sets the trim bits, the gain lines
-    and the detector input on the sources of the loaded deck and solves it again, with no new parse.
-
-    Every operating point in the process starts from the nodesets that it was loaded with (guess, or
-    channel.START_GUESS), as a static_point of its own does. A point that the checks find false, or that
-    fails in the process, is solved by static_point in a process of its own, with its retries."""
-
-    def __init__(self, folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0, top=DEFAULT_TOP,
-                 detector=DEFAULT_DETECTOR, name="static_session", guess=None):
-        self.folder, self.header, self.netlist = Path(folder), header, netlist
-        self.top, self.detector, self.guess = top, detector, guess
-        deck = _static_base(header, netlist, gain, otrim, rtrim, vdet, top, detector, guess) + [".end", ""]
-        self.session = spice.Session("\n".join(deck), folder, name)
-        found, _ = self.session.command(["let supply = @vdda[dc]", "print supply"], ["supply"])
-        self.supply = found["supply"]
-
-    def _sources(self, gain, otrim, rtrim, vdet):
-        """alter lines for every source of the trim bits, the gain lines and the detector."""
-        lines = [f"alter {source}{bit} = {self.supply if code >> bit & 1 else 0:g}"
-                 for source, code, width in (("votrim", otrim, 7), ("vrtrim", rtrim, 4)) for bit in range(width)]
-        lines += [f"alter vsel{bit} = {self.supply if bit == gain else 0:g}" for bit in range(8)]
-        return lines + [f"alter v.xdet.vsrc_{side} = {vdet:.9g}" for side in "ab"]
-
-    def point(self, *, gain=7, otrim=64, rtrim=8, vdet=0.0, name="static_point"):
-        """({node: volts}, CPU seconds) of one point, as static_point gives them; the first point's CPU
-        takes in the process's load."""
-        check = _check(gain, vdet)
-        lines = self._sources(gain, otrim, rtrim, vdet) + ["op", *check, "let false_point = wild",
-                                                             "print false_point", f"print all > {name}.txt"]
-        try:
-            found, _ = self.session.command(lines, ["false_point"])
-            false = found["false_point"]
-        except SimulationError as error:
-            false = str(error)
-        cpu = self.session.take_cpu()
-        if not false:
-            return _whole_point(self.folder / f"{name}.txt"), cpu
-        reason = false if isinstance(false, str) else "a false point"
-        print(f"{name}: {reason} in {self.session.path.name}; solved in a process of its own", file=sys.stderr)
-        point, more = static_point(self.folder, self.header, self.netlist, gain=gain, otrim=otrim, rtrim=rtrim,
-                                   vdet=vdet, top=self.top, detector=self.detector, name=name, guess=self.guess)
-        return point, cpu + more
-
-    def close(self):
-        """Ends the process; returns the CPU seconds that no point counted."""
-        return self.session.close()
 
 
 def _code(found, index):
@@ -515,7 +372,7 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
 
     # Start against the static operating point
     for label in ("level", "aout", "ramp"):
-        moved = found[f"start_{label}"] - point[f"xdut.{label}"]
+        moved = found[f"start_{label}"] - point[spice.node(label)]
         if abs(moved) > START_TOLERANCE:
             raise SimulationError(f"{folder / name}: the transient starts with {label} at "
                                   f"{found[f'start_{label}']:.4f} V, {moved * 1e3:+.1f} mV from the static "
@@ -554,7 +411,7 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
         # A crossing within the window of the count start leaves no level shift to measure.
         end = begins[-1] + position * CLOCK - level_shift_window
         shift = level_shift(time, level, begins[-1], end) if end > begins[-1] else None
-    return Result(codes, latches, cpu + static_cpu, shift, folder, position, tuple(begins), point["xdut.aout"],
+    return Result(codes, latches, cpu + static_cpu, shift, folder, position, tuple(begins), point[AOUT],
                   found.get("analog_uw"), moves, reversals)
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import oppoint, spice
-from .channel import START_GUESS, warm_start
+from .static import START_GUESS, warm_start
 from .comparator import SLOPE as COMPARATOR_SLOPE
 from .comparator import comparator_crossing, on_trip, servo_deck
 from .ramp import MAX_STEP as RAMP_MAX_STEP
@@ -147,7 +147,7 @@ def amplifier_deck(header, netlist, points, start=None):
 
 def read_start(path):
     """{node: volts} of the circuit's nodes in a 'print all' listing. Device-internal nodes are left out,
-    and so are the nodes that the sources of each point drive and those that kilnread.channel.warm_start
+    and so are the nodes that the sources of each point drive and those that kilnread.static.warm_start
     leaves out."""
     point = {}
     for line in Path(path).read_text().splitlines():

@@ -23,11 +23,12 @@ SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "op_check.ngs"
 RAIL_SCRIPT = SCRIPT.with_name("op_rail.ngs")
 
 
-def check_lines(prefix="", linear=True):
-    """ngspice lines that set wild to 1 on a false point. prefix names the channel's instance
-    (xdut. in the decks of the whole top); linear adds the inputs' rule, for points below full scale."""
-    def v(node):
-        return f"v({prefix}{node})"
+def check_lines(path=None, linear=True):
+    """ngspice lines that set wild to 1 on a false point. path gives a net's node in the deck (spice.node
+    in the decks of the whole top, the net itself by default); linear adds the inputs' rule, for points
+    below full scale."""
+    def v(net):
+        return f"v({path(net) if path else net})"
 
     lines = [f"let wild = {v('aout')} lt 0 or {v('aout')} gt v(vdda)",
              f"let wild = wild or {v('level')} lt 0 or {v('level')} gt {LEVEL_MAX:g}"]
@@ -54,11 +55,11 @@ def script():
         ""])
 
 
-def rail_lines(prefix=""):
+def rail_lines(path=None):
     """ngspice lines that set rail to 1 at the low rail and 2 at the high one, 0 elsewhere or on a
     point that breaks any rule but the inputs' one."""
-    aout = f"v({prefix}aout)"
-    return check_lines(prefix, linear=False) + [
+    aout = f"v({path('aout') if path else 'aout'})"
+    return check_lines(path, linear=False) + [
         f"let rail = (not wild and {aout} lt {RAIL_SWING:g}) + 2*(not wild and {aout} gt v(vdda) - {RAIL_SWING:g})"]
 
 

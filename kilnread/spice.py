@@ -1,5 +1,6 @@
 """Runs ngspice in batch mode and reads the 'name = value' lines that a deck prints."""
 
+import functools
 import os
 import re
 import resource
@@ -16,6 +17,12 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
 # Wire loads between the leaves, one parameter wire_NET for each net, written by layout/wireloads.py
 WIRE_LOADS = ROOT / "benches" / "wireloads.spice"
 WIRE_INCLUDE = f'.include "{WIRE_LOADS}"'
+
+# The levels above the leaves, which hold instances only; a deck of the single channel includes both
+CHANNEL = ROOT / "circuits" / "kr_channel.spice"
+TOPS = (CHANNEL, ROOT / "circuits" / "kilnread.spice")
+# Instance of kr_channel inside kilnread
+CHANNEL_INSTANCE = "xch"
 
 
 # The prompt that a Session's process prints before each command, on the line of the command's echo or,
@@ -60,9 +67,36 @@ def wire_loads(path=WIRE_LOADS):
     return loads
 
 
+@functools.cache
+def channel_nets(path=CHANNEL):
+    """The nets inside kr_channel that are none of its ports, lower case."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no {path}")
+    text = re.sub(r"\n\+", " ", path.read_text().lower())
+    header = re.search(r"(?m)^\.subckt\s+kr_channel\s+(.*)$", text)
+    if not header:
+        raise SimulationError(f"{path} defines no kr_channel")
+    ports = set(header[1].split())
+    body = text[header.end():].partition(".ends")[0]
+    nets = set()
+    for line in body.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].startswith("x"):
+            nets.update(words[1:-1])
+    return nets - ports
+
+
+def node(net, instance="xdut", channel=CHANNEL_INSTANCE):
+    """Path in a deck of a net of kilnread, or of a node inside one of the channel's blocks (xnet.nst1): inside
+    the channel, or on the top for the ramp and its bias lines."""
+    inside = "." in net or net in channel_nets()
+    return f"{instance}.{channel}.{net}" if inside else f"{instance}.{net}"
+
+
 def top_wires(instance="xdut"):
     """The include of the wire loads and a capacitor on every net between the leaves of a top instance."""
-    return [WIRE_INCLUDE] + [wire(net, f"{instance}.{net}") for net, _, _ in wire_loads()]
+    return [WIRE_INCLUDE] + [wire(net, node(net, instance)) for net, _, _ in wire_loads()]
 
 
 def environment():
@@ -201,6 +235,11 @@ def bits(name, value, width):
         lines.append(f"v{name}{bit} {name}{bit}_s 0 {level}")
         lines.append(f"r{name}{bit} {name}{bit}_s {name}{bit} 1k")
     return lines
+
+
+def includes(files):
+    """.include lines of one file, or of several in their order."""
+    return [f'.include "{path}"' for path in ([files] if isinstance(files, (str, Path)) else files)]
 
 
 def _child_seconds():

@@ -58,11 +58,13 @@ def matches(net, patterns):
     return any(re.fullmatch(pattern.replace("*", r"\d+"), net) for pattern in patterns)
 
 
-def netlist(path):
-    """{instance: (cell, {cell port: top net})} and the top's ports, from the schematic top."""
+def netlist(path, top=TOP):
+    """{instance: (cell, {cell port: top net})} and the top's ports, from the schematic top. A level above
+    the leaves (a cell with no layout script, such as kr_channel) is opened, its instances keep their own
+    names and its inner nets theirs, so the macro holds one channel as flat leaves."""
     cells = dev.read_spice(path)
     instances = {}
-    for element in cells[TOP]["elements"]:
+    for element in cells[top]["elements"]:
         if not element["name"].startswith("x"):
             raise SystemExit(f"{element['name']}: the top holds instances only")
         *nets, cell = element["nodes"]
@@ -72,8 +74,16 @@ def netlist(path):
             ports = dev.read_spice(ROOT / f"circuits/{cell}.spice")[cell]["ports"]
         if len(ports) != len(nets):
             raise SystemExit(f"{element['name']}: {len(nets)} nets for the {len(ports)} ports of {cell}")
-        instances[element["name"]] = (cell, dict(zip(ports, nets)))
-    return instances, cells[TOP]["ports"]
+        if cell.startswith(KIT_PREFIX) or (ROOT / f"layout/{cell}.py").is_file():
+            instances[element["name"]] = (cell, dict(zip(ports, nets)))
+            continue
+        inner, inner_ports = netlist(ROOT / f"circuits/{cell}.spice", cell)
+        outer = dict(zip(inner_ports, nets))
+        for name, (leaf, pins) in inner.items():
+            if name in instances:
+                raise SystemExit(f"{name} of {cell} repeats an instance name of {top}")
+            instances[name] = (leaf, {port: outer.get(net, net) for port, net in pins.items()})
+    return instances, cells[top]["ports"]
 
 
 def copy_cell(layout, path, name):

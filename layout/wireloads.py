@@ -10,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP_CELL = "kilnread"
 TOP = ROOT / "circuits" / "kilnread.spice"
+# Levels above the leaves, which hold instances only
+LEVELS = ("kr_channel",)
 EXTRACTED = ROOT / "build" / "extracted"
 OUT = ROOT / "benches" / "wireloads.spice"
 
@@ -84,14 +86,22 @@ def subcircuit(path, name):
 
 
 def instances(path, name=TOP_CELL):
-    """The top's ports and its instances [(instance, cell, nodes)]."""
+    """The top's ports and its leaves [(instance, cell, nodes)]. A level above the leaves that lies beside
+    the top (kr_channel) is opened, with its instances' and inner nets' own names."""
+    path = Path(path)
     ports, body = subcircuit(path, name)
     found = []
     for number, words in body:
         if not words[0].startswith("x"):
             raise WireLoadError(f"{path}:{number}: {words[0]} is no instance, and the top holds instances only")
         words = [word for word in words if "=" not in word and word != "params:"]
-        found.append((words[0], words[-1], words[1:-1]))
+        level = path.with_name(f"{words[-1]}.spice")
+        if words[-1] not in LEVELS or not level.is_file():
+            found.append((words[0], words[-1], words[1:-1]))
+            continue
+        inner_ports, inner = instances(level, words[-1])
+        outer = dict(zip(inner_ports, words[1:-1]))
+        found += [(instance, cell, [outer.get(node, node) for node in nodes]) for instance, cell, nodes in inner]
     return ports, found
 
 
@@ -138,11 +148,14 @@ def measure(top=TOP, macro=EXTRACTED / f"{TOP_CELL}.spice", cells=EXTRACTED):
         cell_ports, _ = subcircuit(path, cell)
         leaves[cell] = cell_ports, capacitors(path, cell)[0]
 
+    # The flat extraction names a net inside a level by its path (xch_aout)
+    levels = [words[0] for _, words in subcircuit(top, TOP_CELL)[1] if words[-1] in LEVELS]
     loads = []
     for net in nets_between_leaves(ports, placed):
-        if net not in macro_nodes:
-            raise WireLoadError(f"{macro} has no net {net}")
-        total = on_nets(macro_caps, {net})
+        names = [name for name in [net] + [f"{level}_{net}" for level in levels] if name in macro_nodes]
+        if len(names) != 1:
+            raise WireLoadError(f"{macro} has {'no net' if not names else 'more than one net for'} {net}")
+        total = on_nets(macro_caps, set(names))
 
         inside, users = 0.0, []
         for instance, cell, nodes in placed:

@@ -2,7 +2,7 @@ import datetime
 
 import pytest
 
-from kilnread import backtoback, record
+from benches import backtoback, record
 from kilnread.spice import SimulationError
 
 SINGLE = {"single_dark": (16,), "single_lit": (131,)}

@@ -180,7 +180,7 @@ def captured_simulate(monkeypatch, module):
 
 
 def test_backtoback_runs_keep_the_product_dwell(tmp_path, monkeypatch):
-    from kilnread import backtoback
+    from benches import backtoback
     calls = captured_simulate(monkeypatch, backtoback)
     for name in backtoback.RUNS:
         backtoback.convert(tmp_path, "h.spice", "n.spice", name)
@@ -192,7 +192,7 @@ def test_channel_conversions_run_the_short_dwell(tmp_path, monkeypatch):
     from kilnread.channel import TransistorChannel
     calls = captured_simulate(monkeypatch, conversion)
     channel = TransistorChannel(tmp_path, "h.spice", "n.spice")
-    channel.points[64, 8, 0.0] = {"xdut.aout": 0.35, "xdut.level": 0.3}
+    channel.points[64, 8, 0.0] = {conversion.AOUT: 0.35, conversion.LEVEL: 0.3}
     channel.convert(64, 8, 0.0, "dark")
     assert len(calls) == 1 and not calls[0].get("product_dwell", False)
 

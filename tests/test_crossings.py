@@ -1,4 +1,4 @@
-from kilnread import crossings
+from benches import crossings
 
 
 def test_the_record_names_the_cells_with_a_layout(tmp_path):

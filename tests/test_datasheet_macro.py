@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from kilnread import datasheet
+from benches import datasheet
 
 CASES = Path(__file__).parent / "cases" / "macro"
 

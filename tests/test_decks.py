@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from kilnread import comparator, conversion, fit, ramp, spice
+from kilnread import comparator, conversion, fit, ramp, spice, static
 
 LEAVES = ("kr_bias", "kr_core", "kr_trimdac", "kr_gainnet", "kr_ramp", "kr_comp",
           "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2")
@@ -60,7 +60,7 @@ def writers(inputs, tmp_path, monkeypatch):
     header, netlist = inputs
     yield "conversion", conversion.conversion_deck(header, netlist)
     yield "power", conversion.conversion_deck(header, netlist, supply_power=True)
-    yield "static channel", captured(monkeypatch, lambda: conversion.static_point(tmp_path, header, netlist))[0]
+    yield "static channel", captured(monkeypatch, lambda: static.static_point(tmp_path, header, netlist))[0]
     yield "ramp", ramp.ramp_deck(header, netlist, 8)
     yield "comparator ramp", captured(monkeypatch, lambda: comparator.comparator_crossing(tmp_path, header, netlist, 0.3))[0]
     yield "comparator servo", comparator.servo_deck(header, netlist, 0.3)
@@ -121,8 +121,8 @@ def test_every_deck_of_the_schematic_top_loads_each_net_between_the_leaves(input
             continue
         text = expanded(deck, folder)
         assert re.search(r"(?im)^xdut\b.*\n\+.*\bkilnread\s*$", text), label
-        loads = re.findall(r"(?im)^cw_(\w+)\s+xdut\.(\w+)\s+0\s+\{wire_(\w+)\}\s*$", text)
-        assert sorted(loads) == sorted((net, net, net) for net in nets), label
+        loads = re.findall(r"(?im)^cw_(\w+)\s+(xdut\.[\w.]+)\s+0\s+\{wire_(\w+)\}\s*$", text)
+        assert sorted(loads) == sorted((net, spice.node(net), net) for net in nets), label
         seen += 1
     assert seen >= 4
 
@@ -141,7 +141,11 @@ def test_a_missing_include_fails(tmp_path):
         definitions('.include "nowhere.spice"\n', tmp_path)
 
 
-def test_the_top_holds_instances_only():
-    text = (spice.ROOT / "circuits" / "kilnread.spice").read_text()
+@pytest.mark.parametrize("cell", ["kilnread", "kr_channel"])
+def test_the_levels_above_the_leaves_hold_instances_only(cell):
+    text = (spice.ROOT / "circuits" / f"{cell}.spice").read_text()
     assert not re.search(r"(?im)^\s*\.include", text)
-    assert re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text) == ["kilnread"]
+    assert re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text) == [cell]
+    body = re.sub(r"\n\+", " ", text).partition(f".subckt {cell}")[2].partition(".ends")[0]
+    elements = [line.split()[0] for line in body.splitlines()[1:] if line.strip() and not line.startswith("*")]
+    assert elements and all(name.lower().startswith("x") for name in elements)

@@ -3,7 +3,8 @@ import shutil
 
 import pytest
 
-from kilnread import logic, model, trim
+from benches import logic
+from kilnread import model, trim
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,7 @@ import pytest
 
 from kilnread import fit, trim
 from kilnread.model import Model
-from kilnread.model_bench import agreement, inl
+from benches.model import agreement, inl
 
 CASES = Path(__file__).parent / "cases" / "model"
 

@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from kilnread import conversion, fit, oppoint, spice
+from kilnread import fit, oppoint, spice, static
 
 TRUE_POINT = {"aout": 0.35, "level": 0.3, "inp": 0.21, "inn": 0.21, "nst1": 0.25, "nst2": 0.28, "nst3": 0.32,
               "pst1": 0.23, "pst2": 0.26, "pst3": 0.28}
@@ -19,14 +19,17 @@ FALSE_POINTS = {
 
 
 def circuit(point, prefix):
-    """Nodes forced to the point, named as in the channel: prefix is "" or "xdut."."""
+    """Nodes forced to the point, named as in the channel: prefix is "" for the plain decks, or "xdut." for
+    the whole top, where the level lies on kilnread and the rest inside its channel instance."""
     strings = [f"v{node} {node} 0 {point[node]}" for node in ("nst1", "nst2", "nst3", "pst1", "pst2", "pst3")]
-    body = [f"v{node} {node} 0 {point[node]}" for node in ("aout", "level", "inp", "inn")] + ["xnet 0 network"]
+    inner = [f"v{node} {node} 0 {point[node]}" for node in ("aout", "inp", "inn")] + ["xnet 0 network"]
+    level = [f"vlevel level 0 {point['level']}"]
     lines = ["* forced operating point", "vdda vdda 0 1.8", ".subckt network ground", *strings, ".ends network"]
     if prefix:
-        lines += [".subckt top ground", *body, ".ends top", "xdut 0 top"]
+        lines += [".subckt channel ground", *inner, ".ends channel",
+                  ".subckt top ground", *level, f"{spice.CHANNEL_INSTANCE} 0 channel", ".ends top", "xdut 0 top"]
     else:
-        lines += body
+        lines += level + inner
     return lines
 
 
@@ -56,7 +59,7 @@ def static_deck_check(linear):
     spice.run = capture
     try:
         with pytest.raises(spice.SimulationError):
-            conversion.static_point("unused", "h.spice", "n.spice", vdet=0.0 if linear else 0.05)
+            static.static_point("unused", "h.spice", "n.spice", vdet=0.0 if linear else 0.05)
     finally:
         spice.run = original
     control = decks[0].split(".control", 1)[1].split("if wild", 1)[0]

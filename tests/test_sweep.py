@@ -1,4 +1,4 @@
-from kilnread import sweep
+from benches import sweep
 
 
 def codes_from(rule):

@@ -116,7 +116,7 @@ def test_every_net_between_the_leaves_has_a_load():
 
 
 def test_the_datasheet_lists_each_load_with_its_source():
-    from kilnread import datasheet
+    from benches import datasheet
 
     section = datasheet.wire_table()
     assert section.startswith("## Wire loads between leaves")
@@ -126,7 +126,7 @@ def test_the_datasheet_lists_each_load_with_its_source():
 
 
 def test_an_unreadable_wire_load_file_stops_the_datasheet(tmp_path):
-    from kilnread import datasheet
+    from benches import datasheet
 
     path = tmp_path / "wireloads.spice"
     path.write_text(re.sub(r"wire_aout = \S+", "wire_aout = 0.15p", spice.WIRE_LOADS.read_text()))

@@ -6,10 +6,10 @@ import math
 import resource
 import sys
 
-from . import fit, spice, trim
-from .channel import TransistorChannel, report
-from .model import COUNTS, GAINS, OFFSET_BITS, RAMP_BITS
-from .spice import SimulationError
+from kilnread import fit, spice, trim
+from kilnread.channel import TransistorChannel, report
+from kilnread.model import COUNTS, GAINS, OFFSET_BITS, RAMP_BITS
+from kilnread.spice import SimulationError
 
 SEL_43DB = GAINS - 1
 MID_CODE = 128

@@ -3,8 +3,8 @@
 import re
 from pathlib import Path
 
-from . import spice, trim
-from .channel import TransistorChannel
+from kilnread import spice, trim
+from kilnread.channel import TransistorChannel
 
 
 def header_at(header, folder, temp):

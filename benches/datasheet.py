@@ -12,8 +12,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import spice  # noqa: E402
-from .model import GAINS, Model  # noqa: E402
+from kilnread import spice  # noqa: E402
+from kilnread.model import GAINS, Model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
@@ -36,7 +36,7 @@ amplifier (36 to 43 dB referred to the drains, in 1 dB steps) feeds a continuous
 trimmed current ramp, and the conversion control counts 10 MHz clocks until the comparator fires. A frame is
 one dark and one lit conversion, each an 8-bit code, and the channel is trimmed to code 16 in the dark.
 
-This file and its plots are written by `make datasheet` (kilnread/datasheet.py) from the last sign-off run
+This file and its plots are written by `make datasheet` (benches/datasheet.py) from the last sign-off run
 in build/signoff. {run}
 
 ## Pins

@@ -5,11 +5,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import spice
-from .channel import SEL_43DB
-from .conversion import CLOCK, WAVEFORM_DATA, simulate
-from .frame import LIT_VOLTS
-from .ramp import read_waveforms
+from benches.frame import LIT_VOLTS
+from kilnread import spice
+from kilnread.conversion import CLOCK, WAVEFORM_DATA, simulate
+from kilnread.ramp import read_waveforms
+from kilnread.static import SEL_43DB
 
 LSB_VOLTS = 1.0 / 256
 OTRIM = 64

@@ -1,7 +1,7 @@
 """trimlevel bench: trim search on one mismatch sample, then a dark conversion at the codes it found."""
 
-from . import trim
-from .channel import TransistorChannel
+from kilnread import trim
+from kilnread.channel import TransistorChannel
 
 
 def main():

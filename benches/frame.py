@@ -3,9 +3,9 @@
 import os
 from concurrent.futures import ProcessPoolExecutor
 
-from . import fit, trim
-from .spice import SimulationError
-from .channel import TransistorChannel
+from kilnread import fit, trim
+from kilnread.spice import SimulationError
+from kilnread.channel import TransistorChannel
 
 LIT_VOLTS = 3.10e-3
 # Far beyond full scale at 43 dB, so the OTA sits at the top of its swing

@@ -3,9 +3,9 @@
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import spice, trim
-from .channel import TransistorChannel, warm_start
-from .conversion import StaticSession
+from kilnread import spice, trim
+from kilnread.channel import TransistorChannel
+from kilnread.static import StaticSession, warm_start
 
 LEVELS = (0.4e-3, 1.4e-3, 2.6e-3)
 GAINS = range(8)

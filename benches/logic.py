@@ -7,8 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import model as channel_model
-from . import trim
+from kilnread import model as channel_model
+from kilnread import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "logic"

@@ -2,7 +2,7 @@
 
 import sys
 
-from . import conversion, spice
+from kilnread import conversion, spice
 
 
 def main():

@@ -49,7 +49,7 @@ Each note gives what went wrong, why, and what we changed.
 
 - Icarus 13 has no `inside` operator and refused an automatic variable declared in an always block, so the channel stand-in forks its crossings from automatic tasks.
 - `$isunknown` of a function call always returned 1 in Icarus. The result is stored in a variable first.
-- A `case` on an element of a string array made vvp print `VVP ERROR %cmp/u` and carry on, and the bench counted 254 false errors. The continuation is read as an integer, and kilnread/logic.py fails on any vvp error text.
+- A `case` on an element of a string array made vvp print `VVP ERROR %cmp/u` and carry on, and the bench counted 254 false errors. The continuation is read as an integer, and benches/logic.py fails on any vvp error text.
 - Two RTL mutations first passed the bench: dropping `!start` from the code write, and writing by the live `lit`. The bench now inverts `lit` after every start and checks both code registers right after each start edge. All 14 scratch mutations of kr_ctrl are caught (one, no reset on code_dark, only by the reset test).
 
 ## Model and its fits
@@ -98,7 +98,7 @@ Each note gives what went wrong, why, and what we changed.
 
 ## Drawn macro
 
-- After the leaves' pins moved to their top edges, where the macro's risers meet them, the power deck read -49320 uW at tt: its transient started from an operating point with aout at 2.43 V, and vdda took in 27 mA over the conversion. The longer trunks change only capacitance, which an operating point does not see, so the solver took another path to another point; we did not find which change in the extracted netlists moved it. The deck had no start guess. Run by hand without the HSPICE compatibility mode that the sign-off sets, the same deck found the true point (177.1 uW). With its six main nodes started near their operating point it read 177.12 uW at tt, but in the CI run of 75bdb0a, with the drawn macro's wire loads, it met a time reversal in the Icarus shim at its end marker even at 10 ns, which the sign-off reads as an error, and the row had no value. A plain deck can neither start from a checked point nor run again, so the power row is now a command bench (kilnread/power.py) on the conversion decks' own code: it starts from the static channel's operating point, fails on a start more than 2 mV away, and after a reversal runs again at 10 ns. It reads 177.13 uW at tt, at 40 ns and with no reversal (signoff sim of the power bench on the tree committed as eef1349, and 177.1 uW in the CI run of eef1349).
+- After the leaves' pins moved to their top edges, where the macro's risers meet them, the power deck read -49320 uW at tt: its transient started from an operating point with aout at 2.43 V, and vdda took in 27 mA over the conversion. The longer trunks change only capacitance, which an operating point does not see, so the solver took another path to another point; we did not find which change in the extracted netlists moved it. The deck had no start guess. Run by hand without the HSPICE compatibility mode that the sign-off sets, the same deck found the true point (177.1 uW). With its six main nodes started near their operating point it read 177.12 uW at tt, but in the CI run of 75bdb0a, with the drawn macro's wire loads, it met a time reversal in the Icarus shim at its end marker even at 10 ns, which the sign-off reads as an error, and the row had no value. A plain deck can neither start from a checked point nor run again, so the power row is now a command bench (benches/power.py) on the conversion decks' own code: it starts from the static channel's operating point, fails on a start more than 2 mV away, and after a reversal runs again at 10 ns. It reads 177.13 uW at tt, at 40 ns and with no reversal (signoff sim of the power bench on the tree committed as eef1349, and 177.1 uW in the CI run of eef1349).
 
 ## CI time
 
