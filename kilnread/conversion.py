@@ -132,6 +132,64 @@ def image(product_dwell=False):
     return PRODUCT_IMAGE if product_dwell else SHORT_DWELL_IMAGE
 
 
+def logic_lines(gain, first_lit, settings, inputs, outputs, vvp):
+    """The clock, its grid of time points, the logic inputs and test settings, kr_ctrl in Icarus with the
+    inputs and outputs of its image (d_ prefixed digital nodes), and the idle levels of ramp_rst and sel at
+    the operating point."""
+    vdd = "{vdd}"
+    lines = []
+    lit_edge = edge_time(START_EDGE) - 0.6 * CLOCK
+    # The clock reaches only kr_ctrl, so it is made in the event domain. As an analog pulse through
+    # the pin resistance it drove no analog node, and its edges took three quarters of the transient's
+    # time points.
+    lines += ["* Clock, rising at FIRST_EDGE and every CLOCK after it",
+              "vclk_control clk_control 0 1",
+              "aclk clk_control d_clk clock",
+              f".model clock d_osc(cntl_array=[0 2] freq_array=[{1 / CLOCK:g} {1 / CLOCK:g}] duty_cycle=0.5 "
+              f"init_phase=0 rise_delay={FIRST_EDGE - CLOCK / 2:.6g} fall_delay={FIRST_EDGE - CLOCK / 2:.6g})", ""]
+    # kr_ctrl's outputs change on a rising edge, one step after it in ngspice's time. d_cosim then cuts
+    # that step back to just after the edge, and ngspice solves it again as a backward Euler step from the
+    # last time point. From a point up to a whole step before the edge, that step often failed its
+    # truncation-error check, and the shorter step that replaced it ended before the time kr_ctrl had
+    # already reached (a time reversal in the Icarus shim). The square wave's breakpoints put a time point
+    # on every edge, so the step solved again is under a nanosecond long. They are temporary breakpoints,
+    # so no short steps follow them as they follow a source's corners.
+    lines += ["* Time points on the clock edges and halfway between",
+              "agrid clk_control grid grid",
+              f".model grid square(cntl_array=[0 2] freq_array=[{1 / CLOCK:g} {1 / CLOCK:g}] out_low=0 out_high=1 "
+              f"duty_cycle=0.5 rise_time={CLOCK / 2:g} fall_time={CLOCK / 2:g})",
+              "rgrid grid 0 1meg", ""]
+    lines += ["* Logic inputs, with real edges through the pin resistance",
+              f"vrst_n rst_n_s 0 {_pwl([(0, 0), (RESET_END, 0), (RESET_END + EDGE, vdd)])}",
+              f"vstart start_s 0 {_pwl(_pulse_points([START_EDGE]))}",
+              f"vlit lit_s 0 {_pwl([(0, 0), (lit_edge, 0), (lit_edge + EDGE, vdd if first_lit else 0)])}"]
+    lines += [f"vgain{k} gain{k}_s 0 {vdd if gain >> k & 1 else 0}" for k in range(3)]
+    lines += [f"r{name} {name}_s {name} {PIN_OHMS}" for name in PIN_INPUTS]
+    lines += ["* Test settings"]
+    lines += [f"v{name} {name} 0 {vdd if level else 0}" for name, level in settings.items()]
+    lines += [""]
+
+    lines += ["* kr_ctrl in Icarus",
+              f"ain [{' '.join(inputs[1:])}] [{' '.join('d_' + name for name in inputs[1:])}] pin_in",
+              f".model pin_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p)",
+              f"actrl [{' '.join('d_' + name for name in inputs)}] [{' '.join('d_' + name for name in outputs)}] ctrl",
+              f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]', ""]
+
+    # d_cosim gives every output ZERO at the operating point, so the latches hold the idle levels there.
+    pins = ["ramp_rst"] + [f"sel{k}" for k in range(8)]
+    idle = {"ramp_rst": 1} | {f"sel{k}": int(k == gain) for k in range(8)}
+    lines += ["* Idle levels at the operating point",
+              f"vrelease release_s 0 {_pwl([(0, 0), (RELEASE, 0), (RELEASE + EDGE, vdd)])}",
+              "arelease [release_s] [d_release] pin_in"]
+    lines += [f"ahold_{pin} d_{pin} d_release null null d_{pin}_held null hold{idle[pin]}" for pin in pins]
+    lines += [".model hold0 d_dlatch(ic=0)", ".model hold1 d_dlatch(ic=1)",
+              f"aout [{' '.join(f'd_{pin}_held' for pin in pins)}] [{' '.join(f'{pin}_o' for pin in pins)}] pin_out",
+              f".model pin_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)"]
+    lines += [f"r{pin} {pin}_o {pin} {PIN_OHMS}" for pin in pins] + [""]
+
+    return lines
+
+
 def conversion_deck(header, netlist, vvp=None, *, product_dwell=False, lits=(False,), vdet=0.0, gain=7,
                     otrim=64, rtrim=8, stop_after_latch=False, restart=None, start_point=None,
                     top=DEFAULT_TOP, detector=DEFAULT_DETECTOR, max_step=MAX_STEP, supply_power=False):
@@ -185,54 +243,7 @@ def conversion_deck(header, netlist, vvp=None, *, product_dwell=False, lits=(Fal
                 "restart": int(restart is not None)}
     settings |= {f"lit_after{k}": int(lit) for k, lit in enumerate(after)}
     settings |= {f"restart_count{k}": (restart or 0) >> k & 1 for k in range(8)}
-    lit_edge = edge_time(START_EDGE) - 0.6 * CLOCK
-    # The clock reaches only kr_ctrl, so it is made in the event domain. As an analog pulse through
-    # the pin resistance it drove no analog node, and its edges took three quarters of the transient's
-    # time points.
-    lines += ["* Clock, rising at FIRST_EDGE and every CLOCK after it",
-              "vclk_control clk_control 0 1",
-              "aclk clk_control d_clk clock",
-              f".model clock d_osc(cntl_array=[0 2] freq_array=[{1 / CLOCK:g} {1 / CLOCK:g}] duty_cycle=0.5 "
-              f"init_phase=0 rise_delay={FIRST_EDGE - CLOCK / 2:.6g} fall_delay={FIRST_EDGE - CLOCK / 2:.6g})", ""]
-    # kr_ctrl's outputs change on a rising edge, one step after it in ngspice's time. d_cosim then cuts
-    # that step back to just after the edge, and ngspice solves it again as a backward Euler step from the
-    # last time point. From a point up to a whole step before the edge, that step often failed its
-    # truncation-error check, and the shorter step that replaced it ended before the time kr_ctrl had
-    # already reached (a time reversal in the Icarus shim). The square wave's breakpoints put a time point
-    # on every edge, so the step solved again is under a nanosecond long. They are temporary breakpoints,
-    # so no short steps follow them as they follow a source's corners.
-    lines += ["* Time points on the clock edges and halfway between",
-              "agrid clk_control grid grid",
-              f".model grid square(cntl_array=[0 2] freq_array=[{1 / CLOCK:g} {1 / CLOCK:g}] out_low=0 out_high=1 "
-              f"duty_cycle=0.5 rise_time={CLOCK / 2:g} fall_time={CLOCK / 2:g})",
-              "rgrid grid 0 1meg", ""]
-    lines += ["* Logic inputs, with real edges through the pin resistance",
-              f"vrst_n rst_n_s 0 {_pwl([(0, 0), (RESET_END, 0), (RESET_END + EDGE, vdd)])}",
-              f"vstart start_s 0 {_pwl(_pulse_points([START_EDGE]))}",
-              f"vlit lit_s 0 {_pwl([(0, 0), (lit_edge, 0), (lit_edge + EDGE, vdd if first_lit else 0)])}"]
-    lines += [f"vgain{k} gain{k}_s 0 {vdd if gain >> k & 1 else 0}" for k in range(3)]
-    lines += [f"r{name} {name}_s {name} {PIN_OHMS}" for name in PIN_INPUTS]
-    lines += ["* Test settings"]
-    lines += [f"v{name} {name} 0 {vdd if level else 0}" for name, level in settings.items()]
-    lines += [""]
-
-    lines += ["* kr_ctrl in Icarus",
-              f"ain [{' '.join(INPUTS[1:])}] [{' '.join('d_' + name for name in INPUTS[1:])}] pin_in",
-              f".model pin_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p)",
-              f"actrl [{' '.join('d_' + name for name in INPUTS)}] [{' '.join('d_' + name for name in OUTPUTS)}] ctrl",
-              f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]', ""]
-
-    # d_cosim gives every output ZERO at the operating point, so the latches hold the idle levels there.
-    pins = ["ramp_rst"] + [f"sel{k}" for k in range(8)]
-    idle = {"ramp_rst": 1} | {f"sel{k}": int(k == gain) for k in range(8)}
-    lines += ["* Idle levels at the operating point",
-              f"vrelease release_s 0 {_pwl([(0, 0), (RELEASE, 0), (RELEASE + EDGE, vdd)])}",
-              "arelease [release_s] [d_release] pin_in"]
-    lines += [f"ahold_{pin} d_{pin} d_release null null d_{pin}_held null hold{idle[pin]}" for pin in pins]
-    lines += [".model hold0 d_dlatch(ic=0)", ".model hold1 d_dlatch(ic=1)",
-              f"aout [{' '.join(f'd_{pin}_held' for pin in pins)}] [{' '.join(f'{pin}_o' for pin in pins)}] pin_out",
-              f".model pin_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)"]
-    lines += [f"r{pin} {pin}_o {pin} {PIN_OHMS}" for pin in pins] + [""]
+    lines += logic_lines(gain, first_lit, settings, INPUTS, OUTPUTS, vvp)
 
     stop_flag = "last_latched_late" if stop_after_latch else "finished"
     readout = [name for name in OUTPUTS if name.startswith("code_")] + ["latched", "ended", stop_flag]
