@@ -7,7 +7,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build requirements rtl layout wireloads frame backtoback crossings unit signoff test datasheet clean
+.PHONY: build requirements rtl layout wireloads frame backtoback crossings flow-column unit signoff test datasheet clean
 
 build: requirements rtl layout
 
@@ -19,7 +19,8 @@ $(BUILD)/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-rtl: $(BUILD)/rtl/kr_ctrl_cosim.vvp $(BUILD)/rtl/kr_ctrl_cosim_short_dwell.vvp
+rtl: $(BUILD)/rtl/kr_ctrl_cosim.vvp $(BUILD)/rtl/kr_ctrl_cosim_short_dwell.vvp $(BUILD)/rtl/kr_ctrl_cosim_c4.vvp \
+  $(BUILD)/rtl/kr_ctrl_cosim_short_dwell_c4.vvp
 
 # kr_ctrl_cosim with kr_ctrl's own dwell, and with the short dwell of conversions from the settled point
 $(BUILD)/rtl/kr_ctrl_cosim.vvp: rtl/kr_ctrl.sv rtl/kr_ctrl_cosim.sv
@@ -29,6 +30,15 @@ $(BUILD)/rtl/kr_ctrl_cosim.vvp: rtl/kr_ctrl.sv rtl/kr_ctrl_cosim.sv
 $(BUILD)/rtl/kr_ctrl_cosim_short_dwell.vvp: rtl/kr_ctrl.sv rtl/kr_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -P kr_ctrl_cosim.SHORT_DWELL=1 -o $@ rtl/kr_ctrl_cosim.sv rtl/kr_ctrl.sv
+
+# The same two for a column of four channels
+$(BUILD)/rtl/kr_ctrl_cosim_c4.vvp: rtl/kr_ctrl.sv rtl/kr_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -P kr_ctrl_cosim.CHANNELS=4 -o $@ rtl/kr_ctrl_cosim.sv rtl/kr_ctrl.sv
+
+$(BUILD)/rtl/kr_ctrl_cosim_short_dwell_c4.vvp: rtl/kr_ctrl.sv rtl/kr_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -P kr_ctrl_cosim.SHORT_DWELL=1 -P kr_ctrl_cosim.CHANNELS=4 -o $@ rtl/kr_ctrl_cosim.sv rtl/kr_ctrl.sv
 
 # Every drawn leaf's GDS, each drawn by its script from its netlist, then the macro and its LEF
 LEAVES := $(patsubst layout/%.py,%,$(wildcard layout/kr_*.py))
@@ -70,6 +80,12 @@ backtoback: build
 # Each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.md
 crossings: build
 	$(PYTHON) -m kilnread.crossings doc/crossings.md
+
+# kr_ctrl's flow for a column of four channels, as the flow bench runs the single channel, recorded in
+# records/flow_column.md
+flow-column:
+	rm -rf $(BUILD)/flow-column
+	$(PYTHON) flow/flow.py --channels 4 --record records/flow_column.md $(BUILD)/flow-column
 
 unit: build
 	$(PYTHON) -m pytest -q tests

@@ -8,7 +8,10 @@ export DESIGN_NAME = kr_ctrl
 export PLATFORM = sky130hd
 
 # Sources
+# The flow bench runs the single channel, and make flow-column sets KILNREAD_CHANNELS to 4.
+KILNREAD_CHANNELS ?= 1
 export VERILOG_FILES = $(kilnread_root)/rtl/kr_ctrl.sv
+export VERILOG_TOP_PARAMS = CHANNELS $(KILNREAD_CHANNELS)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(kilnread_flow)/constraint.sdc
 
@@ -26,8 +29,15 @@ export SLOW_LIB_FILES = $(kilnread_lib)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(kilnread_lib)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
+# The single channel fills about half of its core. A column of four has about 1.7 times its cells, so
+# it gets a larger die at about the same density.
+ifeq ($(KILNREAD_CHANNELS),1)
 export DIE_AREA = 0 0 90 90
 export CORE_AREA = 5 5 85 85
+else
+export DIE_AREA = 0 0 120 120
+export CORE_AREA = 5 5 115 115
+endif
 
 # Timing repair
 # Hold is repaired after the tree, against budgets that count from its mean arrival. SDC_FILE is

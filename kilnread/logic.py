@@ -1,6 +1,7 @@
-"""logic bench: kr_ctrl in Icarus around a behavioural channel built from the model, and its reset test."""
+"""logic bench: kr_ctrl in Icarus around behavioural channels built from the model, and its reset test."""
 
 import dataclasses
+import itertools
 import os
 import re
 import subprocess
@@ -15,7 +16,6 @@ BENCHES = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl" / "kr_ctrl.sv"
 LOGIC_SOURCES = [BENCHES / "tb_kr_ctrl_logic.sv", BENCHES / "kr_channel_stub.sv", RTL]
 RESET_SOURCES = [BENCHES / "tb_kr_ctrl_reset.sv", RTL]
-VECTOR_FILE = "logic_vectors.txt"
 VVP_TROUBLE = re.compile(r"(?m)^.*\b(VVP ERROR|ERROR|FATAL|sorry|XXXX)\b.*$")
 
 COUNTS = channel_model.COUNTS
@@ -30,10 +30,14 @@ EDGE_FRACTION = 0.02
 # A start in mid-count lands at least this many counts after a crossing that it must not disturb
 CUT_SLACK = 8
 
+# The column of the specification's transistor runs
+COLUMN = 4
+
 EDGE_CODES = (0, 1, 2, 253, 254, 255)
 FRAME_CODES = (24, 48, 80, 112, 144, 176, 208, 240)
 AIMED_CODES = (1, 2, 100, 254, 255)
 OVER_RANGE_VOLTS = 12e-3
+SAME_CLOCK_CODES = (1, 100, 255)
 
 
 class LogicError(RuntimeError):
@@ -196,6 +200,91 @@ def conversions(transfer):
     return plan
 
 
+def column_codes(channels, low, high):
+    """One code for each channel, spread from low to high."""
+    if channels == 1:
+        return (low,)
+    return tuple(low + (high - low) * channel // (channels - 1) for channel in range(channels))
+
+
+def column_conversions(transfer, channels=COLUMN):
+    """The column's own conversions, each a tuple of one Conversion for every channel."""
+    plan = []
+    register = ("dark", "lit")
+    below = min(transfer.threshold(0, gain) for gain in range(GAINS)) - 1e-3
+
+    def spread(name, gain, lit, codes, **options):
+        return tuple(Conversion(name, gain, lit, transfer.place(code, gain), **options) for code in codes)
+
+    # Every channel crossing in the same count, each at its own place inside it
+    for gain in (0, TOP_GAIN):
+        plan.append(tuple(Conversion(f"same_clock_code0_gain{gain}", gain, 0, transfer.place(0, gain))
+                          for _ in range(channels)))
+        for code in SAME_CLOCK_CODES:
+            plan.append(tuple(Conversion(f"same_clock_code{code}_gain{gain}", gain, 1,
+                                         transfer.place(code, gain, (channel + 1) / (channels + 1)))
+                              for channel in range(channels)))
+        plan.append(tuple(Conversion(f"same_clock_edge_after_count100_gain{gain}", gain, 0,
+                                     transfer.place(100, gain, EDGE_FRACTION), aimed=True)
+                          for _ in range(channels)))
+
+    # Crossings in every order, far apart at 43 dB and on adjacent clocks at 36 dB
+    for gain, codes in ((TOP_GAIN, column_codes(channels, 30, 240)), (0, column_codes(channels, 128, 131))):
+        for number, order in enumerate(itertools.permutations(range(channels))):
+            lit = number % 2
+            name = f"order_{''.join(map(str, order))}_gain{gain}_{register[lit]}"
+            plan.append(spread(name, gain, lit, [codes[rank] for rank in order]))
+
+    # One comparator high through the dwell, or never firing, or over range, beside channels that cross
+    others = column_codes(channels, 20, 235)
+    for channel in range(channels):
+        lit = channel % 2
+        crossing = list(spread(f"high_channel{channel}_{register[lit]}", TOP_GAIN, lit, others))
+        crossing[channel] = Conversion(crossing[channel].name, TOP_GAIN, lit, below, "high")
+        plan.append(tuple(crossing))
+
+        crossing = list(spread(f"never_channel{channel}_{register[lit]}", 3, lit, others))
+        crossing[channel] = Conversion(crossing[channel].name, 3, lit, 0.0, "never")
+        plan.append(tuple(crossing))
+
+        crossing = list(spread(f"over_range_channel{channel}_{register[1 - lit]}", TOP_GAIN, 1 - lit, others))
+        crossing[channel] = Conversion(crossing[channel].name, TOP_GAIN, 1 - lit, OVER_RANGE_VOLTS, beyond=True)
+        plan.append(tuple(crossing))
+
+    # High, never and crossing channels together, back to back
+    mixed = [("high", below), ("never", 0.0)]
+    for number, gain in enumerate((2, 5, TOP_GAIN)):
+        name = f"mixed_back_to_back_{number}"
+        lit = number % 2
+        crossing = list(spread(name, gain, lit, column_codes(channels, 60, 250), at=0))
+        for channel, (behaviour, vdet) in zip(range(number % channels, channels), mixed):
+            crossing[channel] = Conversion(name, gain, lit, vdet, behaviour, at=0)
+        plan.append(tuple(crossing))
+
+    # Starts that cut a conversion short after some channels have latched and before the others
+    plan += [
+        spread("column_cut_count100", TOP_GAIN, 1, column_codes(channels, 30, 200), then="count", at=100),
+        spread("column_after_cut_count100", TOP_GAIN, 1, column_codes(channels, 210, 50)),
+        spread("column_cut_dwell40", 4, 0, column_codes(channels, 10, 250), then="dwell", at=40),
+        spread("column_after_cut_dwell40", 4, 0, column_codes(channels, 5, 90)),
+    ]
+    cut = list(spread("column_cut_flush1", 6, 0, column_codes(channels, 40, 250), then="flush", at=1))
+    cut[-1] = Conversion("column_cut_flush1", 6, 0, 0.0, "never", then="flush", at=1)
+    plan += [tuple(cut), spread("column_after_cut_flush1", 6, 0, column_codes(channels, 7, 77))]
+    return plan
+
+
+def plan_of(transfer, channels=1):
+    """The bench's conversions at this many channels, each a tuple of one Conversion for every channel.
+
+    Every conversion of the single channel runs on all channels at once, and a column adds its own.
+    """
+    plan = [(conversion,) * channels for conversion in conversions(transfer)]
+    if channels > 1:
+        plan += column_conversions(transfer, channels)
+    return plan
+
+
 def latched(conversion, position):
     """Whether the conversion's code is in its register when the next start cuts it short.
 
@@ -218,40 +307,57 @@ def latched(conversion, position):
                      f"{position:.2f}")
 
 
-def vectors(transfer):
-    """Vector rows with the code that each conversion must leave in its register."""
-    registers = [0, 0]
-    rows = []
-    for conversion in conversions(transfer):
-        gain, vdet = conversion.gain, conversion.vdet
-        position = transfer.position(vdet, gain)
-        code = transfer.code(vdet, gain)
-        if conversion.behaviour == "high":
-            if position != 0:
-                raise LogicError(f"{conversion.name}: the model crosses at count {position:.3f}, so its "
-                                 "comparator would not be high through the reset")
-            code = 0
-        elif conversion.behaviour == "never":
-            code = COUNTS - 1
-        elif conversion.beyond and position < COUNTS:
-            raise LogicError(f"{conversion.name}: the model crosses inside the range (count {position:.3f})")
-        elif not conversion.aimed and position < COUNTS and near_edge(position):
-            raise LogicError(f"{conversion.name}: the crossing at count {position:.3f} lies near a clock "
-                             "edge")
+def expected_code(conversion, transfer):
+    """The code that the conversion writes, and its crossing in counts; refuses a case that misses its aim."""
+    gain, vdet = conversion.gain, conversion.vdet
+    position = transfer.position(vdet, gain)
+    code = transfer.code(vdet, gain)
+    if conversion.behaviour == "high":
+        if position != 0:
+            raise LogicError(f"{conversion.name}: the model crosses at count {position:.3f}, so its "
+                             "comparator would not be high through the reset")
+        code = 0
+    elif conversion.behaviour == "never":
+        code = COUNTS - 1
+    elif conversion.beyond and position < COUNTS:
+        raise LogicError(f"{conversion.name}: the model crosses inside the range (count {position:.3f})")
+    elif not conversion.aimed and position < COUNTS and near_edge(position):
+        raise LogicError(f"{conversion.name}: the crossing at count {position:.3f} lies near a clock "
+                         "edge")
+    return code, position
 
-        if conversion.then == "end" or latched(conversion, position):
-            registers[conversion.lit] = code
-        if conversion.behaviour == "never":
-            crossings = (-1,) * GAINS
-        else:
-            crossings = tuple(transfer.crossing_ps(vdet, one) for one in range(GAINS))
-        rows.append(Vector(conversion.name, gain, conversion.lit, registers[conversion.lit],
-                           conversion.behaviour, conversion.then, conversion.at, crossings))
+
+def vectors(transfer, channels=1):
+    """Vector rows with the code that each conversion must leave in each channel's register.
+
+    A conversion takes one row for each channel, in channel order.
+    """
+    registers = [[0, 0] for _ in range(channels)]
+    rows = []
+    for column in plan_of(transfer, channels):
+        if len(column) != channels:
+            raise LogicError(f"{column[0].name}: {len(column)} channels in a column of {channels}")
+        for channel, conversion in enumerate(column):
+            first = column[0]
+            shared = (conversion.name, conversion.gain, conversion.lit, conversion.then, conversion.at)
+            if shared != (first.name, first.gain, first.lit, first.then, first.at):
+                raise LogicError(f"{first.name}: channel {channel} differs in its shared settings")
+            code, position = expected_code(conversion, transfer)
+            if conversion.then == "end" or latched(conversion, position):
+                registers[channel][conversion.lit] = code
+            if conversion.behaviour == "never":
+                crossings = (-1,) * GAINS
+            else:
+                crossings = tuple(transfer.crossing_ps(conversion.vdet, one) for one in range(GAINS))
+            rows.append(Vector(conversion.name, conversion.gain, conversion.lit,
+                               registers[channel][conversion.lit], conversion.behaviour, conversion.then,
+                               conversion.at, crossings))
     return rows
 
 
-def write_vectors(rows, path, transfer):
-    lines = [f"# kilnread model, trimmed to rtrim {transfer.rtrim} and otrim {transfer.otrim}",
+def write_vectors(rows, path, transfer, channels=1):
+    lines = [f"# kilnread model, trimmed to rtrim {transfer.rtrim} and otrim {transfer.otrim}, "
+             f"{channels} channel{'s' if channels > 1 else ''}, one row each in channel order",
              "# case gain lit code behaviour then at crossing_ps at gains 0 to 7 (-1: none)"]
     lines += [row.line() for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -271,12 +377,16 @@ def figures(text, names):
     return found
 
 
-def simulate(sources, folder, name, arguments=()):
-    """Compile the sources with iverilog into folder and run them with vvp; returns vvp's output."""
+def simulate(sources, folder, name, arguments=(), parameters=None):
+    """Compile the sources with iverilog into folder and run them with vvp; returns vvp's output.
+
+    parameters maps a top-level parameter (module.NAME) to its value.
+    """
     folder = Path(folder)
     image = folder / f"{name}.vvp"
+    overrides = [f"-P{key}={value}" for key, value in (parameters or {}).items()]
     try:
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
+        compiled = subprocess.run(["iverilog", "-g2012", *overrides, "-o", str(image), *map(str, sources)],
                                   capture_output=True, text=True)
     except FileNotFoundError as error:
         raise LogicError(f"iverilog cannot run: {error}") from error
@@ -299,20 +409,43 @@ def simulate(sources, folder, name, arguments=()):
     return output
 
 
-def run_logic(vector_path, folder, expected_rows):
-    """The self-checking bench on one vector file; returns errors and checks."""
-    output = simulate(LOGIC_SOURCES, folder, "tb_kr_ctrl_logic", [f"+vectors={Path(vector_path).resolve()}"])
-    result = figures(output, ("vectors", "errors", "checks"))
+def run_name(top, channels):
+    return top if channels == 1 else f"{top}_c{channels}"
+
+
+def run_logic(vector_path, folder, expected_rows, channels=1):
+    """The self-checking bench on one vector file; returns vectors (rows read), errors and checks."""
+    name = run_name("tb_kr_ctrl_logic", channels)
+    output = simulate(LOGIC_SOURCES, folder, name, [f"+vectors={Path(vector_path).resolve()}"],
+                      {"tb_kr_ctrl_logic.CHANNELS": channels})
+    result = figures(output, ("vectors", "errors", "checks", "channels"))
+    if result.pop("channels") != channels:
+        raise LogicError(f"{name} ran with another number of channels than {channels}")
     if result["vectors"] != expected_rows:
         raise LogicError(f"the bench read {result['vectors']} vector rows of {expected_rows}")
     return result
 
 
-def run_reset(folder):
-    result = figures(simulate(RESET_SOURCES, folder, "tb_kr_ctrl_reset"), ("sampled_bits", "unknown_outputs"))
+def run_reset(folder, channels=1):
+    name = run_name("tb_kr_ctrl_reset", channels)
+    output = simulate(RESET_SOURCES, folder, name, parameters={"tb_kr_ctrl_reset.CHANNELS": channels})
+    result = figures(output, ("sampled_bits", "unknown_outputs", "channels"))
+    if result.pop("channels") != channels:
+        raise LogicError(f"{name} ran with another number of channels than {channels}")
     if result["sampled_bits"] <= 0:
         raise LogicError("the reset test sampled no output")
     return result
+
+
+def run_all(transfer, folder):
+    """Both benches for the single channel and for the column; returns {channels: (logic, reset)}."""
+    results = {}
+    for channels in (1, COLUMN):
+        rows = vectors(transfer, channels)
+        path = Path(folder) / f"{run_name('logic_vectors', channels)}.txt"
+        write_vectors(rows, path, transfer, channels)
+        results[channels] = (run_logic(path, folder, len(rows), channels), run_reset(folder, channels))
+    return results
 
 
 def main(argv=None):
@@ -327,19 +460,18 @@ def main(argv=None):
         model = channel_model.nominal()
         trimmed = trim.trim(model)
         transfer = Transfer(model, trimmed.rtrim, trimmed.otrim)
-        rows = vectors(transfer)
-        path = folder / VECTOR_FILE
-        write_vectors(rows, path, transfer)
-        logic = run_logic(path, folder, len(rows))
-        reset = run_reset(folder)
+        results = run_all(transfer, folder)
     except (LogicError, trim.TrimRangeError) as error:
         print(f"logic: {error}", file=sys.stderr)
         raise SystemExit(1) from error
 
-    print(f"vectors = {logic['vectors']}")
-    print(f"errors = {logic['errors']}")
-    print(f"checks = {logic['checks']}")
-    print(f"unknown_outputs = {reset['unknown_outputs']}")
+    # The figures add the single channel and the column
+    column = results[COLUMN][0]
+    for name in ("vectors", "errors", "checks"):
+        print(f"{name} = {sum(logic[name] for logic, _ in results.values())}")
+    print(f"unknown_outputs = {sum(reset['unknown_outputs'] for _, reset in results.values())}")
+    print(f"column_errors = {column['errors']}")
+    print(f"column_checks = {column['checks']}")
 
 
 if __name__ == "__main__":

@@ -150,13 +150,16 @@ def test_decks_run_the_short_dwell_image_unless_asked_for_the_product_dwell():
     assert sim_args(product) == f"./{conversion.PRODUCT_IMAGE}"
 
 
-def test_the_rtl_rule_builds_both_images_and_only_the_short_one_overrides_the_dwell():
+def test_the_rtl_rule_builds_every_image_and_only_the_short_ones_override_the_dwell():
     makefile = (conversion.ROOT / "Makefile").read_text()
-    targets = re.search(r"(?m)^rtl: (.*)$", makefile)[1].split()
-    assert targets == [f"$(BUILD)/rtl/{name}" for name in (conversion.PRODUCT_IMAGE, conversion.SHORT_DWELL_IMAGE)]
-    for name, override in ((conversion.PRODUCT_IMAGE, False), (conversion.SHORT_DWELL_IMAGE, True)):
+    targets = re.search(r"(?m)^rtl: ((?:.*\\\n)*.*)$", makefile)[1].replace("\\\n", " ").split()
+    column = [name.replace(".vvp", "_c4.vvp") for name in (conversion.PRODUCT_IMAGE, conversion.SHORT_DWELL_IMAGE)]
+    images = [conversion.PRODUCT_IMAGE, conversion.SHORT_DWELL_IMAGE, *column]
+    assert targets == [f"$(BUILD)/rtl/{name}" for name in images]
+    for name in images:
         recipe = re.search(rf"(?m)^\$\(BUILD\)/rtl/{re.escape(name)}:.*\n(?:\t.*\n)+", makefile)[0]
-        assert ("-P kr_ctrl_cosim.SHORT_DWELL=1" in recipe) is override
+        assert ("-P kr_ctrl_cosim.SHORT_DWELL=1" in recipe) is ("short_dwell" in name)
+        assert ("-P kr_ctrl_cosim.CHANNELS=4" in recipe) is name.endswith("_c4.vvp")
 
 
 def test_a_missing_image_fails_before_ngspice_runs(tmp_path, monkeypatch):

@@ -38,9 +38,10 @@ SUMMARY_LINE = re.compile(r"^(\d+) passed, (\d+) failed$")
 DWELL_LINE = re.compile(r"^dwell parameter (\d+) clocks$")
 
 
-@pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    """Compiles and runs the bench once; returns its case lines and summary."""
+# The single channel, and a column of four whose channels share one comparator
+@pytest.fixture(scope="module", params=[1, 4], ids=["channel", "column"])
+def bench(request, tmp_path_factory):
+    """Compiles and runs the bench once for each size; returns its case lines and summary."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed, so the kr_ctrl bench cannot run")
@@ -48,7 +49,8 @@ def bench(tmp_path_factory):
     work = tmp_path_factory.mktemp("kr_ctrl_r4")
     image = work / "tb_kr_ctrl_r4.vvp"
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
+        ["iverilog", "-g2012", f"-Ptb_kr_ctrl_r4.CHANNELS={request.param}", "-o", str(image),
+         *map(str, SOURCES)],
         capture_output=True, text=True, timeout=120)
     assert compiled.returncode == 0, compiled.stderr
 

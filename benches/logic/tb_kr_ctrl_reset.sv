@@ -1,30 +1,37 @@
 // kr_ctrl outputs after reset with unknown and toggling inputs
 `timescale 1ns / 1ps
 
-module tb_kr_ctrl_reset;
+module tb_kr_ctrl_reset #(
+    parameter int CHANNELS = 1
+);
 
   localparam int SETTLE_CLOCKS = 16;
+  localparam int OUTPUT_BITS = 2 + 17 * CHANNELS;
 
-  logic       clock = 1'b0;
-  logic       clock_unknown = 1'b1;
-  logic       clk;
-  logic       rst_n = 1'b0;
-  logic       start = 1'bx;
-  logic       lit = 1'bx;
-  logic [2:0] gain = 3'bxxx;
-  logic       cmp = 1'bx;
-  logic       ramp_rst;
-  logic [7:0] sel;
-  logic [7:0] code_dark;
-  logic [7:0] code_lit;
-  logic       done;
+  logic                     clock = 1'b0;
+  logic                     clock_unknown = 1'b1;
+  logic                     clk;
+  logic                     rst_n = 1'b0;
+  logic                     start = 1'bx;
+  logic                     lit = 1'bx;
+  logic [2:0]               gain = 3'bxxx;
+  logic [CHANNELS-1:0]      cmp = 'x;
+  logic                     ramp_rst;
+  logic [7:0]               sel;
+  logic [CHANNELS-1:0][7:0] code_dark;
+  logic [CHANNELS-1:0][7:0] code_lit;
+  logic [CHANNELS-1:0]      latched;
+  logic                     done;
+
+  // Comparators that rise in mid-count
+  localparam int RISING = CHANNELS > 2 ? CHANNELS - 2 : 1;
 
   int         unknown = 0;
   int         sampled = 0;
   int         seed = 7;
   int         dwell_clocks;
 
-  kr_ctrl dut (.*);
+  kr_ctrl #(.CHANNELS(CHANNELS)) dut (.*);
 
   always #50 clock = ~clock;
   assign clk = clock_unknown ? 1'bx : clock;
@@ -39,13 +46,18 @@ module tb_kr_ctrl_reset;
 
   // Unknown and undriven output bits
   task automatic sample(input bit all_outputs);
-    logic [25:0] outputs;
-    outputs = {ramp_rst, sel, code_dark, code_lit, done};
-    for (int index = 0; index < 26; index++) begin
-      // sel follows gain, which is unknown while rst_n is low
-      if (!all_outputs && index >= 17 && index <= 24) continue;
+    logic [OUTPUT_BITS-1:0] outputs;
+    outputs = {ramp_rst, code_dark, code_lit, latched, done};
+    for (int index = 0; index < OUTPUT_BITS; index++) begin
       sampled++;
       if ($isunknown(outputs[index])) unknown++;
+    end
+
+    // sel follows gain, which is unknown while rst_n is low
+    if (!all_outputs) return;
+    for (int index = 0; index < 8; index++) begin
+      sampled++;
+      if ($isunknown(sel[index])) unknown++;
     end
   endtask
 
@@ -55,14 +67,14 @@ module tb_kr_ctrl_reset;
     start = 1'bx;
     lit = 1'bx;
     gain = 3'bxxx;
-    cmp = 1'bx;
+    cmp = 'x;
     repeat (clocks) @(negedge clock);
     repeat (clocks * 4) begin
       #25;
       start = random_bit();
       lit = random_bit();
       gain = {random_bit(), random_bit(), random_bit()};
-      cmp = random_bit();
+      for (int channel = 0; channel < CHANNELS; channel++) cmp[channel] = random_bit();
     end
     @(negedge clock);
     repeat (4) begin
@@ -71,12 +83,14 @@ module tb_kr_ctrl_reset;
     end
   endtask
 
+  // In a column the last comparator is high from the release on and the one before it never fires
   task automatic release_reset();
     rst_n = 1'b1;
     start = 1'b0;
     lit = 1'b0;
     gain = 3'd7;
-    cmp = 1'b0;
+    cmp = '0;
+    if (CHANNELS > 1) cmp[CHANNELS-1] = 1'b1;
     repeat (SETTLE_CLOCKS) begin
       sample(1'b1);
       @(negedge clock);
@@ -86,6 +100,7 @@ module tb_kr_ctrl_reset;
   initial begin
     void'($urandom(seed));
     dwell_clocks = dut.DWELL_CLOCKS;
+    $display("channels = %0d", CHANNELS);
 
     // Power-up with the clock unknown too
     repeat (3) @(negedge clock);
@@ -93,14 +108,16 @@ module tb_kr_ctrl_reset;
     hold_reset(6);
     release_reset();
 
-    // A lit conversion with the comparator rising in mid-count
+    // A lit conversion with the comparators rising in mid-count, one clock apart in a column
     lit = 1'b1;
     start = 1'b1;
     @(negedge clock);
     start = 1'b0;
     for (int clocks = 0; clocks < dwell_clocks + 262; clocks++) begin
-      if (clocks == dwell_clocks + 100) cmp = 1'b1;
-      if (clocks == dwell_clocks + 257) cmp = 1'b0;
+      for (int channel = 0; channel < RISING; channel++) begin
+        if (clocks == dwell_clocks + 100 + channel) cmp[channel] = 1'b1;
+        if (clocks == dwell_clocks + 257) cmp[channel] = 1'b0;
+      end
       sample(1'b1);
       @(negedge clock);
     end

@@ -1,19 +1,22 @@
-// Code edges, comparator cases and reset dwell of kr_ctrl
+// Code edges, comparator cases and reset dwell of kr_ctrl, with every channel of a column on one comparator
 `timescale 1ns / 1ps
 
-module tb_kr_ctrl_r4;
+module tb_kr_ctrl_r4 #(
+    parameter int CHANNELS = 1
+);
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       start = 1'b0;
-  logic       lit = 1'b0;
-  logic [2:0] gain = 3'd7;
-  logic       cmp = 1'b0;
-  logic       ramp_rst;
-  logic [7:0] sel;
-  logic [7:0] code_dark;
-  logic [7:0] code_lit;
-  logic       done;
+  logic                     clk = 1'b0;
+  logic                     rst_n = 1'b0;
+  logic                     start = 1'b0;
+  logic                     lit = 1'b0;
+  logic [2:0]               gain = 3'd7;
+  logic                     cmp = 1'b0;
+  logic                     ramp_rst;
+  logic [7:0]               sel;
+  logic [CHANNELS-1:0][7:0] code_dark;
+  logic [CHANNELS-1:0][7:0] code_lit;
+  logic [CHANNELS-1:0]      latched;
+  logic                     done;
 
   typedef enum {
     NEVER,
@@ -36,7 +39,20 @@ module tb_kr_ctrl_r4;
   int done_width_errors = 0;
   int dwell_clocks;
 
-  kr_ctrl dut (.*);
+  kr_ctrl #(.CHANNELS(CHANNELS)) dut (
+      .clk,
+      .rst_n,
+      .start,
+      .lit,
+      .gain,
+      .cmp({CHANNELS{cmp}}),
+      .ramp_rst,
+      .sel,
+      .code_dark,
+      .code_lit,
+      .latched,
+      .done
+  );
 
   always #50 clk = ~clk;
 
@@ -73,16 +89,18 @@ module tb_kr_ctrl_r4;
   // a lit conversion's done has just ended, the dwell plus 259.
   task automatic convert(input string name, input logic lit_value, input cmp_mode_t mode, input int at,
                          input int expected, input abort_t abort = NO_ABORT, input int abort_at = 0);
-    int         clocks;
-    int         count_index;
-    int         count_clocks;
-    int         dones;
-    int         length;
-    int         held;
-    logic [7:0] other_before;
-    logic [7:0] code;
-    logic [7:0] other_after;
-    bit         ok;
+    int                       clocks;
+    int                       count_index;
+    int                       count_clocks;
+    int                       dones;
+    int                       length;
+    int                       held;
+    logic [CHANNELS-1:0][7:0] other_before;
+    logic [CHANNELS-1:0][7:0] codes;
+    logic [CHANNELS-1:0][7:0] other_after;
+    logic [7:0]               code;
+    string                    detail;
+    bit                       ok;
 
     cmp   = (mode == HIGH);
     lit   = lit_value;
@@ -134,14 +152,16 @@ module tb_kr_ctrl_r4;
       clocks++;
     end
 
-    code = lit_value ? code_lit : code_dark;
+    codes = lit_value ? code_lit : code_dark;
+    code = codes[0];
     other_after = lit_value ? code_dark : code_lit;
-    ok = (code === 8'(expected)) && (held == dwell_clocks) && (last_dwell >= dwell_clocks) &&
+    ok = (codes === {CHANNELS{8'(expected)}}) && (held == dwell_clocks) && (last_dwell >= dwell_clocks) &&
          (count_clocks == 256) && (dones == (lit_value ? 1 : 0)) &&
          (!lit_value || length == dwell_clocks + 259) && (other_after === other_before);
-    report(name, ok, $sformatf(
-           "code %0d, expected %0d, dwell %0d clocks, count %0d clocks, length %0d clocks, done %0d",
-           code, expected, held, count_clocks, length, dones));
+    detail = $sformatf("code %0d, expected %0d, dwell %0d clocks, count %0d clocks, length %0d clocks, done %0d",
+                       code, expected, held, count_clocks, length, dones);
+    if (codes !== {CHANNELS{code}}) detail = {detail, $sformatf(", channels disagree (%0h)", codes)};
+    report(name, ok, detail);
     cmp = 1'b0;
   endtask
 
@@ -154,10 +174,10 @@ module tb_kr_ctrl_r4;
     // Reset values
     rst_n = 1'b0;
     idle(3);
-    ok = (ramp_rst === 1'b1) && (code_dark === 8'd0) && (code_lit === 8'd0) && (done === 1'b0) &&
+    ok = (ramp_rst === 1'b1) && (code_dark === '0) && (code_lit === '0) && (latched === '0) && (done === 1'b0) &&
          (sel === 8'h80);
-    report("reset_outputs", ok, $sformatf("ramp_rst %b, code_dark %0d, code_lit %0d, done %b, sel %b",
-                                          ramp_rst, code_dark, code_lit, done, sel));
+    report("reset_outputs", ok, $sformatf("ramp_rst %b, code_dark %0h, code_lit %0h, latched %b, done %b, sel %b",
+                                          ramp_rst, code_dark, code_lit, latched, done, sel));
     rst_n = 1'b1;
     idle(4);
 

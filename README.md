@@ -21,7 +21,7 @@ kilnread is a hard-macro readout channel in SKY130 for one pixel of a sub-terahe
 | Channel model and its block fits | kilnread/model.py, kilnread/fit.py | | signoff/kilnread.toml (model) |
 | Logic testbench and channel stand-in | benches/logic/ | | |
 
-The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst and sel into them. kr_ctrl closes the loop in the benches through ngspice's d_cosim with Icarus, so the architecture's logic pins (clk, rst_n, start, lit, gain, code_dark, code_lit, done) are those of the co-simulated module. Its reset dwell is one parameter, 224 clocks, sized on aout's recovery after a full-scale ramp reset. Every conversion bench starts from the settled operating point, where the ramp is already in reset and aout has settled, so those benches run kr_ctrl from a second co-simulation image with a dwell of 16 clocks (build/rtl/kr_ctrl_cosim_short_dwell.vvp). The product's 224 clocks stay in kr_ctrl: the logic bench holds them, and `make backtoback`, which converts right after a full-scale reset, runs the product image.
+The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst and sel into them. kr_ctrl closes the loop in the benches through ngspice's d_cosim with Icarus, so the architecture's logic pins (clk, rst_n, start, lit, gain, code_dark, code_lit, done) are those of the co-simulated module. Its reset dwell is one parameter, 224 clocks, sized on aout's recovery after a full-scale ramp reset. Every conversion bench starts from the settled operating point, where the ramp is already in reset and aout has settled, so those benches run kr_ctrl from a second co-simulation image with a dwell of 16 clocks (build/rtl/kr_ctrl_cosim_short_dwell.vvp). `make rtl` also builds both images for a column of four channels (kr_ctrl_cosim_c4.vvp and kr_ctrl_cosim_short_dwell_c4.vvp), whose pin order the top of rtl/kr_ctrl_cosim.sv gives. The product's 224 clocks stay in kr_ctrl: the logic bench holds them, and `make backtoback`, which converts right after a full-scale reset, runs the product image.
 
 Every analog leaf is drawn by its own short klayout.db script under layout/, from the device sizes in its netlist, on the device and placement functions of layout/devices.py. Matched devices share one array: the preamp halves in common centroid, the OTA's and the comparator's input pairs interdigitated, the ramp's base, trim and replica cells on one centroid, the trim DAC's bits in common centroid, the gain network's two strings interdigitated segment by segment with end dummies, and the bias units and diode strings in one array. Each leaf's configuration checks DRC (KLayout and Magic), LVS and its own row on the extraction, and signoff/kilnread.toml simulates every leaf's extraction in every bench, with the wires between leaves as loads in the decks, each valued from benches/wireloads.spice. `make wireloads` (layout/wireloads.py) writes that file from the macro's flat extraction: the capacitance of each net between leaves less each drawn leaf's own capacitance on its ports (the decks simulate the kit buffers from their schematics, so the buffers' own wiring stays in the load).
 
@@ -31,7 +31,7 @@ layout/kilnread.py draws the macro from the drawn leaves and the kit buffers. Tw
 
 ![The kilnread macro: kr_trimdac, kr_core and kr_gainnet below the channel, kr_ramp, kr_comp and kr_bias above it, the kit buffers at the upper right](doc/macro_layout.png)
 
-The model (kilnread/model.py) maps detector voltage to code with the circuit's own terms: preamp and network gain at each setting, the trim DAC's bit weights, the ramp's slope, bow and pedestal against rtrim, and the comparator's offset and delay, which move with its input level. The model bench fits it at each corner from block decks of its own (no deck includes the analog top), trims it with the same procedure as the transistors, and compares a mid-scale lit conversion with one transistor conversion. The logic bench runs kr_ctrl in Icarus around a stand-in of the channel that fires the comparator where the model puts the crossing, and the flow bench runs the kit's stock OpenROAD flow on kr_ctrl at 10 MHz with slow and fast Liberty and a 5% derate. kr_ctrl expects rst_n to be released synchronously to clk, as the flow's constraints assume.
+The model (kilnread/model.py) maps detector voltage to code with the circuit's own terms: preamp and network gain at each setting, the trim DAC's bit weights, the ramp's slope, bow and pedestal against rtrim, and the comparator's offset and delay, which move with its input level. The model bench fits it at each corner from block decks of its own (no deck includes the analog top), trims it with the same procedure as the transistors, and compares a mid-scale lit conversion with one transistor conversion. The logic bench runs kr_ctrl in Icarus around a stand-in of the channel that fires the comparator where the model puts the crossing, and the flow bench runs the kit's stock OpenROAD flow on kr_ctrl at 10 MHz with slow and fast Liberty and a 5% derate. kr_ctrl takes a parameter CHANNELS for a column of channels on one ramp, each with its own synchroniser, code pair and latched flag. The logic bench and its reset test run the single channel and then a column of four, which repeats every single-channel case on all four channels and adds crossings on one clock, in all 24 orders, and with one comparator high or never firing; its figures add both runs. The flow bench keeps the single channel, and `make flow-column` runs the same flow on the column and writes records/flow_column.md. kr_ctrl expects rst_n to be released synchronously to clk, as the flow's constraints assume.
 
 doc/datasheet.md holds the table of every row at every corner of the last whole sign-off run, with its plots, and `make datasheet` writes it from that run.
 
