@@ -29,8 +29,8 @@ export SLOW_LIB_FILES = $(kilnread_lib)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(kilnread_lib)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-# The single channel fills about half of its core. A column of four has about 1.7 times its cells, so
-# it gets a larger die at about the same density.
+# The single channel fills about half of its core. A column of four has about twice its cells (621
+# against 321 in make flow-column), so it gets a larger die at about the same density.
 ifeq ($(KILNREAD_CHANNELS),1)
 export DIE_AREA = 0 0 90 90
 export CORE_AREA = 5 5 85 85
