@@ -125,13 +125,19 @@ def _figures(path):
     return full_scale_from_waveform(time, ramp, release_time)
 
 
+# What ngspice prints when it falls back to a transient for the operating point
+OP_FALLBACK = "Transient op started"
+
+
 class RampSession:
     """The ramp deck loaded once in one ngspice process; each code alters the trim bits' sources and runs
-    the transient again. The ramp deck's load took about as long as its transient."""
+    the transient again. The ramp deck's load took about as long as its transient. Another deck with the
+    same trim sources and saved nodes (the column's) can take the single channel's place."""
 
-    def __init__(self, workdir, header, netlist, rtrim=8):
+    def __init__(self, workdir, header, netlist, rtrim=8, deck=None):
         self.workdir = Path(workdir)
-        self.session = spice.Session(ramp_deck(header, netlist, rtrim), workdir, "ramp_session")
+        deck = deck or ramp_deck(header, netlist, rtrim)
+        self.session = spice.Session(deck, workdir, "ramp_session")
         found, _ = self.session.command(["let supply = @vdd[dc]", "print supply",
                                          "save v(ramp) v(ramp_rst) v(level)"], ["supply"])
         self.supply = found["supply"]
@@ -144,9 +150,17 @@ class RampSession:
             lines = [f"alter vtrim{k} = {self.supply if rtrim >> k & 1 else 0:g}" for k in range(RTRIM_BITS)]
             lines += [f"tran {STEP} {STOP} 0 {MAX_STEP}", f"wrdata {data} v(ramp) v(ramp_rst) v(level)",
                       "destroy all"]
-            self.session.command(lines)
+            _, text = self.session.command(lines)
+            # The fallback can stop short of the settled bias, so its ramp is not trusted.
+            if OP_FALLBACK in text:
+                raise SimulationError(f"no operating point at rtrim {rtrim}, only the transient fallback")
             self.results[rtrim] = _figures(self.workdir / data)
         return self.results[rtrim]
+
+    def alter(self, lines):
+        """Sends alter lines for the deck's other elements; every code is simulated again afterwards."""
+        self.session.command(lines)
+        self.results.clear()
 
     def take_cpu(self):
         """CPU seconds of the process since the last take."""

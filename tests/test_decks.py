@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from kilnread import comparator, conversion, fit, ramp, spice
+from kilnread import column_ramp, comparator, conversion, fit, ramp, spice
 
 LEAVES = ("kr_bias", "kr_core", "kr_trimdac", "kr_gainnet", "kr_ramp", "kr_comp",
           "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2")
@@ -62,6 +62,7 @@ def writers(inputs, tmp_path, monkeypatch):
     yield "power", conversion.conversion_deck(header, netlist, supply_power=True)
     yield "static channel", captured(monkeypatch, lambda: conversion.static_point(tmp_path, header, netlist))[0]
     yield "ramp", ramp.ramp_deck(header, netlist, 8)
+    yield "column ramp", column_ramp.column_deck(header, netlist, 8)
     yield "comparator ramp", captured(monkeypatch, lambda: comparator.comparator_crossing(tmp_path, header, netlist, 0.3))[0]
     yield "comparator servo", comparator.servo_deck(header, netlist, 0.3)
     point = fit.amplifier_points()[0]
@@ -78,7 +79,7 @@ def test_no_generated_deck_defines_a_subcircuit_twice(inputs, tmp_path, monkeypa
         names = definitions(deck, tmp_path)
         assert all(names.count(cell) == 1 for cell in LEAVES), label
         seen += 1
-    assert seen == 10
+    assert seen == 11
 
 
 def expanded(deck, folder):

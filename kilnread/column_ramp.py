@@ -1,0 +1,233 @@
+"""Full scale of a column's shared ramp, its rtrim search, and the column size at which the trim runs out."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+from .ramp import (CLOCK, COUNTS, EDGE, RELEASE, RTRIM_BITS, STOP, TARGET_V, RampSession, falling_crossing,
+                   read_waveforms, trim_full_scale)
+from .spice import SimulationError
+
+CHANNELS = 4
+# Column wire on the ramp, 0.1 fF/um along one 455 um pixel pitch a channel, lumped on the ramp. It takes
+# the place of the single channel's ramp wire estimate (wire_ramp).
+WIRE_PER_CHANNEL = 45.5e-15
+# Known capacitance added to the one-channel deck, which puts the fitted loads in farads
+WIRE_STEP = 136.5e-15
+# Start-up transient whose last point starts every operating point. At ss_cold, kr_irefs and five kr_bias
+# had settled to 0.02% of 1 uA within 90 us of a 10 us supply ramp (transient, schematic).
+SETTLE = 100e-6
+
+DECK = """kr_ramp full scale in a column of {channels}, rtrim {code}
+.include "{header}"
+.include "{netlist}"
+.include "{wire_loads}"
+
+vdd vdda 0 {{vdd}}
+iref 0 iref 1u
+xirefs vdda 0 iref iramp ich0 ich1 ich2 ich3 kr_irefs
+
+* The ramp's own bias
+xbias vdda 0 iramp level vbp vbpc vbn vbnc kr_bias
+{bias_wires}
+
+* The channels' biases, so that every copy works into its own load
+{channel_biases}
+
+{nodesets}
+
+* ramp_rst through a kit buffer
+vrst rst_src 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
+xbuf rst_src 0 0 vdda vdda ramp_rst sky130_fd_sc_hd__buf_2
+
+{trim_sources}
+xramp vdda 0 level ramp ramp_rst rtrim0 rtrim1 rtrim2 rtrim3 vbn vbnc kr_ramp
+
+* Every channel's comparator on the ramp's bias lines, the other input above the ramp's range as aout
+* is before a crossing, and the column wire
+vinn inn 0 {{vdd}}
+{comparators}
+ccolumn ramp 0 {wire:g}
+cw_rst_a ramp_rst 0 {{wire_rst_a}}
+
+.option klu
+.end
+"""
+
+
+def column_deck(header, netlist, rtrim, channels=CHANNELS, release=RELEASE, start=None):
+    """The column's ramp deck at one code, with channels comparators and their wire.
+
+    start ({node: volts}) becomes the nodesets of the operating point.
+    """
+    bits = [(rtrim >> k) & 1 for k in range(RTRIM_BITS)]
+    trim_sources = "\n".join(f"vtrim{k} rtrim{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(bits))
+    channel_biases = "\n".join(f"xbch{k} vdda 0 ich{k} lch{k} vbpch{k} vbpcch{k} vbnch{k} vbncch{k} kr_bias"
+                               for k in range(CHANNELS))
+    nodesets = ""
+    if start:
+        # Gmin and source stepping failed at ss_cold with kr_irefs' copies, not ideal sources, on the
+        # biases, and hints on the bias lines alone did not hold once the ramp and comparators were added.
+        nodesets = "* Start of the operating point, the last point of a start-up transient\n"
+        nodesets += "\n".join(f".nodeset v({node})={volts:.9g}" for node, volts in sorted(start.items()))
+    comparators = "\n".join(f"xcomp{k} vdda 0 ramp inn cmp{k} vbp vbpc vbn vbnc kr_comp" for k in range(channels))
+    return DECK.format(channels=channels, code=rtrim, header=header, netlist=netlist,
+                       wire_loads=spice.WIRE_LOADS, bias_wires=spice.BIAS_WIRES, channel_biases=channel_biases,
+                       nodesets=nodesets, release=release, release_end=release + EDGE,
+                       trim_sources=trim_sources, comparators=comparators, wire=channels * WIRE_PER_CHANNEL)
+
+
+def settled_point(folder, header, netlist):
+    """{node: volts} of the four-channel deck at the end of a start-up from 0 V with the ramp in reset, and
+    the CPU seconds it took. A start-up that does not settle is caught by the operating points that
+    start from it, which must then converge without the transient fallback."""
+    deck = column_deck(header, netlist, 1 << (RTRIM_BITS - 1), release=2 * SETTLE).replace("\n.end\n", "\n")
+    deck += "\n".join([".control", "set num_threads=1", "set filetype=ascii",
+                       f"tran {SETTLE / 200:g} {SETTLE:g} {0.99 * SETTLE:g} {SETTLE / 100:g} uic", "write settle.raw",
+                       "echo deck_done", ".endc", ".end", ""])
+    _, cpu = spice.run(deck, folder, "settle")
+    return last_point(Path(folder) / "settle.raw"), cpu
+
+
+def last_point(path):
+    """{node: volts} of every node voltage at the last point of an ASCII rawfile."""
+    text = Path(path).read_text()
+    head, _, values = text.partition("Values:")
+    variables = re.findall(r"(?m)^\s*(\d+)\s+(\S+)\s+(\S+)\s*$", head.partition("Variables:")[2])
+    numbers = values.split()
+    width = len(variables) + 1
+    if not variables or len(numbers) < width or len(numbers) % width:
+        raise SimulationError(f"{path} holds no whole point")
+    point = {}
+    for (_, name, kind), value in zip(variables, numbers[-width + 1:]):
+        node = re.sub(r"^v\((.*)\)$", r"\1", name.lower())
+        if kind == "voltage" and "#" not in node and node != "time":
+            point[node] = float(value)
+    return point
+
+
+class ColumnRamp(RampSession):
+    """The column's ramp deck held in one ngspice process; full_scale(rtrim) as for the single channel, and
+    linear[rtrim], the rise over the first half of the count doubled, which the capacitance fit reads."""
+
+    def __init__(self, workdir, header, netlist, start, channels=CHANNELS, rtrim=8):
+        # the start's nodes of comparators that this deck lacks
+        absent = tuple(f"{prefix}{k}" for k in range(channels, CHANNELS) for prefix in ("xcomp", "cmp"))
+        start = {node: volts for node, volts in start.items() if not node.startswith(absent)}
+        deck = column_deck(header, netlist, rtrim, channels, start=start)
+        super().__init__(workdir, header, netlist, rtrim, deck=deck)
+        self.channels = channels
+        self.linear = {}
+
+    def full_scale(self, rtrim):
+        fresh = rtrim not in self.results
+        result = super().full_scale(rtrim)
+        if fresh:
+            self.linear[rtrim] = linear_full_scale(self.workdir / f"ramp_rtrim{rtrim}.txt")
+        return result
+
+    def set_wire(self, farads):
+        """Column wire in farads; every code is simulated again afterwards."""
+        self.alter([f"alter ccolumn = {farads:g}"])
+        self.linear.clear()
+
+
+def linear_full_scale(path):
+    """Twice the rise over counts 0 to 128 of one wrdata file of the deck.
+
+    Near the top of the supply the ramp's source slows, so the whole count's rise at rtrim 15 (1.38 V at
+    tt) is no longer inversely proportional to the load; the first half stays below 1 V at every code.
+    """
+    time, (ramp, reset, _) = read_waveforms(path, 3, STOP)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0") or 0)
+    release = falling_crossing(time, reset, (vdd if vdd > 0 else float(reset[0])) / 2)
+    half = COUNTS // 2
+    rise = np.interp(release + half * CLOCK, time, ramp) - np.interp(release, time, ramp)
+    return float(rise * COUNTS / half)
+
+
+def column_size_range(column, single, single_stepped, compression):
+    """The column sizes that still trim to the target, from the ramp capacitance fitted as C0 + N c.
+
+    column and single map rtrim 0 and 15 to the linear full scales of the four-channel deck and of the
+    one-channel deck; single_stepped is the one-channel figure at rtrim 15 with WIRE_STEP added, and
+    compression the trimmed full scale over its linear figure. Returns (C0, c, n_min, n_max) in farads
+    and channels. Below n_min the ramp is too fast even at rtrim 0, above n_max too slow even at
+    rtrim 15; an n_min under 1 means that no column is too fast.
+    """
+    top = (1 << RTRIM_BITS) - 1
+
+    # One channel's total capacitance from the known step at the same current
+    single_total = WIRE_STEP / (single[top] / single_stepped - 1)
+    ratios = [single[code] / column[code] for code in (0, top)]
+    column_total = single_total * sum(ratios) / len(ratios)
+    per_channel = (column_total - single_total) / (CHANNELS - 1)
+    base = single_total - per_channel
+
+    def size(linear_at_four):
+        # channels at which this code's full scale meets the target
+        return (linear_at_four * compression / TARGET_V * column_total - base) / per_channel
+
+    return base, per_channel, size(column[0]), size(column[top])
+
+
+def main():
+    header, netlist, folder = spice.environment()
+    top = (1 << RTRIM_BITS) - 1
+    middle = 1 << (RTRIM_BITS - 1)
+
+    start, settle_cpu = settled_point(folder / "settle", header, netlist)
+
+    # Column trim
+    column = ColumnRamp(folder / "column", header, netlist, start)
+
+    def measure(code):
+        return column.full_scale(code)[0]
+
+    code, full_scale, reached = trim_full_scale(measure)
+    for end in (0, middle, top):
+        measure(end)
+    trim_cpu = column.take_cpu()
+    fs = {end: column.results[end][0] for end in (0, middle, top)}
+    bow = column.results[code][1]
+    compression = full_scale / column.linear[code]
+
+    # One comparator and its wire, then a known step of wire
+    single = ColumnRamp(folder / "single", header, netlist, start, channels=1)
+    single_fs = {end: single.full_scale(end)[0] for end in (0, top)}
+    single_linear = dict(single.linear)
+    single.set_wire(WIRE_PER_CHANNEL + WIRE_STEP)
+    single.full_scale(top)
+    stepped = single.linear[top]
+    base, per_channel, n_min, n_max = column_size_range(column.linear, single_linear, stepped, compression)
+    estimate_cpu = single.take_cpu() + single.close() + column.close()
+
+    print(f"fs_v = {full_scale:.5f}")
+    print(f"rtrim_code = {code}")
+    print(f"rtrim_in_range = {int(reached)}")
+    print(f"fs_rtrim0_v = {fs[0]:.5f}")
+    print(f"fs_rtrim8_v = {fs[middle]:.5f}")
+    print(f"fs_rtrim15_v = {fs[top]:.5f}")
+    print(f"trim_step_pct = {100 * (fs[top] - fs[0]) / top / fs[middle]:.4f}")
+    print(f"range_down_pct = {100 * (1 - fs[0] / fs[middle]):.3f}")
+    print(f"range_up_pct = {100 * (fs[top] / fs[middle] - 1):.3f}")
+    print(f"bow = {bow:.5f}")
+    print(f"compression = {compression:.5f}")
+    print(f"single_fs_rtrim0_v = {single_fs[0]:.5f}")
+    print(f"single_fs_rtrim15_v = {single_fs[top]:.5f}")
+    print(f"base_load_ff = {base * 1e15:.1f}")
+    print(f"channel_load_ff = {per_channel * 1e15:.2f}")
+    print(f"n_min = {n_min:.2f}")
+    print(f"n_max = {n_max:.2f}")
+    print(f"settle_cpu_s = {settle_cpu:.1f}")
+    print(f"trim_cpu_s = {trim_cpu:.1f}")
+    print(f"estimate_cpu_s = {estimate_cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
