@@ -1,4 +1,4 @@
-* kr_ramp: trimmed current ramp on 4 pF from the level
+* kr_ramp: trimmed current ramp on 3.6 pF from the level
 
 .subckt kr_ramp vdda vss level ramp ramp_rst rtrim0 rtrim1 rtrim2 rtrim3 vbn vbnc
 
@@ -38,7 +38,7 @@ xmn_bc  vbrc vbnc nb1  vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4
 * Weak-inversion current is far from proportional to W below about 10 um, so the replica diode is
 * built from the source cell itself. The resistor drop puts the cascode gate about 0.18 V below the
 * diode, which leaves every source cell 0.14 V of VSD at typical and 0.15 V at ss_hot (5 U_T).
-xmp_d   nd1  vbr  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=52 mult=52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 52 unit cells: 172 nA in the 60 nominal cells at typical, which puts rtrim 8 at 0.98 V on the extracted ramp and 1.05 V on this schematic, centring the trim between ss_hot and ff_cold (ramp bench)
+xmp_d   nd1  vbr  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=52 mult=52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 52 unit cells: 172 nA in the 60 nominal cells at typical and rtrim 8 (operating point, schematic)
 xmp_dc  vbr  vbrc nd1  vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=13 mult=13 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one cascode unit to four cells, as in the output cascode
 xr_b1  vbr  nr1  vss sky130_fd_pr__res_high_po w=0.35 l=45 $ 26 segments, 1.2 Mohm: 0.18 V at 148 nA
 xr_b2  nr1  nr2  vss sky130_fd_pr__res_high_po w=0.35 l=45
@@ -181,17 +181,20 @@ xmsdp dump rst_b    casc vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xmdl dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 172 nA at 0.29 to 0.36 V
 
 * Reset
-xmrst ramp ramp_rst level vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 20 kohm: 80 ns into 4 pF, low peak into the level
+xmrst ramp ramp_rst level vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 20 kohm: 70 ns into 3.6 pF, low peak into the level
 xmrip rst_b ramp_rst vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ inverter, balanced edges
 xmrin rst_b ramp_rst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Ramp capacitor
 * The bottom plate goes to vss: a capacitor to the level would pull the ramp current through the
-* level's 30 kohm during the count and shift the level by several millivolts. The extraction adds
-* about 0.19 pF from the plates' metal 4 to vss, which the replica's ratio allows for.
-xc1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ four 1 pF squares, 4 pF
-xc2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* level's 30 kohm during the count and shift the level by several millivolts.
+* The capacitor is sized for a column of four, whose comparators and wire add about 94 fF a channel,
+* so that the column's trim sits mid-range: rtrim 11 at ss_hot and ss_cold, 7 at tt and 4 at ff_cold,
+* where the single channel trims at 9, 8, 5 and 2 (column ramp and ramp benches, every leaf extracted,
+* kr_irefs as a schematic). The extraction adds about 0.18 pF from the plates' metal 4 to vss.
+xc1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1 $ four 0.89 pF squares, 3.6 pF
+xc2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
+xc3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
+xc4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
 
 .ends kr_ramp

@@ -53,7 +53,7 @@ RIGHT = [
     ]},
 ]
 
-# The four 1 pF plates in a square over the switches
+# The four 0.89 pF plates in a square over the switches
 CAPACITOR = {"pattern": "xc*", "side": "right", "across": 2}
 
 
