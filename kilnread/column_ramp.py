@@ -2,7 +2,6 @@
 
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -175,59 +174,19 @@ def column_size_range(column, single, single_stepped, compression):
     return base, per_channel, size(column[0]), size(column[top])
 
 
-def main():
-    header, netlist, folder = spice.environment()
+def size_estimate(folder, header, netlist, start, column, code):
+    """(C0, c, n_min, n_max) of column_size_range, from the column's ramp (a ColumnRamp at its trimmed
+    code, whose codes 0 and 15 are simulated here) and a one-channel deck with a known step of wire, and
+    the CPU seconds of that deck."""
     top = (1 << RTRIM_BITS) - 1
-    middle = 1 << (RTRIM_BITS - 1)
-
-    start, settle_cpu = settled_point(folder / "settle", header, netlist)
-
-    # Column trim
-    column = ColumnRamp(folder / "column", header, netlist, start)
-
-    def measure(code):
-        return column.full_scale(code)[0]
-
-    code, full_scale, reached = trim_full_scale(measure)
-    for end in (0, middle, top):
-        measure(end)
-    trim_cpu = column.take_cpu()
-    fs = {end: column.results[end][0] for end in (0, middle, top)}
-    bow = column.results[code][1]
-    compression = full_scale / column.linear[code]
-
-    # One comparator and its wire, then a known step of wire
-    single = ColumnRamp(folder / "single", header, netlist, start, channels=1)
-    single_fs = {end: single.full_scale(end)[0] for end in (0, top)}
+    for end in (0, top):
+        column.full_scale(end)
+    compression = column.results[code][0] / column.linear[code]
+    single = ColumnRamp(Path(folder) / "single", header, netlist, start, channels=1)
+    for end in (0, top):
+        single.full_scale(end)
     single_linear = dict(single.linear)
     single.set_wire(WIRE_PER_CHANNEL + WIRE_STEP)
     single.full_scale(top)
-    stepped = single.linear[top]
-    base, per_channel, n_min, n_max = column_size_range(column.linear, single_linear, stepped, compression)
-    estimate_cpu = single.take_cpu() + single.close() + column.close()
-
-    print(f"fs_v = {full_scale:.5f}")
-    print(f"rtrim_code = {code}")
-    print(f"rtrim_in_range = {int(reached)}")
-    print(f"fs_rtrim0_v = {fs[0]:.5f}")
-    print(f"fs_rtrim8_v = {fs[middle]:.5f}")
-    print(f"fs_rtrim15_v = {fs[top]:.5f}")
-    print(f"trim_step_pct = {100 * (fs[top] - fs[0]) / top / fs[middle]:.4f}")
-    print(f"range_down_pct = {100 * (1 - fs[0] / fs[middle]):.3f}")
-    print(f"range_up_pct = {100 * (fs[top] / fs[middle] - 1):.3f}")
-    print(f"bow = {bow:.5f}")
-    print(f"compression = {compression:.5f}")
-    print(f"single_fs_rtrim0_v = {single_fs[0]:.5f}")
-    print(f"single_fs_rtrim15_v = {single_fs[top]:.5f}")
-    print(f"base_load_ff = {base * 1e15:.1f}")
-    print(f"channel_load_ff = {per_channel * 1e15:.2f}")
-    print(f"n_min = {n_min:.2f}")
-    print(f"n_max = {n_max:.2f}")
-    print(f"settle_cpu_s = {settle_cpu:.1f}")
-    print(f"trim_cpu_s = {trim_cpu:.1f}")
-    print(f"estimate_cpu_s = {estimate_cpu:.1f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    found = column_size_range(column.linear, single_linear, single.linear[top], compression)
+    return found, single.take_cpu() + single.close()

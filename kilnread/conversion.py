@@ -49,9 +49,15 @@ SHORT_DWELL_IMAGE = "kr_ctrl_cosim_short_dwell.vvp"
 INPUTS = (["clk", "rst_n", "start", "lit", "gain0", "gain1", "gain2", "cmp", "further0", "further1"]
           + [f"lit_after{k}" for k in range(3)] + ["restart"] + [f"restart_count{k}" for k in range(8)])
 PIN_INPUTS = ["rst_n", "start", "lit", "gain0", "gain1", "gain2"]
-OUTPUTS = (["ramp_rst"] + [f"sel{k}" for k in range(8)] + [f"code_dark{k}" for k in range(8)]
-           + [f"code_lit{k}" for k in range(8)] + ["done", "latched", "latched_late", "ended", "finished",
-                                                   "last_latched_late"])
+def padded(outputs):
+    """The image's outputs with the low bits of the ports that they leave empty: kr_ctrl_cosim sends its
+    outputs in three ports of up to 32 bits, each at least one bit wide."""
+    return outputs + [f"pad{k}" for k in range(3 - min(3, (len(outputs) + 31) // 32))]
+
+
+OUTPUTS = padded(["ramp_rst"] + [f"sel{k}" for k in range(8)] + [f"code_dark{k}" for k in range(8)]
+                 + [f"code_lit{k}" for k in range(8)] + ["done", "latched", "latched_late", "ended", "finished",
+                                                         "last_latched_late"])
 
 REVERSAL = r"time reversal \(.*\) in Icarus Shim"
 LOG_FAULTS = re.compile(r"MIF-ERROR|interrupted due to error|mismatched XSPICE/co-simulator|already run|"

@@ -66,7 +66,7 @@ SETTLE_TIME = 80e-6
 LINEAR_SWING = 1.2
 
 
-def _read_point(path):
+def read_point(path):
     """{node: volts} of every channel node in a 'print all' listing."""
     point = {}
     for line in Path(path).read_text().splitlines():
@@ -121,6 +121,13 @@ def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0
     where it settled. A point that is still false raises."""
     check = _check(gain, vdet)
     base = _static_base(header, netlist, gain, otrim, rtrim, vdet, top, detector, guess)
+    point, cpu = solve(base, check, folder, name)
+    return _whole_point(point, Path(folder) / f"{name}.txt"), cpu
+
+
+def solve(base, check, folder, name):
+    """The operating point of a static deck (base, up to its analyses) that check judges, with the retries
+    that static_point describes: {node: volts} of every node under xdut, and the CPU seconds."""
     solve = [".control", "set num_threads=1", "let retries = 0", "op", *check,
              "if wild", "  let const.retries = 1", "  option gminsteps=100 srcsteps=300", "  op",
              *["  " + line for line in check], "end", "let false_point = wild", "print false_point",
@@ -142,12 +149,11 @@ def static_point(folder, header, netlist, *, gain=7, otrim=64, rtrim=8, vdet=0.0
         found, more = spice.run("\n".join(start + solve), folder, name, ["false_point"])
         cpu += more
         if found["false_point"]:
-            raise SimulationError(f"the static channel deck found no true operating point ({folder / name}.log)")
-    return _whole_point(Path(folder) / f"{name}.txt"), cpu
+            raise SimulationError(f"the static deck found no true operating point ({folder / name}.log)")
+    return read_point(Path(folder) / f"{name}.txt"), cpu
 
 
-def _whole_point(path):
-    point = _read_point(path)
+def _whole_point(point, path):
     if not {LEVEL, AOUT, RAMP} <= point.keys():
         raise SimulationError(f"{path} holds no level, aout or ramp")
     return point
@@ -190,7 +196,8 @@ class StaticSession:
             false = str(error)
         cpu = self.session.take_cpu()
         if not false:
-            return _whole_point(self.folder / f"{name}.txt"), cpu
+            path = self.folder / f"{name}.txt"
+            return _whole_point(read_point(path), path), cpu
         reason = false if isinstance(false, str) else "a false point"
         print(f"{name}: {reason} in {self.session.path.name}; solved in a process of its own", file=sys.stderr)
         point, more = static_point(self.folder, self.header, self.netlist, gain=gain, otrim=otrim, rtrim=rtrim,

@@ -15,12 +15,21 @@
 //             and then code_lit[k][0..7], 9+16C done, 10+16C..9+17C latched[0..C-1], 10+17C every
 //             channel latched three clocks ago, 11+17C ended, 12+17C finished, 13+17C last conversion
 //             latched three clocks ago
+// The Icarus shim of d_cosim passes 32 bits a port, so the outputs leave in three ports of at most 32 bits
+// (pins_out, pins_out_b, pins_out_c), which d_cosim lists one after another. A port that the channels do not
+// fill holds one bit, always low: two such bits follow the single channel's 31.
 module kr_ctrl_cosim #(
     parameter bit SHORT_DWELL = 1'b0,
-    parameter int CHANNELS = 1
+    parameter int CHANNELS = 1,
+    localparam int PINS = 14 + 17 * CHANNELS,
+    localparam int WIDTH_A = PINS < 32 ? PINS : 32,
+    localparam int WIDTH_B = PINS <= 32 ? 1 : PINS < 64 ? PINS - 32 : 32,
+    localparam int WIDTH_C = PINS <= 64 ? 1 : PINS - 64
 ) (
     input  logic [0:20+CHANNELS] pins_in,
-    output logic [0:13+17*CHANNELS] pins_out
+    output logic [0:WIDTH_A-1]   pins_out,
+    output logic [0:WIDTH_B-1]   pins_out_b,
+    output logic [0:WIDTH_C-1]   pins_out_c
 );
 
   localparam int FURTHER_PIN = 7 + CHANNELS;
@@ -29,6 +38,7 @@ module kr_ctrl_cosim #(
   localparam int DONE_PIN = 9 + 16 * CHANNELS;
   localparam int MARKER_PIN = DONE_PIN + 1 + CHANNELS;
 
+  logic [0:PINS-1]          pins;
   logic                     clk;
   logic                     rst_n;
   logic                     start;
@@ -102,12 +112,12 @@ module kr_ctrl_cosim #(
         .lit      (lit),
         .gain     ({pins_in[6], pins_in[5], pins_in[4]}),
         .cmp      (cmp),
-        .ramp_rst (pins_out[0]),
+        .ramp_rst (pins[0]),
         .sel      (sel),
         .code_dark(code_dark),
         .code_lit (code_lit),
         .latched  (written),
-        .done     (pins_out[DONE_PIN])
+        .done     (pins[DONE_PIN])
     );
   end else begin : g_ctrl
     kr_ctrl #(
@@ -119,12 +129,12 @@ module kr_ctrl_cosim #(
         .lit      (lit),
         .gain     ({pins_in[6], pins_in[5], pins_in[4]}),
         .cmp      (cmp),
-        .ramp_rst (pins_out[0]),
+        .ramp_rst (pins[0]),
         .sel      (sel),
         .code_dark(code_dark),
         .code_lit (code_lit),
         .latched  (written),
-        .done     (pins_out[DONE_PIN])
+        .done     (pins[DONE_PIN])
     );
   end
 
@@ -156,20 +166,33 @@ module kr_ctrl_cosim #(
     end
   end
 
-  assign pins_out[MARKER_PIN]   = latched_delay[2];
-  assign pins_out[MARKER_PIN+1] = ended;
-  assign pins_out[MARKER_PIN+2] = finished;
-  assign pins_out[MARKER_PIN+3] = latched_delay[2] && last;
+  assign pins[MARKER_PIN]   = latched_delay[2];
+  assign pins[MARKER_PIN+1] = ended;
+  assign pins[MARKER_PIN+2] = finished;
+  assign pins[MARKER_PIN+3] = latched_delay[2] && last;
 
   for (genvar i = 0; i < 8; i++) begin : g_bits
-    assign pins_out[1+i] = sel[i];
+    assign pins[1+i] = sel[i];
   end
   for (genvar k = 0; k < CHANNELS; k++) begin : g_channel
     for (genvar i = 0; i < 8; i++) begin : g_bits
-      assign pins_out[9+16*k+i]  = code_dark[k][i];
-      assign pins_out[17+16*k+i] = code_lit[k][i];
+      assign pins[9+16*k+i]  = code_dark[k][i];
+      assign pins[17+16*k+i] = code_lit[k][i];
     end
-    assign pins_out[DONE_PIN+1+k] = latched[k];
+    assign pins[DONE_PIN+1+k] = latched[k];
+  end
+
+  // Output ports
+  assign pins_out = pins[0:WIDTH_A-1];
+  if (PINS > 32) begin : g_out_b
+    assign pins_out_b = pins[32:31+WIDTH_B];
+  end else begin : g_pad_b
+    assign pins_out_b = '0;
+  end
+  if (PINS > 64) begin : g_out_c
+    assign pins_out_c = pins[64:63+WIDTH_C];
+  end else begin : g_pad_c
+    assign pins_out_c = '0;
   end
 
 endmodule

@@ -39,8 +39,10 @@ module tb_kr_ctrl_cosim_column;
       .SHORT_DWELL(1'b1),
       .CHANNELS   (C)
   ) wrapper (
-      .pins_in (pins_in),
-      .pins_out(pins_out)
+      .pins_in   (pins_in),
+      .pins_out  (pins_out[0:31]),
+      .pins_out_b(pins_out[32:63]),
+      .pins_out_c(pins_out[64:13+17*C])
   );
 
   // Crossing of each channel in each conversion: a count, NEVER or HIGH (already high at the start)

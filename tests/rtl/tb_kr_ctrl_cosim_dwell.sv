@@ -6,12 +6,15 @@ module tb_kr_ctrl_cosim_dwell;
   logic [0:21] pins_in;
   logic [0:30] short_out;
   logic [0:30] product_out;
+  logic [0:3]  pads;
   integer      clocks;
   integer      short_fall;
   integer      product_fall;
 
-  kr_ctrl_cosim #(.SHORT_DWELL(1'b1)) short_dwell (.pins_in(pins_in), .pins_out(short_out));
-  kr_ctrl_cosim product (.pins_in(pins_in), .pins_out(product_out));
+  kr_ctrl_cosim #(.SHORT_DWELL(1'b1)) short_dwell (
+      .pins_in(pins_in), .pins_out(short_out), .pins_out_b(pads[0]), .pins_out_c(pads[1])
+  );
+  kr_ctrl_cosim product (.pins_in(pins_in), .pins_out(product_out), .pins_out_b(pads[2]), .pins_out_c(pads[3]));
 
   // Gain 7, reset released, one start pulse over the rising edge that begins clock 0
   initial begin
