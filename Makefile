@@ -7,7 +7,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build requirements rtl layout wireloads frame backtoback crossings flow-column unit signoff test datasheet clean
+.PHONY: build requirements rtl layout wireloads frame backtoback column crossings flow-column unit signoff test datasheet clean
 
 build: requirements rtl layout
 
@@ -77,6 +77,12 @@ backtoback: build
 	signoff sim signoff/kilnread.toml backtoback --corner ss_hot --out $(BUILD)/backtoback
 	$(PYTHON) -m benches.record backtoback ss_hot $(BUILD)/backtoback doc/backtoback.md
 
+# The column's mismatch run: the column trim of 16 samples at tt, recorded in doc/column_mismatch.md
+column: build
+	@status=0; signoff run records/kilnread_column_mismatch.toml -j $(SIGNOFF_CORES) > $(BUILD)/column-mismatch.log 2>&1 \
+	  || status=$$?; cat $(BUILD)/column-mismatch.log; \
+	$(PYTHON) -m benches.record column tt $(BUILD)/signoff/kilnread_column_mismatch doc/column_mismatch.md && exit $$status
+
 # Each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.md
 crossings: build
 	$(PYTHON) -m benches.crossings doc/crossings.md
@@ -91,18 +97,21 @@ unit: build
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off on every configuration; SIGNOFF FAIL or ERROR stops the build.
-# signoff/kilnread.toml, the long one, runs LONG_JOBS jobs at a time, and the short configurations run one
-# after another beside it, SHORT_JOBS jobs each, so that no more jobs run than there are cores. All nine
-# side by side, 24 jobs on 8 cores with up to 0.9 GB an ngspice process, took 211 CPU-minutes in the CI run
-# of a6681d3; the same tree took 90 one configuration at a time (Design failures, CI time). Each log is
+# signoff/kilnread.toml and the column's configuration, the two long ones, share the cores (LONG_JOBS and
+# COLUMN_JOBS jobs), and the short configurations run one after another beside them, SHORT_JOBS jobs each,
+# so that no more jobs run than there are cores once the short ones end. All nine configurations side by
+# side, 24 jobs on 8 cores with up to 0.9 GB an ngspice process, took 211 CPU-minutes in the CI run of
+# a6681d3; the same tree took 90 one configuration at a time (Design failures, CI time). Each log is
 # printed whole as its run ends, with its wall time and its CPU time (user plus system of signoff and every
 # process under it), and the total CPU comes at the end.
 # build/signoff-run.txt names the run for make datasheet.
 SIGNOFF_CORES ?= $(shell nproc)
 SHORT_JOBS := $(if $(filter 1 2 3,$(SIGNOFF_CORES)),1,2)
-LONG_JOBS := $(shell echo $$(( $(SIGNOFF_CORES) > $(SHORT_JOBS) ? $(SIGNOFF_CORES) - $(SHORT_JOBS) : 1 )))
+COLUMN_JOBS := $(shell echo $$(( $(SIGNOFF_CORES) * 3 / 8 > 1 ? $(SIGNOFF_CORES) * 3 / 8 : 1 )))
+LONG_JOBS := $(shell echo $$(( $(SIGNOFF_CORES) > $(COLUMN_JOBS) ? $(SIGNOFF_CORES) - $(COLUMN_JOBS) : 1 )))
 LONG_CONFIG := signoff/kilnread.toml
-SHORT_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
+COLUMN_CONFIG := signoff/kilnread_column.toml
+SHORT_CONFIGS := $(filter-out $(LONG_CONFIG) $(COLUMN_CONFIG),$(CONFIGS))
 
 signoff: SHELL := /bin/bash
 signoff: build
@@ -116,6 +125,7 @@ signoff: build
 	  line="Wall time of $$config: $$(( $$(date +%s) - start )) s with -j $$cores, CPU time $${cpu:-unknown} s"; \
 	  flock $(BUILD)/signoff-run.txt sh -c "cat $(BUILD)/signoff-$$name.log; echo '$$line'; echo '$$line' >> $(BUILD)/signoff-run.txt"; }; \
 	run $(LONG_CONFIG) $(LONG_JOBS) & \
+	run $(COLUMN_CONFIG) $(COLUMN_JOBS) & \
 	for config in $(SHORT_CONFIGS); do run $$config $(SHORT_JOBS); done; wait
 	@total=0; for config in $(CONFIGS); do \
 	  cpu=$$(awk 'NF == 2 { printf "%.0f", $$1 + $$2 }' $(BUILD)/signoff-$$(basename $$config .toml).cpu); \
@@ -129,9 +139,9 @@ signoff: build
 	  echo "$$verdict" | grep -Eq '^SIGNOFF (PASS|OPEN)' || failed=1; \
 	done; [ $$failed = 0 ]
 	@echo "Open items (signoff/pending):"; cat signoff/pending
-	@echo "Time of one dark conversion at each corner, and of the sweep:"
-	@grep -H -E '^(conversion_cpu_s|sweep_wall_s) =' $(BUILD)/signoff/kilnread/spec/frame/*/command.log \
-	  $(BUILD)/signoff/kilnread/spec/sweep/*/command.log
+	@echo "Time of one dark conversion at each corner, of the sweep and of the column bench:"
+	@grep -H -E '^(conversion_cpu_s|sweep_wall_s|column_cpu_s) =' $(BUILD)/signoff/kilnread/spec/frame/*/command.log \
+	  $(BUILD)/signoff/kilnread/spec/sweep/*/command.log $(BUILD)/signoff/kilnread_column/spec/column/*/command.log
 
 test: unit signoff
 

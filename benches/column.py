@@ -52,8 +52,27 @@ def crosstalk(column, otrims, rtrim, lsb, positions):
     return moves, places, step, slope
 
 
-def main():
+def ramp_only(header, netlist, folder):
+    """The shared ramp's trim alone, with every comparator and the column wire on it."""
+    column = TransistorColumn(folder / "column", header, netlist)
+    ramp = trim.binary_search(column.ramp_full_scale, trim.RAMP_BITS, trim.FULL_SCALE)
+    column.close()
+    print(f"fs_v = {ramp.value:.5f}")
+    print(f"rtrim_code = {ramp.code}")
+    print(f"column_cpu_s = {column.cpu:.0f}")
+    return 0
+
+
+def main(argv=None):
+    """With no argument, every figure of the column at one corner; with 'trim', the column trim and the dark
+    codes alone, and with 'ramp', the shared ramp's trim alone, for the mismatch runs."""
+    mode = (argv if argv is not None else sys.argv[1:]) or ["all"]
+    if mode[0] not in ("all", "trim", "ramp"):
+        raise SystemExit(f"unknown mode {mode[0]}")
     header, netlist, folder = spice.environment()
+    if mode[0] == "ramp":
+        return ramp_only(header, netlist, folder)
+
     column = TransistorColumn(folder / "column", header, netlist)
     ramp, trims = trim_column(column)
     failed = {c: result for c, result in enumerate(trims) if isinstance(result, Exception)}
@@ -65,6 +84,20 @@ def main():
     otrims = tuple(result.otrim for result in trims)
     judged = column.convert(otrims, ramp.code, name="dark")
     errors = [trim.position_error(place) for place in judged.positions]
+    for c in range(CHANNELS):
+        print(f"dark_code{c} = {judged.codes[c]}")
+        print(f"dark_error{c}_lsb = {errors[c]:.4f}")
+        print(f"otrim{c} = {otrims[c]}")
+    print(f"dark_code_low = {min(judged.codes)}")
+    print(f"dark_code_high = {max(judged.codes)}")
+    print(f"dark_error_low_lsb = {min(errors):.4f}")
+    print(f"dark_error_high_lsb = {max(errors):.4f}")
+    print(f"fs_v = {ramp.value:.5f}")
+    print(f"rtrim_code = {ramp.code}")
+    if mode[0] == "trim":
+        column.close()
+        print(f"column_cpu_s = {column.cpu:.0f}")
+        return 0
 
     # Shared ramp and the column size that its trim range serves
     top = (1 << trim.RAMP_BITS) - 1
@@ -81,16 +114,6 @@ def main():
     level = column.point(otrims, ramp.code, (0.0,) * CHANNELS)[node(None, "level")]
     column.close()
 
-    for c in range(CHANNELS):
-        print(f"dark_code{c} = {judged.codes[c]}")
-        print(f"dark_error{c}_lsb = {errors[c]:.4f}")
-        print(f"otrim{c} = {otrims[c]}")
-    print(f"dark_code_low = {min(judged.codes)}")
-    print(f"dark_code_high = {max(judged.codes)}")
-    print(f"dark_error_low_lsb = {min(errors):.4f}")
-    print(f"dark_error_high_lsb = {max(errors):.4f}")
-    print(f"fs_v = {ramp.value:.5f}")
-    print(f"rtrim_code = {ramp.code}")
     print(f"fs_rtrim0_v = {full_scales[0]:.5f}")
     print(f"fs_rtrim8_v = {full_scales[middle]:.5f}")
     print(f"fs_rtrim15_v = {full_scales[top]:.5f}")

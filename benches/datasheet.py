@@ -19,8 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 RUN_NOTE = ROOT / "build" / "signoff-run.txt"
 DOC = ROOT / "doc"
-CONFIGS = ("kilnread", "kilnread_macro", "kr_core", "kr_ramp", "kr_gainnet", "kr_trimdac", "kr_comp", "kr_bias",
-           "ff_hot_loop")
+CONFIGS = ("kilnread", "kilnread_column", "kilnread_macro", "kr_core", "kr_ramp", "kr_gainnet", "kr_trimdac",
+           "kr_comp", "kr_bias", "ff_hot_loop")
 LEAVES = ("kr_core", "kr_ramp", "kr_gainnet", "kr_trimdac", "kr_comp", "kr_bias")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 NOISE_POINTS = {"100": 1e2, "1k": 1e3, "10k": 1e4, "100k": 1e5, "1meg": 1e6}
@@ -84,6 +84,7 @@ search uses the effective offset. Its lag behind the static trip on the 39 mV/us
 model's comparator term, and is no delay.
 
 {wires}
+{column}
 ## Transfer
 
 ![Code against detector voltage](datasheet_transfer.png)
@@ -341,7 +342,7 @@ def source(spec, config):
     if "kilnread" in uses:
         return "extracted macro, flat"
     if uses >= set(LEAVES):
-        return "extracted leaves"
+        return "extracted leaves" + (", kr_irefs schematic" if "kr_irefs" in bench.get("cell", []) else "")
     return "extracted " + ", ".join(sorted(uses)) + ", other blocks schematic"
 
 
@@ -369,6 +370,51 @@ def printed(bench, corner, config="kilnread"):
             return {name: float(value) for name, value in
                     re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$", text)}
     raise SystemExit(f"no log of bench {bench} at {corner} in {folder.relative_to(ROOT)}")
+
+
+COLUMN_FIGURES = (("rtrim_code", "Shared ramp's rtrim code", "{:.0f}"),
+                  ("fs_rtrim0_v", "Full scale at rtrim 0 (V)", "{:.3f}"),
+                  ("fs_rtrim15_v", "Full scale at rtrim 15 (V)", "{:.3f}"),
+                  ("channel_load_ff", "Ramp load a channel adds (fF)", "{:.1f}"),
+                  ("n_max", "Channels at which the trim runs out at its top", "{:.1f}"),
+                  ("n_min", "Channels below which it runs out at its bottom", "{:.1f}"),
+                  ("xtalk_64_lsb", "Crosstalk, victim near code 64 (LSB)", "{:+.3f}"),
+                  ("xtalk_240_lsb", "Crosstalk, victim near code 240 (LSB)", "{:+.3f}"),
+                  ("xtalk_step_lsb", "Step term of one aggressor (LSB)", "{:+.4f}"),
+                  ("xtalk_slope_lsb", "Slope term of one aggressor (LSB a code)", "{:+.6f}"),
+                  ("xtalk_63_lsb", "Crosstalk of 63 aggressors, estimate (LSB)", "{:+.2f}"),
+                  ("analog_uw_channel", "Analog power a channel, ramp shared out (uW)", "{:.1f}"))
+
+
+def column_section():
+    """The column's ports and its printed figures at every corner, from the run's column bench."""
+    found = {corner: printed("column", corner, "kilnread_column") for corner in CORNERS}
+    lines = ["## Column of channels", "",
+             "circuits/kilnread_column.spice puts four channels (circuits/kr_channel.spice, each with its own kr_bias) on "
+             "one shared ramp. The ramp has a kr_bias of its own, and kr_irefs gives each of the five biases a "
+             "cascoded copy of the 1 uA reference. kr_ctrl runs with CHANNELS = 4: one dwell and one count, and a "
+             "synchroniser, a code pair and a latch flag for each comparator. The column trim searches the ramp bits "
+             "once with every comparator on the ramp, then every channel's offset bits side by side from the same "
+             "static points and conversions. The column is not drawn; its benches simulate every drawn leaf from its "
+             "extraction, kr_irefs and the levels above the leaves from their schematics, and 45.5 fF of column wire "
+             "a channel on the ramp.", "",
+             "| Pin | Direction | Description |", "|---|---|---|",
+             "| vdda, vddd, vss | supply | Analog and digital 1.8 V, ground |",
+             "| iref | in | 1 uA reference current into the pin, copied by kr_irefs |",
+             "| ramp_rst | in | Ramp reset from kr_ctrl, shared |",
+             "| sel[7:0], rtrim[3:0] | in | Gain select and ramp trim, shared |",
+             "| det_aK, det_bK | in | Detector drains of channel K (0 to 3) |",
+             "| otrimK_[6:0] | in | Offset trim of channel K |",
+             "| cmpK | out | Comparator of channel K, to its synchroniser in kr_ctrl |", "",
+             "Printed figures of the column bench at each corner, from the same run (estimates for a longer column are "
+             "fitted to the four-channel figures):", "",
+             "| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for name, label, form in COLUMN_FIGURES:
+        cells = [form.format(found[corner][name]) if name in found[corner] else "" for corner in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines += ["", "The trimmed dark level of every channel over the mismatch run is recorded in doc/column_mismatch.md "
+              "(`make column`, outside CI).", ""]
+    return "\n".join(lines)
 
 
 def small_figure():
@@ -452,7 +498,7 @@ def main():
     sentence = f"{title}." + (f" It took {took}." if took else "")
     sentence += f" The whole sign-off took {int(total[1]) / 60:.0f} CPU-minutes." if total else ""
     (DOC / "datasheet.md").write_text(HEAD.format(run=sentence, tables=tables, wires=wire_table(),
-                                                   macro=macro_section()))
+                                                   macro=macro_section(), column=column_section()))
     print(f"wrote {DOC / 'datasheet.md'} and its plots from: {title}")
     return 0
 

@@ -52,8 +52,8 @@ xmp_pcb  vbpc  vbpc npcb2 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 xrp_pcb  vdda npcb2 vss sky130_fd_pr__res_high_po w=0.35 l=215 $ about 200 kohm: 0.2 V at 1 uA
 
 * Level
-* Ten units into 30 kohm give 0.3 V. The 24 pF takes the 4 pC of a full-scale ramp reset,
-* and 0.7 us of time constant lets it recover long before the 6.4 us dwell ends.
+* Ten units into 30 kohm give 0.3 V. The 24 pF takes the 3.6 pC of a full-scale ramp reset,
+* and 0.7 us of time constant lets it recover long before the 22.4 us dwell ends.
 * The units are repeated, not widened, so every copy sits in the unit's width bin.
 xmp_l1 npl1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten PMOS units
 xmp_l2 npl1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

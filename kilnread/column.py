@@ -75,18 +75,53 @@ def detectors(vdets, detector=static.DEFAULT_DETECTOR):
                                         for c, vdet in enumerate(vdets)]
 
 
-def guess_lines(guess):
-    """Nodesets from a solved point, or else every channel from the channel's own start guess."""
-    if guess:
-        return [f".nodeset v({name})={volts:.9g}" for name, volts in sorted(guess.items())]
-    lines = [f".nodeset v({node(None, 'ramp')})=0.3", f".nodeset v({node(None, 'level')})=0.3"]
+def guess_lines(guess, bias=None):
+    """Nodesets from a solved point, or else every channel from the channel's own start guess, where bias
+    ({node: volts}) gives no better one."""
+    if not guess:
+        guess = {node(None, "ramp"): 0.3, node(None, "level"): 0.3}
+        for c in range(CHANNELS):
+            guess |= {node(c, net): volts for net, volts in static.START_GUESS.items()}
+        guess |= bias or {}
+    return [f".nodeset v({name})={volts:.9g}" for name, volts in sorted(guess.items())]
+
+
+def bias_start(settled):
+    """{node: volts} of kr_irefs and every kr_bias of the column, taken from the settled ramp deck of
+    column_ramp, whose copies feed the same biases. Gmin and source stepping take long or fail on
+    kr_irefs' copies into the biases (ss_cold), and the channel's start guesses hold no bias node."""
+    lines = {net: net for net in ("level", "vbn", "vbnc", "vbp", "vbpc", "iramp", "ramp")}
     for c in range(CHANNELS):
-        lines += [f".nodeset v({node(c, net)})={volts}" for net, volts in static.START_GUESS.items()]
-    return lines
+        lines |= {f"lch{c}": f"level{c}", f"vbnch{c}": f"vbn{c}", f"vbncch{c}": f"vbnc{c}",
+                  f"vbpch{c}": f"xch{c}.vbp", f"vbpcch{c}": f"xch{c}.vbpc", f"ich{c}": f"ich{c}"}
+    start = {}
+    for name, volts in settled.items():
+        instance, _, inner = name.partition(".")
+        if name in lines:
+            start[f"xdut.{lines[name]}"] = volts
+        elif instance in ("xirefs", "xbias", "xramp") and inner:
+            start[f"xdut.{name}"] = volts
+        elif instance.startswith("xbch") and inner:
+            start[f"xdut.xch{instance[4:]}.xbias.{inner}"] = volts
+    return start
 
 
-def static_deck(header, netlist, otrims, rtrim, vdets, gain=static.SEL_43DB, guess=None):
-    """The column with its logic lines held by DC sources, as while idle, up to its analyses."""
+def channel_start(point):
+    """{node: volts} of every channel of the column from a static point of the single channel, whose channel
+    and bias are the column's own."""
+    start = {}
+    for name, volts in point.items():
+        inner = name[len("xdut."):]
+        if name.startswith(f"xdut.{spice.CHANNEL_INSTANCE}."):
+            start |= {f"xdut.xch{c}.{inner[len(spice.CHANNEL_INSTANCE) + 1:]}": volts for c in range(CHANNELS)}
+        elif inner in OWN_LINES:
+            start |= {node(c, inner): volts for c in range(CHANNELS)}
+    return start
+
+
+def static_deck(header, netlist, otrims, rtrim, vdets, gain=static.SEL_43DB, guess=None, bias=None):
+    """The column with its logic lines held by DC sources, as while idle, up to its analyses. A cold start
+    takes bias ({node: volts}, from bias_start) for the bias nodes where it is given."""
     lines = [f"* static column at gain {gain}, otrims {' '.join(map(str, otrims))}, rtrim {rtrim}",
              f'.include "{header}"', f'.include "{netlist}"', *spice.includes(TOPS),
              *instance(), *wires(), *detectors(vdets),
@@ -97,7 +132,7 @@ def static_deck(header, netlist, otrims, rtrim, vdets, gain=static.SEL_43DB, gue
         lines += spice.bits(f"otrim{c}_", otrim, 7)
     lines += spice.bits("rtrim", rtrim, 4) + spice.bits("sel", 1 << gain, 8)
     lines += ["vrst ramp_rst_s 0 {vdd}", "rrst ramp_rst_s ramp_rst 1k"]
-    return lines + guess_lines(guess)
+    return lines + guess_lines(guess, bias)
 
 
 def checks(gain, vdets):
@@ -123,9 +158,9 @@ class StaticColumn:
     process, is solved again by static.solve in a process of its own, with its retries."""
 
     def __init__(self, folder, header, netlist, *, otrims=(64,) * CHANNELS, rtrim=8, vdets=(0.0,) * CHANNELS,
-                 gain=static.SEL_43DB, guess=None, name="column_session"):
-        self.folder, self.header, self.netlist, self.guess = Path(folder), header, netlist, guess
-        deck = static_deck(header, netlist, otrims, rtrim, vdets, gain, guess) + [".end", ""]
+                 gain=static.SEL_43DB, guess=None, bias=None, name="column_session"):
+        self.folder, self.header, self.netlist, self.guess, self.bias = Path(folder), header, netlist, guess, bias
+        deck = static_deck(header, netlist, otrims, rtrim, vdets, gain, guess, bias) + [".end", ""]
         self.session = spice.Session("\n".join(deck), folder, name)
         found, _ = self.session.command(["let supply = @vdda[dc]", "print supply"], ["supply"])
         self.supply = found["supply"]
@@ -151,7 +186,7 @@ class StaticColumn:
             return required(static.read_point(self.folder / f"{name}.txt")), cpu
         print(f"{name}: {false if isinstance(false, str) else 'a false point'} in {self.session.path.name}; "
               "solved in a process of its own", file=sys.stderr)
-        base = static_deck(self.header, self.netlist, otrims, rtrim, vdets, gain, self.guess)
+        base = static_deck(self.header, self.netlist, otrims, rtrim, vdets, gain, self.guess, self.bias)
         point, more = static.solve(base, checks(gain, vdets), self.folder, name)
         return required(point), cpu + more
 
@@ -217,8 +252,9 @@ def deck(header, netlist, vvp, *, otrims, rtrim, vdets, gain=7, start_point=None
     for c in range(CHANNELS):
         control += [f"let code{c}_bit{k} = v(code_dark{c}_{k})[last]" for k in range(8)]
         control += [f"print code{c}_bit{k}" for k in range(8)]
-        control += [f"let latched_at{c} = v(latched{c})[last]", f"print latched_at{c}"]
-        control.append(f"meas tran latch{c}_s when v(latched{c})=0.5 rise=1")
+        # A channel that has not latched by the stop has no latch to measure
+        control += [f"let latched_at{c} = v(latched{c})[last]", f"print latched_at{c}", f"if latched_at{c} > 0.5",
+                    f"  meas tran latch{c}_s when v(latched{c})=0.5 rise=1", "end"]
     control += ["let end_s = time[last]", "print end_s", f"let bound_s = {stop:.6g}", "print bound_s",
                 f"meas tran vdda_amps avg i(vdda) from={edge_time(START_EDGE):.6g} to=$&end_s",
                 "let analog_uw = (1e-6 - vdda_amps) * v(vdda)[last] * 1e6", "print analog_uw",
@@ -353,12 +389,12 @@ class TransistorColumn:
             report(f"shared ramp at rtrim {rtrim}: {self.full_scales[rtrim]:.4f} V over 256 counts")
         return self.full_scales[rtrim]
 
-    def comparator_offset(self):
+    def comparator_offset(self, rtrim):
         """The comparator's own effective offset on a ramp at the ramp's level, V, as the channel's trim
         takes it."""
         if self.comparator is None:
             from .comparator import comparator_figures
-            level = self.point((64,) * CHANNELS, 8, (0.0,) * CHANNELS)[node(None, "level")]
+            level = self.point((64,) * CHANNELS, rtrim, (0.0,) * CHANNELS)[node(None, "level")]
             self.comparator = comparator_figures(self.folder / "comparator", self.header, self.netlist, level)
             report(f"comparator on the ramp: effective offset {self.comparator[0] * 1e3:.2f} mV")
         return self.comparator[0]
@@ -377,8 +413,16 @@ class TransistorColumn:
                     or start and self.session_start[1:] != key[1:] and start[1:] == key[1:]):
                 self.close_session()
                 name = f"session_{len(self.points)}"
+                bias = None
+                if not start:
+                    # Gmin stepping of the whole column from the channel's start guesses took minutes at
+                    # ss_cold, so the first point starts from one channel's own point and the ramp's biases.
+                    single, cpu = static.static_point(self.folder / "channel", self.header, self.netlist,
+                                                      gain=self.sel, otrim=64, rtrim=rtrim)
+                    self.cpu += cpu
+                    bias = channel_start(single) | (bias_start(self.ramp_start) if self.ramp_start else {})
                 self.session = StaticColumn(self.folder, self.header, self.netlist, otrims=key[0], rtrim=rtrim,
-                                            vdets=key[2], gain=self.sel, name=name,
+                                            vdets=key[2], gain=self.sel, name=name, bias=bias,
                                             guess=start and static.warm_start(self.points[start]))
                 self.session_start = start
             found, cpu = self.session.point(key[0], rtrim, key[2], self.sel, name=f"point_{len(self.points)}")
@@ -491,7 +535,7 @@ class ChannelView:
         return self.column.full_scales[rtrim]
 
     def comparator_offset(self, rtrim):
-        return self.column.comparator_offset()
+        return self.column.comparator_offset(rtrim)
 
     def dark_level(self, rtrim, otrim):
         return self.lockstep.ask(self.channel, "level", rtrim, otrim)
@@ -505,7 +549,7 @@ def trim_column(column):
     offset bits by the channel's own procedure, all channels from the same static points and conversions.
     Returns the ramp's search and a list of each channel's Trim, or the error that stopped it."""
     ramp = trim.binary_search(column.ramp_full_scale, trim.RAMP_BITS, trim.FULL_SCALE)
-    column.comparator_offset()
+    column.comparator_offset(ramp.code)
     lockstep = Lockstep(column, ramp.code)
     results = [None] * CHANNELS
 

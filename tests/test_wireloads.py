@@ -151,3 +151,51 @@ def test_a_kit_cell_keeps_its_own_wiring_in_the_load(case):
     loads = {net: (value, source) for net, value, source in measure(case)}
     assert loads["mid"][0] == 13.9 and loads["bias"][0] == 6.0
     assert loads["mid"][1].endswith("on the ports of xa")
+
+
+# A top whose channel is a level of two leaves, extracted flat
+
+LEVEL_CASE = CASES / "level"
+
+
+@pytest.fixture
+def level_case(tmp_path):
+    folder = tmp_path / "level"
+    shutil.copytree(LEVEL_CASE, folder)
+    return folder
+
+
+def measure_level(folder):
+    # The leaves' extractions are the two-leaf case's
+    return wireloads.measure(folder / "top.spice", folder / "kilnread.spice", CASES)
+
+
+def test_a_level_is_opened_into_its_leaves():
+    ports, placed = wireloads.instances(LEVEL_CASE / "top.spice")
+    assert ports == ["vdd", "vss", "in", "out"]
+    assert placed == [("xa", "leaf_a", ["vdd", "vss", "in", "mid", "bias"]),
+                      ("xb", "leaf_b", ["vdd", "vss", "mid", "bias", "y"]),
+                      ("xout", "leaf_b", ["vdd", "vss", "bias", "bias", "out"])]
+    assert wireloads.nets_between_leaves(ports, placed) == ["mid", "bias"]
+
+
+def test_a_net_inside_the_level_is_found_by_its_path_name():
+    # mid: 13.0 fF on xch_mid less 2.5 fF on xa's y and 1.4 fF on xb's a.
+    # bias: 10.0 fF less 1.5 fF on xa's b, 1.4 fF on xb's b and 2.4 fF on xout's a and b.
+    loads = {net: (value, source) for net, value, source in measure_level(LEVEL_CASE)}
+    assert {net: value for net, (value, _) in loads.items()} == {"mid": 9.1, "bias": 4.7}
+    assert loads["mid"][1].startswith("extracted: 13.0 fF") and loads["mid"][1].endswith("ports of xa, xb")
+    assert loads["bias"][1].endswith("ports of xa, xb, xout")
+
+
+def test_a_net_under_two_names_fails(level_case):
+    edit(level_case / "kilnread.spice", "Cw3 out vss 3e-15\n", "Cw3 out vss 3e-15\nCw4 mid vss 1e-15\n")
+    with pytest.raises(wireloads.WireLoadError, match="more than one net for mid"):
+        measure_level(level_case)
+
+
+def test_a_level_net_missing_from_the_flat_extraction_fails(level_case):
+    text = (level_case / "kilnread.spice").read_text()
+    (level_case / "kilnread.spice").write_text(text.replace("xch_mid", "xch_n1"))
+    with pytest.raises(wireloads.WireLoadError, match="no net mid"):
+        measure_level(level_case)

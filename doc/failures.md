@@ -155,3 +155,12 @@ Each note gives what went wrong, why, and what we changed.
 
 - With every leaf extracted the phase margin at 36 dB read 58.1 degrees at ss_cold and 60.8 at the ff, 85 C, 1.62 V crossing, against a design margin of 62. The loop loses its phase in the network: the input pair's 0.7 pF a side behind the network's 0.4 Mohm taps gives two poles near 300 kHz at ss_cold against 93 kHz of crossover. A nulling resistor of about 80 kohm (two w=0.35 segments) in place of about 10 kohm put a zero near them: 75.5 to 77.7 degrees at the four corners and 78.5 at the crossing (loop bench, extracted leaves). In the whole sign-off that followed, the comparator chattered at its crossing: cmp rose at count 13.99, fell within 0.1 us and rose again at 16.66, so kr_ctrl wrote 16 and the conversion check stopped 9 of 16 trimlevel samples, the frame at ss_hot and the model bench at ss_hot. The same deck chattered with 10 ns steps, without the time-point grid, and with the product dwell, and not with the 10 kohm resistor (trimlevel samples 1 and 2 at tt and the frame at ss_hot, run again). The larger resistor leaves aout's impedance higher where the comparator's kick arrives. The resistor is back at about 10 kohm, and the phase-margin rows at 62 degrees stand open.
 - A nulling resistor of about 40 kohm (attempt 2 in the record of phase-margin attempts) gave 66.2 to 69.5 degrees, and every trimlevel sample wrote a code that agreed with its crossing; a chattering comparator had shown itself before only where kr_ctrl latched on its second rise. Every conversion now counts the rises of cmp from its count start to its latch and fails on more than one: with that check, 2 of 16 trimlevel samples at tt and the model bench at ss_hot chattered at 40 kohm, and none on the 10 kohm design. The comparator's input loads aout as the ramp nears it (aout rose 10 mV in sample 2 before cmp first rose), and a larger resistor leaves aout's impedance higher there. The amplifier now takes 7 pF of Miller capacitance with about 20 kohm (attempt 3): 64.4 to 68.0 degrees, no chatter in those runs.
+
+## Column of channels
+
+- The first column conversion ran to its bound of 1024 clocks: ramp_rst fell 23 ns into the transient, every comparator rose at 1.7 us, and no latch flag ever rose. kr_ctrl_cosim's output vector had grown to 82 bits for four channels, and the Icarus shim of d_cosim keeps one 32-bit value for each port, so only a port of at most 32 bits passes whole. A digital-only deck with the same vectors hung in ngspice. kr_ctrl_cosim now sends its outputs in three ports of at most 32 bits, each at least one bit wide, and the single channel's deck lists two pad outputs after its 31.
+- The column's first static point took 75 s of CPU at tt and more than two minutes at ss_cold, where the solver fell to gmin stepping from the channel's start guesses on four channels at once. kr_irefs' copies into the biases made it worse: on a deck of the copies alone, gmin and source stepping failed at ss_cold and ngspice's transient fallback stopped about 5% off. The column's first point now starts from one channel's own static point, repeated on every channel, and from the bias nodes of the settled ramp deck, whose kr_irefs feeds the same biases. The column ramp deck starts its operating points from the last point of a 100 us start-up transient, and the ramp's held process raises on a transient fallback instead of reading its point.
+- kr_irefs first closed its PMOS diode through a resistor, as its NMOS side does. At ss_cold that left the NMOS copy's cascode only about 0.07 V, and the copies came out 1.6 to 2.5% low. The PMOS cascode gate now comes from a replica under 200 kohm, as in kr_bias, and every copy stays within 0.02% of 1 uA at the four corners.
+- With four comparators and 182 fF of column wire on it, the 4 pF ramp ran about 7% slow and trimmed at rtrim 10, 14, 14 and 7 at tt, ss_hot, ss_cold and ff_cold, which left about 3% of range at ss_hot before any mismatch. The ramp capacitor is now four 21.1 um plates (3.6 pF) at the same current, so the column trims at 7, 11, 11 and 4 and the single channel at 5, 9, 8 and 2. The trim step stays 3.2 to 3.3%. A change of the replica's cell count was not taken, because it breaks the replica's point-symmetric placement in the ramp's array.
+- The fit of the ramp's capacitance for the column-size estimate first read the full rise at rtrim 15, and gave loads about 10% high, because the ramp's source slows near the supply at the top of the count. The fit now reads twice the rise over the first 128 counts, and scales it by the compression measured at the trimmed code.
+- After the channel became a level of its own, `make wireloads` stopped on "build/extracted/kilnread.spice has no net vbp". signoff's flat extraction names a net inside a level by its path (xch_vbp). layout/wireloads.py looks a net up under its own name and under its path in each level, and fails where it finds none or both.
