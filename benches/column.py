@@ -15,6 +15,8 @@ OVER_RANGE_VOLTS = 12e-3
 START_GAIN = 150.0
 ESTIMATE_CHANNELS = 64
 PLACE_SLACK = 8
+# Crosstalk that the column's rows allow, LSB
+XTALK_LIMIT = 0.5
 
 
 def victim_inputs(column, otrims, rtrim, lsb, darks, positions):
@@ -40,12 +42,12 @@ def crosstalk(column, otrims, rtrim, lsb, positions):
     inputs = victim_inputs(column, otrims, rtrim, lsb, darks, positions)
     over = tuple(OVER_RANGE_VOLTS if c in AGGRESSORS else inputs[c] for c in range(CHANNELS))
     quiet = column.convert(otrims, rtrim, inputs, stop_channels=VICTIMS, name="aggressors_dark")
+    for c, code in VICTIMS.items():
+        if abs(quiet.positions[c] - code) > PLACE_SLACK:
+            raise SimulationError(f"victim {c} crossed at count {quiet.positions[c]:.2f}, not near code {code}")
     loud = column.convert(otrims, rtrim, over, stop_channels=VICTIMS, name="aggressors_over")
     moves = {c: quiet.positions[c] - loud.positions[c] for c in VICTIMS}
     places = {c: loud.positions[c] for c in VICTIMS}
-    for c, code in VICTIMS.items():
-        if places[c] is None or abs(places[c] - code) > PLACE_SLACK:
-            raise SimulationError(f"victim {c} crossed at count {places[c]}, not near code {code}")
     (low, high) = sorted(VICTIMS)
     slope = (moves[high] - moves[low]) / (places[high] - places[low]) / len(AGGRESSORS)
     step = moves[low] / len(AGGRESSORS) - slope * places[low]
@@ -110,7 +112,9 @@ def main(argv=None):
     full_scales = column.full_scales
 
     moves, places, step, slope = crosstalk(column, otrims, ramp.code, trims[0].lsb, judged.positions)
-    worst = max((step + slope * code for code in (trim.TARGET_CODE, 255)), key=abs) * (ESTIMATE_CHANNELS - 1)
+    # One aggressor's worst move over the count, which the step and slope put at one end of it
+    each = max((step + slope * code for code in (trim.TARGET_CODE, 255)), key=abs)
+    worst = each * (ESTIMATE_CHANNELS - 1)
     level = column.point(otrims, ramp.code, (0.0,) * CHANNELS)[node(None, "level")]
     column.close()
 
@@ -128,6 +132,7 @@ def main(argv=None):
     print(f"xtalk_step_lsb = {step:.5f}")
     print(f"xtalk_slope_lsb = {slope:.7f}")
     print(f"xtalk_{ESTIMATE_CHANNELS - 1}_lsb = {worst:.4f}")
+    print(f"n_xtalk = {1 + XTALK_LIMIT / abs(each):.2f}")
     print(f"analog_uw_channel = {judged.analog_uw / CHANNELS:.2f}")
     print(f"column_cpu_s = {column.cpu:.0f}")
     report(f"column bench: {column.runs} runs, {column.cpu:.0f} s of CPU")

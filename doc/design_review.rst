@@ -289,8 +289,10 @@ stand as open items.
        its own crossing; a column with shared bias lines would move every channel that has not
        crossed yet.
      - blocks a column with shared bias
-     - Each channel of a column gets its own kr_bias fed from kr_irefs, and the ramp its own.
-     - column crosstalk row of ``signoff/kilnread_column.toml`` (not built yet)
+     - Each channel of the column (``circuits/kr_channel.spice``) has its own kr_bias, fed with a
+       copy of iref from kr_irefs, and the ramp has its own.
+     - crosstalk_64 and crosstalk_240 of ``signoff/kilnread_column.toml`` at every corner, and its
+       planted fault (two cmp lines crossed at the top)
    * - R26
      - The README's split of the untrimmed spread by block predated the nine-unit bias diode.
      - cosmetic
@@ -315,9 +317,11 @@ stand as open items.
      - The kilnread package holds the tester's code beside every bench command, and channel.py
        and conversion.py import each other.
      - cosmetic, slows every change
-     - Moves with the column's work: bench commands beside the decks, the package keeps the
-       trim, the model and its fit.
-     - the tree (not done yet)
+     - Bench commands and record writers live under ``benches/`` beside the decks; the package
+       keeps the trim, the model and its fit, and the channel, column and conversion code they
+       use. The static points moved to ``kilnread/static.py``, which both channel.py and
+       conversion.py import, so the two no longer import each other.
+     - the tree; every configuration's commands run ``python3 -m benches.*``
    * - R30
      - A top that included its children after ``$SIGNOFF_NETLIST`` would put the schematic leaves
        back silently, and every command bench would claim extracted leaves.
@@ -349,15 +353,22 @@ stand as open items.
      - Four comparators and the column wire take the ramp's whole 4-sigma spare at ss_hot, and
        kr_irefs raises the ramp current's mismatch from about 2.0 to 2.9% sigma.
      - degrades margin at 4 channels
-     - The ramp is sized for its column, with kr_irefs in its mismatch row.
-     - column ramp rows of ``signoff/kilnread_column.toml`` (not built yet)
+     - kr_ramp's capacitor is 3.6 pF, so the shared ramp of four channels trims near the middle of
+       its range at every corner (rtrim 4 at ff_cold to 11 at ss_hot and ss_cold); kr_irefs, the
+       ramp's bias and its comparators are in the shared ramp's mismatch row, and the column bench
+       prints the column size at which the range runs out.
+     - ramp_fs and ramp_fs_mismatch (16 samples at tt and ss_hot) of
+       ``signoff/kilnread_column.toml``; column_size_max and column_size_min printed at every
+       corner
    * - R34
      - An aggressor's comparator bootstraps part of its gate capacitance onto the ramp once its
        NMOS input turns on, which a step read near one edge cannot see.
      - degrades margin, hides the column's limit
-     - Victims near codes 64 and 240 against dark and over-range aggressors, with a step and a
-       slope term fitted per aggressor.
-     - column crosstalk rows of ``signoff/kilnread_column.toml`` (not built yet)
+     - Victims near codes 64 and 240 in the same transient, against two aggressors dark (firing
+       near code 16) and over range (never firing), with a step and a slope term fitted per
+       aggressor and extrapolated to 63 aggressors.
+     - crosstalk_64 and crosstalk_240 of ``signoff/kilnread_column.toml`` at every corner, and the
+       63-aggressor estimate as its stretch row crosstalk_63
 
 Review of the drawn leaves and the macro
 ----------------------------------------

@@ -445,8 +445,12 @@ class TransistorColumn:
         key = (tuple(otrims), rtrim, tuple(vdets), stops)
         if key not in self.conversions:
             name = name or f"conversion_{len(self.conversions)}"
+            point = self.point(key[0], rtrim, key[2])
+            # A process of the whole column holds about 3 GB, so the static points' process ends before the
+            # conversion's starts, and the next point loads it again.
+            self.close_session()
             result = simulate(self.folder / name, self.header, self.netlist, otrims=key[0], rtrim=rtrim,
-                              vdets=key[2], point=self.point(key[0], rtrim, key[2]), gain=self.sel,
+                              vdets=key[2], point=point, gain=self.sel,
                               stop_channels=stops)
             self.cpu += result.cpu_seconds
             self.runs += 1

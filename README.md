@@ -16,10 +16,17 @@ kilnread is a hard-macro readout channel in SKY130 for one pixel of a sub-terahe
 | Gain network | circuits/kr_gainnet.spice | layout/kr_gainnet.py | signoff/kr_gainnet.toml |
 | Ramp | circuits/kr_ramp.spice | layout/kr_ramp.py | signoff/kr_ramp.toml |
 | Comparator | circuits/kr_comp.spice | layout/kr_comp.py | signoff/kr_comp.toml |
-| Macro: analog top (instances only) and the kit buffers | circuits/kilnread.spice; circuits/kilnread_macro.spice (leaves and top, for LVS) | layout/kilnread.py (GDS and LEF) | signoff/kilnread_macro.toml; signoff/kilnread.toml (every bench) |
+| Channel without the ramp (instances only) and its kit buffers | circuits/kr_channel.spice | drawn inside the macro | signoff/kilnread.toml, signoff/kilnread_column.toml |
+| Macro: a channel and a ramp on its bias (instances only) | circuits/kilnread.spice; circuits/kilnread_macro.spice (leaves and top, for LVS) | layout/kilnread.py (GDS and LEF) | signoff/kilnread_macro.toml; signoff/kilnread.toml (every bench) |
+| Reference copies of a column | circuits/kr_irefs.spice | not drawn | signoff/kilnread_column.toml |
+| Column of four channels on one ramp (instances only) | circuits/kilnread_column.spice | not drawn | signoff/kilnread_column.toml; records/kilnread_column_mismatch.toml (`make column`) |
 | Conversion control | rtl/kr_ctrl.sv | flow/ (OpenROAD) | signoff/kilnread.toml (logic, flow) |
 | Channel model and its block fits | kilnread/model.py, kilnread/fit.py | | signoff/kilnread.toml (model) |
+| Trim procedure, channel and column code | kilnread/ | | every command bench |
+| Bench commands, decks and record writers | benches/ | | every configuration |
 | Logic testbench and channel stand-in | benches/logic/ | | |
+
+The kilnread package holds what a tester runs: the trim procedure (trim.py), the model and its fit, and the code that simulates the channel and the column at transistor level (static points in static.py, conversions in conversion.py and column.py, the ramps in ramp.py and column_ramp.py). Every bench command that a configuration runs, and the writers of the records and the datasheet, live under benches/ beside the decks (`python3 -m benches.frame`).
 
 The SPICE top holds the analog blocks and the kit buffers that carry ramp_rst and sel into them. kr_ctrl closes the loop in the benches through ngspice's d_cosim with Icarus, so the architecture's logic pins (clk, rst_n, start, lit, gain, code_dark, code_lit, done) are those of the co-simulated module. Its reset dwell is one parameter, 224 clocks, sized on aout's recovery after a full-scale ramp reset. Every conversion bench starts from the settled operating point, where the ramp is already in reset and aout has settled, so those benches run kr_ctrl from a second co-simulation image with a dwell of 16 clocks (build/rtl/kr_ctrl_cosim_short_dwell.vvp). `make rtl` also builds both images for a column of four channels (kr_ctrl_cosim_c4.vvp and kr_ctrl_cosim_short_dwell_c4.vvp), whose pin order the top of rtl/kr_ctrl_cosim.sv gives. The product's 224 clocks stay in kr_ctrl: the logic bench holds them, and `make backtoback`, which converts right after a full-scale reset, runs the product image.
 
@@ -32,6 +39,8 @@ layout/kilnread.py draws the macro from the drawn leaves and the kit buffers. Tw
 ![The kilnread macro: kr_trimdac, kr_core and kr_gainnet below the channel, kr_ramp, kr_comp and kr_bias above it, the kit buffers at the upper right](doc/macro_layout.png)
 
 The model (kilnread/model.py) maps detector voltage to code with the circuit's own terms: preamp and network gain at each setting, the trim DAC's bit weights, the ramp's slope, bow and pedestal against rtrim, and the comparator's offset and delay, which move with its input level. The model bench fits it at each corner from block decks of its own (no deck includes the analog top), trims it with the same procedure as the transistors, and compares a mid-scale lit conversion with one transistor conversion. The logic bench runs kr_ctrl in Icarus around a stand-in of the channel that fires the comparator where the model puts the crossing, and the flow bench runs the kit's stock OpenROAD flow on kr_ctrl at 10 MHz with slow and fast Liberty and a 5% derate. kr_ctrl takes a parameter CHANNELS for a column of channels on one ramp, each with its own synchroniser, code pair and latched flag. The logic bench and its reset test run the single channel and then a column of four, which repeats every single-channel case on all four channels and adds crossings on one clock, in all 24 orders, and with one comparator high or never firing; its figures add both runs. The flow bench keeps the single channel, and `make flow-column` runs the same flow on the column and writes records/flow_column.md. kr_ctrl expects rst_n to be released synchronously to clk, as the flow's constraints assume.
+
+A column shares one ramp among four channels (circuits/kilnread_column.spice). Each channel (circuits/kr_channel.spice) keeps its preamplifier, trim DAC, network, amplifier and comparator and has a kr_bias of its own, because a comparator's edge kicks its bias lines when it fires and would otherwise move every channel that has not crossed yet. The ramp gets a kr_bias of its own too, and kr_irefs gives the five biases each a cascoded copy of the 1 uA reference. In the single channel the ramp keeps the channel's bias, so kilnread.spice is a kr_channel with a kr_ramp on its level and bias lines. kr_ramp is sized for the column: four comparators and 45.5 fF of column wire a channel (0.1 fF/um along one 455 um pitch) add about 94 fF a channel, and the 3.6 pF capacitor puts the column's trim in the middle of its range. kr_ctrl runs with CHANNELS = 4. The column trim searches the shared ramp's bits once, with every comparator on the ramp, and then every channel's offset bits side by side by the single channel's procedure, each static point and conversion of the column answering all four channels at once. signoff/kilnread_column.toml judges the column at the four corners with every drawn leaf extracted and kr_irefs and the levels above the leaves as schematics: every channel's dark code after the column trim, the shared ramp's full scale (and over 16 mismatch samples at tt and ss_hot, kr_irefs included), and the crosstalk through the ramp, a victim near code 64 and one near 240 with the two other channels dark against over range. It prints the rtrim code, the column size at which the ramp's trim range runs out, and the crosstalk of 63 aggressors from a step and a slope term fitted per aggressor. The trimmed dark level of every channel over 16 mismatch samples takes about an hour of CPU, so `make column` runs it outside CI and writes doc/column_mismatch.md. A pair of cmp lines crossed at the top of the column is planted as its fault.
 
 doc/datasheet.md holds the table of every row at every corner of the last whole sign-off run, with its plots, and `make datasheet` writes it from that run.
 
@@ -120,5 +129,13 @@ Draw every leaf and then the macro into build/gds/, and the macro's LEF into bui
 Extract the leaves and the macro, and write the wire loads between leaves into benches/wireloads.spice:
 
     make wireloads
+
+Run the column's mismatch run (the column trim of 16 samples at tt) and rewrite doc/column_mismatch.md:
+
+    make column
+
+Run the stock flow on kr_ctrl for a column of four channels and rewrite records/flow_column.md:
+
+    make flow-column
 
 The trim procedure (kilnread/trim.py) binary-searches the ramp bits on the ramp alone, then the offset bits on the settled dark output against the code-16 level, and ends on the nearer of its last two codes. A first offset search uses the comparator's own offset, one dark conversion there measures the whole chain's offset, and a second search corrects it. Every conversion starts from the operating point of the static channel deck and fails when its start differs from it.
