@@ -2,15 +2,13 @@
 
 import dataclasses
 import os
-import re
 import sys
 import threading
 from pathlib import Path
 
 from . import column_ramp, conversion, oppoint, spice, static, trim
-from .conversion import (BOUND_CLOCKS, CLOCK, COUNTS, EDGE, LOG_FAULTS, MAX_STEP, RETRY_STEP, REVERSAL,
-                         START_EDGE, START_TOLERANCE, REST_TOLERANCE, RTL_IMAGES, crossing_position, edge_time,
-                         falling_times, rest_moves, rising_count)
+from .conversion import (BOUND_CLOCKS, CLOCK, COUNTS, EDGE, MAX_STEP, REST_TOLERANCE, RTL_IMAGES, START_EDGE,
+                         START_TOLERANCE, crossing_position, edge_time, falling_times, rest_moves, rising_count)
 from .ramp import read_waveforms
 from .spice import ROOT, SimulationError
 
@@ -174,18 +172,10 @@ class StaticColumn:
 
     def point(self, otrims, rtrim, vdets, gain=static.SEL_43DB, name="column_point"):
         """({node: volts}, CPU seconds) of one point; the first point's CPU takes in the process's load."""
-        lines = self._sources(gain, otrims, rtrim, vdets) + ["op", *checks(gain, vdets), "let false_point = wild", "print false_point",
-                                                             f"print all > {name}.txt"]
-        try:
-            found, _ = self.session.command(lines, ["false_point"])
-            false = found["false_point"]
-        except SimulationError as error:
-            false = str(error)
-        cpu = self.session.take_cpu()
-        if not false:
-            return required(static.read_point(self.folder / f"{name}.txt")), cpu
-        print(f"{name}: {false if isinstance(false, str) else 'a false point'} in {self.session.path.name}; "
-              "solved in a process of its own", file=sys.stderr)
+        point, cpu = static.held_point(self.session, self._sources(gain, otrims, rtrim, vdets), checks(gain, vdets),
+                                       self.folder, name)
+        if point:
+            return required(point), cpu
         base = static_deck(self.header, self.netlist, otrims, rtrim, vdets, gain, self.guess, self.bias)
         point, more = static.solve(base, checks(gain, vdets), self.folder, name)
         return required(point), cpu + more
@@ -291,27 +281,15 @@ def simulate(folder, header, netlist, *, otrims, rtrim, vdets, point, gain=7, st
 
     stop_channels = list(range(CHANNELS) if stop_channels is None else stop_channels)
     wanted = [f"code{c}_bit{k}" for c in range(CHANNELS) for k in range(8)] + ["end_s", "bound_s", "analog_uw"]
-    cpu, runs = 0.0, []
-    for step in (MAX_STEP, RETRY_STEP):
-        text, probes = deck(header, netlist, f"./{IMAGE}", otrims=otrims, rtrim=rtrim, vdets=vdets, gain=gain,
-                            start_point=point, stop_channels=stop_channels, max_step=step)
-        found, more = spice.run(text, folder, name, wanted, tolerated=REVERSAL)
-        cpu += more
-        log = (folder / f"{name}.log").read_text()
-        runs.append(found)
-        if not re.search(REVERSAL, log):
-            break
-        (folder / f"{name}.log").rename(folder / f"{name}_step{len(runs)}.log")
-    else:
-        keys = [key for key in runs[0] if re.fullmatch(r"code\d_bit\d|latch\d_s", key)]
-        if any(abs(runs[0][key] - runs[1].get(key, float("inf"))) > 1e-9 for key in keys):
-            raise SimulationError(f"{folder / name}: two runs with a time reversal in the Icarus shim disagree")
-        log = re.sub(rf"(?m)^.*{REVERSAL}.*$", "", log)
-    if "conversion_done" not in log or (fault := LOG_FAULTS.search(log)):
-        raise SimulationError(f"co-simulation failed in {folder / name}.log: "
-                              f"{fault[0] if 'conversion_done' in log else 'the deck did not finish'}")
-    if found["end_s"] >= found["bound_s"] - CLOCK:
-        raise SimulationError(f"{folder / name}: the transient ran to its bound without the latches it needs")
+    probes = []
+
+    def deck_at(step):
+        text, found = deck(header, netlist, f"./{IMAGE}", otrims=otrims, rtrim=rtrim, vdets=vdets, gain=gain,
+                           start_point=point, stop_channels=stop_channels, max_step=step)
+        probes[:] = found
+        return text
+
+    found, cpu, reversals = conversion.run_deck(deck_at, folder, name, wanted, r"code\d_bit\d|latch\d_s")
 
     for index, probe in enumerate(probes):
         moved = found[f"start{index}"] - point[probe]
@@ -353,7 +331,7 @@ def simulate(folder, header, netlist, *, otrims, rtrim, vdets, point, gain=7, st
         latches.append(latch)
         positions.append(position if done else None)
     return ColumnResult(tuple(codes), tuple(latches), tuple(positions), cpu, folder, begin,
-                        found["analog_uw"], len(runs) - 1)
+                        found["analog_uw"], reversals)
 
 
 class TransistorColumn:

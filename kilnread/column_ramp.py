@@ -1,15 +1,13 @@
 """Full scale of a column's shared ramp, its rtrim search, and the column size at which the trim runs out."""
 
 import os
-import re
 from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import spice, static
 from .ramp import (CLOCK, COUNTS, EDGE, RELEASE, RTRIM_BITS, STOP, TARGET_V, RampSession, falling_crossing,
-                   read_waveforms, trim_full_scale)
-from .spice import SimulationError
+                   read_waveforms)
 
 CHANNELS = 4
 # Column wire on the ramp, 0.1 fF/um along one 455 um pixel pitch a channel, lumped on the ramp. It takes
@@ -89,24 +87,7 @@ def settled_point(folder, header, netlist):
                        f"tran {SETTLE / 200:g} {SETTLE:g} {0.99 * SETTLE:g} {SETTLE / 100:g} uic", "write settle.raw",
                        "echo deck_done", ".endc", ".end", ""])
     _, cpu = spice.run(deck, folder, "settle")
-    return last_point(Path(folder) / "settle.raw"), cpu
-
-
-def last_point(path):
-    """{node: volts} of every node voltage at the last point of an ASCII rawfile."""
-    text = Path(path).read_text()
-    head, _, values = text.partition("Values:")
-    variables = re.findall(r"(?m)^\s*(\d+)\s+(\S+)\s+(\S+)\s*$", head.partition("Variables:")[2])
-    numbers = values.split()
-    width = len(variables) + 1
-    if not variables or len(numbers) < width or len(numbers) % width:
-        raise SimulationError(f"{path} holds no whole point")
-    point = {}
-    for (_, name, kind), value in zip(variables, numbers[-width + 1:]):
-        node = re.sub(r"^v\((.*)\)$", r"\1", name.lower())
-        if kind == "voltage" and "#" not in node and node != "time":
-            point[node] = float(value)
-    return point
+    return static.last_point(Path(folder) / "settle.raw", prefix=""), cpu
 
 
 class ColumnRamp(RampSession):

@@ -3,7 +3,6 @@
 import dataclasses
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -326,6 +325,38 @@ def level_shift(time, level, begin, end):
     return float(moves[np.argmax(np.abs(moves))])
 
 
+def run_deck(deck_at, folder, name, wanted, compared, first_step=MAX_STEP):
+    """Runs the deck that deck_at(largest step) writes, and once more at RETRY_STEP after a time reversal in
+    the Icarus shim: the printed {name: value}, the CPU seconds and the number of reversals. A failed run, a
+    deck that ran to its bound, or two runs with a reversal whose figures named by compared disagree raises."""
+    cpu = 0.0
+    runs, reversals = [], 0
+    for step in (first_step, RETRY_STEP):
+        found, more = spice.run(deck_at(step), folder, name, wanted, tolerated=REVERSAL)
+        cpu += more
+        log = (folder / f"{name}.log").read_text()
+        runs.append(found)
+        if not re.search(REVERSAL, log):
+            break
+        reversals += 1
+        (folder / f"{name}.log").rename(folder / f"{name}_step{len(runs)}.log")
+    else:
+        # Icarus cannot step back, so a time step that ngspice rejects after kr_ctrl has run ahead
+        # shows as a time reversal. The grid of time points on the clock edges removes the cause that
+        # the conversions met, and this second run with shorter steps stays as a guard. Where it meets
+        # a reversal too, the conversion stands only if both runs wrote the same codes at the same times.
+        keys = [key for key in runs[0] if re.fullmatch(compared, key)]
+        if any(abs(runs[0][key] - runs[1].get(key, float("inf"))) > 1e-9 for key in keys):
+            raise SimulationError(f"{folder / name}: two runs with a time reversal in the Icarus shim disagree")
+        log = re.sub(rf"(?m)^.*{REVERSAL}.*$", "", log)
+    if "conversion_done" not in log or (fault := LOG_FAULTS.search(log)):
+        raise SimulationError(f"co-simulation failed in {folder / name}.log: "
+                              f"{fault[0] if 'conversion_done' in log else 'the deck did not finish'}")
+    if found["end_s"] >= found["bound_s"] - CLOCK:
+        raise SimulationError(f"{folder / name}: the transient ran to its bound without the marker it stops on")
+    return found, cpu, reversals
+
+
 def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", level_shift_window=None,
              point=None, product_dwell=False, **options):
     """Writes the deck into folder, runs it from the static channel's operating point and returns a
@@ -359,33 +390,12 @@ def simulate(folder, *, header=None, netlist=None, vvp=None, name="conversion", 
                                          vdet=options.get("vdet", 0.0))
     wanted = [f"conv{len(lits)}_bit{bit}" for bit in range(8)] + ["end_s", "bound_s"]
     wanted += ["start_level", "start_aout", "start_ramp"] + (["analog_uw"] if options.get("supply_power") else [])
-    cpu = 0.0
-    runs, reversals = [], 0
-    for step in (options.get("max_step", MAX_STEP), RETRY_STEP):
-        deck = conversion_deck(header, netlist, product_dwell=product_dwell, start_point=point,
+    def deck_at(step):
+        return conversion_deck(header, netlist, product_dwell=product_dwell, start_point=point,
                                **(options | {"max_step": step}))
-        found, more = spice.run(deck, folder, name, wanted, tolerated=REVERSAL)
-        cpu += more
-        log = (folder / f"{name}.log").read_text()
-        runs.append(found)
-        if not re.search(REVERSAL, log):
-            break
-        reversals += 1
-        (folder / f"{name}.log").rename(folder / f"{name}_step{len(runs)}.log")
-    else:
-        # Icarus cannot step back, so a time step that ngspice rejects after kr_ctrl has run ahead
-        # shows as a time reversal. The grid of time points on the clock edges removes the cause that
-        # the conversions met, and this second run with shorter steps stays as a guard. Where it meets
-        # a reversal too, the conversion stands only if both runs wrote the same codes at the same times.
-        keys = [key for key in runs[0] if re.fullmatch(r"conv\d+_bit\d|latch\d+_s", key)]
-        if any(abs(runs[0][key] - runs[1].get(key, float("inf"))) > 1e-9 for key in keys):
-            raise SimulationError(f"{folder / name}: two runs with a time reversal in the Icarus shim disagree")
-        log = re.sub(rf"(?m)^.*{REVERSAL}.*$", "", log)
-    if "conversion_done" not in log or (fault := LOG_FAULTS.search(log)):
-        raise SimulationError(f"co-simulation failed in {folder / name}.log: "
-                              f"{fault[0] if 'conversion_done' in log else 'the deck did not finish'}")
-    if found["end_s"] >= found["bound_s"] - CLOCK:
-        raise SimulationError(f"{folder / name}: the transient ran to its bound without kr_ctrl's end marker")
+
+    found, cpu, reversals = run_deck(deck_at, folder, name, wanted, r"conv\d+_bit\d|latch\d+_s",
+                                     options.get("max_step", MAX_STEP))
 
     # Start against the static operating point
     for label in ("level", "aout", "ramp"):

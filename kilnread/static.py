@@ -76,20 +76,20 @@ def read_point(path):
     return point
 
 
-def _last_point(path):
-    """{node: volts} of the channel nodes at the last point of an ASCII rawfile."""
+def last_point(path, prefix="xdut."):
+    """{node: volts} of the node voltages under prefix ("" for every node) at the last point of an ASCII
+    rawfile."""
     text = Path(path).read_text()
     head, _, values = text.partition("Values:")
-    names = re.findall(r"(?m)^\s*(\d+)\s+(\S+)\s+\S+\s*$", head.partition("Variables:")[2])
+    variables = re.findall(r"(?m)^\s*(\d+)\s+(\S+)\s+(\S+)\s*$", head.partition("Variables:")[2])
     numbers = values.split()
-    width = len(names) + 1
-    if not names or len(numbers) < width or len(numbers) % width:
+    width = len(variables) + 1
+    if not variables or len(numbers) < width or len(numbers) % width:
         raise SimulationError(f"{path} holds no whole point")
-    last = numbers[-width:]
     point = {}
-    for (index, name), value in zip(names, last[1:]):
+    for (_, name, kind), value in zip(variables, numbers[-width + 1:]):
         node = re.sub(r"^v\((.*)\)$", r"\1", name.lower())
-        if node.startswith("xdut.") and "#" not in node:
+        if kind == "voltage" and node.startswith(prefix) and "#" not in node and node != "time":
             point[node] = float(value)
     return point
 
@@ -143,7 +143,7 @@ def solve(base, check, folder, name):
                   f"write {name}_settle.raw", "echo settled", ".endc", ".end", ""]
         _, more = spice.run("\n".join(base + guesses + settle), folder, f"{name}_settle")
         cpu += more
-        settled = _last_point(Path(folder) / f"{name}_settle.raw")
+        settled = last_point(Path(folder) / f"{name}_settle.raw")
         start = [line for line in base if not line.startswith(".nodeset")]
         start += [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(settled.items())]
         found, more = spice.run("\n".join(start + solve), folder, name, ["false_point"])
@@ -157,6 +157,24 @@ def _whole_point(point, path):
     if not {LEVEL, AOUT, RAMP} <= point.keys():
         raise SimulationError(f"{path} holds no level, aout or ramp")
     return point
+
+
+def held_point(session, sources, check, folder, name):
+    """({node: volts}, CPU seconds) of a point that a held process (spice.Session) solves after the alter
+    lines sources, judged by check; the point is None, with the reason on stderr, where it is false or the
+    process fails."""
+    lines = sources + ["op", *check, "let false_point = wild", "print false_point", f"print all > {name}.txt"]
+    try:
+        found, _ = session.command(lines, ["false_point"])
+        false = found["false_point"]
+    except SimulationError as error:
+        false = str(error)
+    cpu = session.take_cpu()
+    if not false:
+        return read_point(Path(folder) / f"{name}.txt"), cpu
+    reason = false if isinstance(false, str) else "a false point"
+    print(f"{name}: {reason} in {session.path.name}; solved in a process of its own", file=sys.stderr)
+    return None, cpu
 
 
 class StaticSession:
@@ -186,20 +204,10 @@ class StaticSession:
     def point(self, *, gain=7, otrim=64, rtrim=8, vdet=0.0, name="static_point"):
         """({node: volts}, CPU seconds) of one point, as static_point gives them; the first point's CPU
         takes in the process's load."""
-        check = _check(gain, vdet)
-        lines = self._sources(gain, otrim, rtrim, vdet) + ["op", *check, "let false_point = wild",
-                                                             "print false_point", f"print all > {name}.txt"]
-        try:
-            found, _ = self.session.command(lines, ["false_point"])
-            false = found["false_point"]
-        except SimulationError as error:
-            false = str(error)
-        cpu = self.session.take_cpu()
-        if not false:
-            path = self.folder / f"{name}.txt"
-            return _whole_point(read_point(path), path), cpu
-        reason = false if isinstance(false, str) else "a false point"
-        print(f"{name}: {reason} in {self.session.path.name}; solved in a process of its own", file=sys.stderr)
+        point, cpu = held_point(self.session, self._sources(gain, otrim, rtrim, vdet), _check(gain, vdet),
+                                self.folder, name)
+        if point:
+            return _whole_point(point, self.folder / f"{name}.txt"), cpu
         point, more = static_point(self.folder, self.header, self.netlist, gain=gain, otrim=otrim, rtrim=rtrim,
                                    vdet=vdet, top=self.top, detector=self.detector, name=name, guess=self.guess)
         return point, cpu + more

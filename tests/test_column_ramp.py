@@ -1,7 +1,8 @@
 import pytest
 
 from kilnread import column_ramp
-from kilnread.column_ramp import CHANNELS, WIRE_PER_CHANNEL, WIRE_STEP, column_deck, column_size_range, last_point
+from kilnread.column_ramp import CHANNELS, WIRE_PER_CHANNEL, WIRE_STEP, column_deck, column_size_range
+from kilnread.static import last_point
 
 
 def test_deck_holds_instances_only():
@@ -48,4 +49,4 @@ def test_last_point_keeps_node_voltages(tmp_path):
                    "\t0\ttime\ttime\n\t1\tv(ramp)\tvoltage\n\t2\txcomp0.x\tvoltage\n\t3\ti(vdd)\tcurrent\n"
                    "Values:\n 0\t0.0\n\t0.1\n\t0.2\n\t-1e-6\n"
                    " 1\t1e-4\n\t0.3\n\t1.5\n\t-2e-6\n")
-    assert last_point(raw) == {"ramp": 0.3, "xcomp0.x": 1.5}
+    assert last_point(raw, prefix="") == {"ramp": 0.3, "xcomp0.x": 1.5}
