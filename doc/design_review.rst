@@ -292,7 +292,7 @@ stand as open items.
      - Each channel of the column (``circuits/kr_channel.spice``) has its own kr_bias, fed with a
        copy of iref from kr_irefs, and the ramp has its own.
      - crosstalk_64 and crosstalk_240 of ``signoff/kilnread_column.toml`` at every corner, and its
-       planted fault (two cmp lines crossed at the top)
+       planted fault (every channel's kr_bias on one copy of iref), which the dark-code rows catch
    * - R26
      - The README's split of the untrimmed spread by block predated the nine-unit bias diode.
      - cosmetic
