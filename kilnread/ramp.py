@@ -137,7 +137,9 @@ class RampSession:
     def __init__(self, workdir, header, netlist, rtrim=8, deck=None):
         self.workdir = Path(workdir)
         deck = deck or ramp_deck(header, netlist, rtrim)
-        self.session = spice.Session(deck, workdir, "ramp_session")
+        # The ramp's held process (about 0.6 GB) takes no memory slot, so the bench's next process waits for
+        # its own
+        self.session = spice.Session(deck, workdir, "ramp_session", slots=0)
         found, _ = self.session.command(["let supply = @vdd[dc]", "print supply",
                                          "save v(ramp) v(ramp_rst) v(level)"], ["supply"])
         self.supply = found["supply"]

@@ -1,10 +1,14 @@
 """Runs ngspice in batch mode and reads the 'name = value' lines that a deck prints."""
 
+import fcntl
 import functools
 import os
+import random
 import re
 import resource
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,6 +37,89 @@ SESSION_ERRORS = re.compile(ERRORS.pattern + r"|interrupted due to error|^\s*com
 
 class SimulationError(RuntimeError):
     """ngspice failed, or did not print what the bench reads."""
+
+
+# Memory of the machine shared out among the ngspice processes of every bench that runs at once, in slots
+# of about 1 GB held as file locks, which the kernel frees with the process. A process of the whole channel
+# holds about 0.9 GB and one of the column about 3 GB, and the sign-off runs several benches side by side,
+# some of them with several conversions at once: in a CI run they took more than the machine's 23 GB, and
+# the kernel killed column processes (Design failures, Column of channels). signoff's own plain decks and
+# the held processes of a channel's static points and of the ramps take no slot, so RESERVE_GB stays free
+# for them.
+SLOTS = Path(os.environ.get("KILNREAD_MEMORY_SLOTS", f"/tmp/kilnread-memory-{os.getuid()}"))
+RESERVE_GB = 11
+COLUMN_SLOTS = 3
+
+
+def slot_count():
+    """Slots the machine's memory holds, RESERVE_GB left out; at least COLUMN_SLOTS."""
+    total = next((int(line.split()[1]) for line in Path("/proc/meminfo").read_text().splitlines()
+                  if line.startswith("MemTotal:")), 0)
+    return max(COLUMN_SLOTS, total // 1048576 - RESERVE_GB)
+
+
+def weight(deck):
+    """Slots that a deck's process takes: COLUMN_SLOTS for the whole column, else one."""
+    return COLUMN_SLOTS if re.search(r"(?m)^xdut\b.*\bkilnread_column\s*$", deck) else 1
+
+
+# Slots that this thread holds
+_holding = threading.local()
+
+
+def held_slots():
+    return getattr(_holding, "count", 0)
+
+
+class Memory:
+    """Slots held for one ngspice process until release(). A process that needs more than one gathers them
+    one at a time under a gate that only such processes take, so two of them never wait on each other's
+    half; a process of one slot waits for any free slot. Only a process that holds no slot waits: one that
+    holds some (the column's static points when one of them is solved in a process of its own) takes what
+    is free and runs, so no thread waits while it keeps slots that another waits for."""
+
+    def __init__(self, slots):
+        SLOTS.mkdir(parents=True, exist_ok=True)
+        count = slot_count()
+        slots = min(slots, count)
+        wait = held_slots() == 0
+        self.held = []
+        gate = None
+        if slots > 1 and wait:
+            gate = open(SLOTS / "gate", "a")
+            fcntl.flock(gate, fcntl.LOCK_EX)
+        try:
+            while len(self.held) < slots:
+                for index in random.sample(range(count), count):
+                    handle = open(SLOTS / f"slot{index}", "a")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except OSError:
+                        handle.close()
+                        continue
+                    self.held.append(handle)
+                    if len(self.held) == slots:
+                        break
+                else:
+                    if not wait:
+                        break
+                    time.sleep(random.uniform(0.2, 1.0))
+        finally:
+            if gate:
+                gate.close()
+        _holding.count = held_slots() + len(self.held)
+
+    def release(self):
+        _holding.count = held_slots() - len(self.held)
+        for handle in self.held:
+            handle.close()
+        self.held = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        self.release()
 
 
 def wire(net, node=None):
@@ -130,10 +217,11 @@ def run(deck, folder, name, wanted=(), tolerated=None):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.spice"
     path.write_text(deck)
-    start = _child_seconds()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    cpu = _child_seconds() - start
+    with Memory(weight(deck)):
+        start = _child_seconds()
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"OMP_NUM_THREADS": "1"})
+        cpu = _child_seconds() - start
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     judged = "\n".join(line for line in log.splitlines() if not (tolerated and re.search(tolerated, line)))
@@ -155,7 +243,7 @@ class Session:
     The deck holds no .control section; each command's answer is read up to a marker that it echoes.
     """
 
-    def __init__(self, deck, folder, name):
+    def __init__(self, deck, folder, name, slots=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.path = self.folder / f"{name}.spice"
@@ -165,6 +253,7 @@ class Session:
         self.marks = 0
         self.last_cpu = 0.0
         self.taken_cpu = 0.0
+        self.memory = Memory(weight(deck) if slots is None else slots)
         self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         env=os.environ | {"OMP_NUM_THREADS": "1"})
@@ -220,6 +309,7 @@ class Session:
         cpu = self.take_cpu()
         if self.process.poll() is None:
             self.process.communicate("quit\n")
+        self.memory.release()
         return cpu
 
     def _write(self, answer):

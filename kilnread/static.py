@@ -190,7 +190,8 @@ class StaticSession:
         self.folder, self.header, self.netlist = Path(folder), header, netlist
         self.top, self.detector, self.guess = top, detector, guess
         deck = _static_base(header, netlist, gain, otrim, rtrim, vdet, top, detector, guess) + [".end", ""]
-        self.session = spice.Session("\n".join(deck), folder, name)
+        # A channel's held process (about 0.9 GB) takes no memory slot, so its conversions wait for theirs
+        self.session = spice.Session("\n".join(deck), folder, name, slots=0)
         found, _ = self.session.command(["let supply = @vdda[dc]", "print supply"], ["supply"])
         self.supply = found["supply"]
 

@@ -48,3 +48,38 @@ def test_a_process_that_has_ended_raises(tmp_path):
 def test_a_deck_that_does_not_load_raises(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.Session("broken\n.include no_such_file.spice\n.end\n", tmp_path, "broken")
+
+
+def test_memory_slots_wait_for_a_release(tmp_path, monkeypatch):
+    import threading
+    import time
+
+    monkeypatch.setattr(spice, "SLOTS", tmp_path)
+    monkeypatch.setattr(spice, "slot_count", lambda: 3)
+    column = spice.Memory(spice.COLUMN_SLOTS)
+    assert len(column.held) == 3
+    taken = []
+    waiter = threading.Thread(target=lambda: taken.append(spice.Memory(1)))
+    waiter.start()
+    time.sleep(1.5)
+    assert not taken
+    column.release()
+    waiter.join(timeout=10)
+    assert taken and len(taken[0].held) == 1
+    taken[0].release()
+
+
+def test_a_thread_that_holds_slots_runs_without_waiting(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path)
+    monkeypatch.setattr(spice, "slot_count", lambda: 3)
+    column = spice.Memory(spice.COLUMN_SLOTS)
+    more = spice.Memory(1)
+    assert more.held == [] and spice.held_slots() == 3
+    column.release()
+    assert spice.held_slots() == 0
+
+
+def test_a_column_deck_takes_the_column_slots():
+    from kilnread import column
+    assert spice.weight("\n".join(["* deck", *column.instance()])) == spice.COLUMN_SLOTS
+    assert spice.weight("xdut vdda vddd 0 det_a det_b iref kilnread") == 1

@@ -164,4 +164,5 @@ Each note gives what went wrong, why, and what we changed.
 - With four comparators and 182 fF of column wire on it, the 4 pF ramp ran about 7% slow and trimmed at rtrim 10, 14, 14 and 7 at tt, ss_hot, ss_cold and ff_cold, which left about 3% of range at ss_hot before any mismatch. The ramp capacitor is now four 21.1 um plates (3.6 pF) at the same current, so the column trims at 7, 11, 11 and 4 and the single channel at 5, 9, 8 and 2. The trim step stays 3.2 to 3.3%. A change of the replica's cell count was not taken, because it breaks the replica's point-symmetric placement in the ramp's array.
 - The fit of the ramp's capacitance for the column-size estimate first read the full rise at rtrim 15, and gave loads about 10% high, because the ramp's source slows near the supply at the top of the count. The fit now reads twice the rise over the first 128 counts, and scales it by the compression measured at the trimmed code.
 - After the channel became a level of its own, `make wireloads` stopped on "build/extracted/kilnread.spice has no net vbp". signoff's flat extraction names a net inside a level by its path (xch_vbp). layout/wireloads.py looks a net up under its own name and under its path in each level, and fails where it finds none or both.
-- A process of the whole column holds about 3 GB, against 0.9 GB for one channel, and a column bench first kept its static points' process open while a conversion ran in another. Four corner runs side by side beside a frame took the machine's 23 GB, and the kernel killed a static points' process at ss_hot (the point was then solved in a process of its own). The static points' process now ends before each conversion starts and is loaded again for the next point, which costs about 15 s of CPU each time, and make signoff gives the column's configuration three jobs on 8 cores beside five for signoff/kilnread.toml.
+- A process of the whole column holds about 3 GB, against 0.9 GB for one channel, and a column bench first kept its static points' process open while a conversion ran in another. Four corner runs side by side beside a frame took the machine's 23 GB, and the kernel killed a static points' process at ss_hot (the point was then solved in a process of its own). The static points' process now ends before each conversion starts and is loaded again for the next point, which costs about 15 s of CPU each time.
+- The first whole CI run with the column (clean clone of 0e7ceb3) ran out of memory in its first minutes: the column's three jobs each opened a 3 GB process while signoff/kilnread.toml's frames ran four conversions each and its sweep eight, and the kernel killed the column's processes at tt, ss_hot and ss_cold. The run was stopped. Every batch ngspice process of the benches now takes a memory slot of about 1 GB before it starts (three for a process of the column), held as a file lock, and waits while the machine's slots, its memory less 11 GB for the held processes and signoff's own decks, are taken (kilnread/spice.py, Memory).
