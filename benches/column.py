@@ -80,10 +80,10 @@ def main(argv=None):
     failed = {c: result for c, result in enumerate(trims) if isinstance(result, Exception)}
     for c, error in failed.items():
         print(f"channel {c}: the trim failed: {error}", file=sys.stderr)
-    if failed:
-        column.close()
-        return 1
-    otrims = tuple(result.otrim for result in trims)
+    # A channel whose trim failed is judged at the codes where its search ended, so the dark-code rows fail
+    # on its code; the figures that need every channel trimmed are then left out, and their rows fail for
+    # want of a value.
+    otrims = tuple(column.ended_otrims[c] if c in failed else result.otrim for c, result in enumerate(trims))
     judged = column.convert(otrims, ramp.code, name="dark")
     errors = [trim.position_error(place) for place in judged.positions]
     for c in range(CHANNELS):
@@ -96,7 +96,8 @@ def main(argv=None):
     print(f"dark_error_high_lsb = {max(errors):.4f}")
     print(f"fs_v = {ramp.value:.5f}")
     print(f"rtrim_code = {ramp.code}")
-    if mode[0] == "trim":
+    print(f"channels_trimmed = {CHANNELS - len(failed)}")
+    if mode[0] == "trim" or failed:
         column.close()
         print(f"column_cpu_s = {column.cpu:.0f}")
         return 0

@@ -529,7 +529,8 @@ class ChannelView:
 def trim_column(column):
     """The column trim: the shared ramp's bits once, with every comparator on the ramp, then every channel's
     offset bits by the channel's own procedure, all channels from the same static points and conversions.
-    Returns the ramp's search and a list of each channel's Trim, or the error that stopped it."""
+    Returns the ramp's search and a list of each channel's Trim, or the error that stopped it; the codes
+    at which every channel's search ended, a failed one's too, are left in column.ended_otrims."""
     ramp = trim.binary_search(column.ramp_full_scale, trim.RAMP_BITS, trim.FULL_SCALE)
     column.comparator_offset(ramp.code)
     lockstep = Lockstep(column, ramp.code)
@@ -548,4 +549,5 @@ def trim_column(column):
         thread.start()
     for thread in threads:
         thread.join()
+    column.ended_otrims = tuple(lockstep.otrims)
     return ramp, results

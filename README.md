@@ -40,7 +40,7 @@ layout/kilnread.py draws the macro from the drawn leaves and the kit buffers. Tw
 
 The model (kilnread/model.py) maps detector voltage to code with the circuit's own terms: preamp and network gain at each setting, the trim DAC's bit weights, the ramp's slope, bow and pedestal against rtrim, and the comparator's offset and delay, which move with its input level. The model bench fits it at each corner from block decks of its own (no deck includes the analog top), trims it with the same procedure as the transistors, and compares a mid-scale lit conversion with one transistor conversion. The logic bench runs kr_ctrl in Icarus around a stand-in of the channel that fires the comparator where the model puts the crossing, and the flow bench runs the kit's stock OpenROAD flow on kr_ctrl at 10 MHz with slow and fast Liberty and a 5% derate. kr_ctrl takes a parameter CHANNELS for a column of channels on one ramp, each with its own synchroniser, code pair and latched flag. The logic bench and its reset test run the single channel and then a column of four, which repeats every single-channel case on all four channels and adds crossings on one clock, in all 24 orders, and with one comparator high or never firing; its figures add both runs. The flow bench keeps the single channel, and `make flow-column` runs the same flow on the column and writes records/flow_column.md. kr_ctrl expects rst_n to be released synchronously to clk, as the flow's constraints assume.
 
-A column shares one ramp among four channels (circuits/kilnread_column.spice). Each channel (circuits/kr_channel.spice) keeps its preamplifier, trim DAC, network, amplifier and comparator and has a kr_bias of its own, because a comparator's edge kicks its bias lines when it fires and would otherwise move every channel that has not crossed yet. The ramp gets a kr_bias of its own too, and kr_irefs gives the five biases each a cascoded copy of the 1 uA reference. In the single channel the ramp keeps the channel's bias, so kilnread.spice is a kr_channel with a kr_ramp on its level and bias lines. kr_ramp is sized for the column: four comparators and 45.5 fF of column wire a channel (0.1 fF/um along one 455 um pitch) add about 94 fF a channel, and the 3.6 pF capacitor puts the column's trim in the middle of its range. kr_ctrl runs with CHANNELS = 4. The column trim searches the shared ramp's bits once, with every comparator on the ramp, and then every channel's offset bits side by side by the single channel's procedure, each static point and conversion of the column answering all four channels at once. signoff/kilnread_column.toml judges the column at the four corners with every drawn leaf extracted and kr_irefs and the levels above the leaves as schematics: every channel's dark code after the column trim, the shared ramp's full scale (and over 16 mismatch samples at tt and ss_hot, kr_irefs included), and the crosstalk through the ramp, a victim near code 64 and one near 240 with the two other channels dark against over range. It prints the rtrim code, the column size at which the ramp's trim range runs out, and the crosstalk of 63 aggressors from a step and a slope term fitted per aggressor. The trimmed dark level of every channel over 16 mismatch samples takes about an hour of CPU, so `make column` runs it outside CI and writes doc/column_mismatch.md. Its planted fault feeds every channel's kr_bias from the one copy of iref meant for channel 0, a shared bias line where each channel needs its own; the column trim then fails and the dark-code rows have no value.
+A column shares one ramp among four channels (circuits/kilnread_column.spice). Each channel (circuits/kr_channel.spice) keeps its preamplifier, trim DAC, network, amplifier and comparator and has a kr_bias of its own, because a comparator's edge kicks its bias lines when it fires and would otherwise move every channel that has not crossed yet. The ramp gets a kr_bias of its own too, and kr_irefs gives the five biases each a cascoded copy of the 1 uA reference. In the single channel the ramp keeps the channel's bias, so kilnread.spice is a kr_channel with a kr_ramp on its level and bias lines. kr_ramp is sized for the column: four comparators and 45.5 fF of column wire a channel (0.1 fF/um along one 455 um pitch) add about 94 fF a channel, and the 3.6 pF capacitor puts the column's trim in the middle of its range. kr_ctrl runs with CHANNELS = 4. The column trim searches the shared ramp's bits once, with every comparator on the ramp, and then every channel's offset bits side by side by the single channel's procedure, each static point and conversion of the column answering all four channels at once. signoff/kilnread_column.toml judges the column at the four corners with every drawn leaf extracted and kr_irefs and the levels above the leaves as schematics: every channel's dark code after the column trim, the shared ramp's full scale (and over 16 mismatch samples at tt and ss_hot, kr_irefs included), and the crosstalk through the ramp, a victim near code 64 and one near 240 with the two other channels dark against over range. It prints the rtrim code, the column size at which the ramp's trim range runs out, and the crosstalk of 63 aggressors from a step and a slope term fitted per aggressor. The trimmed dark level of every channel over 16 mismatch samples takes about an hour of CPU, so `make column` runs it outside CI and writes doc/column_mismatch.md. Its planted fault feeds every channel's kr_bias from the one copy of iref meant for channel 0, a shared bias line where each channel needs its own; the column trim then fails, and every channel converted at the codes where its search ended writes code 0, which the dark-code rows refuse.
 
 doc/datasheet.md holds the table of every row at every corner of the last whole sign-off run, with its plots, and `make datasheet` writes it from that run.
 
