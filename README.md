@@ -40,55 +40,62 @@ layout/kilnread.py draws the macro from the drawn leaves and the kit buffers. Tw
 
 The model (kilnread/model.py) maps detector voltage to code with the circuit's own terms: preamp and network gain at each setting, the trim DAC's bit weights, the ramp's slope, bow and pedestal against rtrim, and the comparator's offset and delay, which move with its input level. The model bench fits it at each corner from block decks of its own (no deck includes the analog top), trims it with the same procedure as the transistors, and compares a mid-scale lit conversion with one transistor conversion. The logic bench runs kr_ctrl in Icarus around a stand-in of the channel that fires the comparator where the model puts the crossing, and the flow bench runs the kit's stock OpenROAD flow on kr_ctrl at 10 MHz with slow and fast Liberty and a 5% derate. kr_ctrl takes a parameter CHANNELS for a column of channels on one ramp, each with its own synchroniser, code pair and latched flag. The logic bench and its reset test run the single channel and then a column of four, which repeats every single-channel case on all four channels and adds crossings on one clock, in all 24 orders, and with one comparator high or never firing; its figures add both runs. The flow bench keeps the single channel, and `make flow-column` runs the same flow on the column and writes records/flow_column.md. kr_ctrl expects rst_n to be released synchronously to clk, as the flow's constraints assume.
 
-A column shares one ramp among four channels (circuits/kilnread_column.spice). Each channel (circuits/kr_channel.spice) keeps its preamplifier, trim DAC, network, amplifier and comparator and has a kr_bias of its own, because a comparator's edge kicks its bias lines when it fires and would otherwise move every channel that has not crossed yet. The ramp gets a kr_bias of its own too, and kr_irefs gives the five biases each a cascoded copy of the 1 uA reference. In the single channel the ramp keeps the channel's bias, so kilnread.spice is a kr_channel with a kr_ramp on its level and bias lines. kr_ramp is sized for the column: four comparators and 45.5 fF of column wire a channel (0.1 fF/um along one 455 um pitch) add about 94 fF a channel, and the 3.6 pF capacitor puts the column's trim in the middle of its range. kr_ctrl runs with CHANNELS = 4. The column trim searches the shared ramp's bits once, with every comparator on the ramp, and then every channel's offset bits side by side by the single channel's procedure, each static point and conversion of the column answering all four channels at once. signoff/kilnread_column.toml judges the column at the four corners with every drawn leaf extracted and kr_irefs and the levels above the leaves as schematics: every channel's dark code after the column trim, the shared ramp's full scale (and over 16 mismatch samples at tt and ss_hot, kr_irefs included), and the crosstalk through the ramp, a victim near code 64 and one near 240 with the two other channels dark against over range. It prints the rtrim code, the column size at which the ramp's trim range runs out, and the crosstalk of 63 aggressors from a step and a slope term fitted per aggressor. The trimmed dark level of every channel over 16 mismatch samples takes about an hour of CPU, so `make column` runs it outside CI and writes doc/column_mismatch.md. Its planted fault feeds every channel's kr_bias from the one copy of iref meant for channel 0, a shared bias line where each channel needs its own; the column trim then fails, and every channel converted at the codes where its search ended writes code 0, which the dark-code rows refuse.
+A column shares one ramp among four channels (circuits/kilnread_column.spice). Each channel (circuits/kr_channel.spice) keeps its preamplifier, trim DAC, network, amplifier and comparator and has a kr_bias of its own, because a comparator's edge kicks its bias lines when it fires and would otherwise move every channel that has not crossed yet. The ramp gets a kr_bias of its own too, and kr_irefs gives the five biases each a cascoded copy of the 1 uA reference. In the single channel the ramp keeps the channel's bias, so kilnread.spice is a kr_channel with a kr_ramp on its level and bias lines. kr_ramp is sized for the column: four comparators and 45.5 fF of column wire a channel (0.1 fF/um along one 455 um pitch) add about 94 fF a channel, and the 3.6 pF capacitor puts the column's trim in the middle of its range. kr_ctrl runs with CHANNELS = 4. The column trim searches the shared ramp's bits once, with every comparator on the ramp, and then every channel's offset bits side by side by the single channel's procedure, each static point and conversion of the column answering all four channels at once. signoff/kilnread_column.toml judges the column at the four corners with every drawn leaf extracted and kr_irefs and the levels above the leaves as schematics: every channel's dark code after the column trim, the shared ramp's full scale (and over 16 mismatch samples at tt and ss_hot, kr_irefs included), and the crosstalk through the ramp, a victim near code 64 and one near 240 with the two other channels dark against over range. It prints the rtrim code, the column size at which the ramp's trim range runs out, and the crosstalk of 63 aggressors from a step and a slope term fitted per aggressor. The trimmed dark level of every channel over 16 mismatch samples takes about an hour of CPU, so `make column` runs it outside CI and writes doc/column_mismatch.md. In the CI run named below the crosstalk of two aggressors stayed within 0.28 LSB at every corner, but the step and slope terms fitted per aggressor put 63 aggressors at 5.6 to 9.2 LSB, far over the 0.5 LSB goal, and the crosstalk of the others reaches 0.5 LSB at 4.4 to 6.6 channels, while the ramp's trim range would serve about 10 channels at ss_hot. The column of four sits at that edge, and a longer column needs its ramp buffered from the comparators, or a ramp for every few channels. Its planted fault feeds every channel's kr_bias from the one copy of iref meant for channel 0, a shared bias line where each channel needs its own; the column trim then fails, and every channel converted at the codes where its search ended writes code 0, which the dark-code rows refuse.
 
 doc/datasheet.md holds the table of every row at every corner of the last whole sign-off run, with its plots, and `make datasheet` writes it from that run.
 
 ## Results
 
-The figures below come from the whole sign-off run of CI on a clean clone of commit 6056d8e (2026-12-24, `bash .ci/run` with an empty HOME, 8 cores, 17.1 minutes, 89 CPU-minutes of sign-off), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only), with the wires between leaves as the loads that benches/wireloads.spice takes from the drawn macro's extraction. signoff/kilnread_macro.toml simulates the macro's whole flat extraction. That run ended SIGNOFF PASS for all nine configurations, and every planted fault was caught (three in kilnread.toml, one each in kilnread_macro, kr_core, kr_ramp and kr_trimdac). signoff/pending holds only the column, which is not built yet. The commits after eef1349 change only the documents, the two records named below and the wording of kilnread/datasheet.py; the whole CI on a clean clone of 5700e1a, the commit that brought these documents, again ended SIGNOFF PASS for all nine configurations, with every figure of doc/datasheet.md unchanged, in 25.3 minutes (kilnread.toml 1505 s with -j 8). doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source, the macro's pin table and the main curves.
+The figures below come from the whole sign-off run of CI on a clean clone of commit 6b36d53 (2026-12-25, `bash .ci/run` with an empty HOME, 8 cores, 23.9 minutes, 135 CPU-minutes of sign-off), unless the last column names another run. In signoff/kilnread.toml every bench simulates every leaf's extraction (capacitance only), with the wires between leaves as the loads that benches/wireloads.spice takes from the drawn macro's extraction. signoff/kilnread_column.toml simulates the same extracted leaves, with kr_irefs and the levels above the leaves as schematics, and signoff/kilnread_macro.toml the macro's whole flat extraction. That run ended SIGNOFF PASS for all ten configurations, and every planted fault was caught (three in kilnread.toml, one each in kilnread_column, kilnread_macro, kr_core, kr_ramp and kr_trimdac). signoff/pending is empty. doc/datasheet.md, written by `make datasheet` from that run, gives every row at every corner with its source, the macro's pin table, the column's printed figures and the main curves.
 
-In that run every configuration ended SIGNOFF PASS and every planted fault was caught; signoff/kilnread.toml took 1013 s with -j 6 and 4173 s of CPU, and the eight others ran one after another beside it with two jobs each. The same sign-off with all nine configurations side by side, 24 jobs on 8 cores, had taken 33.5 minutes and 211 CPU-minutes in the CI run of a6681d3; make signoff now runs no more jobs than there are cores, and the static points of a channel and the ramp's codes each run in one ngspice process (Design failures, CI time). The main amplifier now takes 7 pF of Miller capacitance and a nulling resistor of about 20 kohm, for 64.4 to 68.0 degrees of phase margin at 36 dB (67.2 at the ff, 85 C, 1.62 V crossing) against the design's own 62; a 40 kohm resistor made the comparator chatter at its crossing, which every conversion now checks (cmp may rise only once before its latch). aout's recovery after a full-scale reset at ss_hot takes 191 clocks with the larger capacitor (171 before), so kr_ctrl's dwell is 224 clocks (make backtoback, doc/backtoback.md).
+make signoff ran signoff/kilnread.toml with five jobs (1133 s, 3766 s of CPU) beside the column's configuration with three (1422 s, 3242 s of CPU), and the eight short configurations one after another with two jobs each. The column bench took 493 to 583 s of CPU a corner in a CI run before this one (clean clone of 0e7ceb3), most of it in the two crosstalk transients, which run to code 240; the shared ramp's 32 mismatch samples and the planted fault at four corners take the rest. Every batch ngspice process of the benches takes a memory slot before it starts, because a process of the column holds about 3 GB (Design failures, Column of channels). The 2-core figure was not measured; 135 CPU-minutes put it near 75 minutes.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
 | Dark code after trim, 43 dB | 14 to 18 | 16 at all four corners | frame, extracted leaves, CI run |
-| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.52 to +0.60 LSB | trimlevel, extracted leaves, CI run |
+| Trimmed dark level against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.39 to +0.54 LSB | trimlevel, extracted leaves, CI run |
 | Untrimmed dark level spread, 48 mismatch samples at tt | sigma at most 15 LSB | 11.76 LSB | spread, extracted leaves, CI run |
-| Untrimmed dark code (otrim 64, rtrim 8) | printed | 10 to 21 | frame, extracted leaves, CI run |
-| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 105 to 135 | frame, extracted leaves, CI run |
+| Untrimmed dark code (otrim 64, rtrim 8) | printed | 9 to 19 | frame, extracted leaves, CI run |
+| Lit rise for 3.10 mV, 43 dB | 79 to 158 | 106 to 139 | frame, extracted leaves, CI run |
 | Over-range conversion, 12 mV at 43 dB | 255 | 255 at all four corners | frame, extracted leaves, CI run |
 | Level shift from count start to two clocks before the dark crossing | at most 0.25 LSB | -0.014 to -0.007 LSB | frame, extracted leaves, CI run |
 | Gain steps | 0.6 to 1.4 dB | 0.9987 to 1.004 dB | gain, extracted leaves, CI run (kilnread.toml and kr_gainnet.toml) |
 | Bandwidth at 43 dB | at least 20 kHz | 37.5 kHz (ss_hot) to 48.2 kHz | bandwidth, extracted leaves, CI run |
 | Phase margin at 36 dB | at least 55 degrees (the design keeps 62) | 64.4 (ss_cold) to 68.0 degrees | loop, extracted leaves, CI run |
 | Input noise at 10 kHz, 43 dB | at most 90 (60 at tt) nV/rtHz | 29.9 (ss_cold) to 32.9 (ss_hot) nV/rtHz | noise, extracted leaves, CI run |
-| Ramp full scale after trim | 0.97 to 1.03 V | 0.999 to 1.016 V (kilnread.toml), 0.987 to 1.006 V (kr_ramp.toml) | ramp, extracted ramp, CI run |
-| Ramp full scale after trim, 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.984 to 1.015 V | ramp, extracted leaves, CI run |
+| Ramp full scale after trim | 0.97 to 1.03 V | 0.985 to 1.014 V (kilnread.toml), 0.989 to 1.004 V (kr_ramp.toml) | ramp, extracted ramp, CI run |
+| Ramp full scale after trim, 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.984 to 1.016 V | ramp, extracted leaves, CI run |
 | Offset trim step at 43 dB (own row) | 0.95 to 1.5 LSB | 1.06 to 1.45 LSB | trimstep, extracted trim DAC, CI run of kr_trimdac.toml |
 | Comparator delay at 39 mV/us, worst of eight input levels (own row) | at most 100 ns | 76.8 to 89.0 ns | comparator, extracted comparator, CI run of kr_comp.toml |
-| Start-up settling | at most 100 us | 24.3 to 31.1 us (channel), 25.8 to 32.3 us (kr_bias.toml), 24.7 to 28.6 us (whole macro) | startup, extracted leaves, and the macro's flat extraction in kilnread_macro.toml, CI run |
-| Analog power | at most 250 uW | 184.0 uW (tt), over the short dwell and the whole count | power, extracted leaves, CI run |
+| Start-up settling | at most 100 us | 24.3 to 31.3 us (channel), 25.8 to 32.3 us (kr_bias.toml), 24.7 to 28.6 us (whole macro) | startup, extracted leaves, and the macro's flat extraction in kilnread_macro.toml, CI run |
+| Analog power | at most 250 uW | 184.6 uW (tt), over the short dwell and the whole count | power, extracted leaves, CI run |
 | Code reversals over 3 levels at 8 gains | 0 | 0 (tt) | sweep, extracted leaves, CI run |
 | Drift of the dark code after a 27 C trim | printed | 0 (0 C), 1 (85 C) | drift, extracted leaves, CI run |
 | Model against one transistor conversion near code 128, 43 dB | at most 3 codes (tt) | 1 code | model bench, model against the extracted leaves, CI run |
-| Integral nonlinearity over all codes | at most 1 LSB (stretch) | 0.008 to 0.186 LSB | model bench, model, CI run |
-| Logic bench mismatches, codes compared, unknown outputs after reset | 0, at least 256, 0 | 0, 265, 0 | logic, RTL in Icarus, CI run |
-| Route violations, setup and hold slack at slow and fast Liberty, derate | 0, at least 0, at least 0, at least 5% | 0, 1.38 ns, 0.097 ns, 5% | flow, routed kr_ctrl, CI run |
+| Integral nonlinearity over all codes | at most 1 LSB (stretch) | 0.026 to 0.246 LSB | model bench, model, CI run |
+| Logic bench mismatches, codes compared, unknown outputs after reset | 0, at least 256, 0 | 0, 609, 0 (single channel and a column of four) | logic, RTL in Icarus, CI run |
+| Route violations, setup and hold slack at slow and fast Liberty, derate | 0, at least 0, at least 0, at least 5% | 0, 1.38 ns, 0.104 ns, 5% | flow, routed kr_ctrl, CI run |
 | Loop gain and phase margin at ff, 85 C, 1.62 V, res and cap high | at least 65 dB and 55 degrees (own rows; the design keeps 62) | 77.8 dB, 67.2 degrees | loop, extracted leaves, CI run of signoff/ff_hot_loop.toml |
 | Macro area against one 455 um pixel pitch squared | at most 0.207 mm2 (stretch) | 0.406 mm2, missed (the leaves alone cover 0.216 mm2) | lvs figure of the drawn macro, CI run of kilnread_macro.toml |
-| Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 191 clocks after a reset, 0.075 LSB at the second count start after the 224-clock dwell | make backtoback at ss_hot, every leaf extracted, run on the tree of a635cbd, doc/backtoback.md |
-| Each block's shortest bench at the four crossings | the specification's rows | all met, ramp step 3.05 to 3.30% | make crossings, every leaf extracted, run on the tree of eef1349, doc/crossings.md |
+| Column: dark code of every channel after the column trim, 43 dB | 14 to 18 | 16 at all four corners | column, extracted leaves, kr_irefs schematic, CI run |
+| Column: trimmed dark level of every channel against code 16, 16 mismatch samples at tt | -2 to 2 LSB | -0.50 to +0.67 LSB | make column on the tree of 8bbdf29, doc/column_mismatch.md |
+| Column: crosstalk, victims near codes 64 and 240, two aggressors dark against over range | within 0.5 LSB | +0.013 to +0.278 LSB | column, CI run |
+| Column: shared ramp full scale after trim, and over 16 samples at tt and ss_hot | 0.97 to 1.03 V | 0.987 to 1.010 V, 0.985 to 1.015 V over the samples | column and ramp, CI run |
+| Column: shared ramp's rtrim code, and the column size at which its range runs out | printed | 4 (ff_cold) to 11 (ss_hot, ss_cold); 10.4 channels at ss_hot, 20.6 at ff_cold | column, estimate from the per-channel load of 94 fF, CI run |
+| Column: crosstalk of 63 aggressors from the fitted step and slope terms, and the size at which the crosstalk reaches 0.5 LSB | goal at most 0.5 LSB (stretch) | 5.6 to 9.2 LSB, missed; 4.4 to 6.6 channels | column, estimate, CI run |
+| Column: analog power a channel, the ramp and its bias shared out | printed | 175.6 uW (tt) | column, CI run |
+| Back-to-back and restarted codes against a single conversion | within 1 code | 0 codes; aout within 0.25 LSB 191 clocks after a reset, 0.075 LSB at the second count start after the 224-clock dwell | make backtoback at ss_hot, every leaf extracted, run on the tree of a635cbd with the 4 pF ramp of that tree, doc/backtoback.md |
+| Each block's shortest bench at the four crossings | the specification's rows | all met, ramp step 3.05 to 3.30% | make crossings, every leaf extracted, run on the tree of eef1349 with the 4 pF ramp of that tree, doc/crossings.md |
 
 | Block | Area | Extracted devices (dummies included) | Configuration's wall time and CPU in the CI run (-j 2, one after another beside kilnread.toml) |
 |---|---|---|---|
-| kr_core | 84583 um2 | 391 | 53 s, 86 s of CPU |
-| kr_ramp | 25541 um2 | 264 | 67 s, 85 s of CPU |
-| kr_gainnet | 40376 um2 | 108 | 100 s, 156 s of CPU |
-| kr_trimdac | 22842 um2 | 267 | 381 s, 527 s of CPU |
-| kr_comp | 4976 um2 | 49 | 37 s, 71 s of CPU |
-| kr_bias | 37234 um2 | 76 | 41 s, 74 s of CPU |
-| kilnread, the whole macro | 406090 um2 (601.8 x 674.8 um) | 1213 | 113 s, 162 s of CPU |
+| kr_core | 84583 um2 | 391 | 56 s, 77 s of CPU |
+| kr_ramp | 25202 um2 | 264 | 54 s, 74 s of CPU |
+| kr_gainnet | 40376 um2 | 108 | 108 s, 153 s of CPU |
+| kr_trimdac | 22842 um2 | 267 | 275 s, 421 s of CPU |
+| kr_comp | 4976 um2 | 49 | 50 s, 74 s of CPU |
+| kr_bias | 37234 um2 | 76 | 57 s, 79 s of CPU |
+| kilnread, the whole macro | 406092 um2 (601.8 x 674.8 um) | 1213 | 107 s, 162 s of CPU |
 
 In the CI run of eef1349, signoff/kilnread.toml took 1431 s with -j 8 (spec 1192 s, faults 238 s) and signoff/ff_hot_loop.toml 56 s; the other configurations ran beside it and ended within 499 s, so the whole CI took 24.1 minutes. The two CI runs before that one, of 85e0329 and 75bdb0a, took 20.7 and 23.3 minutes; the second failed on the power row, whose plain deck met a time reversal in the Icarus shim at its end marker (Design failures, Drawn macro), and the power row has been a command bench on the conversion code since. The CI run of b0c4dff had taken 40.7 minutes, and timing it by parts put most of that on work the benches repeated, not on the extraction (Design failures, CI time): each settled operating point now starts from the nearest one found before, each conversion starts from the trim's own point, conversions take 40 ns steps (10 ns again after a time reversal in the Icarus shim), the ramp 80 ns and start-up 200 ns, the noise deck takes its spectrum in one sweep and the gain deck checks the AC analysis's own operating point. In the run of eef1349 one trimmed dark conversion's transient took 24.2 to 27.9 s of CPU at tt, ss_hot and ss_cold and 78.9 s at ff_cold, where it met a time reversal and ran again at 10 ns; the sweep took 426 s of wall time.
 
